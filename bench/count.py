@@ -1,0 +1,188 @@
+"""Test-mode count through the RTL, against the passband edge, corner and typical."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from common import ROOT, emit, percent
+from measure.response import MeasurementError, passband_edge
+from measure.spice import read_wrdata, run_deck
+
+CLOCK_HZ = 1e6
+TM_RISE = 60e-6
+STOP = 700e-6
+KICK_CYCLES = 4
+FRAME_BITS = 20
+
+TYPICAL = {
+    r"parameters_fet_\w+\.spice": "parameters_fet_tt.spice",
+    r"parameters_res_\w+\.spice": "parameters_res_nom.spice",
+    r"parameters_cap_\w+\.spice": "parameters_cap_nom.spice",
+    r"corners/\w+\.spice": "corners/tt.spice",
+    r"corners/\w+/specialized_cells": "corners/tt/specialized_cells",
+    r"res_\w+?__cap_\w+?(__lin)?\.spice": r"res_typical__cap_typical\1.spice",
+    r"^\.temp .*$": ".temp 27",
+    r"^\.param vdd=.*$": ".param vdd=1.8",
+}
+
+
+def typical_header(text):
+    for pattern, replacement in TYPICAL.items():
+        text = re.sub(pattern, replacement, text, flags=re.MULTILINE)
+    return text
+
+
+def deck(label, header, body):
+    return "\n".join([
+        f"jullowpass count bench, {label}",
+        f".include {header}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'spice' / 'jullowpass.spice'}",
+        ".param code=8 cm_offset=0 supply_start=1 supply_ramp=1u",
+        f".include {ROOT / 'bench' / 'filter_fixture.spice'}",
+        "vsig sig 0 dc 0 ac 1",
+        body,
+        ".end",
+    ])
+
+
+AC = """
+vtm tm_src 0 0
+vkick kick_src 0 0
+.control
+set num_threads=1
+save outp outn
+ac dec 50 10 1meg
+let gain = db(v(outp)-v(outn))
+wrdata ac_{label}.txt gain
+.endc
+"""
+
+# The clock and test_mode have 10 ns edges. Every bridge into the RTL has
+# in_low equal to in_high, because an X between them is a second posedge.
+TRAN = f"""
+vclk clk 0 pulse(0 {{vdd}} 500n 10n 10n 490n 1u)
+vrst rst_src 0 pwl(0 0 5u 0 5.01u {{vdd}})
+vtm tm_src 0 pwl(0 0 {TM_RISE:g} 0 {TM_RISE + 10e-9:g} {{vdd}})
+xbuf_rst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
+abridge [clk rst_n tm comp] [dclk drst_n dtm dcomp] to_logic
+.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
+acontroller [dclk drst_n dtm dcomp] [dkick dsdo dvalid ddone] controller
+.model controller d_cosim simulation="ivlng" sim_args=["test_controller.vvp"]
+aback [dkick dsdo dvalid ddone] [kick_src sdo sdo_valid done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10n t_fall=10n
+csdo sdo 0 5f
+cvalid sdo_valid 0 5f
+cdone done 0 5f
+.control
+set num_threads=1
+save clk kick sdo sdo_valid done comp xdut.n2p xdut.n2n
+tran 20n {STOP:g} 0 100n
+wrdata tran_{{label}}.txt v(clk) v(kick) v(sdo) v(sdo_valid) v(done) v(comp) v(xdut.n2p)-v(xdut.n2n)
+.endc
+"""
+
+
+def crossings(time, trace, level, rising=True):
+    above = trace > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    share = (level - trace[index]) / (trace[index + 1] - trace[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def changes(time, trace, level):
+    return np.sort(np.concatenate([crossings(time, trace, level, True), crossings(time, trace, level, False)]))
+
+
+def measure(label, header):
+    run_deck(f"ac_{label}", deck(label, header, AC.replace("{label}", label)))
+    freq, (gain,) = read_wrdata(f"ac_{label}.txt", 1)
+    edge = passband_edge(freq, gain)
+
+    run_deck(f"tran_{label}", deck(label, header, TRAN.replace("{label}", label)))
+    time, (clock, kick, sdo, valid, done, comp, node2) = read_wrdata(f"tran_{label}.txt", 7)
+    vdd = clock.max()
+    half = vdd / 2
+
+    # kick length and frame length count RTL clock edges, so a doubled clock shows here
+    kick_rise, kick_fall = crossings(time, kick, half, True), crossings(time, kick, half, False)
+    valid_rise, valid_fall = crossings(time, valid, half, True), crossings(time, valid, half, False)
+    if not (kick_rise.size == 1 and kick_fall.size == 1 and valid_rise.size == 1 and valid_fall.size == 1):
+        raise MeasurementError(f"{label}: expected one kick and one frame, got {kick_rise.size} and {valid_rise.size}")
+    kick_us = (kick_fall[0] - kick_rise[0]) * 1e6
+    frame_us = (valid_fall[0] - valid_rise[0]) * 1e6
+    if abs(kick_us - KICK_CYCLES) > 0.05 or abs(frame_us - FRAME_BITS) > 0.05:
+        raise MeasurementError(f"{label}: kick {kick_us:.3f} us and frame {frame_us:.3f} us do not match the clock")
+
+    # read the frame at falling clock edges while sdo_valid is high
+    samples = [t for t in crossings(time, clock, half, False) if valid_rise[0] < t < valid_fall[0]]
+    if len(samples) != FRAME_BITS:
+        raise MeasurementError(f"{label}: frame holds {len(samples)} bits")
+    bits = [int(np.interp(t, time, sdo) > half) for t in samples]
+    count = int("".join(map(str, bits[:10])), 2)
+    span = int("".join(map(str, bits[10:])), 2)
+    if count < 2 or span == 0:
+        raise MeasurementError(f"{label}: the ring gave count {count} and span {span}")
+
+    # ring amplitude where the window opens and closes
+    comp_changes = changes(time, comp, half)
+    opened = comp_changes[comp_changes > kick_fall[0] + 30e-6][0]
+    closed = opened + 512 / CLOCK_HZ
+    period = 2 * span / (count - 1) / CLOCK_HZ
+    amplitude = {}
+    for name, at in (("start", opened), ("end", closed)):
+        near = (time >= at - period) & (time <= at)
+        amplitude[name] = 0.5 * np.ptp(node2[near]) * 1e3
+
+    oscillation = (count - 1) / (2 * span) * CLOCK_HZ
+    print(f"{label}: edge {edge / 1e3:.3f} kHz, count {count}, span {span}, ring {oscillation / 1e3:.3f} kHz, "
+          f"node 2 {amplitude['start']:.1f} mV at window start and {amplitude['end']:.1f} mV at its end, "
+          f"kick {kick_us:.3f} us, frame {frame_us:.3f} us")
+    return dict(edge=edge, count=count, span=span, oscillation=oscillation, kick=kick_us, frame=frame_us,
+                ring_start=amplitude["start"], ring_end=amplitude["end"])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    os.chdir(folder)
+    target = folder / "test_controller.vvp"
+    built = ROOT / "build" / "cosim" / "test_controller.vvp"
+    if not built.is_file():
+        raise MeasurementError("build/cosim/test_controller.vvp is missing; run make build")
+    if not target.exists():
+        target.symlink_to(built)
+
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    typical_path = folder / "typical_header.spice"
+    typical_path.write_text(typical_header(header.read_text()))
+
+    here = measure(os.environ.get("SIGNOFF_CORNER", "corner"), header)
+    if os.environ.get("SIGNOFF_CORNER") == "typical" and not os.environ.get("SIGNOFF_SEED"):
+        reference = here
+    else:
+        reference = measure("reference_typical", typical_path)
+
+    ratio = here["count"] / here["edge"]
+    ratio_typical = reference["count"] / reference["edge"]
+    emit(
+        count=here["count"],
+        span=here["span"],
+        oscillation_khz=here["oscillation"] / 1e3,
+        edge_khz=here["edge"] / 1e3,
+        ring_start_mv=here["ring_start"],
+        ring_end_mv=here["ring_end"],
+        kick_us=here["kick"],
+        frame_us=here["frame"],
+        ratio_deviation_pct=abs(percent(ratio, ratio_typical)),
+    )
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"count: {error}")

@@ -1,0 +1,17 @@
+jullowpass idle: supply current with test mode off, reference included
+.include spice/jullowpass.spice
+.param code=8 cm_offset=0 supply_start=1 supply_ramp=1u
+.include bench/filter_fixture.spice
+vtm tm_src 0 0
+vkick kick_src 0 0
+vsig sig 0 0
+
+.control
+set num_threads=1
+save vsupply#branch
+tran 0.2u 150u
+meas tran supply_avg avg vsupply#branch from=100u to=150u
+let idd_ua = -supply_avg*1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,43 @@
+"""Trim search at 27 C and 1.8 V, then the held code over supply and temperature."""
+
+from common import (
+    CROSSINGS, TARGET_HZ, corner, emit, load_filter, percent, response, set_conditions, trim_search,
+)
+from measure.response import attenuation_db, passband_edge, ripple_db, worst
+
+simulator = load_filter("vsig sig 0 dc 0 ac 1")
+code, edges = trim_search(simulator)
+for each in sorted(edges):
+    print(f"code {each:2d}: edge {edges[each] / 1e3:8.3f} kHz")
+
+# held code at the corner's own point and at the four crossings
+vdd, temp = corner()
+points = {f"{vdd}V_{temp}C": (vdd, temp)}
+points.update({f"{supply}V_{heat}C": (supply, heat) for supply, heat in CROSSINGS})
+drift, ripple, attenuation = {}, {}, {}
+for name, (supply, heat) in points.items():
+    set_conditions(simulator, supply, heat, code=code)
+    freq, gain = response(simulator)
+    edge = passband_edge(freq, gain)
+    drift[name] = abs(percent(edge, TARGET_HZ))
+    ripple[name] = ripple_db(freq, gain)
+    attenuation[name] = attenuation_db(freq, gain)
+    print(f"{name}: edge {edge / 1e3:.3f} kHz, ripple {ripple[name]:.3f} dB, "
+          f"attenuation {attenuation[name]:.2f} dB")
+
+below = percent(edges[code - 1], edges[code]) if code > 0 else 0.0
+above = percent(edges[code + 1], edges[code]) if code < 15 else 0.0
+worst_drift = worst(drift, "max")
+worst_ripple = worst(ripple, "max")
+worst_attenuation = worst(attenuation, "min")
+print(f"worst: drift at {worst_drift[0]}, ripple at {worst_ripple[0]}, "
+      f"attenuation at {worst_attenuation[0]}")
+emit(
+    trim_code=code,
+    edge_error_pct=abs(percent(edges[code], TARGET_HZ)),
+    edge_drift_pct=worst_drift[1],
+    ripple_db=worst_ripple[1],
+    attenuation_db=worst_attenuation[1],
+    step_below_pct=below,
+    step_above_pct=above,
+)

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had no part
+in it and who worked concrete failing cases through it by hand. A second
+reading of the plan and the specification added two more cases (S1 and S2).
+Each case below is kept with the fix that was made and the run or test that
+would fail if the fault came back. Figures quoted here name the run that made
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Series transmission gates that select the inputs of G_in and G_s sit in
+       their dead zone at slow_cold (common mode near 0.9 V). Their on
+       resistance of 0.4 to 6 MOhm moves with the signal, so HD3 reaches
+       -33 to -41 dBc and they add 114 nV/rtHz.
+     - serious
+     - No switch in the normal-mode signal path. Test mode turns a cell off by
+       pulling its own tail gates to vss and load gates to vdd through its en
+       pin.
+     - ``linearity`` at slow_cold. The transconductor bench measures Gm,
+       output current and output resistance with en high and low.
+   * - R2
+     - A switch shorting node 3 in test mode has about 19 kOhm on resistance at
+       slow_cold, which drops the resonator Q to about 6 and the count to
+       about 16 instead of 65.
+     - serious
+     - No node-3 short. G_23 and G_32 turn off in test mode, node 3 stays
+       damped by G_l and couples to node 1 only through the bridging
+       capacitors.
+     - ``count`` at every corner, with the ring amplitude at window start and
+       end.
+   * - R3
+     - A free-running 512-cycle window counts within one edge of the truth, so
+       quantisation alone takes up to 2.8% of the 3% count-ratio limit.
+     - serious
+     - The window opens on the first synchronised comparator change (one-sided
+       error of 1.5% at most), the span from the first to the last change is
+       reported too, and the kick is 0.5 uA.
+     - ``count`` at every corner. The controller testbench feeds 62, 78 and
+       102 kHz with several start phases and checks count and span exactly.
+   * - R4
+     - An adc_bridge outputs X between its thresholds, and Icarus takes 0 to X
+       and X to 1 each as a posedge, so every flip-flop is clocked twice a
+       period.
+     - serious
+     - Every bridge into the RTL has in_low equal to in_high (vdd/2).
+     - ``count`` checks one clock posedge per period inside the RTL and a
+       4.0 us kick on the analog side.
+   * - R5
+     - The CMFB loops had no dominant pole (about 0.3 pF of common-mode
+       capacitance per node), so their unity-gain frequency fell on the vcmfb
+       pole, and the vcmfb diode carried only the error current.
+     - serious
+     - At least 1 pF of grounded MIM on every output, degenerated DDA pairs, a
+       standing diode current at zero error, and margins taken with the other
+       loops closed.
+     - ``cmfb`` at every corner (55 deg or more), and the common-mode error of
+       each node with and without a 400 mVpp 90 kHz tone.
+   * - R6
+     - With no fixed part in the trim resistor a code step was about 11%
+       around code 8, so the residual after trim could reach 5.9%.
+     - serious
+     - Each resistor half is a fixed 35 kOhm plus 3.5, 7, 14 and 28 kOhm
+       segments, so steps near the used codes are 6% or less.
+     - ``trim`` at every corner prints the chosen code and the step on each
+       side.
+   * - R7
+     - The ring decays to 33 to 41 mV by the window's end while the node-2
+       offset under mismatch reaches 47 mV (3 sigma), so the comparator can
+       stop toggling early.
+     - moderate
+     - Only G_21 sets node 2's offset in test mode and the kick is
+       differential. The ring at window end is budgeted against offsets plus
+       hysteresis.
+     - ``count`` prints the ring amplitude at window start and end.
+   * - R8
+     - G_in's tails lose headroom when the input common mode is 50 mV below
+       vcm, giving HD3 of -39 to -43 dBc at slow_cold.
+     - moderate
+     - vcm is an input-device Vgs with body effect plus 0.30 V at slow_cold,
+       and the linearity bench also runs 50 mV low.
+     - ``linearity`` at every corner, both common-mode cases.
+   * - R9
+     - 160 nV/rtHz per cell cannot be reached at fast_hot with 3 uA per side.
+     - moderate
+     - The noise budget is set per contributor, with the output expected near
+       115 uV.
+     - ``noise`` at every corner, with each device's share printed.

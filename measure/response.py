@@ -1,0 +1,80 @@
+"""Passband edge, ripple and attenuation of a lowpass magnitude response."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A response or waveform that cannot be measured."""
+
+
+def checked_response(freq, gain_db):
+    freq = np.asarray(freq, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if freq.ndim != 1 or freq.shape != gain_db.shape:
+        raise MeasurementError("frequency and gain differ in shape")
+    if freq.size < 3:
+        raise MeasurementError("too few points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain_db))):
+        raise MeasurementError("response holds a non-finite value")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequency must be positive and rising")
+    return freq, gain_db
+
+
+def dc_gain_db(freq, gain_db, dc_limit=100.0):
+    freq, gain_db = checked_response(freq, gain_db)
+    if freq[0] > dc_limit:
+        raise MeasurementError(f"response starts at {freq[0]:g} Hz, above {dc_limit:g} Hz")
+    return float(gain_db[0])
+
+
+def passband_edge(freq, gain_db, tolerance_db=0.5):
+    """Highest frequency at which the gain is within tolerance_db of the DC gain."""
+    freq, gain_db = checked_response(freq, gain_db)
+    deviation = np.abs(gain_db - dc_gain_db(freq, gain_db))
+    inside = np.nonzero(deviation <= tolerance_db)[0]
+    last = inside[-1]
+    if last == freq.size - 1:
+        raise MeasurementError("the gain never leaves the passband")
+
+    # interpolate the crossing on a log frequency axis
+    d0, d1 = deviation[last], deviation[last + 1]
+    share = (tolerance_db - d0) / (d1 - d0)
+    log_f = np.log(freq[last]) + share * (np.log(freq[last + 1]) - np.log(freq[last]))
+    return float(np.exp(log_f))
+
+
+def band(freq, gain_db, low, high):
+    freq, gain_db = checked_response(freq, gain_db)
+    if freq[0] > low * 1.0001 or freq[-1] < high * 0.9999:
+        raise MeasurementError(f"response does not cover {low:g} to {high:g} Hz")
+    inside = (freq >= low * 0.9999) & (freq <= high * 1.0001)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"too few points from {low:g} to {high:g} Hz")
+    return gain_db[inside]
+
+
+def ripple_db(freq, gain_db, low=1.0, high=80e3):
+    """Peak-to-peak gain from low to high."""
+    passband = band(freq, gain_db, low, high)
+    return float(passband.max() - passband.min())
+
+
+def attenuation_db(freq, gain_db, stop=300e3, high=20e6):
+    """DC gain less the largest gain from stop to high."""
+    stopband = band(freq, gain_db, stop, high)
+    return float(dc_gain_db(freq, gain_db) - stopband.max())
+
+
+def worst(values, sense):
+    """The worst of named values: sense 'max' picks the largest, 'min' the smallest."""
+    if not values:
+        raise MeasurementError("no values to pick from")
+    for name, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise MeasurementError(f"value {name} is missing")
+    pick = max if sense == "max" else min if sense == "min" else None
+    if pick is None:
+        raise MeasurementError(f"unknown sense {sense!r}")
+    name = pick(values, key=values.get)
+    return name, values[name]

@@ -1,0 +1,103 @@
+# Test mode: comparator, kick source and controller
+
+In test mode the first resonator of the ladder rings as an oscillator at about 0.78 times the passband edge. The kick source starts the ring, the comparator squares node 2, and test_controller counts the comparator's changes over 512 cycles of the 1 MHz clock and shifts the result out. The count tracks the passband edge because both are set by the same Gm/C ratio.
+
+## Sequence
+
+When test_mode rises, the controller asserts kick for exactly 4 clock cycles, so kick_source drives 0.5 uA into outp and out of outn of node 1 for 4 us. That is 2.0 pC, or about 126 mV across the 15.9 pF of node 1. The controller then waits 32 cycles and arms itself. The window opens on the first change of the synchronised comparator output, so the count can only fall short of the truth, never exceed it. Every change in the following 512 cycles is counted (the opening change counts as one), and the span from the first to the last counted change is kept in cycles. After the window closes the controller sends the count and then the span, and holds done until test_mode falls.
+
+A tester takes the ring frequency as
+
+    f_osc = (count - 1) / (2 x span) x f_clk
+
+which resolves about 0.2%. The count alone resolves about 1.3% at typical (80 changes).
+
+If no change arrives within 512 cycles of arming (a dead ring, or a comparator stuck at either level), the controller sends count 0 and span 0, so a tester never hangs. If test_mode falls before the frame is sent, the test is dropped with no frame and no done.
+
+## test_controller
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 1 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| test_mode | in | starts a test on its rising edge, two-flop synchroniser |
+| comp | in | comparator output, two-flop synchroniser |
+| kick | out | high for 4 cycles at the start of a test |
+| sdo | out | serial result, MSB first |
+| sdo_valid | out | high for the 20 cycles of the frame |
+| done | out | high from the end of the frame until test_mode falls |
+
+The frame is 20 bits: count[9:0] then span[9:0]. Both are 10 bits. The count saturates at 1023, although a 512-cycle window cannot hold more than 512 synchronised changes. Every output is a flip-flop that resets to 0.
+
+The latencies below are the ones the testbench checks. Edge p is the first clock edge that samples test_mode high, and edge m0 the first that samples the opening comparator change.
+
+| Event | Clock edges |
+|---|---|
+| kick high | after p+2 to p+5 |
+| changes that can open the window | sampled at p+37 to p+548 |
+| changes counted | sampled at m0 to m0+511 |
+| sdo_valid high | after m0+514 to m0+533 (timeout: p+551 to p+570) |
+| done high | from the edge after the frame until 2 edges after test_mode is sampled low |
+
+The testbench (tests/rtl/test_controller_tb.sv, run by tests/rtl/run_bench.sh) drives square waves at 62, 78 and 102 kHz with seeded start phases and compares count and span with values it computes from the toggle times and the window rule above. It also covers the window edges (a change on the last counted cycle and one cycle past it), a change on every cycle, changes during the wait, timeouts with the comparator stuck low, stuck high, or ringing only during the wait, a ring that dies in the window, test_mode falling while counting, reset while counting, and reset with unknown inputs. It counts unknown outputs on every clock edge after the first reset. The last run printed `unknown_outputs = 0`, `failures = 0` and `33 passed, 0 failed`. We also ran it against ten single-line changes of the RTL (window, wait and kick length, the first change not counted, span off by one, one synchroniser stage, rising changes only, a 19-bit frame, LSB first, done not reset) and every one failed the bench.
+
+## Co-simulation in ngspice
+
+The whole-circuit bench runs the RTL inside ngspice through the XSPICE d_cosim model with Icarus. rtl/build_cosim.sh compiles the object to build/cosim/test_controller.vvp, which must exist before the decks run. ngspice loads ivlng.so, ivlng.vpi and libvvp.so from its own library folder (/usr/local/lib/ngspice here), and the script stops if they are missing. A deck references the object relative to the project root:
+
+    abridge [clk rst_n tm comp] [dclk drst_n dtm dcomp] to_logic
+    .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+    acontroller [dclk drst_n dtm dcomp] [dkick dsdo dvalid ddone] controller
+    .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/test_controller.vvp"]
+    aback [dkick dsdo dvalid ddone] [kick sdo sdo_valid done] to_analog
+    .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+The d_cosim inputs and outputs follow the order of the module's input and output ports. Every bridge into the RTL must have in_low equal to in_high. With a band between them the bridge outputs X during each edge, Icarus takes both 0 to X and X to 1 as a posedge, and every flip-flop is clocked twice a period. We ran the check deck with in_low = 0.18 V and in_high = 1.62 V to confirm this: kick lasted 2 us instead of 4 us and the frame was garbled. tests/rtl/cosim_check.sh runs tests/rtl/cosim_check.sp with a 78 kHz square wave and expects a 4 us kick, a 20 us frame, count 80 and span 506 (it passed).
+
+## comparator
+
+The comparator is a continuous-time two-stage circuit. An nfet_01v8 pair (W=8, L=2, on two N-unit tails, 1.5 uA) drives a pfet mirror load (W=8, L=4). A pfet gain stage with an N-unit sink and a static inverter follow. Out is high when inp is above inn.
+
+Hysteresis comes from current steering. A current of about 1/9 of an N unit is drawn from whichever first-stage node holds the present decision, selected by out and its complement. The input must then overcome that current before the output can change. The hysteresis is set by a current ratio and the pair's gm, so it tracks temperature roughly as nVt. The positive feedback through the steering switches also gives clean output edges of 1 to 5 ns from a slow sine.
+
+While tm is low, vbq is at vss, so every bias current is off. Two pfets on tm pull the first-stage output and the gain-stage output to vdd, so the gain stage is off, out is held low and no node floats. The output inverter uses L = 0.5 because its pfet is the one device that sees the full supply while off, and at fast_hot a minimum-length pfet there leaked 21 nA. The inputs are gates only. The input capacitance seen by a differential source is about 17 fF with tm high and 15 fF with tm low, against 10.6 pF on node 2.
+
+Results from schematic runs, with vbq made by 0.75 uA into a diode N unit and 2.5 fF of load on out. Delay is for a step from -20 mV to +20 mV and back. Supply currents exclude the vbq reference.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Trip points (mV) | +5.1, -4.7 | +4.7, -3.7 | +5.9, -5.5 |
+| Hysteresis (mV) | 9.8 | 8.4 | 11.4 |
+| Systematic offset (mV) | 0.24 | 0.52 | 0.19 |
+| Delay, rising and falling out (ns) | 115, 166 | 69, 160 | 185, 180 |
+| Current, out high and out low (uA) | 1.55, 2.35 | 1.54, 2.33 | 1.57, 2.37 |
+| Current with tm low (pA) | 18 | 15 | 38 |
+
+Over 16 mismatch samples at typical (the kit's tt_mm section, seeds 1 to 16), the offset had a mean of 0.65 mV, a standard deviation of 1.8 mV and a largest magnitude of 4.1 mV, and the hysteresis had a standard deviation of 0.25 mV.
+
+At every corner we also drove sines at 60 kHz with 20 mV peak differential and 105 kHz with 300 mV peak, with the common mode at 0.95, 1.0 and 1.05 V. Every run gave exactly one output edge per zero crossing. The output lags each crossing by the hysteresis over the input slope plus the delay, from about 100 ns at 300 mV to 800 ns at 20 mV. The lag is the same on every edge of a steady ring, so it cancels in the span. As the ring decays by up to 3.5 times over the window the lag grows by about 170 ns, which shifts the frequency read from the span by less than 0.05%.
+
+## kick_source
+
+Two nfet_01v8 copies of two thirds of an N unit (W=2.87, L=4) on vbk make 0.5 uA each. One sinks from outn through an nfet switch on kick. The other feeds a pfet diode (W=2, L=1) that a matching pfet mirrors into outp. The pfet side is switched at its gate, since a series pfet switch sitting near 1 V would have almost no gate drive at 1.62 V and 0 C. With kick low, a pfet pulls the mirror gate to vdd and the reference branch is cut, so the cell draws no current and both outputs see only an off drain. With tm low, vbk is at vss and nothing conducts.
+
+Results from schematic runs with outp and outn held by sources. The kick was 4 us long with 1 ns edges.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Into outp, out of outn, outputs at 1.0 V (uA) | 0.498, 0.507 | 0.478, 0.491 | 0.518, 0.517 |
+| Largest change of either current, outputs 0.9 to 1.1 V (nA) | 3 | 4 | 6 |
+| Differential charge per kick (pC) | 2.02 | 1.94 | 2.08 |
+| Common-mode charge per kick (fC) | -25 | -35 | -5 |
+| Supply current during the kick (uA) | 1.00 | 0.96 | 1.04 |
+| Output and supply leakage, kick low or tm low (nA) | under 0.2 | under 0.2 | under 0.2 |
+
+The common-mode charge is about 1% of the differential charge and is absorbed by the CMFB loop of node 1.
+
+## Crossings
+
+Both cells were also run once at the crossings of process with supply and temperature (ss at 1.62 V, 70 C and at 1.98 V, 70 C, and ff at 1.62 V, 0 C and at 1.98 V, 0 C). The comparator's hysteresis stayed between 9.7 and 10.2 mV, its systematic offset under 0.7 mV and its delay under 190 ns. With its outputs at 1.1 V, the kick source gave between 0.487 and 0.517 uA on either side, with at most 47 fC of common-mode charge per kick.
+
+## What was not run
+
+Neither analog cell has been simulated inside the whole filter yet, and the ring amplitude, count and span at the three corners are still to come from the whole-circuit count bench. The comparator's offset was sampled at typical only. None of the runs above includes layout parasitics beyond the estimated wire loads in each cell.

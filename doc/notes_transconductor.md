@@ -1,0 +1,67 @@
+# Transconductor and capacitor array
+
+## Transconductor
+
+The cell is an nfet_01v8 pair (W=20 L=1) with split tails and a res_high_po degeneration resistor R between the two sources. Each tail is three N units on vbn and one on vcmfb, and each load is four P units on vbp under a W=10 L=1 wide-swing cascode on vbc, so each side carries 3.0 uA. The input of one side pulls current from the opposite output, so a positive differential input raises outp and the cell delivers Gm (v(inp) - v(inn)) into outp.
+
+Each input device has an nfet cascode (W=10 L=0.5) between its drain and the output. Without it the cell's DC gain equals the input device's own gm/gds, which is about 160 for nfet_01v8 at these lengths and currents (L=4 still gives only 280), far short of the 400 that test mode needs. The cascode gate is made inside the cell. A pfet follower (W=5 L=2, body on its source) sits on the midpoint of R, which carries the source common mode, and a P unit at twice its length (W=5 L=4, about 0.33 uA) feeds it from load_gate. The cascode sources therefore sit one pfet Vgs minus one nfet Vgs above the input sources, about 0.25 V, and follow the input common mode and the corner. This costs about 0.33 uA per cell.
+
+The degeneration is made of one unit resistor (w=0.69 l=6.26, about 3.47 kOhm including its head), so the binary weights hold with the head resistance included. Each half is six fixed units at the source end followed by segments of 8, 4, 2 and 1 units for t3 to t0, with the smallest segment next to the midpoint. The segments near the midpoint see the least signal, which keeps the switch resistance out of the distortion. An nfet_01v8 switch (L=0.5, W of 1, 2, 4 and 8 um) shorts each segment whose bit is low, so its Ron stays near a tenth of the segment at every code. The switches are driven from four small inverters inside the cell.
+
+R at code 8 is about 100 kOhm rather than 126 kOhm. The input pair's body effect makes the source follow the gate by only about 1/(1 + gmb/gm), so Gm = 1/(R (1 + gmb/gm) + 2/gm). We sized R for Gm = 6.60 uS at code 8, typical, which keeps the linear range I R (1 + gmb/gm) near the planned 0.38 V. Code 0 gives Gm +64% and code 15 gives -25%.
+
+Two anti-parallel nfet_01v8 capacitors (W=4 L=0.5) across R provide the excess-phase compensation. They sit at 0 V, in depletion. The lag in this cell comes from the input cascode sources (drain_p, drain_n) and from Cgs, and the capacitor lead cancels it at typical. Capacitance from the sources to ground gives lead as well, so the compensation was sized on the bench rather than from a pole estimate.
+
+With en low, the local tail gates and the cascode gate go to vss and the load gates to vdd. vbn and vcmfb reach the cell through nfet pass devices, and vbp through a transmission gate because it sits near mid-supply. No switch is in the signal path.
+
+## Cell results
+
+These come from bench/transconductor.sp on the schematic. The corner runs used ss with res and cap high at 1.62 V and 0 C, and ff with res and cap low at 1.98 V and 70 C, with vcm = 1.0 V. Excess phase is the phase lag of the short-circuit transadmittance at 100 kHz, which is the term that enters the resonator's damping next to 1/A. A negative value is a lead.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| gm_us (code 8) | 6.60 | 6.14 | 7.08 |
+| gm_code0_us | 10.83 | 10.17 | 11.23 |
+| gm_code15_us | 4.93 | 4.56 | 5.35 |
+| rout_mohm (differential) | 1013 | 994 | 890 |
+| dc_gain | 6690 | 6100 | 6290 |
+| excess_phase_mrad | -0.04 | -0.35 | 0.28 |
+| excess_phase_uncomp_mrad | 0.37 | 0.12 | 0.62 |
+| idd_ua | 6.33 | 6.33 | 6.38 |
+| gm_off_us | 5e-13 | 6e-14 | 7e-12 |
+| iout_off_na | 0.003 | 0.003 | 0.005 |
+| rout_off_mohm | 8.3e5 | 2.9e5 | 4.9e5 |
+| idd_off_na | 0.26 | 0.02 | 21 |
+| cin_ff (per side) | 50.6 | 49.3 | 52.7 |
+| cout_ff (per side) | 17.5 | 18.7 | 16.4 |
+
+The headroom case puts the input common mode 50 mV low with a 0.1 V trough on one side (and 50 mV high with a 0.1 V peak), and holds the outputs at vcm +- 0.1 V. The margins below are Vds - Vdsat at slow_cold, read from the devices in a development copy of the bench. The committed bench prints the least Vds of each group instead, because device names are not stable under sign-off.
+
+| Device group | vcm 0.95 V | vcm 1.00 V | vcm 1.05 V |
+|---|---|---|---|
+| tail | 108 mV | 149 mV | 190 mV |
+| input | 199 mV | 192 mV | 184 mV |
+| input cascode | 113 mV | 127 mV | 143 mV |
+| P unit | 153 mV | 153 mV | 152 mV |
+| load cascode | 225 mV | 176 mV | 126 mV |
+
+The least margin at fast_hot is 88 mV (input cascode, vcm 0.95 V). Note that the P unit margin depends on vbc, which the bench makes from its own diode (pfet W=1 L=8 at 0.75 uA, about Vdsat + 150 mV).
+
+## Capacitor array
+
+Each node's differential capacitance is c_n Gm / (2 pi 100 kHz) with Gm = 6.60 uS. Half of every grounded capacitance on a node counts towards it: the 1 pF grounded MIM per output, the bottom-plate estimate, the transconductor inputs and outputs on the node (50.6 fF and 17.5 fF per side each), and on node 3 the 1 pF output load. The floating capacitors make up the rest, each split into anti-parallel halves.
+
+| Node | Target (differential) | Floating | Devices | Cells per side | Bottom plate per side |
+|---|---|---|---|---|---|
+| 1 | 15.94 pF | 15.32 pF | 2 x 5 of 27.53 um | 154 fF (3 outputs, 2 inputs) | 81.8 fF |
+| 2 | 10.64 pF | 10.05 pF | 2 x 3 of 28.79 um | 136 fF (2 outputs, 2 inputs) | 46.0 fF |
+| 3 | 15.94 pF | 14.83 pF | 2 x 5 of 27.08 um | 136 fF (2 outputs, 2 inputs) | 79.9 fF |
+| bridge | 1.08 pF | 2.15 pF per side | 2 x 2 of 23.05 um | | |
+
+The grounded MIM is one 22.21 um device (1.00 pF) per output, with its bottom plate on vss. The bottom-plate estimate takes each met3 plate 0.2 um larger than its MIM, at Magic's met3-to-substrate figures (12.37 aF/um2 and 40.99 aF/um). The input capacitance of the cmfb amplifiers, the comparator and the kick source is not counted, and will lower the edge slightly.
+
+A development ladder (seven transconductors, this array, ideal common-mode loops on vcmfb) was run in AC at code 8. It gave an edge of 100.2 kHz, DC gain -6.03 dB, ripple 0.50 dB and attenuation 40.0 dB at typical. At 27 C and 1.8 V, the ss corner with res and cap high lands between codes 4 (102.1 kHz) and 5 (95.9 kHz), and the ff corner with res and cap low between codes 13 (102.2 kHz) and 14 (98.5 kHz). The Gm step near code 4 is 6.2 to 6.6%, slightly above the planned 6%.
+
+## Not run
+
+Noise, distortion, mismatch and transient runs of the cell were not run. The whole-filter figures above come from a development ladder with ideal common-mode loops, not from the project's benches.
