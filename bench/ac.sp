@@ -25,7 +25,7 @@ tran 0.1u 500u
 let vout = v(outp)-v(outn)
 meas tran out_max max vout from=300u to=500u
 meas tran out_min min vout from=300u to=500u
-let tone_gain_db = db((out_max-out_min)/0.8)
+let tone_gain_db = db((out_max-out_min)/0.4)
 print tone_gain_db
 .endc
 .end

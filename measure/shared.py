@@ -84,15 +84,23 @@ class Ngspice:
         self.lib.ngSpice_Command(text.encode())
         self.check(text)
 
-    def vector_names(self, plot):
-        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
-        names = self.lib.ngSpice_AllVecs(plot.encode())
+    @staticmethod
+    def _strings(array):
         found = []
         index = 0
-        while names and names[index]:
-            found.append(names[index].decode())
+        while array and array[index]:
+            found.append(array[index].decode())
             index += 1
         return found
+
+    def plot_names(self):
+        """Every plot, newest first."""
+        self.lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
+        return self._strings(self.lib.ngSpice_AllPlots())
+
+    def vector_names(self, plot):
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        return self._strings(self.lib.ngSpice_AllVecs(plot.encode()))
 
     def vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())

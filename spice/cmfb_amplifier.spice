@@ -1,0 +1,57 @@
+* jullowpass common-mode feedback amplifier
+
+.subckt cmfb_amplifier vdd vss outp outn vcm vbn vcmfb
+
+* pair A, outp against vcm
+* Each 140k half keeps the pair linear for a 0.1 V peak on one output, with
+* the tail at half an N unit.
+Xsense_a vdd outp source_sa vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xref_a vcmfb vcm source_ra vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegen_sa source_sa tail_a vss sky130_fd_pr__res_high_po w=0.35 l=150
+Xdegen_ra source_ra tail_a vss sky130_fd_pr__res_high_po w=0.35 l=150
+Xtail_a1 tail_a vbn tail_a_mid vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_a2 tail_a_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pair B, outn against vcm
+Xsense_b vdd outn source_sb vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xref_b vcmfb vcm source_rb vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdegen_sb source_sb tail_b vss sky130_fd_pr__res_high_po w=0.35 l=150
+Xdegen_rb source_rb tail_b vss sky130_fd_pr__res_high_po w=0.35 l=150
+Xtail_b1 tail_b vbn tail_b_mid vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_b2 tail_b_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos reference, half an N unit
+* The cascode on vcm holds the sink near the pair tails' Vds, so the source
+* below and the two tails stay in ratio at every supply.
+Xpref_cascode pref vcm pref_sink vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xpref_sink1 pref_sink vbn pref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpref_sink2 pref_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpref_diode pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* standing source into vcmfb, three times the reference
+* At zero error the vcm side of both pairs takes 0.375 uA of this 1.125 uA and
+* leaves 0.75 uA for the diode. The vcm side rather than the output side is
+* subtracted so that a rising common mode raises vcmfb.
+Xsource1 vcmfb pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsource2 vcmfb pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsource3 vcmfb pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* vcmfb diode
+* The N unit sits under a quarter-size input device on vcm, so it runs at the
+* tails' Vds like the CMFB units it drives. As a plain diode at 0.6 V it needed
+* 2% more current than they did, worth 10 mV of common-mode error.
+Xdiode_replica vcmfb vcm diode_drain vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xdiode diode_drain vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+Cwire_outp outp vss 2f
+Cwire_outn outn vss 2f
+Cwire_vcm vcm vss 2f
+Cwire_vcmfb vcmfb vss 4f
+Cwire_pref pref vss 2f
+Cwire_source_sa source_sa vss 3f
+Cwire_source_ra source_ra vss 3f
+Cwire_source_sb source_sb vss 3f
+Cwire_source_rb source_rb vss 3f
+
+.ends cmfb_amplifier
