@@ -20,6 +20,8 @@ CODES = range(16)
 # the crossings of the supply and temperature ranges
 CROSSINGS = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
 
+FILTER = "xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp jullowpass"
+
 
 def corner():
     """The corner's own supply and temperature, from the sign-off environment."""
@@ -29,7 +31,7 @@ def corner():
         raise MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be set") from None
 
 
-def load_filter(signal, code=8, cm_offset=0.0):
+def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
     """The filter in its fixture, driven by `signal` (a source line for node sig)."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -44,7 +46,9 @@ def load_filter(signal, code=8, cm_offset=0.0):
         f".param code={code} cm_offset={cm_offset}",
         ".param supply_start=1 supply_ramp=1u",
         f".include {ROOT / 'bench' / 'filter_fixture.spice'}",
-        "vtm tm_src 0 0",
+        *dut.splitlines(),
+        ".param tm_high=0",
+        "vtm tm_src 0 {vdd*tm_high}",
         "vkick kick_src 0 0",
         *signal.splitlines(),
     ]

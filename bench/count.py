@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import ROOT, emit, percent
+from common import FILTER, ROOT, emit, percent
 from measure.response import MeasurementError, passband_edge
 from measure.spice import read_wrdata, run_deck
 
@@ -43,6 +43,7 @@ def deck(label, header, body):
         f".include {ROOT / 'spice' / 'jullowpass.spice'}",
         ".param code=8 cm_offset=0 supply_start=1 supply_ramp=1u",
         f".include {ROOT / 'bench' / 'filter_fixture.spice'}",
+        FILTER,
         "vsig sig 0 dc 0 ac 1",
         body,
         ".end",

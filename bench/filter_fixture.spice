@@ -1,6 +1,6 @@
 * Whole-filter test fixture, included by every filter bench
 *
-* A deck sets code, cm_offset, supply_start and supply_ramp with .param, and
+* A deck places the filter (xdut), sets code, cm_offset, supply_start and supply_ramp with .param, and
 * drives node sig (the differential input), tm_src and kick_src with its own
 * sources. The supply starts at supply_start times vdd.
 
@@ -13,7 +13,6 @@
 vsupply vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 iref vdd iref 1u
 
-xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp jullowpass
 
 * input common mode from vcm through a follower, signal through 10 kOhm per side
 ecm cm_follow 0 vcm 0 1
