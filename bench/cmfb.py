@@ -12,9 +12,14 @@ STEP_AT = 10e-6
 STEP_AMPS = 0.2e-6
 STEP_STOP = 40e-6
 
-# the core with its CMFB amplifiers outside, a probe in each vcmfb net
+# The core with its CMFB amplifiers outside, a probe in each vcmfb net. With
+# four cells off, test mode has no DC damping between nodes 1 and 2, and an
+# operating point from a cold start can land in a latched state with the
+# outputs in triode. The nodeset starts the solver from balanced nodes, as
+# test mode starts from normal mode in use.
 DUT = "\n".join(
-    ["xcore vdd 0 iref inp inn n1p n1n n2p n2n outp outn vcm t0 t1 t2 t3 tm kick comp vbn"
+    [".nodeset " + " ".join(f"v({net})=0.93" for pair in NODES.values() for net in pair)]
+    + ["xcore vdd 0 iref inp inn n1p n1n n2p n2n outp outn vcm t0 t1 t2 t3 tm kick comp vbn"
      " cmfb_gate1 cmfb_gate2 cmfb_gate3 jullowpass_core"]
     + [f"xcmfb{k} vdd 0 {p} {n} vcm vbn cmfb_out{k} cmfb_amplifier\n"
        f"vprobe{k} cmfb_out{k} cmfb_gate{k} dc 0 ac 0\n"

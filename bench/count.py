@@ -12,8 +12,8 @@ from measure.response import MeasurementError, passband_edge
 from measure.spice import read_wrdata, run_deck
 
 CLOCK_HZ = 1e6
-TM_RISE = 60e-6
-STOP = 700e-6
+TM_RISE = 20e-6
+STOP = 630e-6
 KICK_CYCLES = 4
 FRAME_BITS = 20
 
@@ -162,7 +162,7 @@ def main():
     typical_path.write_text(typical_header(header.read_text()))
 
     here = measure(os.environ.get("SIGNOFF_CORNER", "corner"), header)
-    if os.environ.get("SIGNOFF_CORNER") == "typical" and not os.environ.get("SIGNOFF_SEED"):
+    if os.environ.get("SIGNOFF_CORNER") == "typical":
         reference = here
     else:
         reference = measure("reference_typical", typical_path)

@@ -1,0 +1,115 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix.
+Figures name the run that showed them.
+
+Transconductor
+--------------
+
+Cell gain of 158.
+   The cell's DC gain was the input device's own gm/gds, about 160 at these
+   lengths and currents, and even L=4 reached only 280, against the 400 that
+   test mode needs. We added an nfet cascode (W=10 L=0.5) on each input
+   device, biased by a pfet follower on the midpoint of R. The cell bench now
+   gives a DC gain of about 6700 at typical.
+
+Gm of 5.55 uS at 126 kOhm.
+   Body effect makes the sources follow the gates by only 1/(1 + gmb/gm), so
+   the resistor counts about 1.2 times, and 2/gm adds on top. R at code 8 was
+   cut to about 100 kOhm, which gives 6.60 uS at typical.
+
+Compensation that only added lead.
+   On the plain pair the capacitor across R had no lag to cancel. The lag of
+   the cascoded cell sits at the cascode sources, and two anti-parallel nfet
+   capacitors (W=4 L=0.5) cancel it at typical (0.37 mrad without them,
+   -0.04 mrad with them, cell bench at typical).
+
+Input device margin of 31 mV at fast_hot.
+   The first follower (W=10 L=1) put the cascode gate too low. A W=5 L=2
+   follower splits the spare headroom between input device and cascode.
+
+Trim range too low at fast_hot.
+   With nine fixed resistor units the ff corner at 27 C needed code 15. Six
+   fixed units leave codes on both sides of the typical and fast corners.
+
+An instance with m=0.
+   ngspice stops on m=0 on a kit device, so the cell bench's uncompensated
+   copy shrinks its compensation devices with alter m=1e-9.
+
+Bias generator and CMFB amplifier
+---------------------------------
+
+Tails starved at fast_hot with a resistor-drop vcm.
+   A resistor drop on the reference current falls about 20% from slow_cold
+   to fast_hot. vcm is now the Vgs of a long nfet (W=0.6 L=12) in strong
+   inversion, which stays 0.30 to 0.32 V above the input device's Vgs.
+
+Common-mode error of 80 mV.
+   The first degeneration resistor was about four times too long (820 kOhm
+   per side). It was recomputed.
+
+Common-mode error of 42 mV.
+   The vbn and vcmfb diodes sat at 0.6 V of Vds while the tails sat at 0.3 V,
+   so channel-length modulation left the tails 2% short. Each diode now has
+   a quarter-size input-device replica above it, which holds its drain near
+   0.3 V.
+
+Systematic error of 8 mV at fast_hot.
+   The pair and mirror drains sit about 1 V apart, and 2 um devices showed
+   it. Both are now 4 um long.
+
+A -238 mV error from scaled devices.
+   Wider and longer copies of the units (W8 L8, W10 L8) and series composites
+   did not scale as expected, because the kit's bins and body effect differ.
+   Only parallel copies of the real units are used.
+
+Common-mode spread of 62 mV (one sigma).
+   One P unit and one N unit in the bias generator set the tail-to-load ratio
+   of every cell. Three vbn branches and lower DDA degeneration brought the
+   spread to 25 mV in a 16-sample run of a one-node testbench at typical.
+   This is still more than we would like. The whole-filter trim bench with
+   eight mismatch samples at typical meets its rows (see the README), but the
+   node common modes under mismatch at the other corners have not been run.
+
+Test mode
+---------
+
+Comparator offset sigma of 2.3 mV.
+   The pfet mirror loads were small. W=8 L=4 brought it to 1.8 mV.
+
+Comparator delay of 300 to 520 ns.
+   A large gain-stage gate loaded the first stage. W=4 L=2 brought the delay
+   to 69 to 185 ns.
+
+Comparator leakage of 21 nA with tm low at fast_hot.
+   A minimum-length output pfet leaked. L=0.5 brought it to 38 pA.
+
+Kick of 0.465 uA.
+   A two-thirds mirror ratio fell short. The sink is W=2.87 instead of 2.67.
+
+Unknown outputs flagged on every cycle.
+   Icarus 13 returns 1 for $isunknown of a concatenation. The testbench uses
+   a reduction XOR instead.
+
+Bridges with a threshold band.
+   With in_low and in_high apart, the bridge outputs X during each edge and
+   Icarus clocks every flip-flop twice. The kick lasted 2 us and the frame
+   was garbled. Every bridge into the RTL has in_low equal to in_high.
+
+Benches
+-------
+
+Tone gain 6 dB low.
+   The ac bench divided the output swing by 0.8 V instead of the 0.4 Vpp
+   input. Fixed before the first whole run.
+
+Negative loop gain on node 2.
+   The CMFB bench read T of about -300 at DC on node 2. The three
+   common-mode loops couple through the cells' input common mode. G_s and
+   G_l take their inputs from their own node, which lowers the loop gain of
+   nodes 1 and 3 to 32 and 21, and node 2's common mode with its own loop
+   opened is then unstable on its own. The margin is taken as 180 degrees
+   less the wrapped phase at the unity crossing, and the bench also steps the
+   common-mode current of each node with every loop closed (6.4% overshoot at
+   most, cmfb bench at typical).
