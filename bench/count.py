@@ -35,7 +35,7 @@ def typical_header(text):
     return text
 
 
-def deck(label, header, body):
+def deck(label, header, body, held_input=0.0):
     return "\n".join([
         f"jullowpass count bench, {label}",
         f".include {header}",
@@ -44,7 +44,7 @@ def deck(label, header, body):
         ".param code=8 cm_offset=0 supply_start=1 supply_ramp=1u",
         f".include {ROOT / 'bench' / 'filter_fixture.spice'}",
         FILTER,
-        "vsig sig 0 dc 0 ac 1",
+        f"vsig sig 0 dc {held_input:g} ac 1",
         body,
         ".end",
     ])
@@ -99,12 +99,12 @@ def changes(time, trace, level):
     return np.sort(np.concatenate([crossings(time, trace, level, True), crossings(time, trace, level, False)]))
 
 
-def measure(label, header):
+def measure(label, header, held_input=0.0):
     run_deck(f"ac_{label}", deck(label, header, AC.replace("{label}", label)))
     freq, (gain,) = read_wrdata(f"ac_{label}.txt", 1)
     edge = passband_edge(freq, gain)
 
-    run_deck(f"tran_{label}", deck(label, header, TRAN.replace("{label}", label)))
+    run_deck(f"tran_{label}", deck(label, header, TRAN.replace("{label}", label), held_input))
     time, (clock, kick, sdo, valid, done, comp, node2) = read_wrdata(f"tran_{label}.txt", 7)
     vdd = clock.max()
     half = vdd / 2
@@ -127,7 +127,9 @@ def measure(label, header):
     count = int("".join(map(str, bits[:10])), 2)
     span = int("".join(map(str, bits[10:])), 2)
     if count < 2 or span == 0:
-        raise MeasurementError(f"{label}: the ring gave count {count} and span {span}")
+        print(f"{label}: the ring gave count {count} and span {span}, kick {kick_us:.3f} us, frame {frame_us:.3f} us")
+        return dict(edge=edge, count=count, span=span, oscillation=0.0, kick=kick_us, frame=frame_us,
+                    ring_start=0.0, ring_end=0.0)
 
     # ring amplitude where the window opens and closes
     comp_changes = changes(time, comp, half)
@@ -148,6 +150,7 @@ def measure(label, header):
 
 
 def main():
+    held_input = float(sys.argv[sys.argv.index("--input") + 1]) if "--input" in sys.argv else 0.0
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     os.chdir(folder)
     target = folder / "test_controller.vvp"
@@ -161,7 +164,13 @@ def main():
     typical_path = folder / "typical_header.spice"
     typical_path.write_text(typical_header(header.read_text()))
 
-    here = measure(os.environ.get("SIGNOFF_CORNER", "corner"), header)
+    here = measure(os.environ.get("SIGNOFF_CORNER", "corner"), header, held_input)
+    if held_input:
+        print(f"input held at {held_input:g} V differential when test mode starts")
+        emit(count=here["count"], span=here["span"], frame_us=here["frame"], test_ended=1)
+        return
+    if here["count"] < 2:
+        raise MeasurementError(f"the ring gave count {here['count']}")
     if os.environ.get("SIGNOFF_CORNER") == "typical":
         reference = here
     else:

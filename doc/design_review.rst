@@ -81,7 +81,9 @@ them.
      - Only G_21 sets node 2's offset in test mode and the kick is
        differential. The ring at window end is budgeted against offsets plus
        hysteresis.
-     - ``count`` prints the ring amplitude at window start and end.
+     - ``count`` prints the ring amplitude at window start and end, with the
+       goal ``count.ring_end_mv`` of 60 mV or more. Mismatch samples of the
+       count bench have not been run.
    * - R8
      - G_in's tails lose headroom when the input common mode is 50 mV below
        vcm, giving HD3 of -39 to -43 dBc at slow_cold.
@@ -95,3 +97,37 @@ them.
      - The noise budget is set per contributor, with the output expected near
        115 uV.
      - ``noise`` at every corner, with each device's share printed.
+   * - S1
+     - An input held at +0.16 V differential when tm rises leaves nodes 1 and
+       2 ringing from that state, and the kick can cancel the ring, so the
+       comparator never changes and the test never ends. The other polarity
+       doubles the ring, and compression then moves the count.
+     - serious
+     - The inputs must be quiet (inp equal to inn) from 50 us before tm rises
+       until done, as the README's pin table says. The controller ends a test
+       with count 0 and span 0 when no comparator change arrives within 512
+       cycles of arming, so a tester never hangs.
+     - ``count_input`` holds +0.16 V and must end with a frame (goal
+       ``count_input.test_ended``). With the plan's decaying ring this case
+       gave 30 mV at window start and 18 mV at its end (126 and 89 mV with
+       quiet inputs), and -0.16 V gave 249 mV and a ring 0.7% slow
+       (count_input at typical, before the fix of S2). The controller
+       testbench covers the timeout with the comparator stuck low, stuck high
+       and ringing only during the wait.
+   * - S2
+     - Test mode was a decaying ring, not the oscillator that the
+       specification asks for. The count bench confirmed it: node 2 fell from
+       126 to 89 mV over the window at typical (Q about 370), so with more
+       loss or offset the comparator could stop toggling early.
+     - serious
+     - kick_source now also holds a small negative conductance on node 1,
+       biased from vbk and so off in normal mode. A weak-inversion
+       cross-coupled pair outweighs a linear diode-connected pair by about
+       0.3 uS, so the ring grows, and the cross pair saturates first, so the
+       oscillation settles near 120 mV on node 1. The amplitude is set by this
+       element's saturation rather than the transconductors', which keeps the
+       cells linear so the count follows the passband edge.
+     - ``count`` at every corner prints node 2's amplitude at window start
+       and end, and the goal ``count.ring_end_mv`` needs 60 mV or more at
+       the window's end (R7's budget of three times the offsets plus the
+       hysteresis).

@@ -1,4 +1,4 @@
-* kick_source: 0.5 uA into outp and out of outn while kick is high
+* kick_source: start-up kick and the test-mode negative conductance on node 1
 .subckt kick_source vdd vss vbk kick outp outn
 
 * sink from outn
@@ -16,11 +16,45 @@ Xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd
 Xsource outp mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xmirror
 Xsource_off mirror kick vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds Xsource off with kick low
 
+* negative conductance
+* The weak-inversion cross pair outweighs the diode-connected pair by about 0.3 uS, so the ring
+* grows. The cross pair limits within a few nVt while the diode pair, in moderate inversion, stays
+* linear, so the net conductance crosses zero near 120 mV peak on node 1 and the ring settles
+* there. Every tail is on vbk, so nothing conducts while tm is low.
+Xcross_p outp outn cross_tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 94 nA, small gate on node 1
+Xcross_n outn outp cross_tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xcross_p
+Xcross_tail1 cross_tail vbk cross_tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ N units in series, a quarter of 0.75 uA
+Xcross_tail2 cross_tail1 vbk cross_tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcross_tail3 cross_tail2 vbk cross_tail3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcross_tail4 cross_tail3 vbk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+Xdamping_p outp outp damping_tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ W/L sets the zero crossing, and W under 0.55 at this length falls in an ss bin with negative pclm
+Xdamping_n outn outn damping_tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ matches Xdamping_p
+Xdamping_tail1 damping_tail vbk damping_tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ N units in series, half of 0.75 uA
+Xdamping_tail2 damping_tail1 vbk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pfet supply for both tails, 0.28 uA per side
+Xsupply_sink1 supply_gate vbk supply_sink1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ N units in series, 0.375 uA
+Xsupply_sink2 supply_sink1 vbk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsupply_diode1 supply_gate supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in the diode, three on each output
+Xsupply_diode2 supply_gate supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupply_diode3 supply_gate supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupply_diode4 supply_gate supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupply_p1 outp supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=4 keeps the output conductance far below 0.3 uS
+Xsupply_p2 outp supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupply_p3 outp supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupply_n1 outn supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupply_n2 outn supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupply_n3 outn supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * estimated wire loads
 Cw_kick kick vss 2f
 Cw_sink sink vss 1f
 Cw_reference reference vss 1f
 Cw_mirror mirror vss 2f
-Cw_outp outp vss 2f
-Cw_outn outn vss 2f
+Cw_outp outp vss 4f
+Cw_outn outn vss 4f
+Cw_cross_tail cross_tail vss 2f
+Cw_damping_tail damping_tail vss 2f
+Cw_supply_gate supply_gate vss 3f
 .ends kick_source

@@ -1,6 +1,6 @@
 # Test mode: comparator, kick source and controller
 
-In test mode the first resonator of the ladder rings as an oscillator at about 0.78 times the passband edge. The kick source starts the ring, the comparator squares node 2, and test_controller counts the comparator's changes over 512 cycles of the 1 MHz clock and shifts the result out. The count tracks the passband edge because both are set by the same Gm/C ratio.
+In test mode the first resonator of the ladder oscillates at about 0.78 times the passband edge. The kick source starts the oscillation and holds a small negative conductance on node 1 that keeps it going at a set amplitude, the comparator squares node 2, and test_controller counts the comparator's changes over 512 cycles of the 1 MHz clock and shifts the result out. The count tracks the passband edge because both are set by the same Gm/C ratio.
 
 ## Sequence
 
@@ -94,10 +94,65 @@ Results from schematic runs with outp and outn held by sources. The kick was 4 u
 
 The common-mode charge is about 1% of the differential charge and is absorbed by the CMFB loop of node 1.
 
+## Negative conductance
+
+With only G_21 and G_12 left on, nodes 1 and 2 form a resonator whose loss comes from the cells' finite output
+resistance and excess phase. With a cell gain near 6000 the ring decays slowly (Q about 370, node 2 falling from
+126 to 89 mV over the window at typical), so by itself it is a decaying ring and not an oscillator. kick_source
+therefore also holds a negative conductance on node 1, with every tail on vbk, so it only runs in test mode.
+
+| Part | Devices | Current | Why |
+|---|---|---|---|
+| Cross-coupled pair | nfet W=2 L=1, two | 0.19 uA tail, four N units in series | Weak inversion, so its negative conductance (about 1.3 uS) saturates within a few nVt. The small gates keep node 1's capacitance low |
+| Diode-connected pair | nfet W=0.7 L=20, two | 0.375 uA tail, two N units in series | Moderate inversion, so it stays linear (about 1.0 uS) well past where the cross pair saturates. Its W/L sets the amplitude |
+| pfet supply | pfet W=1 L=4, four in the diode and three on each output | 0.28 uA per side | Matches the two tails, so node 1's CMFB sees only 4 to 12 nA of imbalance. L=4 keeps its output conductance negligible |
+
+For small signals the cross pair outweighs the diode pair by 0.26 to 0.35 uS, which makes 1/Q about -0.03 to -0.04
+before the cells' own loss, so the ring grows by a few percent a cycle. As the swing rises the cross pair saturates
+while the diode pair stays linear, so the net conductance crosses zero near 120 mV peak on node 1 (about 146 mV on
+node 2) and the oscillation settles there. The limit comes from this element and not from the transconductors,
+which stay in their linear range, so the oscillation frequency moves by 0.05% or less while the amplitude grows and
+the count keeps following the passband edge. The element's own current-voltage curve was run at the three corners
+and the six supply and temperature crossings: its small-signal conductance stayed between 0.26 and 0.35 uS and the
+zero crossing between 110 mV (ff, 0 C) and 140 mV (ss, 70 C) on node 1. It draws 0.93 uA in test mode at typical.
+With tm low it leaks a few pA into the nodes, and the normal-mode benches at typical gave the same figures with and
+without it (edge 99.92 against 99.94 kHz, noise 118.07 against 118.06 uV, idle current 56.21 uA).
+
+A development transient at typical, outside the project's benches, showed node 2 at 131.8 mV when the window opens,
+142.7 mV 200 us later and 146.3 mV at its end, with node 1's common mode within 0.1 mV of 0.9355 V throughout.
+
+## Inputs in test mode
+
+The resonator starts from whatever state the ladder was in when tm rose. With +0.16 V held at the input, the kick
+nearly cancels that state, and with the plan's decaying ring node 2 had only 30 mV at window start and 18 mV at its
+end. With -0.16 V the ring doubled to 249 mV and compression made it 0.7% slow (count 79 instead of 80, count_input
+bench at typical, before the negative conductance was added). The inputs must therefore be quiet from 50 us before tm
+rises until done, and the controller's timeout ends a test whose comparator never changes.
+
 ## Crossings
 
 Both cells were also run once at the crossings of process with supply and temperature (ss at 1.62 V, 70 C and at 1.98 V, 70 C, and ff at 1.62 V, 0 C and at 1.98 V, 0 C). The comparator's hysteresis stayed between 9.7 and 10.2 mV, its systematic offset under 0.7 mV and its delay under 190 ns. With its outputs at 1.1 V, the kick source gave between 0.487 and 0.517 uA on either side, with at most 47 fC of common-mode charge per kick.
 
+## In the whole filter
+
+The count bench (bench/count.py) runs the whole filter in test mode with the RTL inside ngspice, at trim code 8, and
+reads the frame from sdo. It also runs the typical corner as its reference, and compares count over passband edge
+with the typical value. These figures come from the signoff run listed in the README.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Passband edge, code 8 (kHz) | 99.95 | 82.62 | 121.08 |
+| Count | 80 | 66 | 97 |
+| Span (cycles) | 509 | 505 | 511 |
+| Ring frequency from count and span (kHz) | 77.60 | 64.36 | 93.93 |
+| Node 2 amplitude at window start, end (mV peak) | 126, 89 | 112, 81 | 137, 96 |
+| Kick, frame (us) | 4.00, 20.0 | 4.00, 20.0 | 4.00, 20.0 |
+| Count ratio deviation from typical (%) | 0 | 0.19 | 0.09 |
+
+The ring decays by about 0.7 over the window at every corner (Q about 370), so it is a decaying ring and not yet
+the saturation-limited oscillator that the specification asks for. This stands in signoff/pending.
+
 ## What was not run
 
-Neither analog cell has been simulated inside the whole filter yet, and the ring amplitude, count and span at the three corners are still to come from the whole-circuit count bench. The comparator's offset was sampled at typical only. None of the runs above includes layout parasitics beyond the estimated wire loads in each cell.
+The comparator's offset was sampled at typical only, and the count bench has no mismatch samples. None of the runs
+above includes layout parasitics beyond the estimated wire loads in each cell.
