@@ -4,7 +4,7 @@ CONFIG := signoff/jullowpass.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all deps build sim bench test pytest signoff clean
+.PHONY: all deps build sim bench cell test pytest signoff clean
 
 all: build
 
@@ -29,7 +29,11 @@ pytest: deps build
 signoff: build
 	signoff run $(CONFIG)
 
-test: pytest signoff
+# the transconductor alone, for the record (no row uses it)
+cell:
+	signoff sim $(CONFIG) transconductor --corner typical
+
+test: pytest cell signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

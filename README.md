@@ -113,5 +113,8 @@ make sim       # the whole filter at the typical corner (ac bench)
 make test      # installs the Python packages, builds the RTL object, runs the tests and signoff run
 ```
 
-`make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing. CI runs `.ci/run`, which calls
-`make test`.
+`make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing, and
+`make bench BENCH=transconductor` runs the transconductor alone with its next stage as load (Gm at codes 0, 8 and 15,
+output resistance, DC gain, excess phase at 100 kHz with and without the compensation capacitor, and the same cell
+with en low). No row uses that bench, so `signoff run` leaves it out, and `make test` runs it at typical for the record.
+CI runs `.ci/run`, which calls `make test`.

@@ -60,8 +60,8 @@ Each node's differential capacitance is c_n Gm / (2 pi 100 kHz) with Gm = 6.60 u
 
 The grounded MIM is one 22.21 um device (1.00 pF) per output, with its bottom plate on vss. The bottom-plate estimate takes each met3 plate 0.2 um larger than its MIM, at Magic's met3-to-substrate figures (12.37 aF/um2 and 40.99 aF/um). The input capacitance of the cmfb amplifiers, the comparator and the kick source is not counted, and will lower the edge slightly.
 
-A development ladder (seven transconductors, this array, ideal common-mode loops on vcmfb) was run in AC at code 8. It gave an edge of 100.2 kHz, DC gain -6.03 dB, ripple 0.50 dB and attenuation 40.0 dB at typical. At 27 C and 1.8 V, the ss corner with res and cap high lands between codes 4 (102.1 kHz) and 5 (95.9 kHz), and the ff corner with res and cap low between codes 13 (102.2 kHz) and 14 (98.5 kHz). The Gm step near code 4 is 6.2 to 6.6%, slightly above the planned 6%.
+While sizing the array, a development ladder (seven transconductors, this array, ideal common-mode loops on vcmfb) was run in AC at code 8. It gave an edge of 100.2 kHz, DC gain -6.03 dB, ripple 0.50 dB and attenuation 40.0 dB at typical. In the whole filter with its real CMFB amplifiers and bias generator, the ac bench gives 99.94 kHz at code 8, typical, and the trim bench picks code 4 at slow_cold and code 13 at fast_hot (figures in the README). At 27 C and 1.8 V, the ss corner with res and cap high lands between codes 4 (102.1 kHz) and 5 (95.9 kHz), and the ff corner with res and cap low between codes 13 (102.2 kHz) and 14 (98.5 kHz). The Gm step near code 4 is 6.2 to 6.6%, slightly above the planned 6%.
 
 ## Not run
 
-Noise, distortion, mismatch and transient runs of the cell were not run. The whole-filter figures above come from a development ladder with ideal common-mode loops, not from the project's benches.
+Noise, distortion, mismatch and transient runs of the cell alone were not run. The whole filter's noise, distortion and mismatch figures come from the project's benches and are listed in the README.
