@@ -81,9 +81,9 @@ them.
      - Only G_21 sets node 2's offset in test mode and the kick is
        differential. The ring at window end is budgeted against offsets plus
        hysteresis.
-     - ``count`` prints the ring amplitude at window start and end, with the
-       goal ``count.ring_end_mv`` of 60 mV or more. Mismatch samples of the
-       count bench have not been run.
+     - ``count`` prints the ring amplitude at window start and end, and the
+       project's row ``ring_at_window_end`` needs 60 mV or more at the
+       window's end. Mismatch samples of the count bench have not been run.
    * - R8
      - G_in's tails lose headroom when the input common mode is 50 mV below
        vcm, giving HD3 of -39 to -43 dBc at slow_cold.
@@ -107,8 +107,8 @@ them.
        until done, as the README's pin table says. The controller ends a test
        with count 0 and span 0 when no comparator change arrives within 512
        cycles of arming, so a tester never hangs.
-     - ``count_input`` holds +0.16 V and must end with a frame (goal
-       ``count_input.test_ended``). With the plan's decaying ring this case
+     - ``count_input`` holds +0.16 V and must end with a frame (the
+       project's row ``test_ends_with_input_held``). With the plan's decaying ring this case
        gave 30 mV at window start and 18 mV at its end (126 and 89 mV with
        quiet inputs), and -0.16 V gave 249 mV and a ring 0.7% slow
        (count_input at typical, before the fix of S2). The controller
@@ -128,6 +128,6 @@ them.
        element's saturation rather than the transconductors', which keeps the
        cells linear so the count follows the passband edge.
      - ``count`` at every corner prints node 2's amplitude at window start
-       and end, and the goal ``count.ring_end_mv`` needs 60 mV or more at
-       the window's end (R7's budget of three times the offsets plus the
-       hysteresis).
+       and end, and the project's row ``ring_at_window_end`` needs 60 mV or
+       more at the window's end (R7's budget of three times the offsets plus
+       the hysteresis).

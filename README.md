@@ -95,6 +95,8 @@ worst. Rows with no figures are not built yet and stand in signoff/pending.
 | flow_violations | Routing, antenna and DRC violations of the controller through the kit's stock OpenROAD flow | <= 0 | | | | open, see signoff/pending |
 | flow_setup_slack | Worst setup slack of the routed controller at slow and fast corners with a 5% derate | >= 0 | | | | open, see signoff/pending |
 | flow_hold_slack | Worst hold slack of the routed controller at slow and fast corners with a 5% derate | >= 0 | | | | open, see signoff/pending |
+| ring_at_window_end | Node 2 oscillation amplitude, peak differential, when the count window closes, mid trim code | >= 60 | | | | no figure in this run |
+| test_ends_with_input_held | A test started with +0.16 V differential held at the input still ends with a frame | >= 1 | | | | no figure in this run |
 
 Figures from the signoff run that finished at 2026-12-22 00:43 UTC.
 <!-- end of results -->
