@@ -137,20 +137,19 @@ Both cells were also run once at the crossings of process with supply and temper
 
 The count bench (bench/count.py) runs the whole filter in test mode with the RTL inside ngspice, at trim code 8, and
 reads the frame from sdo. It also runs the typical corner as its reference, and compares count over passband edge
-with the typical value. These figures come from the signoff run listed in the README.
+with the typical value. The count_input bench repeats the test with +0.16 V differential held at the input. These
+figures come from the signoff run that the README's results table names.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Passband edge, code 8 (kHz) | 99.95 | 82.62 | 121.08 |
-| Count | 80 | 66 | 97 |
-| Span (cycles) | 509 | 505 | 511 |
-| Ring frequency from count and span (kHz) | 77.60 | 64.36 | 93.93 |
-| Node 2 amplitude at window start, end (mV peak) | 126, 89 | 112, 81 | 137, 96 |
+| Passband edge, code 8 (kHz) | 99.93 | 82.60 | 121.07 |
+| Count | 80 | 66 | 96 |
+| Span (cycles) | 510 | 506 | 507 |
+| Oscillation frequency from count and span (kHz) | 77.45 | 64.23 | 93.69 |
+| Node 2 amplitude at window start, end (mV peak) | 134, 146 | 123, 146 | 142, 147 |
 | Kick, frame (us) | 4.00, 20.0 | 4.00, 20.0 | 4.00, 20.0 |
-| Count ratio deviation from typical (%) | 0 | 0.19 | 0.09 |
-
-The ring decays by about 0.7 over the window at every corner (Q about 370), so it is a decaying ring and not yet
-the saturation-limited oscillator that the specification asks for. This stands in signoff/pending.
+| Count ratio deviation from typical (%) | 0 | 0.19 | 0.95 |
+| Input held at +0.16 V: count, node 2 at window start and end (mV) | 80, 38, 145 | 66, 86, 146 | 97, 38, 145 |
 
 ## What was not run
 
