@@ -31,15 +31,14 @@ def corner():
         raise MeasurementError("SIGNOFF_VDD and SIGNOFF_TEMP must be set") from None
 
 
-def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
-    """The filter in its fixture, driven by `signal` (a source line for node sig)."""
-    header = os.environ.get("SIGNOFF_HEADER")
+def filter_deck(title, header=None, code=8, cm_offset=0.0, dut=FILTER):
+    """Title, models, cells, top and fixture; the caller adds sources and analyses."""
+    header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-    lines = [
-        "jullowpass command bench",
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'jullowpass.spice'}",
@@ -47,6 +46,14 @@ def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
         ".param supply_start=1 supply_ramp=1u",
         f".include {ROOT / 'bench' / 'filter_fixture.spice'}",
         *dut.splitlines(),
+    ]
+
+
+def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
+    """The filter in its fixture, driven by `signal` (a source line for node sig)."""
+    lines = filter_deck("jullowpass command bench", code=code, cm_offset=cm_offset, dut=dut)
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    lines += [
         ".param tm_high=0",
         "vtm tm_src 0 {vdd*tm_high}",
         "vkick kick_src 0 0",

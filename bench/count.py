@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import FILTER, ROOT, emit, percent
+from common import ROOT, emit, filter_deck, percent
 from measure.response import MeasurementError, passband_edge
 from measure.spice import read_wrdata, run_deck
 
@@ -36,18 +36,8 @@ def typical_header(text):
 
 
 def deck(label, header, body, held_input=0.0):
-    return "\n".join([
-        f"jullowpass count bench, {label}",
-        f".include {header}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'spice' / 'jullowpass.spice'}",
-        ".param code=8 cm_offset=0 supply_start=1 supply_ramp=1u",
-        f".include {ROOT / 'bench' / 'filter_fixture.spice'}",
-        FILTER,
-        f"vsig sig 0 dc {held_input:g} ac 1",
-        body,
-        ".end",
-    ])
+    return "\n".join(filter_deck(f"jullowpass count bench, {label}", header)
+                     + [f"vsig sig 0 dc {held_input:g} ac 1", body, ".end"])
 
 
 AC = """

@@ -33,32 +33,6 @@ def read_wrdata(path, columns):
     return table[:, 0], [table[:, 2 * index + 1] for index in range(columns)]
 
 
-def read_figures(text):
-    """Collect 'name = number' lines that a deck printed."""
-    figures = {}
-    for line in text.splitlines():
-        if "=" not in line:
-            continue
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if not name.isidentifier():
-            continue
-        try:
-            figures[name] = float(value.split()[0])
-        except (ValueError, IndexError):
-            continue
-    return figures
-
-
-def header_lines():
-    """The sign-off header and netlist, or plain typical models outside sign-off."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    return [f".include {header}", f".include {netlist}"]
-
-
 def work_dir():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     folder.mkdir(parents=True, exist_ok=True)

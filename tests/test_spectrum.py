@@ -3,7 +3,7 @@ import pytest
 
 from measure.response import MeasurementError
 from measure.spectrum import harmonic_amplitudes, hd3_dbc, integrated_noise
-from measure.spice import read_figures, read_wrdata
+from measure.spice import read_wrdata
 
 
 def tone(hd3_dbc_value, hd2_dbc_value=-80.0, frequency=10e3, cycles=8, points=5000):
@@ -97,8 +97,3 @@ def test_wrdata_garbled_fails(tmp_path, text):
 def test_wrdata_missing_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "none.txt", 1)
-
-
-def test_read_figures():
-    figures = read_figures("gain = -6.02\nnoise junk\nedge_khz = 1.0e2 at 3\nbad = x\n")
-    assert figures == {"gain": -6.02, "edge_khz": 100.0}
