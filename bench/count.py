@@ -89,11 +89,13 @@ def changes(time, trace, level):
     return np.sort(np.concatenate([crossings(time, trace, level, True), crossings(time, trace, level, False)]))
 
 
-def measure(label, header, held_input=0.0):
+def passband(label, header):
     run_deck(f"ac_{label}", deck(label, header, AC.replace("{label}", label)))
     freq, (gain,) = read_wrdata(f"ac_{label}.txt", 1)
-    edge = passband_edge(freq, gain)
+    return passband_edge(freq, gain)
 
+
+def measure(label, header, held_input=0.0):
     run_deck(f"tran_{label}", deck(label, header, TRAN.replace("{label}", label), held_input))
     time, (clock, kick, sdo, valid, done, comp, node2) = read_wrdata(f"tran_{label}.txt", 7)
     vdd = clock.max()
@@ -118,7 +120,7 @@ def measure(label, header, held_input=0.0):
     span = int("".join(map(str, bits[10:])), 2)
     if count < 2 or span == 0:
         print(f"{label}: the ring gave count {count} and span {span}, kick {kick_us:.3f} us, frame {frame_us:.3f} us")
-        return dict(edge=edge, count=count, span=span, oscillation=0.0, kick=kick_us, frame=frame_us,
+        return dict(count=count, span=span, oscillation=0.0, kick=kick_us, frame=frame_us,
                     ring_start=0.0, ring_end=0.0)
 
     # ring amplitude where the window opens and closes
@@ -132,10 +134,10 @@ def measure(label, header, held_input=0.0):
         amplitude[name] = 0.5 * np.ptp(node2[near]) * 1e3
 
     oscillation = (count - 1) / (2 * span) * CLOCK_HZ
-    print(f"{label}: edge {edge / 1e3:.3f} kHz, count {count}, span {span}, ring {oscillation / 1e3:.3f} kHz, "
+    print(f"{label}: count {count}, span {span}, ring {oscillation / 1e3:.3f} kHz, "
           f"node 2 {amplitude['start']:.1f} mV at window start and {amplitude['end']:.1f} mV at its end, "
           f"kick {kick_us:.3f} us, frame {frame_us:.3f} us")
-    return dict(edge=edge, count=count, span=span, oscillation=oscillation, kick=kick_us, frame=frame_us,
+    return dict(count=count, span=span, oscillation=oscillation, kick=kick_us, frame=frame_us,
                 ring_start=amplitude["start"], ring_end=amplitude["end"])
 
 
@@ -151,20 +153,27 @@ def main():
         target.symlink_to(built)
 
     header = Path(os.environ["SIGNOFF_HEADER"])
-    typical_path = folder / "typical_header.spice"
-    typical_path.write_text(typical_header(header.read_text()))
-
-    here = measure(os.environ.get("SIGNOFF_CORNER", "corner"), header, held_input)
+    label = os.environ.get("SIGNOFF_CORNER", "corner")
+    here = measure(label, header, held_input)
     if held_input:
         print(f"input held at {held_input:g} V differential when test mode starts")
         emit(count=here["count"], span=here["span"], frame_us=here["frame"], test_ended=1)
         return
     if here["count"] < 2:
         raise MeasurementError(f"the ring gave count {here['count']}")
-    if os.environ.get("SIGNOFF_CORNER") == "typical":
+    here["edge"] = passband(label, header)
+    print(f"{label}: edge {here['edge'] / 1e3:.3f} kHz")
+
+    if label == "typical":
         reference = here
     else:
+        typical_path = folder / "typical_header.spice"
+        typical_path.write_text(typical_header(header.read_text()))
         reference = measure("reference_typical", typical_path)
+        if reference["count"] < 2:
+            raise MeasurementError(f"the typical reference gave count {reference['count']}")
+        reference["edge"] = passband("reference_typical", typical_path)
+        print(f"reference_typical: edge {reference['edge'] / 1e3:.3f} kHz")
 
     ratio = here["count"] / here["edge"]
     ratio_typical = reference["count"] / reference["edge"]
