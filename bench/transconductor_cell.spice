@@ -1,27 +1,16 @@
-jullowpass transconductor cell bench
+* Transconductor cell bench body, placed by bench/transconductor.py
+*
+* The cell is biased from the bias generator on a 1 uA reference, so the common mode and the bias
+* currents are the corner's own. Copies run at code 8 (8 t3 + 4 t2 + 2 t1 + t0), with their outputs
+* held at vcm unless noted.
 
-* models, cell and corner, adapt here
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/transconductor.spice
-.param vdd=1.8
-.temp 27
-* end of models, cell and corner
-
-.option num_threads=1
-.param common=1.0
-
-* supply and bias replicas
+* supply, reference and bias
 Vsupply vdd 0 {vdd}
-Vcommon vcm 0 {common}
-Ibias_n vdd vbn 0.75u
-Xbias_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbias_p replica vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xbias_pc vbp vbc replica vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-Ibias_p vbp 0 0.75u
+Iref vdd iref 1u
+Xbias vdd 0 iref low vcm vbn vbp vbc vbk vbq bias_generator
 
-* stand-in for the bias generator's vbc diode, about Vdsat + 150 mV on the P units
-Xbias_c vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ibias_c vbc 0 0.75u
+* Held outputs sink the cells' DC current, so they take vcm through a bench follower.
+Ecommon common 0 vcm 0 1
 
 * digital levels
 Vhigh high 0 {vdd}
@@ -29,65 +18,68 @@ Vlow low 0 0
 
 * code 8, outputs held at vcm
 Vdd_short vdd vdd_short 0
-Vip_short ip_short vcm 0 ac 0.5
-Vin_short in_short vcm 0 ac -0.5
-Vop_short op_short vcm 0
-Von_short on_short vcm 0
+Vip_short ip_short common 0 ac 0.5
+Vin_short in_short common 0 ac -0.5
+Vop_short op_short common 0
+Von_short on_short common 0
 Xshort vdd_short 0 ip_short in_short op_short on_short vbn vbn vbp vbc high low low low high transconductor
 
-* code 8 with the compensation capacitors disabled below
-Vip_bare ip_bare vcm 0 ac 0.5
-Vin_bare in_bare vcm 0 ac -0.5
-Vop_bare op_bare vcm 0
-Von_bare on_bare vcm 0
-Xbare vdd 0 ip_bare in_bare op_bare on_bare vbn vbn vbp vbc high low low low high transconductor
+* code 8 without the compensation capacitors
+Vip_bare ip_bare common 0 ac 0.5
+Vin_bare in_bare common 0 ac -0.5
+Vop_bare op_bare common 0
+Von_bare on_bare common 0
+Xbare vdd 0 ip_bare in_bare op_bare on_bare vbn vbn vbp vbc high low low low high transconductor_bare
 
 * codes 0 and 15
-Vip_low ip_low vcm 0 ac 0.5
-Vin_low in_low vcm 0 ac -0.5
-Vop_low op_low vcm 0
-Von_low on_low vcm 0
+Vip_low ip_low common 0 ac 0.5
+Vin_low in_low common 0 ac -0.5
+Vop_low op_low common 0
+Von_low on_low common 0
 Xcode0 vdd 0 ip_low in_low op_low on_low vbn vbn vbp vbc high low low low low transconductor
-Vip_high ip_high vcm 0 ac 0.5
-Vin_high in_high vcm 0 ac -0.5
-Vop_high op_high vcm 0
-Von_high on_high vcm 0
+Vip_high ip_high common 0 ac 0.5
+Vin_high in_high common 0 ac -0.5
+Vop_high op_high common 0
+Von_high on_high common 0
 Xcode15 vdd 0 ip_high in_high op_high on_high vbn vbn vbp vbc high high high high high transconductor
 
 * output admittance, code 8
-Vop_out op_out vcm 0 ac 0.5
-Von_out on_out vcm 0 ac -0.5
-Xoutput vdd 0 vcm vcm op_out on_out vbn vbn vbp vbc high low low low high transconductor
+Vop_out op_out common 0 ac 0.5
+Von_out on_out common 0 ac -0.5
+Xoutput vdd 0 common common op_out on_out vbn vbn vbp vbc high low low low high transconductor
 
-* integrator into its next stage, with an ideal common-mode loop
-* The load is node 1 (15.9 pF differential, 1 pF grounded per side). The behavioural source on
-* vcmfb stands in for the cmfb amplifier in this bench only.
-Vip_load ip_load vcm 0 ac 0.5
-Vin_load in_load vcm 0 ac -0.5
+* integrator into its next stage
+* The load is node 1 (15.9 pF differential, 1 pF grounded per side), its own cmfb amplifier and the
+* input of the next cell, whose outputs are held at vcm.
+Vip_load ip_load common 0 ac 0.5
+Vin_load in_load common 0 ac -0.5
 Xload vdd 0 ip_load in_load op_load on_load vbn cmfb_load vbp vbc high low low low high transconductor
 Cload_differential op_load on_load 15.9p
 Cload_p op_load 0 1p
 Cload_n on_load 0 1p
-Bcmfb_load cmfb_load 0 v = v(vbn) + 10*((v(op_load)+v(on_load))/2 - v(vcm))
+Xload_cmfb vdd 0 op_load on_load vcm vbn cmfb_load cmfb_amplifier
+Xnext vdd 0 op_load on_load next_p next_n vbn vbn vbp vbc high low low low high transconductor
+Vnext_p next_p common 0
+Vnext_n next_n common 0
 
 * en low
 Vdd_off vdd vdd_off 0
-Vip_off ip_off vcm 0 ac 0.5
-Vin_off in_off vcm 0 ac -0.5
-Vop_off op_off vcm 0
-Von_off on_off vcm 0
+Vip_off ip_off common 0 ac 0.5
+Vin_off in_off common 0 ac -0.5
+Vop_off op_off common 0
+Von_off on_off common 0
 Xoff vdd_off 0 ip_off in_off op_off on_off vbn vbn vbp vbc low low low low high transconductor
-Vop_off_out op_off_out vcm 0 ac 0.5
-Von_off_out on_off_out vcm 0 ac -0.5
-Xoff_output vdd 0 vcm vcm op_off_out on_off_out vbn vbn vbp vbc low low low low high transconductor
+Vop_off_out op_off_out common 0 ac 0.5
+Von_off_out on_off_out common 0 ac -0.5
+Xoff_output vdd 0 common common op_off_out on_off_out vbn vbn vbp vbc low low low low high transconductor
 
 * headroom, input common mode 50 mV low or high with a 0.1 V peak, outputs at vcm +- 0.1 V
-Vhead_trough head_trough vcm -0.15
-Vhead_above head_above vcm 0.05
-Vhead_peak head_peak vcm 0.15
-Vhead_below head_below vcm -0.05
-Vhead_up head_up vcm 0.1
-Vhead_down head_down vcm -0.1
+Vhead_trough head_trough common -0.15
+Vhead_above head_above common 0.05
+Vhead_peak head_peak common 0.15
+Vhead_below head_below common -0.05
+Vhead_up head_up common 0.1
+Vhead_down head_down common -0.1
 Xhead1 vdd 0 head_trough head_above head_up head_down vbn vbn vbp vbc high low low low high transconductor
 Xhead2 vdd 0 head_trough head_above head_down head_up vbn vbn vbp vbc high low low low high transconductor
 Xhead3 vdd 0 head_peak head_below head_up head_down vbn vbn vbp vbc high low low low high transconductor
@@ -104,11 +96,6 @@ Xhead4 vdd 0 head_peak head_below head_down head_up vbn vbn vbp vbc high low low
 
 .control
 set num_threads=1
-
-* Shrink the bare copy's compensation devices to nothing. This names devices inside the
-* schematic, so it must go once an extracted netlist replaces the cell.
-alter m.xbare.xcompensation_p.msky130_fd_pr__nfet_01v8 m=1e-9
-alter m.xbare.xcompensation_n.msky130_fd_pr__nfet_01v8 m=1e-9
 
 * operating point
 op
@@ -207,4 +194,3 @@ echo "cin_ff = $&cin_ff"
 echo "cout_ff = $&cout_ff"
 .endc
 
-.end
