@@ -2,9 +2,11 @@
 
 CONFIG := signoff/jullowpass.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= typical
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build sim bench cell test pytest signoff clean
+.PHONY: all deps build layout layout-picture sim bench cell test pytest signoff clean
 
 all: build
 
@@ -14,6 +16,16 @@ deps:
 # RTL object that ngspice loads through d_cosim
 build:
 	bash rtl/build_cosim.sh
+
+# drawn transconductor, written to build/layout/transconductor.gds
+# Magic exits 0 even when the script fails, so the GDS is removed first and must come back.
+layout:
+	rm -f build/layout/transconductor.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/transconductor.tcl </dev/null
+	test -s build/layout/transconductor.gds
+
+layout-picture: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/transconductor.gds doc/transconductor_layout.png
 
 # main job: the whole filter at the typical corner
 sim:
@@ -33,7 +45,7 @@ signoff: build
 cell:
 	signoff sim $(CONFIG) transconductor --corner typical
 
-test: pytest cell signoff
+test: layout pytest cell signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -131,20 +131,4 @@ Xt2_inverter_p t2_n t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 Xt3_inverter_n t3_n t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xt3_inverter_p t3_n t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* estimated wire loads, until the cell is extracted
-Cwire_inp inp vss 3f
-Cwire_inn inn vss 3f
-Cwire_outp outp vss 5f
-Cwire_outn outn vss 5f
-Cwire_source_p source_p vss 4f
-Cwire_source_n source_n vss 4f
-Cwire_drain_p drain_p vss 2f
-Cwire_drain_n drain_n vss 2f
-Cwire_cascode_p cascode_p vss 2f
-Cwire_cascode_n cascode_n vss 2f
-Cwire_cascode_gate cascode_gate vss 2f
-Cwire_tail tail_gate vss 3f
-Cwire_cmfb cmfb_gate vss 3f
-Cwire_load load_gate vss 3f
-
 .ends transconductor

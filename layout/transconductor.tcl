@@ -1,0 +1,520 @@
+# jullowpass transconductor, drawn from the kit's device generators
+#
+# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+#         layout/transconductor.tcl   (writes build/layout/transconductor.gds)
+
+# tail units, left to right: drain side and gate
+# The p and n sides form p n n p n p p n, a common centroid that the mirror maps side to side.
+# The two cmfb units sit in the middle, one per side.
+set tail_units {
+    {p tail_gate} {n tail_gate} {n tail_gate} {p cmfb_gate}
+    {n cmfb_gate} {p tail_gate} {p tail_gate} {n tail_gate}
+}
+set load_units {p n n p n p p n}
+
+set output build/layout/transconductor.gds
+
+drc off
+snap internal
+cellname rename (UNNAMED) transconductor
+
+# geometry helpers, in um
+proc internal {value} { expr {round($value * 200)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# device placement
+# Each generator call makes its own cell. We place it again with its origin at (x, y)
+# because the generator aligns the bounding box, not the device.
+# The generator first drops it at the box, so the box goes to a fresh spot each time.
+proc place {name device x y args} {
+    incr ::placed
+    box values [internal [expr {-200.0 - 20 * $::placed}]] [internal -200.0] \
+        [internal [expr {-200.0 - 20 * $::placed}]] [internal -200.0]
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set def [instance list celldef]
+    delete
+    getcell $def child 0 0 parent [internal $x] [internal $y]
+    identify $name
+    select clear
+}
+
+# MOS with its source and drain towards the channel at y_edge
+# Gates face the other way. Terminals are stored as points where a wire may start:
+# terminal(NAME,s0..sN) for the diffusion strips, terminal(NAME,g) for the gate pads.
+proc mos {name type x y_edge w l nf gates} {
+    global terminal
+    set finger [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.29}]
+    if {$type eq "nfet"} {
+        set shift 0.155
+        set pad 0.22
+    } else {
+        set shift 0.18
+        set pad 0.26
+    }
+    if {$gates eq "up"} {
+        set y [expr {$y_edge + $finger / 2 + $shift}]
+        set bottom $y_edge
+        set top [expr {$y_edge + $finger}]
+        place $name sky130_fd_pr__${type}_01v8 $x $y w $finger l $l nf $nf guard 0 topc 1 botc 0
+        set gate_y [expr {$top + $pad}]
+        set strip_y [expr {$bottom + 0.2}]
+    } else {
+        set y [expr {$y_edge - $finger / 2 - $shift}]
+        set top $y_edge
+        set bottom [expr {$y_edge - $finger}]
+        place $name sky130_fd_pr__${type}_01v8 $x $y w $finger l $l nf $nf guard 0 topc 0 botc 1
+        set gate_y [expr {$bottom - $pad}]
+        set strip_y [expr {$top - 0.2}]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set terminal($name,s$k) [list [list [expr {$x + ($k - $nf / 2.0) * $pitch}] $strip_y]]
+    }
+    set terminal($name,g) {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend terminal($name,g) [list [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}] $gate_y]
+    }
+}
+
+# unit resistor, heads at top and bottom
+proc resistor {name x y} {
+    global terminal
+    place $name sky130_fd_pr__res_high_po_0p69 $x $y l 6.26 nx 1 guard 0
+    set terminal($name,top) [list [list $x [expr {$y + 5.1}]]]
+    set terminal($name,bottom) [list [list $x [expr {$y - 5.1}]]]
+}
+
+# channels of horizontal metal2 tracks between rows
+proc channel {name tracks} {
+    global cursor channel_y
+    set channel_y($name) $cursor
+    set cursor [expr {$cursor + 0.6 * $tracks + 0.4}]
+}
+
+proc track_y {name track} {
+    global channel_y
+    expr {$channel_y($name) + 0.5 + 0.6 * $track}
+}
+
+# one net on one track: a metal1 drop from every terminal, a via, and the metal2 run
+# Extra x positions (risers, straps) only widen the run.
+proc wire {channel track terminals {extra {}}} {
+    global terminal
+    set y [track_y $channel $track]
+    set xs $extra
+    foreach term $terminals {
+        foreach point $terminal($term) {
+            lassign $point x y_term
+            if {$y_term > $y} {
+                rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $y_term
+            } else {
+                rect metal1 [expr {$x - 0.13}] $y_term [expr {$x + 0.13}] [expr {$y + 0.16}]
+            }
+            via1 $x $y
+            lappend xs $x
+        }
+    }
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+}
+
+# metal3 riser at x joining tracks given as {channel track} pairs
+proc riser {x args} {
+    set ys {}
+    foreach spot $args {
+        set y [track_y {*}$spot]
+        via2 $x $y
+        lappend ys $y
+    }
+    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# substrate or well tap strip, tied to the strap at one end
+proc tap {type x1 x2 strap_x} {
+    set left [expr {min($x1 + 0.2, $strap_x - 0.2)}]
+    set right [expr {max($x2 - 0.2, $strap_x + 0.2)}]
+    global cursor
+    set y [expr {$cursor + 0.4}]
+    if {$type eq "p"} {
+        rect psubdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        rect psubdiffcont [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
+    } else {
+        rect nsubdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        rect nsubdiffcont [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
+    }
+    rect locali [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.35}] [expr {$y - 0.085}] [expr {$x2 - 0.35}] [expr {$y + 0.085}]
+    rect metal1 $left [expr {$y - 0.145}] $right [expr {$y + 0.145}]
+    rect metal1 [expr {$strap_x - 0.2}] [expr {$y - 0.2}] [expr {$strap_x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$strap_x - 0.25}] [expr {$y - 0.25}] [expr {$strap_x + 0.25}] [expr {$y + 0.25}]
+    rect via1 [expr {$strap_x - 0.13}] [expr {$y - 0.13}] [expr {$strap_x + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$strap_x - 0.14}] [expr {$y - 0.14}] [expr {$strap_x + 0.14}] [expr {$y + 0.14}]
+    set cursor [expr {$cursor + 0.8}]
+    return $y
+}
+
+proc pin {name layer x y} {
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
+        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# columns
+# Risers run outside the device rows, p side nets on the left and their n twins mirrored.
+# The source nets rise at the centre instead, so both carry the same length of wire
+# from the resistor array, where the two chains start side by side at the left end.
+set vss_x -34.5
+set vdd_x 31.5
+set column(source_p) -0.6
+set column(outn) -28
+set column(cascode_n) -29
+set column(cascode_gate) -30
+set column(tail_gate) -31
+set column(cmfb_gate) -32
+set column(load_gate) -33
+set column(source_n) 0.6
+set column(outp) 28
+set column(cascode_p) 29
+set column(middle) 30
+set left_edge -35.2
+set right_edge 32.2
+
+# logic slots, enable and trim inverters
+set slot_pitch 1.6
+proc slot {k} { expr {-25.0 + $k * $::slot_pitch} }
+
+# resistor positions: 44 places, dummies at both ends
+proc resistor_x {position} { expr {($position - 21.5) * 1.17} }
+
+set placed 0
+set cursor 0
+
+# bottom well tap and row 0, pfets of the logic, the follower and its bias
+tap n -25.8 5.2 $vdd_x
+set row0_nwell_bottom 0
+channel logic_sd 5
+set edge $cursor
+mos en_inverter_p pfet [slot 0] $edge 0.84 0.15 1 up
+foreach bit {0 1 2 3} {
+    mos t${bit}_inverter_p pfet [slot [expr {$bit + 1}]] $edge 0.84 0.15 1 up
+}
+mos clamp_load pfet [slot 5] $edge 0.84 0.5 1 up
+mos pass_load_p pfet [slot 6] $edge 0.84 0.5 1 up
+mos follower_bias pfet 3.0 $edge 5 4 1 up
+mos follower pfet 9.0 $edge 5 2 1 up
+set cursor [expr {$edge + 5.9}]
+rect nwell -26.0 $row0_nwell_bottom 5.6 $cursor
+
+# follower well, tied to its source
+set follower_well_top $cursor
+rect nwell 7.4 [expr {$edge - 0.5}] 11.6 $follower_well_top
+rect nsubdiff 10.9 [expr {$edge + 0.5}] 11.3 [expr {$edge + 4.5}]
+rect nsubdiffcont 11.015 [expr {$edge + 0.7}] 11.185 [expr {$edge + 4.3}]
+rect locali 11.015 [expr {$edge + 0.6}] 11.185 [expr {$edge + 4.4}]
+rect viali 11.015 [expr {$edge + 0.8}] 11.185 [expr {$edge + 4.2}]
+rect metal1 10.955 [expr {$edge + 0.7}] 11.245 [expr {$edge + 4.3}]
+rect metal1 10.97 [expr {$edge + 0.2}] 11.23 [expr {$edge + 0.8}]
+set terminal(follower_tap,s0) [list [list 11.1 [expr {$edge + 0.2}]]]
+
+# shared gate channel of rows 0 and 1
+channel logic_gates 9
+
+# row 1, nfets of the logic and the trim switches
+set edge [expr {$cursor + 8.6}]
+mos en_inverter_n nfet [slot 0] $edge 0.42 0.15 1 down
+foreach bit {0 1 2 3} {
+    mos t${bit}_inverter_n nfet [slot [expr {$bit + 1}]] $edge 0.42 0.15 1 down
+}
+mos pass_load_n nfet [slot 5] $edge 0.42 0.5 1 down
+mos clamp_tail nfet [slot 6] $edge 0.42 0.5 1 down
+mos pass_tail nfet [slot 7] $edge 0.42 0.5 1 down
+mos pass_cmfb nfet [slot 8] $edge 0.42 0.5 1 down
+mos clamp_cmfb nfet [slot 9] $edge 0.42 0.5 1 down
+mos clamp_cascode nfet [slot 10] $edge 0.42 0.5 1 down
+foreach {name x w} {
+    short3_p -3.0 1  short3_n -1.4 1
+    short2_n 11.3 2  short2_p 12.9 2
+    short1_n 18.3 4  short1_p 19.9 4
+    short0_n 22.3 8  short0_p 23.9 8
+} {
+    mos $name nfet $x $edge $w 0.5 1 down
+}
+set cursor $edge
+channel switch_sd 9
+tap p -34.0 31.0 $vss_x
+
+# resistor array
+# Pairs of units alternate p n, n p, so each segment of one half sits among the
+# units of the same segment of the other half.
+channel resistor_bottom 5
+set y [expr {$cursor + 5.3}]
+resistor dummy_r0 [resistor_x 0] $y
+resistor dummy_r1 [resistor_x 43] $y
+set units {}
+foreach {segment count} {fixed 6 bit3 8 bit2 4 bit1 2 bit0 1} {
+    for {set k 1} {$k <= $count} {incr k} { lappend units "${segment}_$k" }
+}
+for {set j 0} {$j < 21} {incr j} {
+    set unit [lindex $units $j]
+    if {$j % 2 == 0} {
+        set order {p n}
+    } else {
+        set order {n p}
+    }
+    foreach side $order position [list [expr {2 * $j + 1}] [expr {2 * $j + 2}]] {
+        resistor r_${side}_$j [resistor_x $position] $y
+        set unit_x($side,$j) [resistor_x $position]
+    }
+}
+set cursor [expr {$y + 5.3}]
+channel resistor_top 3
+tap p -34.0 31.0 $vss_x
+
+# tail units
+channel tail_sd 3
+set edge $cursor
+set pitch 5.2
+mos dummy_t0 nfet [expr {-4.5 * $pitch}] $edge 4 4 1 up
+mos dummy_t1 nfet [expr {4.5 * $pitch}] $edge 4 4 1 up
+set index 0
+foreach unit $tail_units {
+    lassign $unit side gate
+    mos tail_$index nfet [expr {($index - 3.5) * $pitch}] $edge 4 4 1 up
+    lappend tail_drain($side) tail_$index,s1
+    lappend tail_source tail_$index,s0
+    lappend tail_gates($gate) tail_$index,g
+    incr index
+}
+set cursor [expr {$edge + 4.8}]
+channel tail_gates 3
+tap p -34.0 31.0 $vss_x
+
+# input pair, input cascodes and compensation capacitors, mirrored about x = 0
+channel input_sd 4
+set edge $cursor
+mos input_p nfet -12.0 $edge 20 1 2 up
+mos input_cascode_p nfet -8.0 $edge 10 0.5 1 up
+mos compensation_p nfet -2.0 $edge 4 0.5 1 up
+mos compensation_n nfet 2.0 $edge 4 0.5 1 up
+mos input_cascode_n nfet 8.0 $edge 10 0.5 1 up
+mos input_n nfet 12.0 $edge 20 1 2 up
+set cursor [expr {$edge + 10.8}]
+channel input_gates 3
+tap p -34.0 31.0 $vss_x
+
+# P units and load cascodes in one well
+set nwell_bottom [expr {$cursor + 0.3}]
+set cursor [expr {$cursor + 1.0}]
+channel load_sd 3
+set edge $cursor
+set pitch 3.2
+mos dummy_l0 pfet [expr {-4.5 * $pitch}] $edge 5 2 1 up
+mos dummy_l1 pfet [expr {4.5 * $pitch}] $edge 5 2 1 up
+set index 0
+foreach side $load_units {
+    mos load_$index pfet [expr {($index - 3.5) * $pitch}] $edge 5 2 1 up
+    lappend load_drain($side) load_$index,s1
+    lappend load_source load_$index,s0
+    lappend load_gates load_$index,g
+    incr index
+}
+set cursor [expr {$edge + 5.8}]
+channel load_gates 2
+tap n -34.0 31.0 $vdd_x
+channel cascode_sd 2
+set edge $cursor
+mos load_cascode_n pfet -6.0 $edge 10 1 2 up
+mos load_cascode_p pfet 6.0 $edge 10 1 2 up
+set cursor [expr {$edge + 5.8}]
+channel cascode_gates 1
+tap n -34.0 31.0 $vdd_x
+rect nwell $left_edge $nwell_bottom $right_edge $cursor
+set top $cursor
+
+# power straps
+rect metal3 [expr {$vss_x - 0.5}] 0 [expr {$vss_x + 0.5}] $top
+rect metal3 [expr {$vdd_x - 0.5}] 0 [expr {$vdd_x + 0.5}] $top
+
+proc strap {net channel track} {
+    set x [expr {$net eq "vss" ? $::vss_x : $::vdd_x}]
+    via2 $x [track_y $channel $track]
+}
+
+# row 0 and row 1 wiring
+wire logic_sd 0 {en_inverter_p,s0 t0_inverter_p,s0 t1_inverter_p,s0 t2_inverter_p,s0 t3_inverter_p,s0
+    clamp_load,s0 follower_bias,s1} $vdd_x
+strap vdd logic_sd 0
+wire logic_sd 1 {follower,s1} $vss_x
+strap vss logic_sd 1
+wire logic_sd 2 {follower_bias,s0 follower,s0 follower_tap,s0} $column(cascode_gate)
+wire logic_sd 3 {clamp_load,s1 pass_load_p,s0} $column(load_gate)
+set inverters {en t0 t1 t2 t3}
+foreach name $inverters k {0 1 2 3 4} {
+    set riser_x($name) [expr {[slot $k] + 0.8}]
+    wire logic_sd 4 ${name}_inverter_p,s1 $riser_x($name)
+    wire switch_sd 1 ${name}_inverter_n,s1 $riser_x($name)
+}
+set riser_x(vbp) [expr {[slot 5] + 0.8}]
+wire logic_sd 4 pass_load_p,s1 $riser_x(vbp)
+wire switch_sd 1 pass_load_n,s1 $riser_x(vbp)
+riser $riser_x(vbp) {logic_sd 4} {switch_sd 1}
+foreach name $inverters track {2 6 5 4 3} {
+    riser $riser_x($name) {logic_sd 4} [list logic_gates $track] {switch_sd 1}
+}
+
+foreach bit {0 1 2 3} {
+    wire logic_gates 0 "t${bit}_inverter_p,g t${bit}_inverter_n,g"
+}
+wire logic_gates 1 {en_inverter_p,g en_inverter_n,g clamp_load,g pass_load_n,g pass_tail,g pass_cmfb,g}
+wire logic_gates 2 {pass_load_p,g clamp_tail,g clamp_cmfb,g clamp_cascode,g} $riser_x(en)
+wire logic_gates 3 {short3_p,g short3_n,g} $riser_x(t3)
+wire logic_gates 4 {short2_p,g short2_n,g} $riser_x(t2)
+wire logic_gates 5 {short1_p,g short1_n,g} $riser_x(t1)
+wire logic_gates 6 {short0_p,g short0_n,g} $riser_x(t0)
+wire logic_gates 7 {follower_bias,g} $column(load_gate)
+wire logic_gates 8 {follower,g} $column(middle)
+
+wire switch_sd 0 {en_inverter_n,s0 t0_inverter_n,s0 t1_inverter_n,s0 t2_inverter_n,s0 t3_inverter_n,s0
+    clamp_tail,s0 clamp_cmfb,s1 clamp_cascode,s1} $vss_x
+strap vss switch_sd 0
+wire switch_sd 1 pass_tail,s1
+wire switch_sd 1 pass_cmfb,s0
+wire switch_sd 2 pass_load_n,s0 $column(load_gate)
+wire switch_sd 3 {clamp_tail,s1 pass_tail,s0} $column(tail_gate)
+wire switch_sd 4 {pass_cmfb,s1 clamp_cmfb,s0} $column(cmfb_gate)
+wire switch_sd 5 clamp_cascode,s0 $column(cascode_gate)
+
+# trim switches, each across its segment
+# tap nodes come down from the resistor array at the given x
+set tap_x(bit3_p) [resistor_x 12.5]
+set tap_x(bit3_n) [resistor_x 11.5]
+set tap_x(bit2_p) [resistor_x 28.5]
+set tap_x(bit2_n) [resistor_x 27.5]
+set tap_x(bit1_p) [resistor_x 36.5]
+set tap_x(bit1_n) [resistor_x 35.5]
+set tap_x(bit0_p) [resistor_x 40.5]
+set tap_x(bit0_n) [resistor_x 39.5]
+foreach side {p n} track {6 7} {
+    wire switch_sd $track short3_$side,s0 $tap_x(bit3_$side)
+    wire switch_sd $track "short3_$side,s1 short2_$side,s0" $tap_x(bit2_$side)
+    wire switch_sd $track "short2_$side,s1 short1_$side,s0" $tap_x(bit1_$side)
+    wire switch_sd $track "short1_$side,s1 short0_$side,s0" $tap_x(bit0_$side)
+}
+wire switch_sd 8 {short0_p,s1 short0_n,s1} $column(middle)
+
+# resistor chains
+# Unit k (counted from 1 at the source) runs upwards when k is odd, so every trim tap
+# lands on the bottom channel and the midpoint on the top.
+wire resistor_bottom 0 {dummy_r0,bottom dummy_r1,bottom} $vss_x
+strap vss resistor_bottom 0
+wire resistor_top 0 {dummy_r0,top dummy_r1,top} $vss_x
+strap vss resistor_top 0
+wire resistor_bottom 1 r_p_0,bottom $column(source_p)
+wire resistor_bottom 4 r_n_0,bottom $column(source_n)
+foreach side {p n} bottom_track {2 3} top_track {1 2} {
+    for {set j 0} {$j < 20} {incr j} {
+        if {$j % 2 == 1} {
+            wire resistor_bottom $bottom_track "r_${side}_$j,bottom r_${side}_[expr {$j + 1}],bottom"
+        } else {
+            wire resistor_top $top_track "r_${side}_$j,top r_${side}_[expr {$j + 1}],top"
+        }
+    }
+}
+wire resistor_top 1 {r_p_20,top r_n_20,top} $column(middle)
+foreach {net bottom_track} {bit3_p 2 bit3_n 3 bit2_p 2 bit2_n 3 bit1_p 2 bit1_n 3 bit0_p 2 bit0_n 3} {
+    set track [expr {$bottom_track == 2 ? 6 : 7}]
+    riser $tap_x($net) [list resistor_bottom $bottom_track] [list switch_sd $track]
+}
+riser $column(middle) {logic_gates 8} {switch_sd 8} {resistor_top 1}
+
+# tails
+wire tail_sd 0 [concat $tail_source dummy_t0,s0 dummy_t0,s1 dummy_t1,s0 dummy_t1,s1] $vss_x
+strap vss tail_sd 0
+wire tail_sd 1 $tail_drain(p) $column(source_p)
+wire tail_sd 2 $tail_drain(n) $column(source_n)
+wire tail_gates 0 {dummy_t0,g dummy_t1,g} $vss_x
+strap vss tail_gates 0
+wire tail_gates 1 $tail_gates(tail_gate) $column(tail_gate)
+wire tail_gates 2 $tail_gates(cmfb_gate) $column(cmfb_gate)
+
+# input row
+wire input_sd 0 {input_p,s1 input_cascode_p,s1}
+wire input_sd 0 {input_n,s1 input_cascode_n,s0}
+wire input_sd 1 input_cascode_p,s0 $column(outn)
+wire input_sd 1 input_cascode_n,s1 $column(outp)
+wire input_sd 2 {input_p,s0 input_p,s2 compensation_n,s0 compensation_n,s1} $column(source_p)
+wire input_sd 3 {compensation_p,s0 compensation_p,s1 input_n,s0 input_n,s2} $column(source_n)
+wire input_gates 0 input_p,g
+wire input_gates 0 input_n,g
+wire input_gates 1 {input_cascode_p,g input_cascode_n,g} $column(cascode_gate)
+wire input_gates 2 compensation_p,g $column(source_p)
+wire input_gates 2 compensation_n,g $column(source_n)
+
+# loads
+wire load_sd 0 [concat $load_source dummy_l0,s0 dummy_l0,s1 dummy_l1,s0 dummy_l1,s1] $vdd_x
+strap vdd load_sd 0
+wire load_sd 1 $load_drain(n) $column(cascode_n)
+wire load_sd 2 $load_drain(p) $column(cascode_p)
+wire load_gates 0 $load_gates $column(load_gate)
+wire load_gates 1 {dummy_l0,g dummy_l1,g} $vdd_x
+strap vdd load_gates 1
+wire cascode_sd 0 load_cascode_n,s1 $column(outn)
+wire cascode_sd 0 load_cascode_p,s1 $column(outp)
+wire cascode_sd 1 {load_cascode_n,s0 load_cascode_n,s2} $column(cascode_n)
+wire cascode_sd 1 {load_cascode_p,s0 load_cascode_p,s2} $column(cascode_p)
+wire cascode_gates 0 {load_cascode_n,g load_cascode_p,g}
+
+# long risers
+riser $column(source_p) {resistor_bottom 1} {tail_sd 1} {input_sd 2} {input_gates 2}
+riser $column(source_n) {resistor_bottom 4} {tail_sd 2} {input_sd 3} {input_gates 2}
+riser $column(outn) {input_sd 1} {cascode_sd 0}
+riser $column(outp) {input_sd 1} {cascode_sd 0}
+riser $column(cascode_n) {load_sd 1} {cascode_sd 1}
+riser $column(cascode_p) {load_sd 2} {cascode_sd 1}
+riser $column(cascode_gate) {logic_sd 2} {switch_sd 5} {input_gates 1}
+riser $column(tail_gate) {switch_sd 3} {tail_gates 1}
+riser $column(cmfb_gate) {switch_sd 4} {tail_gates 2}
+riser $column(load_gate) {logic_sd 3} {logic_gates 7} {switch_sd 2} {load_gates 0}
+
+# ports
+pin vdd metal3 $vdd_x [expr {$top - 1.0}]
+pin vss metal3 $vss_x [expr {$top - 1.0}]
+pin inp metal2 [lindex $terminal(input_p,g) 0 0] [track_y input_gates 0]
+pin inn metal2 [lindex $terminal(input_n,g) 0 0] [track_y input_gates 0]
+pin outp metal3 $column(outp) [track_y cascode_sd 0]
+pin outn metal3 $column(outn) [track_y cascode_sd 0]
+pin vbn metal2 [lindex $terminal(pass_tail,s1) 0 0] [track_y switch_sd 1]
+pin vcmfb metal2 [lindex $terminal(pass_cmfb,s0) 0 0] [track_y switch_sd 1]
+pin vbp metal2 [lindex $terminal(pass_load_n,s1) 0 0] [track_y switch_sd 1]
+pin vbc metal2 0.0 [track_y cascode_gates 0]
+pin en metal2 [slot 0] [track_y logic_gates 1]
+foreach bit {0 1 2 3} {
+    pin t$bit metal2 [slot [expr {$bit + 1}]] [track_y logic_gates 0]
+}
+
+select top cell
+file mkdir [file dirname $output]
+gds write $output
+puts "wrote $output, [format %.1f [expr {($right_edge - $left_edge)}]] x [format %.1f $top] um"
+quit -noprompt
