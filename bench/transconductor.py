@@ -31,28 +31,35 @@ def subcircuit(text, name):
     raise MeasurementError(f"the netlist holds no complete subcircuit {name}")
 
 
-def source_nets(lines):
-    """The nets on the sources of the input pair, found by the pair's gates."""
+def input_diffusion_nets(lines):
+    """The drain and source nets of the input pair, found by the pair's gates.
+
+    Magic lists a finger's drain or its source first, as the finger happens to face,
+    so both diffusion nets of every input device are taken.
+    """
     found = {}
     for line in lines:
         words = line.split()
-        if words[0][0] in "xX" and "sky130_fd_pr__nfet_01v8" in words and words[2] in ("inp", "inn"):
-            found[words[2]] = words[3]
+        if len(words) > 4 and words[0][0] in "xX" and "sky130_fd_pr__nfet_01v8" in words \
+                and words[2] in ("inp", "inn"):
+            found.setdefault(words[2], set()).update((words[1], words[3]))
     if set(found) != {"inp", "inn"}:
         raise MeasurementError("no input device with its gate on inp or inn")
-    return set(found.values())
+    return found["inp"] | found["inn"]
 
 
 def without_compensation(lines):
     """The cell as a subcircuit transconductor_bare, less the nfet capacitors across R.
 
-    Those are the nfets whose drain, gate and source all sit on the two source nets.
+    Those are the nfets whose drain, gate and source all sit on the input pair's
+    drain and source nets. Only the capacitors join two of those nets by a gate.
     """
-    sources = source_nets(lines)
+    sources = input_diffusion_nets(lines)
     kept, dropped = [], 0
     for line in lines:
         words = line.split()
-        if words[0][0] in "xX" and "sky130_fd_pr__nfet_01v8" in words and set(words[1:4]) <= sources:
+        if len(words) > 4 and words[0][0] in "xX" and "sky130_fd_pr__nfet_01v8" in words \
+                and set(words[1:4]) <= sources:
             dropped += 1
             continue
         kept.append(line)
