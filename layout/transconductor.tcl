@@ -184,16 +184,19 @@ proc pin {name layer x y} {
 # Risers run outside the device rows, p side nets on the left and their n twins mirrored.
 # The source nets rise at the centre instead, so both carry the same length of wire
 # from the resistor array, where the two chains start side by side at the left end.
+# A grounded riser runs between them, since any capacitance from one source to the
+# other adds to the compensation capacitors.
 set vss_x -34.5
 set vdd_x 31.5
-set column(source_p) -0.6
+set column(source_p) -0.9
+set column(shield) 0.0
 set column(outn) -28
 set column(cascode_n) -29
 set column(cascode_gate) -30
 set column(tail_gate) -31
 set column(cmfb_gate) -32
 set column(load_gate) -33
-set column(source_n) 0.6
+set column(source_n) 0.9
 set column(outp) 28
 set column(cascode_p) 29
 set column(middle) 30
@@ -449,9 +452,9 @@ foreach {net bottom_track} {bit3_p 2 bit3_n 3 bit2_p 2 bit2_n 3 bit1_p 2 bit1_n 
 riser $column(middle) {logic_gates 8} {switch_sd 8} {resistor_top 1}
 
 # tails
-wire tail_sd 0 [concat $tail_source dummy_t0,s0 dummy_t0,s1 dummy_t1,s0 dummy_t1,s1] $vss_x
-strap vss tail_sd 0
-wire tail_sd 1 $tail_drain(p) $column(source_p)
+wire tail_sd 0 $tail_drain(p) $column(source_p)
+wire tail_sd 1 [concat $tail_source dummy_t0,s0 dummy_t0,s1 dummy_t1,s0 dummy_t1,s1] $vss_x
+strap vss tail_sd 1
 wire tail_sd 2 $tail_drain(n) $column(source_n)
 wire tail_gates 0 {dummy_t0,g dummy_t1,g} $vss_x
 strap vss tail_gates 0
@@ -459,11 +462,11 @@ wire tail_gates 1 $tail_gates(tail_gate) $column(tail_gate)
 wire tail_gates 2 $tail_gates(cmfb_gate) $column(cmfb_gate)
 
 # input row
-wire input_sd 0 {input_p,s1 input_cascode_p,s1}
-wire input_sd 0 {input_n,s1 input_cascode_n,s0}
-wire input_sd 1 input_cascode_p,s0 $column(outn)
-wire input_sd 1 input_cascode_n,s1 $column(outp)
-wire input_sd 2 {input_p,s0 input_p,s2 compensation_n,s0 compensation_n,s1} $column(source_p)
+wire input_sd 0 {input_p,s0 input_p,s2 compensation_n,s0 compensation_n,s1} $column(source_p)
+wire input_sd 1 {input_p,s1 input_cascode_p,s1}
+wire input_sd 1 {input_n,s1 input_cascode_n,s0}
+wire input_sd 2 input_cascode_p,s0 $column(outn)
+wire input_sd 2 input_cascode_n,s1 $column(outp)
 wire input_sd 3 {compensation_p,s0 compensation_p,s1 input_n,s0 input_n,s2} $column(source_n)
 wire input_gates 0 input_p,g
 wire input_gates 0 input_n,g
@@ -486,10 +489,13 @@ wire cascode_sd 1 {load_cascode_p,s0 load_cascode_p,s2} $column(cascode_p)
 wire cascode_gates 0 {load_cascode_n,g load_cascode_p,g}
 
 # long risers
-riser $column(source_p) {resistor_bottom 1} {tail_sd 1} {input_sd 2} {input_gates 2}
+riser $column(source_p) {resistor_bottom 1} {tail_sd 0} {input_sd 0} {input_gates 2}
 riser $column(source_n) {resistor_bottom 4} {tail_sd 2} {input_sd 3} {input_gates 2}
-riser $column(outn) {input_sd 1} {cascode_sd 0}
-riser $column(outp) {input_sd 1} {cascode_sd 0}
+riser $column(shield) {resistor_bottom 0} {resistor_top 0} {tail_sd 1} {tail_gates 0}
+rect metal3 [expr {$column(shield) - 0.2}] [track_y tail_gates 0] \
+    [expr {$column(shield) + 0.2}] [expr {[track_y input_gates 2] + 0.2}]
+riser $column(outn) {input_sd 2} {cascode_sd 0}
+riser $column(outp) {input_sd 2} {cascode_sd 0}
 riser $column(cascode_n) {load_sd 1} {cascode_sd 1}
 riser $column(cascode_p) {load_sd 2} {cascode_sd 1}
 riser $column(cascode_gate) {logic_sd 2} {switch_sd 5} {input_gates 1}
