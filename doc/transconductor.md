@@ -47,6 +47,54 @@ The headroom case puts the input common mode 50 mV low with a 0.1 V trough on on
 
 The least margin at fast_hot is 88 mV (input cascode, vcm 0.95 V). Note that the P unit margin depends on vbc, which the bench makes from its own diode (pfet W=1 L=8 at 0.75 uA, about Vdsat + 150 mV).
 
+## Layout
+
+The cell is drawn by a Magic Tcl script from the kit's device generators, and `make layout` writes it to build/layout/transconductor.gds. It measures 67.4 by 95.3 um (6423 um2). The picture below is made by `make layout-picture`.
+
+![Transconductor layout](transconductor_layout.png)
+
+### Floorplan
+
+The devices sit in seven rows, from the bottom:
+
+1. the logic pfets, the cascode-gate follower and its bias, in their own nwell
+2. the logic nfets and the eight trim switches
+3. the degeneration resistor array
+4. the tail units
+5. the input pair, the input cascodes and the two compensation capacitors
+6. the P units
+7. the load cascodes, in one nwell with the P units
+
+Each row has a wiring channel on either side, one for the gates and one for the sources and drains. A channel is a set of horizontal metal2 tracks, and each terminal drops to its track on metal1. Channels are joined by metal3 risers. The nets of the p side rise on the left, their n-side twins at mirrored places on the right, and the vss and vdd straps run up the left and right edges. Substrate tap strips lie between the channels of neighbouring rows, where no drop crosses them. The follower's well is tied to its source (cascode_gate), as in the schematic, and is kept 1.8 um from the well of row 1.
+
+### Matching
+
+The eight tail units form one row in the order p n n p n p p n, with a dummy at each end whose gate, source and drain are on vss. Both sides have their centroid at the middle of the row, and the mirror about the cell's vertical axis maps every p unit onto an n unit. The two cmfb units take the two middle places, one per side. The assignment of units to tail_gate and cmfb_gate is one list at the top of the script, so the cmfb share can move without touching the wiring. The P units use the same order, with pfet dummies on vdd.
+
+The two degeneration halves share one row of 44 unit resistors at 1.17 um pitch, with a dummy on vss at each end. Unit k of the p half sits next to unit k of the n half, and the pairs alternate p n, n p along the row, so each segment of one half lies among the units of the same segment of the other. Each chain runs up and down the row, with its odd units upwards, so the four trim taps of each half come out in the bottom channel and the midpoint in the top one. The trim switches sit below their own segments in row 2.
+
+The input pair (each device as two fingers of W=10), the input cascodes and the compensation capacitors are mirrored about x = 0, and so are their wires. The two source nets rise at the centre, 1.8 um apart, with a grounded metal3 riser between them. Any capacitance from one source to the other adds to the compensation capacitors, and the shield brings the extracted coupling from 7.1 fF down to 2.2 fF. Both source nets carry the same length of wire out of the resistor array.
+
+### Results
+
+`signoff run signoff/transconductor.toml` gives zero DRC errors in Magic's full rules and in the kit's KLayout deck, and LVS matches the schematic. It then runs the cell bench on the extracted netlist (with wiring capacitance) at the three corners of the specification. The configuration's row holds Gm at code 8 between 5.5 and 7.9 uS. Below that range the trim codes 3 to 15 would no longer reach the edge at slow_cold, and above it they would no longer reach it at fast_hot.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| gm_us (code 8) | 6.64 | 6.16 | 7.13 |
+| gm_code0_us | 11.00 | 10.29 | 11.45 |
+| gm_code15_us | 4.94 | 4.57 | 5.37 |
+| dc_gain | 6380 | 5460 | 5870 |
+| excess_phase_mrad | -1.43 | -1.95 | -0.89 |
+| excess_phase_uncomp_mrad | -0.60 | -0.94 | -0.23 |
+| cin_ff (per side) | 50.5 | 49.0 | 52.7 |
+| cout_ff (per side) | 17.5 | 18.4 | 16.7 |
+| idd_ua | 6.44 | 6.32 | 6.59 |
+
+Note that the drawn cell leads by about 1.4 mrad at typical, where the schematic (no wire loads) gives -0.06 mrad with the capacitors and 0.35 mrad without them. The extra lead comes from the wiring capacitance on the two source nets and inside the resistor array, which acts like the compensation capacitors. The drawn cell therefore leads even without them.
+
+With the drawn cell in all seven places (parasitics "c"), `signoff sim signoff/jullowpass.toml ac --corner typical` gives an edge of 99.43 kHz and a 10 kHz tone gain of -6.151 dB, against 99.92 kHz and -6.152 dB on the schematic.
+
 ## Capacitor array
 
 Each node's differential capacitance is c_n Gm / (2 pi 100 kHz) with Gm = 6.60 uS. Half of every grounded capacitance on a node counts towards it: the 1 pF grounded MIM per output, the bottom-plate estimate, the transconductor inputs and outputs on the node (50.6 fF and 17.5 fF per side each), and on node 3 the 1 pF output load. The floating capacitors make up the rest, each split into anti-parallel halves.
