@@ -1,7 +1,4 @@
-# jullowpass transconductor, drawn from the kit's device generators
-#
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-#         layout/transconductor.tcl   (writes build/layout/transconductor.gds)
+# jullowpass transconductor from the kit's device generators (make layout)
 
 # tail units, left to right: drain side and gate
 # The p and n sides form p n n p n p p n, a common centroid that the mirror maps side to side.
@@ -40,9 +37,9 @@ proc via2 {x y} {
 }
 
 # device placement
-# Each generator call makes its own cell. We place it again with its origin at (x, y)
-# because the generator aligns the bounding box, not the device.
-# The generator first drops it at the box, so the box goes to a fresh spot each time.
+# The generator drops a device with its bounding box at the box, and refuses to drop a
+# second copy of the same cell on the first. So we let it drop each device somewhere
+# unused, then place the cell again with its own origin at (x, y).
 proc place {name device x y args} {
     incr ::placed
     box values [internal [expr {-200.0 - 20 * $::placed}]] [internal -200.0] \
@@ -63,6 +60,9 @@ proc mos {name type x y_edge w l nf gates} {
     global terminal
     set finger [expr {double($w) / $nf}]
     set pitch [expr {$l + 0.29}]
+
+    # With one gate contact row the generator puts the diffusion off the cell's origin
+    # by shift. Wires start pad into the gate contact and 0.2 um into each strip.
     if {$type eq "nfet"} {
         set shift 0.155
         set pad 0.22
@@ -213,9 +213,8 @@ proc resistor_x {position} { expr {($position - 21.5) * 1.17} }
 set placed 0
 set cursor 0
 
-# bottom well tap and row 0, pfets of the logic, the follower and its bias
+# bottom well tap, then the logic pfets, the follower and its bias
 tap n -25.8 5.2 $vdd_x
-set row0_nwell_bottom 0
 channel logic_sd 5
 set edge $cursor
 mos en_inverter_p pfet [slot 0] $edge 0.84 0.15 1 up
@@ -227,7 +226,7 @@ mos pass_load_p pfet [slot 6] $edge 0.84 0.5 1 up
 mos follower_bias pfet 3.0 $edge 5 4 1 up
 mos follower pfet 9.0 $edge 5 2 1 up
 set cursor [expr {$edge + 5.9}]
-rect nwell -26.0 $row0_nwell_bottom 5.6 $cursor
+rect nwell -26.0 0 5.6 $cursor
 
 # follower well, tied to its source
 set follower_well_top $cursor
@@ -240,10 +239,10 @@ rect metal1 10.955 [expr {$edge + 0.7}] 11.245 [expr {$edge + 4.3}]
 rect metal1 10.97 [expr {$edge + 0.2}] 11.23 [expr {$edge + 0.8}]
 set terminal(follower_tap,s0) [list [list 11.1 [expr {$edge + 0.2}]]]
 
-# shared gate channel of rows 0 and 1
+# gate channel shared by the two logic rows
 channel logic_gates 9
 
-# row 1, nfets of the logic and the trim switches
+# logic nfets and trim switches
 set edge [expr {$cursor + 8.6}]
 mos en_inverter_n nfet [slot 0] $edge 0.42 0.15 1 down
 foreach bit {0 1 2 3} {
@@ -274,12 +273,9 @@ channel resistor_bottom 5
 set y [expr {$cursor + 5.3}]
 resistor dummy_r0 [resistor_x 0] $y
 resistor dummy_r1 [resistor_x 43] $y
-set units {}
-foreach {segment count} {fixed 6 bit3 8 bit2 4 bit1 2 bit0 1} {
-    for {set k 1} {$k <= $count} {incr k} { lappend units "${segment}_$k" }
-}
+# Unit j of a half is r_p_j or r_n_j. Counted from the source end, units 0 to 5 are fixed,
+# then come segments of 8, 4, 2 and 1 units for t3 to t0.
 for {set j 0} {$j < 21} {incr j} {
-    set unit [lindex $units $j]
     if {$j % 2 == 0} {
         set order {p n}
     } else {
@@ -287,7 +283,6 @@ for {set j 0} {$j < 21} {incr j} {
     }
     foreach side $order position [list [expr {2 * $j + 1}] [expr {2 * $j + 2}]] {
         resistor r_${side}_$j [resistor_x $position] $y
-        set unit_x($side,$j) [resistor_x $position]
     }
 }
 set cursor [expr {$y + 5.3}]
@@ -364,7 +359,7 @@ proc strap {net channel track} {
     via2 $x [track_y $channel $track]
 }
 
-# row 0 and row 1 wiring
+# logic rows
 wire logic_sd 0 {en_inverter_p,s0 t0_inverter_p,s0 t1_inverter_p,s0 t2_inverter_p,s0 t3_inverter_p,s0
     clamp_load,s0 follower_bias,s1} $vdd_x
 strap vdd logic_sd 0
