@@ -1,0 +1,53 @@
+"""Reading a cell out of the netlist that sign-off simulates."""
+
+import re
+
+from .response import MeasurementError
+
+
+def subcircuit(text, name):
+    """The lines of one .subckt block, continuation lines joined."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+        if inside:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+            if words and words[0].lower() == ".ends":
+                return lines
+    raise MeasurementError(f"the netlist holds no complete subcircuit {name}")
+
+
+def source_nets(lines):
+    """The nets on the sources of the input pair, found by the pair's gates."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "xX" and "sky130_fd_pr__nfet_01v8" in words and words[2] in ("inp", "inn"):
+            found[words[2]] = words[3]
+    if set(found) != {"inp", "inn"}:
+        raise MeasurementError("no input device with its gate on inp or inn")
+    return set(found.values())
+
+
+def without_compensation(lines):
+    """The cell as a subcircuit transconductor_bare, less the nfet capacitors across R.
+
+    Those are the nfets whose drain, gate and source all sit on the two source nets.
+    """
+    sources = source_nets(lines)
+    kept, dropped = [], 0
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "xX" and "sky130_fd_pr__nfet_01v8" in words and set(words[1:4]) <= sources:
+            dropped += 1
+            continue
+        kept.append(line)
+    if dropped == 0:
+        raise MeasurementError("no compensation capacitor found across R")
+    kept[0] = re.sub(r"^(\.subckt\s+)transconductor\b", r"\1transconductor_bare", kept[0], flags=re.I)
+    return kept, dropped
