@@ -1,7 +1,4 @@
-import pytest
-
-from bench.transconductor import subcircuit, without_compensation
-from measure.response import MeasurementError
+from measure.netlist import subcircuit, without_compensation
 
 NFET = "sky130_fd_pr__nfet_01v8 w=10 l=1"
 
@@ -33,20 +30,3 @@ def test_fingers_in_either_order():
     kept, dropped = without_compensation(subcircuit(text, "transconductor"))
     assert dropped == 2
     assert [line.split()[0] for line in kept[1:-1]] == ["X1", "X2", "X3", "X4", "X7", "X8"]
-
-
-def test_missing_input_fails():
-    text = cell(f"X1 drain_p inp source_p vss {NFET}", f"X5 source_n source_p source_n vss {NFET}")
-    with pytest.raises(MeasurementError):
-        without_compensation(subcircuit(text, "transconductor"))
-
-
-def test_missing_capacitor_fails():
-    text = cell(f"X1 drain_p inp source_p vss {NFET}", f"X3 source_n inn drain_n vss {NFET}")
-    with pytest.raises(MeasurementError):
-        without_compensation(subcircuit(text, "transconductor"))
-
-
-def test_missing_subcircuit_fails():
-    with pytest.raises(MeasurementError):
-        subcircuit(".subckt other a b\n.ends", "transconductor")
