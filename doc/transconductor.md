@@ -91,7 +91,7 @@ The input pair (each device as two fingers of W=10), the input cascodes and the 
 | cout_ff (per side) | 17.5 | 18.4 | 16.7 |
 | idd_ua | 6.44 | 6.32 | 6.59 |
 
-Note that the drawn cell leads by about 1.4 mrad at typical, where the schematic (no wire loads) gives -0.06 mrad with the capacitors and 0.35 mrad without them. The extra lead comes from the wiring capacitance on the two source nets and inside the resistor array, which acts like the compensation capacitors. The drawn cell therefore leads even without them.
+Note that the drawn cell leads by about 1.4 mrad at typical, where the schematic (no wire loads) gives -0.06 mrad with the capacitors and 0.35 mrad without them. The extra lead comes from the wiring capacitance on the two source nets and inside the resistor array, which acts like the compensation capacitors. The drawn cell therefore leads even without them. In the whole filter at typical, with the drawn cell, `signoff sim signoff/jullowpass.toml compensation --corner typical` gives an edge of 99.44 kHz and 0.503 dB ripple with the capacitors, and 99.79 kHz and 0.500 dB ripple without them.
 
 With the drawn cell in all seven places (parasitics "c"), `signoff sim signoff/jullowpass.toml ac --corner typical` gives an edge of 99.43 kHz and a 10 kHz tone gain of -6.151 dB, against 99.92 kHz and -6.152 dB on the schematic. The extra lead damps the test-mode resonator a little more. With the drawn cell, `signoff sim signoff/jullowpass.toml count --corner typical` still gives a ring of 139.8 mV at the end of the window, an oscillation at 77.45 kHz and a count ratio on its typical value. The other corners and the other whole-filter benches were not run with the drawn cell here.
 
