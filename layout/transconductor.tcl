@@ -313,8 +313,8 @@ channel input_sd 4
 set edge $cursor
 mos input_p nfet -12.0 $edge 20 1 2 up
 mos input_cascode_p nfet -8.0 $edge 10 0.5 1 up
-mos compensation_p nfet -2.0 $edge 4 0.5 1 up
-mos compensation_n nfet 2.0 $edge 4 0.5 1 up
+mos compensation_p nfet -2.0 $edge 1 0.5 1 up
+mos compensation_n nfet 2.0 $edge 1 0.5 1 up
 mos input_cascode_n nfet 8.0 $edge 10 0.5 1 up
 mos input_n nfet 12.0 $edge 20 1 2 up
 set cursor [expr {$edge + 10.8}]

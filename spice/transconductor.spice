@@ -103,8 +103,8 @@ Xshort0_n bit0_n t0_n middle vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.
 * excess-phase compensation
 * Two anti-parallel nfet capacitors across R, at 0 V and so in depletion. Their lead cancels the lag
 * of the input cascode sources. W=4 L=0.5 gives close to zero excess phase at 100 kHz, typical.
-Xcompensation_p source_n source_p source_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcompensation_n source_p source_n source_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcompensation_p source_n source_p source_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcompensation_n source_p source_n source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable
 * With en low the local gates go to vss (tails, cascode bias) and vdd (loads), so the cell draws
