@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typical
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build layout layout-picture sim bench cell test pytest signoff clean
+.PHONY: all deps build layout layout-picture compensation sim bench test pytest signoff clean
 
 all: build
 
@@ -27,25 +27,29 @@ layout:
 layout-picture: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/transconductor.gds doc/transconductor_layout.png
 
+# the whole filter with and without the excess-phase capacitors at slow_cold, and its plot
+compensation: layout
+	signoff sim $(CONFIG) compensation --corner slow_cold --out build/compensation
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+	$(PYTHON) tools/plot_compensation.py doc/compensation.png build/compensation/spec/compensation/slow_cold
+
 # main job: the whole filter at the typical corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) ac --corner typical
 
 # one bench at one corner while designing: make bench BENCH=trim CORNER=slow_cold
-bench: build
+bench: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest: deps build
 	$(PYTHON) -m pytest -q
 
-signoff: build
+# every configuration in signoff/, the drawn cell first
+signoff: build layout
+	signoff run signoff/transconductor.toml
 	signoff run $(CONFIG)
 
-# the transconductor alone, for the record (no row uses it)
-cell:
-	signoff sim $(CONFIG) transconductor --corner typical
-
-test: layout pytest cell signoff
+test: pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
