@@ -10,30 +10,33 @@ The degeneration is made of one unit resistor (w=0.69 l=6.26, about 3.47 kOhm in
 
 R at code 8 is about 100 kOhm rather than 126 kOhm. The input pair's body effect makes the source follow the gate by only about 1/(1 + gmb/gm), so Gm = 1/(R (1 + gmb/gm) + 2/gm). We sized R for Gm = 6.60 uS at code 8, typical, which keeps the linear range I R (1 + gmb/gm) near the planned 0.38 V. Code 0 gives Gm +64% and code 15 gives -25%.
 
-Two anti-parallel nfet_01v8 capacitors (W=4 L=0.5) across R provide the excess-phase compensation. They sit at 0 V, in depletion. The lag in this cell comes from the input cascode sources (drain_p, drain_n) and from Cgs, and the capacitor lead cancels it at typical. Capacitance from the sources to ground gives lead as well, so the compensation was sized on the bench rather than from a pole estimate.
+Two anti-parallel nfet_01v8 capacitors (W=1 L=0.5) across R provide the excess-phase compensation. They sit at 0 V, in depletion. The lag in this cell comes from the input cascode sources (drain_p, drain_n) and from Cgs, and the capacitor's lead zero cancels it. Capacitance from the sources to ground gives lead as well, so the capacitors were sized on the cell bench rather than from a pole estimate. On the schematic, W=4 cancelled the lag at typical. The drawn cell's source wiring already supplies most of that lead, so the capacitors were cut to W=1 against the extracted cell (see Layout below).
 
 With en low, the local tail gates and the cascode gate go to vss and the load gates to vdd. vbn and vcmfb reach the cell through nfet pass devices, and vbp through a transmission gate because it sits near mid-supply. No switch is in the signal path.
 
 ## Cell results
 
-These come from bench/transconductor.sp on the schematic. The corner runs used ss with res and cap high at 1.62 V and 0 C, and ff with res and cap low at 1.98 V and 70 C, with vcm = 1.0 V. Excess phase is the phase lag of the short-circuit transadmittance at 100 kHz, which is the term that enters the resonator's damping next to 1/A. A negative value is a lead.
+The cell bench (bench/transconductor.py with bench/transconductor_cell.spice) biases the cell from the bias generator on a 1 uA reference, so the common mode and the bias currents are the corner's own. It loads the integrating copy with node 1's capacitance, its own cmfb amplifier and the input of the next cell. Excess phase is the phase lag of the short-circuit transadmittance at 100 kHz, which is the term that enters the resonator's damping next to 1/A. A negative value is a lead. The uncompensated copy is the same netlist with the capacitors across R left out, so the bench serves the schematic and the extracted cell alike.
+
+The figures below come from `signoff run signoff/transconductor.toml`, which runs the bench on the extracted cell (wiring capacitance included) at the specification's three corners.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| gm_us (code 8) | 6.60 | 6.14 | 7.08 |
-| gm_code0_us | 10.83 | 10.17 | 11.23 |
-| gm_code15_us | 4.93 | 4.56 | 5.35 |
-| rout_mohm (differential) | 1013 | 994 | 890 |
-| dc_gain | 6690 | 6100 | 6290 |
-| excess_phase_mrad | -0.04 | -0.35 | 0.28 |
-| excess_phase_uncomp_mrad | 0.37 | 0.12 | 0.62 |
-| idd_ua | 6.33 | 6.33 | 6.38 |
-| gm_off_us | 5e-13 | 6e-14 | 7e-12 |
-| iout_off_na | 0.003 | 0.003 | 0.005 |
-| rout_off_mohm | 8.3e5 | 2.9e5 | 4.9e5 |
-| idd_off_na | 0.26 | 0.02 | 21 |
-| cin_ff (per side) | 50.6 | 49.3 | 52.7 |
-| cout_ff (per side) | 17.5 | 18.7 | 16.4 |
+| gm_us (code 8) | 6.64 | 6.16 | 7.13 |
+| gm_code0_us | 11.00 | 10.29 | 11.45 |
+| gm_code15_us | 4.94 | 4.57 | 5.37 |
+| rout_mohm (differential) | 961 | 886 | 823 |
+| dc_gain | 6380 | 5460 | 5870 |
+| excess_phase_mrad | -1.06 | -1.52 | -0.58 |
+| excess_phase_uncomp_mrad | -0.57 | -0.90 | -0.21 |
+| idd_ua | 6.44 | 6.32 | 6.59 |
+| gm_off_us | 8e-11 | 8e-11 | 9e-11 |
+| iout_off_na | 0.004 | 0.004 | 0.004 |
+| idd_off_na | 0.27 | 0.02 | 21 |
+| cin_ff (per side) | 50.5 | 49.0 | 52.7 |
+| cout_ff (per side) | 17.5 | 18.4 | 16.7 |
+| vds_tail_mv (least, headroom cases) | 201 | 196 | 217 |
+| vds_input_cascode_mv (least) | 146 | 165 | 133 |
 
 The headroom case puts the input common mode 50 mV low with a 0.1 V trough on one side (and 50 mV high with a 0.1 V peak), and holds the outputs at vcm +- 0.1 V. The margins below are Vds - Vdsat at slow_cold, read from the devices in a development copy of the bench. The committed bench prints the least Vds of each group instead, because device names are not stable under sign-off.
 
@@ -77,23 +80,17 @@ The input pair (each device as two fingers of W=10), the input cascodes and the 
 
 ### Results
 
-`signoff run signoff/transconductor.toml` gives zero DRC errors in Magic's full rules and in the kit's KLayout deck, and LVS matches the schematic. It then runs the cell bench on the extracted netlist (with wiring capacitance) at the three corners of the specification. The configuration's row holds Gm at code 8 between 5.5 and 7.9 uS. Below that range the trim codes 3 to 15 would no longer reach the edge at slow_cold, and above it they would no longer reach it at fast_hot.
+`signoff run signoff/transconductor.toml` gives zero DRC errors in Magic's full rules and in the kit's KLayout deck, and LVS matches the schematic. It then runs the cell bench on the extracted netlist at the three corners (the table under Cell results). The configuration's row holds Gm at code 8 between 5.5 and 7.9 uS. Below that range the trim codes 3 to 15 would no longer reach the edge at slow_cold, and above it they would no longer reach it at fast_hot. The cell measures 67.4 x 95.3 um (6423 um2).
 
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| gm_us (code 8) | 6.64 | 6.16 | 7.13 |
-| gm_code0_us | 11.00 | 10.29 | 11.45 |
-| gm_code15_us | 4.94 | 4.57 | 5.37 |
-| dc_gain | 6380 | 5460 | 5870 |
-| excess_phase_mrad | -1.43 | -1.95 | -0.89 |
-| excess_phase_uncomp_mrad | -0.60 | -0.94 | -0.23 |
-| cin_ff (per side) | 50.5 | 49.0 | 52.7 |
-| cout_ff (per side) | 17.5 | 18.4 | 16.7 |
-| idd_ua | 6.44 | 6.32 | 6.59 |
+### Excess phase on the drawn cell
 
-Note that the drawn cell leads by about 1.4 mrad at typical, where the schematic (no wire loads) gives -0.06 mrad with the capacitors and 0.35 mrad without them. The extra lead comes from the wiring capacitance on the two source nets and inside the resistor array, which acts like the compensation capacitors. The drawn cell therefore leads even without them. In the whole filter at typical, with the drawn cell, `signoff sim signoff/jullowpass.toml compensation --corner typical` gives an edge of 99.44 kHz and 0.503 dB ripple with the capacitors, and 99.79 kHz and 0.500 dB ripple without them.
+The drawn cell leads at 100 kHz even without the compensation capacitors. The two source nets carry about 15 fF more to vss than the schematic's estimate (about 19 fF each in the extraction), and the resistor array's wiring adds more along the chain. To the differential half-circuit this capacitance sits across R/2 just as the compensation capacitors do, so it supplies the lead that they were sized for. With the schematic's W=4 capacitors the extracted cell gave -1.43, -1.95 and -0.89 mrad (typical, slow_cold, fast_hot), and -0.60, -0.94 and -0.23 mrad with them left out. We cut them to W=1, which gives -1.06, -1.52 and -0.58 mrad. No capacitor size reaches zero on this layout. The remaining step is less wiring on the source nets, which belongs with the layout of the whole ladder. Every figure stays inside the 3 mrad that the test-mode resonator and the ripple budget allow.
 
-With the drawn cell in all seven places (parasitics "c"), `signoff sim signoff/jullowpass.toml ac --corner typical` gives an edge of 99.43 kHz and a 10 kHz tone gain of -6.151 dB, against 99.92 kHz and -6.152 dB on the schematic. The extra lead damps the test-mode resonator a little more. With the drawn cell, `signoff sim signoff/jullowpass.toml count --corner typical` still gives a ring of 139.8 mV at the end of the window, an oscillation at 77.45 kHz and a count ratio on its typical value. The other corners and the other whole-filter benches were not run with the drawn cell here.
+`make compensation` runs the whole filter with the drawn cell in all seven places twice in one deck, with and without the capacitors, at the trimmed code (code 4) at slow_cold, where the cell leads most. It gives an edge of 102.88 kHz and 0.500 dB of ripple with the capacitors, and 103.05 kHz and 0.498 dB without them. Neither response peaks near the edge (the largest gain from 50 to 110 kHz is 0.024 dB and 0.015 dB below DC). doc/compensation.png shows the two responses and their difference.
+
+![Response near the edge with and without the compensation capacitors, drawn cell, slow_cold](compensation.png)
+
+With the drawn cell in all seven places and the W=4 capacitors, `signoff sim signoff/jullowpass.toml ac --corner typical` gave an edge of 99.43 kHz and a 10 kHz tone gain of -6.151 dB, against 99.92 kHz and -6.152 dB on the schematic. `signoff sim signoff/jullowpass.toml count --corner typical` still gave a ring of 139.8 mV at the end of the window and an oscillation at 77.45 kHz. The whole-filter figures at every corner with the W=1 capacitors are in the README.
 
 ## Capacitor array
 
