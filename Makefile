@@ -4,7 +4,7 @@ CONFIG := signoff/jullowpass.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all deps build sim bench cell test pytest signoff clean
+.PHONY: all deps build sim bench cell test pytest signoff crossings clean
 
 all: build
 
@@ -32,6 +32,25 @@ signoff: build
 # the transconductor alone, for the record (no row uses it)
 cell:
 	signoff sim $(CONFIG) transconductor --corner typical
+
+# Every block's short bench and the whole-filter benches at the crossings of process with supply and
+# temperature, outside CI. One worker for each bench, so two runs of the same bench never share its
+# folder under build/signoff.
+CROSSINGS_CONFIG := crossings/jullowpass.toml
+CROSSINGS_CORNERS ?= slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+CROSSINGS_BENCHES ?= trim linearity count cmfb startup transconductor bias cmfb_cell comparator kick capacitors
+CROSSINGS_JOBS ?= 2
+
+crossings: build
+	mkdir -p build/crossings
+	rm -f build/crossings/failed
+	printf '%s\n' $(CROSSINGS_BENCHES) | xargs -P $(CROSSINGS_JOBS) -I BENCH sh -c \
+		'for corner in $(CROSSINGS_CORNERS); do \
+			log=build/crossings/BENCH.$$corner.log; \
+			signoff sim $(CROSSINGS_CONFIG) BENCH --corner $$corner > $$log 2>&1 \
+				|| echo "BENCH $$corner" >> build/crossings/failed; \
+		done'
+	@if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
 
 test: pytest cell signoff
 	@echo "open items (signoff/pending):"
