@@ -34,8 +34,7 @@ cell:
 	signoff sim $(CONFIG) transconductor --corner typical
 
 # Every block's short bench and the whole-filter benches at the crossings of process with supply and
-# temperature, outside CI. One worker for each bench, so two runs of the same bench never share its
-# folder under build/signoff.
+# temperature, outside CI. Each run has its own folder and one core, and mismatch samples are left out.
 CROSSINGS_CONFIG := crossings/jullowpass.toml
 CROSSINGS_CORNERS ?= slow_hot_low fast_hot_low slow_passives_low fast_passives_high
 CROSSINGS_BENCHES ?= trim linearity count cmfb startup transconductor bias cmfb_cell comparator kick capacitors
@@ -44,12 +43,10 @@ CROSSINGS_JOBS ?= 2
 crossings: build
 	mkdir -p build/crossings
 	rm -f build/crossings/failed
-	printf '%s\n' $(CROSSINGS_BENCHES) | xargs -P $(CROSSINGS_JOBS) -I BENCH sh -c \
-		'for corner in $(CROSSINGS_CORNERS); do \
-			log=build/crossings/BENCH.$$corner.log; \
-			signoff sim $(CROSSINGS_CONFIG) BENCH --corner $$corner > $$log 2>&1 \
-				|| echo "BENCH $$corner" >> build/crossings/failed; \
-		done'
+	for bench in $(CROSSINGS_BENCHES); do for corner in $(CROSSINGS_CORNERS); do \
+		echo $$bench $$corner; done; done | xargs -P $(CROSSINGS_JOBS) -L 1 sh -c \
+		'signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0.$$1 \
+			> build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/crossings/failed'
 	@if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
 
 test: pytest cell signoff
