@@ -64,10 +64,10 @@ meas tran out_off max v(out) from=330u to=340u
 let idd_high_ua = idd_high*1e6
 let idd_low_ua = idd_low*1e6
 let idd_off_na = idd_off*1e9
-let out_off_mv = out_off*1e3
+let out_off_uv = out_off*1e6
 echo "idd_high_ua = $&idd_high_ua"
 echo "idd_low_ua = $&idd_low_ua"
 echo "idd_off_na = $&idd_off_na"
-echo "out_off_mv = $&out_off_mv"
+echo "out_off_uv = $&out_off_uv"
 .endc
 .end
