@@ -62,16 +62,19 @@ Hysteresis comes from current steering. A current of about 1/9 of an N unit is d
 
 While tm is low, vbq is at vss, so every bias current is off. Two pfets on tm pull the first-stage output and the gain-stage output to vdd, so the gain stage is off, out is held low and no node floats. The output inverter uses L = 0.5 because its pfet is the one device that sees the full supply while off, and at fast_hot a minimum-length pfet there leaked 21 nA. The inputs are gates only. The input capacitance seen by a differential source is about 17 fF with tm high and 15 fF with tm low, against 10.6 pF on node 2.
 
-Results from schematic runs, with vbq made by 0.75 uA into a diode N unit and 2.5 fF of load on out. Delay is for a step from -20 mV to +20 mV and back. Supply currents exclude the vbq reference.
+The comparator bench (bench/comparator.sp) takes vbq from the bias generator on a 1 uA reference, feeds the input about vcm through 10 kOhm per side and loads out with the sky130_fd_sc_hd__buf_2 that follows it in the top. The trip points come from ramps of 0.6 mV/us up and down, and the delay is for a step from -20 mV to +20 mV and back with 10 ns edges, from the input's zero crossing to out at half the supply. Supply currents exclude the vbq reference. The figures below are from `signoff sim signoff/jullowpass.toml comparator` on the schematic at each corner.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Trip points (mV) | +5.1, -4.7 | +4.7, -3.7 | +5.9, -5.5 |
-| Hysteresis (mV) | 9.8 | 8.4 | 11.4 |
-| Systematic offset (mV) | 0.24 | 0.52 | 0.19 |
-| Delay, rising and falling out (ns) | 115, 166 | 69, 160 | 185, 180 |
-| Current, out high and out low (uA) | 1.55, 2.35 | 1.54, 2.33 | 1.57, 2.37 |
-| Current with tm low (pA) | 18 | 15 | 38 |
+| Trip points (mV) | +5.16, -4.70 | +4.42, -3.80 | +6.06, -5.70 |
+| Hysteresis (mV) | 9.86 | 8.22 | 11.76 |
+| Systematic offset (mV) | 0.23 | 0.31 | 0.18 |
+| Delay, rising and falling out (ns) | 139, 173 | 82, 167 | 216, 185 |
+| Current, out high and out low (uA) | 1.57, 2.39 | 1.53, 2.32 | 1.61, 2.44 |
+| Current with tm low (pA) | 57 | 55 | 72 |
+| out with tm low and +20 mV at the input (uV) | 0.04 | 0.02 | 0.07 |
+
+The hysteresis is held by the row comparator_hysteresis (at most 15 mV) in signoff/jullowpass.toml. The 60 mV bound on the ring at window end holds three times 15 mV of offsets, which leaves 15 mV for hysteresis. The planted fault tests/faults/comparator_steer_short.patch draws the steering source at L=4 instead of L=9, which is a quarter of an N unit instead of a ninth. With it the bench gave 17.8 mV at typical, 14.5 mV at slow_cold and 22.2 mV at fast_hot, so the row fails at two corners.
 
 Over 16 mismatch samples at typical (the kit's tt_mm section, seeds 1 to 16), the offset had a mean of 0.65 mV, a standard deviation of 1.8 mV and a largest magnitude of 4.1 mV, and the hysteresis had a standard deviation of 0.25 mV.
 
@@ -81,18 +84,21 @@ At every corner we also drove sines at 60 kHz with 20 mV peak differential and 1
 
 Two nfet_01v8 copies of two thirds of an N unit (W=2.87, L=4) on vbk make 0.5 uA each. One sinks from outn through an nfet switch on kick. The other feeds a pfet diode (W=2, L=1) that a matching pfet mirrors into outp. The pfet side is switched at its gate, since a series pfet switch sitting near 1 V would have almost no gate drive at 1.62 V and 0 C. With kick low, a pfet pulls the mirror gate to vdd and the reference branch is cut, so the cell draws no current and both outputs see only an off drain. With tm low, vbk is at vss and nothing conducts.
 
-Results from schematic runs with outp and outn held by sources. The kick was 4 us long with 1 ns edges.
+The kick bench (bench/kick.sp, with bench/kick_post.py for the conductance) takes vbk from the bias generator on a 1 uA reference and drives kick through the sky130_fd_sc_hd__buf_2 of the top. Sources hold outp and outn about vcm where node 1's capacitors would be, so their currents are the cell's output currents. The charge is taken over the 4 us kick less the standing current just before it. The figures are from `signoff sim signoff/jullowpass.toml kick` on the schematic.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Into outp, out of outn, outputs at 1.0 V (uA) | 0.498, 0.507 | 0.478, 0.491 | 0.518, 0.517 |
-| Largest change of either current, outputs 0.9 to 1.1 V (nA) | 3 | 4 | 6 |
-| Differential charge per kick (pC) | 2.02 | 1.94 | 2.08 |
-| Common-mode charge per kick (fC) | -25 | -35 | -5 |
-| Supply current during the kick (uA) | 1.00 | 0.96 | 1.04 |
-| Output and supply leakage, kick low or tm low (nA) | under 0.2 | under 0.2 | under 0.2 |
+| Differential charge per kick (pC) | 2.05 | 1.94 | 2.15 |
+| Common-mode charge per kick (fC) | -43 | -67 | +8 |
+| Supply current during the kick, negative conductance included (uA) | 1.94 | 1.86 | 2.03 |
+| Supply current in test mode with kick low (uA) | 0.93 | 0.90 | 0.95 |
+| Standing current into each output in test mode (nA) | 8.5 | 4.4 | 12.2 |
+| Small-signal conductance between outp and outn (uS) | -0.31 | -0.35 | -0.26 |
+| Node 1 differential peak where the conductance limits (mV) | 123 | 123 | 124 |
+| Supply current with tm low, the larger of kick high and low (nA) | 0.43 | 0.42 | 0.53 |
+| Output current with tm low and kick high (nA) | 0.08 | 0.08 | 0.10 |
 
-The common-mode charge is about 1% of the differential charge and is absorbed by the CMFB loop of node 1.
+The common-mode charge is 3% or less of the differential charge and is absorbed by the CMFB loop of node 1.
 
 ## Negative conductance
 
@@ -114,7 +120,9 @@ node 2) and the oscillation settles there. The limit comes from this element and
 which stay in their linear range, so the oscillation frequency moves by 0.05% or less while the amplitude grows and
 the count keeps following the passband edge. The element's own current-voltage curve was run at the three corners
 and the six supply and temperature crossings: its small-signal conductance stayed between 0.26 and 0.35 uS and the
-zero crossing between 110 mV (ff, 0 C) and 140 mV (ss, 70 C) on node 1. It draws 0.93 uA in test mode at typical.
+zero crossing between 110 mV (ff, 0 C) and 140 mV (ss, 70 C) on node 1. The kick bench takes the amplitude from
+the fundamental of the element's current for a sine on node 1, which falls to zero at 123 to 124 mV differential
+peak at the three corners (table above). It draws 0.93 uA in test mode at typical.
 With tm low it leaks a few pA into the nodes, and the normal-mode benches at typical gave the same figures with and
 without it (edge 99.92 against 99.94 kHz, noise 118.07 against 118.06 uV, idle current 56.21 uA).
 
