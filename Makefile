@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typical
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build layout layout-picture compensation sim bench test pytest signoff clean
+.PHONY: all deps build layout layout-picture compensation sim bench test pytest signoff crossings clean
 
 all: build
 
@@ -48,6 +48,22 @@ pytest: deps build
 signoff: build layout
 	signoff run signoff/transconductor.toml
 	signoff run $(CONFIG)
+
+# Every block's short bench and the whole-filter benches at the crossings of process with supply and
+# temperature, outside CI. Each run has its own folder and one core, and mismatch samples are left out.
+CROSSINGS_CONFIG := crossings/jullowpass.toml
+CROSSINGS_CORNERS ?= slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+CROSSINGS_BENCHES ?= trim linearity count cmfb startup transconductor bias cmfb_cell comparator kick capacitors
+CROSSINGS_JOBS ?= 2
+
+crossings: build layout
+	mkdir -p build/crossings
+	rm -f build/crossings/failed
+	for bench in $(CROSSINGS_BENCHES); do for corner in $(CROSSINGS_CORNERS); do \
+		echo $$bench $$corner; done; done | xargs -P $(CROSSINGS_JOBS) -L 1 sh -c \
+		'signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0.$$1 \
+			> build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/crossings/failed'
+	@if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
