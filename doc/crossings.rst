@@ -1,0 +1,193 @@
+Crossings
+=========
+
+The three sign-off corners move process, supply and temperature together, with
+the slow process at low supply and 0 C and the fast one at high supply and 70 C.
+A block can also fail where they pull apart, for example slow transistors when
+hot, or fast transistors at low supply. Each block's short bench and the
+whole-filter benches were therefore run once at four crossings of the
+specification's ranges, outside CI.
+
+================== ======= ======================== ====== ===========
+Corner             Process Resistors and capacitors Supply Temperature
+================== ======= ======================== ====== ===========
+slow_hot_low       ss      high                     1.62 V 70 C
+fast_hot_low       ff      low                      1.62 V 70 C
+slow_passives_low  ss      low                      1.62 V 0 C
+fast_passives_high ff      high                     1.98 V 70 C
+================== ======= ======================== ====== ===========
+
+The corners are typed into crossings/jullowpass.toml, which includes
+signoff/jullowpass.toml, so the cells, benches and rows are the same as in
+sign-off. CI runs only the configurations in signoff/, so it never runs these.
+``make crossings`` runs every bench at every crossing with
+
+::
+
+   signoff sim crossings/jullowpass.toml BENCH --corner CORNER -j 1 --samples 0 --out build/crossings/BENCH.CORNER
+
+two runs at a time, and keeps each log as build/crossings/BENCH.CORNER.log.
+Each run gets its own folder, because two runs of the same bench would
+otherwise share build/signoff/jullowpass.sim.BENCH. Mismatch samples are left
+out (``--samples 0``), since without it the trim bench also runs the eight
+samples of ripple_mismatch at each crossing. ``CROSSINGS_BENCHES``,
+``CROSSINGS_CORNERS`` and ``CROSSINGS_JOBS`` select a part of the run. The
+count bench takes about 20 minutes a corner, because it runs the typical
+reference as well, and the whole set takes about one and a half hours with two runs
+at a time.
+
+The short benches of the blocks are bias, cmfb_cell, comparator, kick and
+capacitors. Each loads its block with the next stage and takes every bias from
+the bias generator on a 1 uA reference. Their figures at the three sign-off
+corners are in the test-mode notes and in the bias and CMFB notes.
+
+Results
+-------
+
+The crossings were run twice. The first run covers every bench listed above
+on the schematic, with every leaf cell as hand-written SPICE with junction
+areas and estimated wire loads, and with the transconductor as it stood before
+it was drawn (W=4 compensation capacitors). The drawn transconductor, with its
+extracted wiring capacitance and W=1 compensation capacitors, then replaced all
+seven instances, and the benches that contain it and run in minutes were run
+again at the crossings (see "Drawn transconductor" below). Every figure names
+its bench and corner, and all come from ``make crossings`` on the
+configuration crossings/jullowpass.toml.
+
+Every row that these benches judge was met at all four crossings in both runs.
+The only misses are of the stretch row hd3_stretch, which gates nothing.
+
+Schematic run
+~~~~~~~~~~~~~
+
+======================================= ===================== ============ ============ ================= ==================
+Row (bench)                             Limit                 slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+======================================= ===================== ============ ============ ================= ==================
+edge_trimmed (trim), %                  at most 5             1.57         1.21         0.17              0.77
+edge_held (trim), %                     at most 10            6.08         3.80         3.76              5.62
+ripple (trim), dB                       at most 1             0.496        0.500        0.501             0.496
+attenuation (trim), dB                  at least 30           39.98        40.10        40.11             39.98
+hd3 (linearity), dBc                    at most -40           -48.7        -54.9        -55.2             -49.0
+hd3_stretch (linearity), dBc            at most -50 (stretch) -48.7 missed -54.9        -55.2             -49.0 missed
+count_ratio (count), %                  at most 3             0.47         0.18         0.81              0.57
+ring_at_window_end (count), mV          at least 60           162          143          146               147
+cmfb_phase_margin (cmfb), deg           at least 55           78.2         76.0         75.0              79.2
+startup (startup), us                   at most 200           1.47         1.05         2.21              0
+comparator_hysteresis (comparator), mV  at most 15            9.45         11.38        8.22              11.76
+======================================= ===================== ============ ============ ================= ==================
+
+At fast_passives_high every node was already within 10 mV of its final value
+when the supply reached 90% of 1.98 V, so the startup figure is 0.
+
+The trim bench chooses its code at 27 C and 1.8 V on the corner's process and
+passives, and then holds it at the corner's own supply and temperature and at
+the four crossings of 1.62 and 1.98 V with 0 and 70 C. Its figures at
+slow_hot_low and fast_hot_low therefore equal those at slow_cold and fast_hot,
+which share their process and passives. The codes chosen were 4, 13, 14 and 4. The
+slow transistors with low passives need code 14, and the fast transistors with
+high passives need code 4, so the trim range covers both ways that process and
+passives can pull apart.
+
+=================================== ============ ============ ================= ==================
+Whole-filter figure                 slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+=================================== ============ ============ ================= ==================
+Passband edge, code 8 (kHz)         77.08        118.88       129.71            77.01
+Count, span (cycles)                62, 509      95, 511      103, 507          62, 509
+Node 2 ring at window start (mV)    127          139          130               132
+CMFB margin in test mode (deg)      84.3         83.1         82.5              84.7
+Common-mode error, quiet (mV)       1.57         0.17         1.30              1.41
+Common-mode step overshoot (%)      6.6          8.9          11.6              5.5
+=================================== ============ ============ ================= ==================
+
+The HD3 stretch goal (-50 dBc) is missed wherever the resistors are high
+(slow_hot_low and fast_passives_high), as it is at slow_cold (-47.74 dBc in the
+sign-off run). These corners trim to code 4, and the low codes are the worst
+for HD3 in the budget of the design.
+
+============================================== ============ ============ ================= ==================
+Figure (bench)                                 slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+============================================== ============ ============ ================= ==================
+vcm less the input device's Vgs (bias), mV     359          319          307               323
+Tail unit at the trough, Vds less Vdsat, mV    152          118          124               114
+Load P unit, Vds less Vdsat, mV                117          115          100               118
+Load cascode, Vds less Vdsat, mV               203          288          264               640
+Unit current on vbn (bias), uA                 0.759        0.761        0.751             0.777
+Node 2 common-mode error (cmfb_cell), mV       1.65         -0.17        -1.40             -1.51
+Node 2 phase margin, crossover (cmfb_cell)     77.8, 0.46   75.6, 0.59   74.4, 0.69        79.2, 0.45
+Node 2 test mode margin (cmfb_cell), deg       84.4         83.2         82.5              85.0
+Comparator offset (comparator), mV             0.27         0.22         0.31              0.18
+Comparator delay, rise and fall, ns            101, 184     120, 184     82, 167           216, 185
+Comparator current with tm low, pA             69           68           55                72
+Kick charge (kick), pC                         2.00         2.07         1.94              2.15
+Kick common-mode charge, fC                    -49          -53          -67               +8
+Kick conductance, uS                           -0.29        -0.25        -0.35             -0.26
+Node 1 peak where the kick limits, mV          140          122          123               124
+Kick supply current with tm low, nA            0.46         0.51         0.42              0.53
+Node 1, 2, 3 capacitance (capacitors), pF      19.0, 11.9,  15.0, 9.35,  15.0, 9.35,       19.0, 11.9,
+                                               18.5         14.5         14.5              18.5
+Bridge (capacitors), pF                        2.42         1.90         1.90              2.42
+============================================== ============ ============ ================= ==================
+
+The phase margins are given with their crossover in MHz. The bias generator
+and comparator contain no resistor, so slow_passives_low gives them the same
+figures as slow_cold, and the capacitor array follows only the capacitor
+corner.
+
+The transconductor bench ran at all four crossings after it was reworked to
+take supply, temperature and bias from the corner.
+
+============================================== ============ ============ ================= ==================
+Figure (transconductor)                        slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+============================================== ============ ============ ================= ==================
+Gm at codes 0, 8 and 15, uS                    9.18, 5.76,  10.87, 7.01, 12.04, 7.66,      9.78, 5.75,
+                                               4.34         5.35         5.80              4.24
+DC gain                                        4240         4580         5500              4980
+Excess phase at 100 kHz, mrad                  -0.29        0.15         -0.02             -0.21
+Least Vds of tail and input device, mV         249, 186     214, 201     202, 255          212, 200
+Least Vds of input cascode, mV                 191          131          157               140
+Supply current, en high (uA) and en low (nA)   6.40, 0.32   6.43, 10.8   6.31, 0.02        6.59, 20.8
+============================================== ============ ============ ================= ==================
+
+The cell draws 10.8 nA and 20.8 nA with en low at the fast crossings at 70 C,
+against 0.3 nA or less at the slow ones. That is the leakage of the off
+devices and is well inside the supply budget.
+
+Drawn transconductor
+~~~~~~~~~~~~~~~~~~~~
+
+These runs use the drawn transconductor, extracted with its wiring
+capacitance, in every instance. The comparator, kick and capacitors benches
+contain no transconductor, so their figures above still hold.
+
+============================================== ============ ============ ================= ==================
+Figure (bench)                                 slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+============================================== ============ ============ ================= ==================
+edge_trimmed (trim), %                         1.32         0.87         0.35              0.58
+edge_held (trim), %                            5.82         3.30         4.12              5.87
+ripple (trim), dB                              0.500        0.505        0.507             0.499
+attenuation (trim), dB                         39.99        40.11        40.12             39.99
+Trim code (trim)                               4            13           14                4
+cmfb_phase_margin (cmfb), deg                  78.6         76.3         75.3              79.5
+startup (startup), us                          1.82         1.35         2.65              1.24
+Least Vds over Vdsat of the units (bias), mV   126          118          109               114
+Load P unit, Vds less Vdsat (bias), mV         126          124          109               127
+Node 2 common-mode error (cmfb_cell), mV       3.25         1.36         0.12              0.16
+Node 2 phase margin (cmfb_cell), deg           78.2         76.1         75.0              79.5
+Gm at code 8 (transconductor), uS              5.76         7.01         7.66              5.75
+DC gain (transconductor)                       4550         5080         6120              5450
+Excess phase at 100 kHz (transconductor), mrad -1.44        -0.60        -0.83             -1.22
+Input cascode least Vds (transconductor), mV   192          132          158               140
+============================================== ============ ============ ================= ==================
+
+The drawn cell gives a slight phase lead at 100 kHz at every crossing, where
+the schematic with W=4 capacitors gave between -0.29 and +0.15 mrad. The
+count and linearity benches take 10 to 20 minutes a corner and were not run
+again on the drawn cell.
+
+What was not run
+----------------
+
+No mismatch sample was run at the crossings, and the ac, idle and noise
+benches were not run there. With the drawn transconductor, the count and
+linearity benches were not run at the crossings. The planted fault for
+comparator_hysteresis was run at the sign-off corners only.

@@ -22,16 +22,16 @@ vbk and vbq are plain diode-connected N units fed from cascoded P units through 
 | Supply current with tm low, iref included (uA) | 5.56 | 5.48 | 5.70 |
 | Supply current with tm high (uA) | 7.09 | 6.97 | 7.21 |
 
-The bias bench (bench/bias.sp) runs the generator on a 1 uA reference with tm high and biases one transconductor at code 8 from it. The cell's p input sits 150 mV below vcm (50 mV of input common-mode error plus a 100 mV signal trough) and outp 0.1 V above vcm, so source_p and the outp cascode have their least Vds. Replica units whose terminals follow the cell's nodes give each unit's Vdsat from the model, and single units on iref, vbn, vbp, vbk and vbq, with their drains held where their cells hold them, give the branch currents. The figures are from `signoff sim signoff/jullowpass.toml bias` on the schematic.
+The bias bench (bench/bias.sp) runs the generator on a 1 uA reference with tm high and biases one transconductor at code 8 from it. The cell's p input sits 150 mV below vcm (50 mV of input common-mode error plus a 100 mV signal trough) and outp 0.1 V above vcm, so source_p and the outp cascode have their least Vds. Replica units whose terminals follow the cell's nodes give each unit's Vdsat from the model, and single units on iref, vbn, vbp, vbk and vbq, with their drains held where their cells hold them, give the branch currents. The figures are from `signoff sim signoff/jullowpass.toml bias` with the drawn transconductor and every other cell as its schematic.
 
 | Figure | Typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Unit current on iref, vbn and vbp (uA) | 0.763, 0.765, 0.760 | 0.748, 0.751, 0.746 | 0.775, 0.777, 0.773 |
 | Unit current on vbk and vbq (uA) | 0.779, 0.746 | 0.765, 0.729 | 0.791, 0.762 |
 | vcm less the input device's Vgs at 3 uA (mV) | 310 | 307 | 323 |
-| Tail unit at the trough, Vds less Vdsat (mV) | 116 (Vdsat 86) | 118 (Vdsat 79) | 120 (Vdsat 97) |
-| Load P unit, Vds less Vdsat (mV) | 108 (Vdsat 99) | 100 (Vdsat 94) | 118 (Vdsat 108) |
-| Load cascode with outp at vcm + 0.1 V, Vds less Vdsat (mV) | 457 | 264 | 640 |
+| Tail unit at the trough, Vds less Vdsat (mV) | 115 (Vdsat 86) | 118 (Vdsat 79) | 120 (Vdsat 97) |
+| Load P unit, Vds less Vdsat (mV) | 116 (Vdsat 99) | 109 (Vdsat 94) | 127 (Vdsat 108) |
+| Load cascode with outp at vcm + 0.1 V, Vds less Vdsat (mV) | 448 | 256 | 631 |
 | Generator supply current with tm high, iref excluded (uA) | 6.09 | 5.97 | 6.21 |
 
 The same operating point was run at six crossings: ff at 70 C and 1.62 V, ff at 0 C and 1.98 V, ss at 70 C and 1.62 V, ss at 0 C and 1.98 V, and tt at 1.62 V with 0 C and 70 C. The lowest tail Vds at the trough is 154 mV (ff, 0 C, 1.98 V) and the least PMOS headroom is 0.54 V (ss, 70 C, 1.62 V). There is no self-biased loop in the cell, so it needs no start-up circuit.
@@ -54,13 +54,13 @@ Loop gain was taken with Tian's method, with the probe in the vcmfb net between 
 
 At the crossings the least node 1 margin is 69.6 deg (ff, 70 C, 1.62 V). Extra capacitance on the outputs, such as the array's bottom plates or the bridge, lowers the crossover and adds margin. These are single-loop figures. The coupling of nodes 1 and 3 through the bridge is left to the whole-circuit cmfb bench.
 
-The cmfb_cell bench (bench/cmfb_cell.sp) closes one loop on node 2 with its real load: G_12 and G_32 drive the node, G_21, G_23 and the comparator read it, and the capacitor array (nodes 1 and 3 held at vcm) and the top's wire estimates load it. Everything is biased from the bias generator on a 1 uA reference. The loop gain comes from the same two-injection probe in the vcmfb net. In test mode G_32 and G_23 are off and the comparator is on. The figures are from `signoff sim signoff/jullowpass.toml cmfb_cell` on the schematic.
+The cmfb_cell bench (bench/cmfb_cell.sp) closes one loop on node 2 with its real load: G_12 and G_32 drive the node, G_21, G_23 and the comparator read it, and the capacitor array (nodes 1 and 3 held at vcm) and the top's wire estimates load it. Everything is biased from the bias generator on a 1 uA reference. The loop gain comes from the same two-injection probe in the vcmfb net. In test mode G_32 and G_23 are off and the comparator is on. The figures are from `signoff sim signoff/jullowpass.toml cmfb_cell` with the drawn transconductor and every other cell as its schematic.
 
 | Corner | Common-mode error (mV) | Loop gain at 1 kHz (dB) | Phase margin, crossover | Test mode |
 |---|---|---|---|---|
-| typical | -1.40 | 55.0 | 77.3 deg, 0.56 MHz | 84.0 deg, 0.28 MHz |
-| slow_cold | -1.08 | 54.0 | 78.0 deg, 0.51 MHz | 84.4 deg, 0.26 MHz |
-| fast_hot | -1.99 | 55.7 | 75.9 deg, 0.60 MHz | 83.3 deg, 0.30 MHz |
+| typical | 0.19 | 54.9 | 77.7 deg, 0.55 MHz | 84.0 deg, 0.28 MHz |
+| slow_cold | 0.65 | 53.9 | 78.4 deg, 0.50 MHz | 84.4 deg, 0.25 MHz |
+| fast_hot | -0.52 | 55.5 | 76.4 deg, 0.58 MHz | 83.3 deg, 0.30 MHz |
 
 The common-mode error is the mean of the two outputs minus vcm, at the operating point and then with a 90 kHz differential tone of 410 to 480 mVpp on the node, averaged over five periods after settling.
 
