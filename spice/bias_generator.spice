@@ -23,11 +23,12 @@ Xvbp_sink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 
 * vbn diodes
 * The P unit and N unit of this branch set the tail-to-load ratio of every
-* cell, so the branch is built three times to average their mismatch. With one
-* copy the node common mode spread 62 mV (1 sigma) in a mismatch run, and 34 mV
-* with three. Each diode sits under a quarter-size input device on vcm and runs
-* at the tails' own Vds of about 0.3 V. As a plain diode at 0.6 V it left the
-* tails 2% short of the loads.
+* cell, and so the common mode of every node through its CMFB loop. The branch
+* is built nine times to average their mismatch (node common mode 12.6 mV
+* sigma from three branches at slow_cold, about 7 mV from nine). Each diode
+* sits under a quarter-size input device on vcm and runs at the tails' own Vds
+* of about 0.3 V. As a plain diode at 0.6 V it left the tails 2% short of the
+* loads.
 Xvbn_unit1 vbn_source1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xvbn_cascode1 vbn vbc vbn_source1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
 Xvbn_replica1 vbn vcm vbn_drain1 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -40,6 +41,30 @@ Xvbn_unit3 vbn_source3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.
 Xvbn_cascode3 vbn vbc vbn_source3 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
 Xvbn_replica3 vbn vcm vbn_drain3 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xvbn_diode3 vbn_drain3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvbn_unit4 vbn_source4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_cascode4 vbn vbc vbn_source4 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+Xvbn_replica4 vbn vcm vbn_drain4 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_diode4 vbn_drain4 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvbn_unit5 vbn_source5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_cascode5 vbn vbc vbn_source5 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+Xvbn_replica5 vbn vcm vbn_drain5 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_diode5 vbn_drain5 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvbn_unit6 vbn_source6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_cascode6 vbn vbc vbn_source6 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+Xvbn_replica6 vbn vcm vbn_drain6 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_diode6 vbn_drain6 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvbn_unit7 vbn_source7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_cascode7 vbn vbc vbn_source7 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+Xvbn_replica7 vbn vcm vbn_drain7 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_diode7 vbn_drain7 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvbn_unit8 vbn_source8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_cascode8 vbn vbc vbn_source8 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+Xvbn_replica8 vbn vcm vbn_drain8 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_diode8 vbn_drain8 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvbn_unit9 vbn_source9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_cascode9 vbn vbc vbn_source9 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+Xvbn_replica9 vbn vcm vbn_drain9 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbn_diode9 vbn_drain9 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * common-mode reference
 * vcm is the Vgs of a long, narrow nfet in strong inversion. Its overdrive sits
