@@ -9,8 +9,8 @@ vsig sig 0 0
 
 .control
 set num_threads=1
-save vdd xdut.n1p xdut.n1n xdut.n2p xdut.n2n outp outn
+save vdd vcm vsupply#branch xdut.n1p xdut.n1n xdut.n2p xdut.n2n outp outn
 tran 0.1u 400u
-wrdata startup.txt v(vdd) v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(outp) v(outn)
+wrdata startup.txt v(vdd) v(vcm) vsupply#branch v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n) v(outp) v(outn)
 .endc
 .end

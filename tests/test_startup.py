@@ -1,0 +1,92 @@
+import numpy as np
+import pytest
+
+from measure.response import MeasurementError
+from measure.startup import IDLE_A, settle_time
+
+TIME = np.arange(0, 400e-6, 0.1e-6)
+RAMP = 10e-6
+VDD = 1.8
+VCM = 0.93
+
+
+def decay(size, tau):
+    return np.where(TIME > RAMP, size * np.exp(-(TIME - RAMP) / tau), size)
+
+
+def good_run(slow_node="node 2", tau=20e-6):
+    """Supply ramps over 10 us, so it reaches 90% at 9 us. Node common modes fall
+    from +0.3 V with 5 us (within 10 mV after 17.0 us), and one node's differential
+    decays from 50 mV with tau (within 10 mV after tau ln 5)."""
+    supply = VDD * np.clip(TIME / RAMP, 0, 1)
+    vcm = VCM * np.clip(TIME / RAMP, 0, 1)
+    current = IDLE_A * np.clip(TIME / RAMP, 0, 1)
+    nodes = {}
+    for name in ("node 1", "node 2", "node 3"):
+        common = VCM + decay(0.3, 5e-6)
+        differential = decay(0.05, tau) if name == slow_node else np.zeros_like(TIME)
+        nodes[name] = (common + differential / 2, common - differential / 2)
+    return supply, vcm, current, nodes
+
+
+@pytest.mark.parametrize("slow_node", ["node 1", "node 3"])
+def test_settling_follows_the_slowest_node(slow_node):
+    supply, vcm, current, nodes = good_run(slow_node)
+    expected = RAMP + 20e-6 * np.log(5) - 9e-6
+    assert settle_time(TIME, supply, vcm, current, nodes) == pytest.approx(expected, abs=0.15e-6)
+
+
+def test_common_mode_sets_the_time_when_the_differential_is_fast():
+    supply, vcm, current, nodes = good_run(tau=1e-6)
+    expected = RAMP + 5e-6 * np.log(30) - 9e-6
+    assert settle_time(TIME, supply, vcm, current, nodes) == pytest.approx(expected, abs=0.15e-6)
+
+
+def test_nodes_stuck_at_zero_fail():
+    supply, vcm, current, _ = good_run()
+    stuck = {name: (np.zeros_like(TIME), np.zeros_like(TIME)) for name in ("node 1", "node 2", "node 3")}
+    with pytest.raises(MeasurementError, match="common mode"):
+        settle_time(TIME, supply, vcm, current, stuck)
+
+
+def test_node_at_the_rail_fails():
+    supply, vcm, current, nodes = good_run()
+    nodes["node 3"] = (supply, supply)
+    with pytest.raises(MeasurementError, match="node 3"):
+        settle_time(TIME, supply, vcm, current, nodes)
+
+
+def test_latched_differential_fails():
+    supply, vcm, current, nodes = good_run()
+    nodes["node 2"] = (vcm + 0.2, vcm - 0.2)
+    with pytest.raises(MeasurementError, match="differential"):
+        settle_time(TIME, supply, vcm, current, nodes)
+
+
+@pytest.mark.parametrize("share", [0.1, 2.0])
+def test_supply_current_away_from_idle_fails(share):
+    supply, vcm, current, nodes = good_run()
+    with pytest.raises(MeasurementError, match="uA"):
+        settle_time(TIME, supply, vcm, current * share, nodes)
+
+
+def test_node_still_moving_fails():
+    supply, vcm, current, nodes = good_run()
+    p, n = nodes["node 1"]
+    nodes["node 1"] = (p + 2e-3 * np.sin(2 * np.pi * 1e5 * TIME), n + 2e-3 * np.sin(2 * np.pi * 1e5 * TIME))
+    with pytest.raises(MeasurementError, match="still moves"):
+        settle_time(TIME, supply, vcm, current, nodes)
+
+
+def test_missing_or_garbled_input_fails():
+    supply, vcm, current, nodes = good_run()
+    with pytest.raises(MeasurementError):
+        settle_time(TIME, supply[:-5], vcm, current, nodes)
+    broken = supply.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError):
+        settle_time(TIME, broken, vcm, current, nodes)
+    with pytest.raises(MeasurementError):
+        settle_time(TIME, supply, vcm, current, {})
+    with pytest.raises(MeasurementError, match="90%"):
+        settle_time(TIME, np.zeros_like(TIME), vcm, current, nodes)
