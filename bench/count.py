@@ -1,13 +1,13 @@
 """Test-mode count through the RTL, against the passband edge, corner and typical."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from common import ROOT, emit, filter_deck, percent
+from measure.corners import typical_header
 from measure.response import MeasurementError, passband_edge
 from measure.spice import read_wrdata, run_deck
 
@@ -16,23 +16,6 @@ TM_RISE = 20e-6
 STOP = 630e-6
 KICK_CYCLES = 4
 FRAME_BITS = 20
-
-TYPICAL = {
-    r"parameters_fet_\w+\.spice": "parameters_fet_tt.spice",
-    r"parameters_res_\w+\.spice": "parameters_res_nom.spice",
-    r"parameters_cap_\w+\.spice": "parameters_cap_nom.spice",
-    r"corners/\w+\.spice": "corners/tt.spice",
-    r"corners/\w+/specialized_cells": "corners/tt/specialized_cells",
-    r"res_\w+?__cap_\w+?(__lin)?\.spice": r"res_typical__cap_typical\1.spice",
-    r"^\.temp .*$": ".temp 27",
-    r"^\.param vdd=.*$": ".param vdd=1.8",
-}
-
-
-def typical_header(text):
-    for pattern, replacement in TYPICAL.items():
-        text = re.sub(pattern, replacement, text, flags=re.MULTILINE)
-    return text
 
 
 def deck(label, header, body, held_input=0.0):

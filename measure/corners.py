@@ -1,0 +1,31 @@
+"""The typical corner's header made from another corner's sign-off header."""
+
+import re
+
+from .response import MeasurementError
+
+TYPICAL = {
+    r"parameters_fet_\w+\.spice": "parameters_fet_tt.spice",
+    r"parameters_res_\w+\.spice": "parameters_res_nom.spice",
+    r"parameters_cap_\w+\.spice": "parameters_cap_nom.spice",
+    r"corners/\w+\.spice": "corners/tt.spice",
+    r"corners/\w+/specialized_cells": "corners/tt/specialized_cells",
+    r"res_\w+?__cap_\w+?(__lin)?\.spice": r"res_typical__cap_typical\1.spice",
+    r"^\.temp .*$": ".temp 27",
+    r"^\.param vdd=.*$": ".param vdd=1.8",
+}
+
+
+def typical_header(text):
+    """Every process, passive, temperature and supply line set to typical.
+
+    A line that is not found would leave the corner in the reference, so it fails.
+    """
+    rewritten = text
+    for pattern, replacement in TYPICAL.items():
+        rewritten, found = re.subn(pattern, replacement, rewritten, flags=re.MULTILINE)
+        if not found:
+            raise MeasurementError(f"the header has no line matching {pattern}")
+    if rewritten == text:
+        raise MeasurementError("the header is already typical")
+    return rewritten
