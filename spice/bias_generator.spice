@@ -24,11 +24,10 @@ Xvbp_sink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * vbn diodes
 * The P unit and N unit of this branch set the tail-to-load ratio of every
 * cell, and so the common mode of every node through its CMFB loop. The branch
-* is built nine times to average their mismatch (node common mode 12.6 mV
-* sigma from three branches at slow_cold, about 7 mV from nine). Each diode
-* sits under a quarter-size input device on vcm and runs at the tails' own Vds
-* of about 0.3 V. As a plain diode at 0.6 V it left the tails 2% short of the
-* loads.
+* is built nine times to average their mismatch, the largest term in the node
+* common mode under mismatch. Each diode sits under a quarter-size input
+* device on vcm and runs at the tails' own Vds of about 0.3 V. As a plain
+* diode at 0.6 V it left the tails 2% short of the loads.
 Xvbn_unit1 vbn_source1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xvbn_cascode1 vbn vbc vbn_source1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
 Xvbn_replica1 vbn vcm vbn_drain1 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -6,11 +6,11 @@ Every bias in the filter comes from the 1 uA reference into iref. The reference 
 
 The vbp replica is a P unit under a cascode of a quarter of the load cascode's width, with vbp taken from the cascode drain. Its P unit therefore sees the same Vds as the load P units in the cells, and the load current follows the replica current exactly. The cascode bias vbc is a single diode-connected pfet (W=1.5, L=8) on 0.75 uA, because two stacked pfet gate drops do not fit at 1.62 V. Its size puts every load P unit 100 to 120 mV above Vdsat at all three corners.
 
-vbn is made by three identical branches, each a cascoded P unit on vbp feeding an N unit whose drain is held at about 0.3 V by a quarter-size input device (W=5, L=1) with its gate on vcm. The N unit thus runs at the same Vds as the tails it mirrors into. As a plain diode at 0.6 V it left the tails 2% short of the loads. Together with the same effect at the vcmfb diode, that cost about 40 mV of common-mode offset. Three branches instead of one average the mismatch of the P unit and N unit that set the tail-to-load ratio of every cell (see Mismatch below).
+vbn is made by nine identical branches, each a cascoded P unit on vbp feeding an N unit whose drain is held at about 0.3 V by a quarter-size input device (W=5, L=1) with its gate on vcm. The N unit thus runs at the same Vds as the tails it mirrors into. As a plain diode at 0.6 V it left the tails 2% short of the loads. Together with the same effect at the vcmfb diode, that cost about 40 mV of common-mode offset. The branches average the mismatch of the P unit and N unit that set the tail-to-load ratio of every cell, which was the largest term in the node common mode under mismatch (see Mismatch below). Nine branches cost 6.75 uA.
 
 vcm is the Vgs of a long, narrow nfet (W=0.6, L=12) in strong inversion, fed from a cascoded P unit, with 0.8 pF of MIM to vss. Its Vgs sits 0.30 to 0.32 V above the input device's Vgs at every corner and rises slightly when hot, as the tails' Vdsat does. We first considered a resistor drop on the reference current, but that falls by 20% from slow_cold to fast_hot (resistor corner and temperature coefficient) and would put the tails in triode at fast_hot. At slow_cold the input device (W=20, L=1, 3 uA, source at 0.3 V) has Vgs = 0.660 V, so the rule asks for vcm = 0.960 V, and the generator gives 0.965 V.
 
-vbk and vbq are plain diode-connected N units fed from cascoded P units through pfet switches. While tm is low an inverter inside the cell opens the switches and clamps both nodes to vss, so neither branch draws current.
+vbk and vbq are plain diode-connected N units fed from cascoded P units through pfet switches. While tm is low an inverter inside the cell opens the switches and clamps both nodes to vss, so neither branch draws current. With tm high they add about 1.5 uA.
 
 | Pin | Typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -19,8 +19,7 @@ vbk and vbq are plain diode-connected N units fed from cascoded P units through 
 | vbc (V) | 0.464 | 0.246 | 0.702 |
 | vcm (V) | 0.933 | 0.965 | 0.902 |
 | vbk, vbq with tm high (V) | 0.606 | 0.638 | 0.565 |
-| Supply current with tm low, iref included (uA) | 5.56 | 5.48 | 5.70 |
-| Supply current with tm high (uA) | 7.09 | 6.97 | 7.21 |
+| Supply current with tm low, iref included (uA) | 10.1 | 10.0 | 10.3 |
 
 The testbench also checks a stand-in load (four P units and the W=10 cascode, output at vcm) and a tail of four N units under an input device whose gate is 150 mV below vcm (50 mV of input common-mode error plus a 100 mV signal trough).
 
@@ -35,40 +34,69 @@ The same operating point was run at six crossings: ff at 70 C and 1.62 V, ff at 
 
 ## CMFB amplifier
 
-Each integrator node has its own amplifier. Two nfet pairs (W=8, L=4) compare outp and outn with vcm, and each pair runs on a tail of two N units in series (0.375 uA) with a 140 kOhm res_high_po in each source. A local pmos mirror makes a standing 1.125 uA into vcmfb. The vcm side of both pairs takes 0.375 uA of it at zero error, which leaves 0.75 uA in the vcmfb diode and sets every CMFB unit on the node at its nominal share. When the output common mode rises, the vcm side takes less, the diode takes more and vcmfb rises, so the tails sink more. The amplifier draws 1.87 uA at typical (1.84 uA at slow_cold, 1.90 uA at fast_hot).
+Each integrator node has its own amplifier. Two nfet pairs (W=8, L=4) compare outp and outn with vcm, and each pair runs on a 0.75 uA tail with a 70 kOhm res_high_po in each source. A tail is two strings of two N units in series, which carries one N unit's current on four units' area. A pmos mirror makes a standing 1.5 uA into vcmfb from a reference of the same four-unit sink. The vcm side of both pairs takes 0.75 uA of it at zero error, which leaves 0.75 uA in the vcmfb diode and sets every CMFB unit on the node at its nominal share. When the output common mode rises, the vcm side takes less, the diode takes more and vcmfb rises, so the tails sink more. The amplifier draws about 3.0 uA at every corner.
 
-The vcmfb diode is one N unit under a quarter-size input device on vcm, for the same reason as in the bias generator. The sink of the mirror reference has a cascode on vcm for the same purpose. The drains of the two devices in each pair sit about 1 V apart, and so do those of the mirror's reference and outputs. With 2 um long devices in both places the systematic error at fast_hot was 8 mV, so both are 4 um long.
+The vcmfb diode is one N unit under a quarter-size input device on vcm, for the same reason as in the bias generator. The sink of the mirror reference has a cascode on vcm, so it sits near the pair tails' Vds. The mirror's pfets (W=20, L=4) each stand on a 150 kOhm source resistor of about 0.11 V, because the mirror's error reaches the node almost undivided (see Mismatch). At L=8 the two sources ran 1.6% above the reference at fast_hot, where their Vds is 0.45 V larger than the diode's, which gave 7.6 mV of systematic error. The resistors cost headroom at slow_cold, where the reference cascode keeps only 20 mV above Vdsat (Vds 85 mV).
 
-The degeneration sets the loop gain and the linear range together. With 140 kOhm per side the pairs stay linear for a 0.1 V peak on each output, and the loop crosses over at 0.8 MHz on node 1. The 1 pF grounded MIM at each output is the dominant pole. The vcmfb node is the second pole, at 3.3 to 3.5 MHz with six CMFB units on it, which is at least four times the crossover at every corner.
+The degeneration sets the loop gain and the linear range together. I R is 52 mV, as in the first amplifier (0.375 uA and 140 kOhm), so the pairs' linear range is unchanged while their Gm doubled. The 1 pF grounded MIM at each output is the dominant pole and the vcmfb node is the second. The whole-filter cmfb bench opens each loop in turn with the other two closed, in normal mode and in test mode.
 
-Loop gain was taken with Tian's method, with the probe in the vcmfb net between the amplifier and the gates of the CMFB units, around the cell netlist in spice/transconductor.spice. The testbench has three transconductors on the node (one driven, one wired as the source termination, one at vcm), one reader, 1 pF grounded MIM per side and the floating node capacitor. Nodes 2 and 3 are the same testbench with one cell turned off (four units), and test mode has two cells off (two units).
-
-| Corner | Node 1, six units | Nodes 2 and 3, four units | Test mode, two units |
+| Figure (cmfb bench) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| typical | 72.1 deg, 0.78 MHz | 80.5 deg, 0.55 MHz | 83.8 deg, 0.30 MHz |
-| slow_cold | 73.5 deg, 0.70 MHz | 81.4 deg, 0.49 MHz | 84.1 deg, 0.27 MHz |
-| fast_hot | 69.9 deg, 0.83 MHz | 79.0 deg, 0.59 MHz | 82.9 deg, 0.32 MHz |
+| Phase margin, normal mode, least of three (deg) | 70.0 | 71.0 | 67.9 |
+| Crossover of that loop, node 2 (MHz) | 1.12 | 1.02 | 1.20 |
+| Phase margin, test mode, least of three (deg) | 81.4 | 81.7 | 80.3 |
+| Node 1 and 2 move for a 0.2 uA common-mode step (mV) | 13.9, 23.9 | 14.5, 24.0 | 14.0, 22.5 |
+| Largest overshoot of that step (%) | 6.9 | 5.8 | 9.2 |
+| Common-mode error, quiet and with a 400 mVpp 90 kHz input (mV) | 2.2, 2.2 | 1.8, 1.8 | 2.8, 2.7 |
 
-At the crossings the least node 1 margin is 69.6 deg (ff, 70 C, 1.62 V). Extra capacitance on the outputs, such as the array's bottom plates or the bridge, lowers the crossover and adds margin. These are single-loop figures. The coupling of nodes 1 and 3 through the bridge is left to the whole-circuit cmfb bench.
-
-The common-mode error is the mean of the two outputs minus vcm, at the operating point and then with a 90 kHz differential tone of 410 to 480 mVpp on the node, averaged over five periods after settling.
-
-| Corner | No tone, node 1 (mV) | Tone, node 1, mean and range (mV) | Tone, node 2, mean and range (mV) |
-|---|---|---|---|
-| typical | -1.4 | -0.6, -1.9 to +1.0 | -0.7, -1.8 to +0.5 |
-| slow_cold | -1.0 | -0.3, -1.5 to +0.9 | -0.4, -1.4 to +0.6 |
-| fast_hot | -1.9 | -1.3, -2.6 to +0.5 | -1.3, -2.4 to 0.0 |
-
-The largest error without the tone at the crossings is -4.2 mV (ff, 0 C, 1.98 V). From a supply ramp of 10 us starting at zero, the node 1 common mode is within 5 mV of vcm 0.2 us after the ramp ends, at all three corners.
+Nodes 1 and 3 keep more margin (78 to 93 deg), because their crossover falls to 0.3 to 0.8 MHz with the floating and bridging capacitance. From the start-up bench the nodes settle 1.7 us (typical), 3.4 us (slow_cold) and 0.5 us (fast_hot) after the supply reaches 90%.
 
 ## Mismatch
 
-A 16-sample mismatch run of the node 1 testbench at typical (the kit's tt_mm models) gives a common-mode error of 1.8 mV mean and 25 mV standard deviation, from -43 to +43 mV. The loop corrects a current error of about 2.5 nA per mV, and the errors it must correct are a few percent of microampere currents. The largest is the tail-to-load ratio set by one P unit and one N unit in the bias generator, which all cells share. With one vbn branch the spread was 62 mV, and three branches brought it to 34 mV. Lowering the degeneration from 280 kOhm to 140 kOhm per side brought it to 25 mV. The other terms are the mirror that sets the standing 1.125 uA, the vcmfb diode against the units it drives, and each cell's own loads against its tails.
+The loops have a large gain around them, but what holds a node's common mode against a current error is the CMFB transconductance alone. Each output carries N CMFB units (three on node 1, two on nodes 2 and 3), mirrored 1:1 from the diode, and the diode current moves by G, the change in the vcm-side current of both pairs per volt of output common mode. A current error dI at an output therefore leaves dI / (N G) of common-mode error, and the step figures above are that resistance (70 kOhm on node 1 and 120 kOhm on node 2, typical). An error inside the amplifier (the standing current or the diode) appears at the diode and reaches the node as dI / G, whatever N is. An error in the bias generator is shared by every cell, so it grows with N as fast as the loop does and is the same on every node.
 
-A 3 sigma spread of 75 mV is more than the 50 mV of input common-mode error that vcm allows for, and at slow_cold it would leave the tails of the next cells about 30 mV above Vdsat at the signal trough. The mismatch runs at the corners should therefore print the node common modes. The remaining steps that would help are more copies of the vbn branch (the bias generator has 0.44 uA of its 6 uA budget left) and a larger standing mirror in the CMFB amplifier.
+We found the share of each group of devices by running the common_mode bench (operating point, worst node) with 8 fixed-seed samples at slow_cold, with the kit's mismatch left on in one group only (scratch copies of the cells in which the other devices carry the kit's mult parameter at 1e12, which scales their mismatch to nothing and changes nothing else). The three columns are node 1, node 2 and node 3, in mV of standard deviation over the 8 samples.
+
+| Group | First amplifier, three vbn branches | Pair current doubled, three branches |
+|---|---|---|
+| Every device | 34.5, 23.5, 17.0 | 15.5, 13.6, 13.2 |
+| vbn branches of the bias generator | 24.2, 23.3, 23.4 | 12.8, 12.6, 12.6 |
+| CMFB standing mirror and its reference sink | 8.9, 13.8, 13.5 | 5.9, 4.5, 2.5 |
+| CMFB diode | 3.4, 7.8, 5.4 | 3.5, 3.8, 2.3 |
+| Transconductor loads | 7.9, 6.7, 8.4 | 3.3, 5.9, 4.7 |
+| Transconductor tails | 5.1, 2.9, 6.6 | 2.2, 2.4, 2.5 |
+| CMFB pairs | 1.2, 1.7, 1.6 | 1.0, 1.3, 1.1 |
+| Input pairs, cascodes, follower, R, switches | under 0.1 | under 0.1 |
+
+The vbn branches dominated. One P unit and one N unit set the tail-to-load ratio of every cell, so their error reaches every output at once (a 1% error is 30 nA from each cell on each side). Next came the mirror that sets the standing current, whose error the loop sees divided by G alone. The loads and tails of the cells themselves and the pairs' own offsets were small. We made three changes:
+- The pairs run at 0.75 uA with 70 kOhm, which doubles G at the same linear range. The vbn term halved, as expected, and the least margin fell from 76.3 to 67.9 deg (fast_hot).
+- The standing mirror uses larger pfets on source resistors, and its reference sink and the pair tails are four-unit composites.
+- The vbn branch is built nine times instead of three, for 4.5 uA.
+
+With all three, the supply current at typical is 64.1 uA (idle bench), against 56.2 uA before. The common_mode bench with 8 samples then gives:
+
+| Corner | Node 1 (mV) | Node 2 (mV) | Node 3 (mV) | Worst node, 8 samples (mV) |
+|---|---|---|---|---|
+| typical | -16.8 to +19.4, sigma 11.4 | -20.9 to +4.5, sigma 9.2 | -20.8 to -3.1, sigma 7.6 | 20.9 |
+| slow_cold | -17.1 to +20.9, sigma 12.0 | -21.5 to +5.3, sigma 9.7 | -21.6 to -2.6, sigma 8.1 | 21.6 |
+| fast_hot | -16.7 to +17.5, sigma 10.7 | -20.3 to +3.5, sigma 8.6 | -20.0 to -3.4, sigma 7.1 | 20.3 |
+
+Without mismatch the error is -2.2, -1.8 and -2.7 mV at the three corners. Before the changes the same seeds gave a worst node of 56.9, 60.0 and 53.7 mV.
+
+### How much error a node may carry
+
+The transconductor was sized with its input common mode 50 mV from vcm (the interface's own range) and a 0.1 V signal peak. At slow_cold, the corner with least headroom, its least margin above Vdsat is then 108 mV in the tails and 113 mV in the input cascodes, with outputs at vcm and 0.1 V of swing (Transconductor and capacitor array, section Cell results). Every cell except G_in takes its input from a node, so a node error below 50 mV keeps those cells inside the case they were sized for. On the output side, a node error takes margin from the cells that drive the node one for one, from the input cascodes at a trough (113 mV) and from the load cascodes at a peak (176 mV with vcm 50 mV high). Node 3 drives the chip's ADC driver, whose input range the specification does not give, so we hold it to the same range as the filter's own input.
+
+The CMFB pairs see the node error plus the signal. A purely differential swing cancels between the two pairs, but with an error present the pairs' average Gm over a cycle falls and the error grows. With I R = 52 mV and n Vt near 30 mV at 0 C, a pair keeps half its small-signal Gm up to about 0.11 V. We ran 8 samples at slow_cold with a 400 mVpp 90 kHz input, the tone of the cmfb bench, and compared each node's mean common mode over the last two periods with its operating point. No node's error grew by more than 1.7 mV, and the worst node went from 21.6 mV to 23.2 mV. These runs used scratch copies of the bench and are not in the project.
+
+We set the limit at 40 mV at the operating point, across 8 samples at every corner. That keeps every node, with its growth under a full-scale signal, inside the 50 mV case, leaves the input cascodes at least 70 mV above Vdsat at slow_cold, and keeps the pairs inside the range where their gain holds for the signal. The row is cm_error_mismatch (common_mode bench), and it stands at 21.6 mV. Three standard deviations of node 1 at slow_cold (36 mV, on a systematic error of -1.8 mV) also fit.
+
+Larger steps are left. By our estimate a stiffer loop (G doubled again) would take the margin at fast_hot below 60 deg unless the vcmfb pole moves up, which needs CMFB units with less gate area in the transconductor. More vbn branches give little now that the terms are of similar size.
 
 ## What was run
 
-Operating points of the bias generator at the three corners and the six crossings above. The CMFB loop gain, common-mode error and vcmfb pole at the three corners, the loop gain and error at four crossings, the tone at the three corners, the supply ramp at the three corners, and the mismatch run at typical only. The corners were built from the kit's parameter files (ss with resistor and capacitor high, ff with both low), since the kit's ss and ff sections keep nominal passives. The vcmfb pole was taken from an AC current into vcmfb with both outputs held at vcm.
+Operating points of the bias generator at the three corners and the six crossings above (with the three-branch vbn). The whole-filter cmfb, common_mode, startup and idle benches at the three corners with the present cells, common_mode with 8 samples at the three corners, the group-by-group mismatch runs and the tone runs at slow_cold (scratch copies, not in the project).
 
-Not run: mismatch at slow_cold and fast_hot, the tone at the crossings, and any run with the three loops closed together.
+The supply current row of the bias generator table comes from the whole filter's operating point at the three corners (the generator's pfet currents plus iref).
+
+Not run with the present cells: the bias generator alone at the crossings, and the cmfb bench under mismatch.
