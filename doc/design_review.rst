@@ -131,3 +131,60 @@ them.
        and end, and the project's row ``ring_at_window_end`` needs 60 mV or
        more at the window's end (R7's budget of three times the offsets plus
        the hysteresis).
+   * - C1
+     - The start-up figure compared each node only with its own final value,
+       so a filter that never starts (nodes stuck at 0 V or at a rail) read
+       as settled in 0 us.
+     - moderate
+     - The start-up judgement also checks the end state: each node's common
+       mode within 25 mV of vcm, each differential within 20 mV of zero, and
+       the supply current within 25% of the idle current.
+     - ``startup`` at every corner (the row ``startup``).
+       ``tests/test_startup.py`` feeds nodes stuck at 0 V and at a rail, a
+       latched differential and a wrong supply current, which must fail.
+   * - C2
+     - The count bench's typical reference rewrote the sign-off header with
+       regular expressions and never checked that each matched, so a changed
+       header would make a corner its own reference and count_ratio 0%.
+     - moderate
+     - The rewrite fails when a pattern matches nothing or the header comes
+       out unchanged.
+     - ``tests/test_corners.py`` removes each header line in turn (each must
+       fail) and checks that a typical header fails.
+   * - C3
+     - The transconductor bench set 27 C and 1.8 V, so it could not run at
+       another corner, and it biased the cell at a fixed 1.0 V common mode
+       from ideal replicas.
+     - moderate
+     - The bench takes supply and temperature from the corner, biases the
+       cell from the bias generator on a 1 uA reference, and loads it with
+       its own cmfb amplifier and the next cell's input.
+     - The row ``gm_code8`` of the drawn cell's configuration runs the bench
+       at the three corners, and ``make crossings`` at the four crossings
+       (see the crossings record).
+   * - C4
+     - The node common mode under mismatch reached 60 mV at slow_cold, and a
+       0.2 uA common-mode step moved a node by up to 69 mV with 34%
+       overshoot. The vbn branches of the bias generator (24 mV one sigma)
+       and the CMFB amplifier's standing mirror (9 to 14 mV) were the largest
+       terms, and the loops held each node with 140 to 340 kOhm.
+     - moderate
+     - Nine vbn branches, CMFB pairs at twice the current with half the
+       degeneration, and a degenerated standing mirror. The headroom
+       analysis in the bias and CMFB notes allows 40 mV per node. The worst
+       node now sits 20 to 22 mV from vcm over 8 samples, and the margin is
+       67.9 deg or more.
+     - The row ``cm_error_mismatch`` (common_mode bench, 8 samples at every
+       corner, 40 mV), and ``cmfb`` at every corner for the margin.
+   * - C5
+     - The excess-phase capacitors overshot at slow_cold on the schematic,
+       and on the drawn cell the source wiring added about 15 fF per side of
+       lead, so the cell led by up to 1.95 mrad.
+     - minor
+     - The capacitors were cut from W=4 to W=1 against the extracted cell,
+       which leads by 0.58 to 1.52 mrad. No capacitor size reaches zero on
+       this layout, and less source wiring is left to the layout of the
+       whole ladder.
+     - The cell bench on the drawn cell at every corner prints the excess
+       phase with and without the capacitors, and ``make compensation``
+       compares the whole filter with and without them at slow_cold.
