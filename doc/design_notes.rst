@@ -35,7 +35,22 @@ Trim range too low at fast_hot.
 
 An instance with m=0.
    ngspice stops on m=0 on a kit device, so the cell bench's uncompensated
-   copy shrinks its compensation devices with alter m=1e-9.
+   copy first shrank its compensation devices with alter m=1e-9. That named
+   devices of the schematic, which the extracted cell renumbers. The bench
+   now builds the uncompensated copy from the netlist itself, without the
+   nfets across R.
+
+Excess phase of the drawn cell.
+   The extracted cell led by 1.43 mrad at typical and 1.95 mrad at
+   slow_cold with the W=4 capacitors, and by 0.60 and 0.94 mrad without
+   them. The source nets carry about 15 fF more to vss than the schematic's
+   estimate, which adds lead like the capacitors do. They were cut to W=1
+   (-1.06 and -1.52 mrad, signoff run of the drawn cell's configuration).
+
+The extracted input device listed drain first.
+   Magic lists one of the two input fingers drain first, so the bench's
+   search for the source nets by the third terminal missed the capacitors.
+   It now takes both diffusion nets of every input finger.
 
 Bias generator and CMFB amplifier
 ---------------------------------
@@ -68,9 +83,17 @@ Common-mode spread of 62 mV (one sigma).
    One P unit and one N unit in the bias generator set the tail-to-load ratio
    of every cell. Three vbn branches and lower DDA degeneration brought the
    spread to 25 mV in a 16-sample run of a one-node testbench at typical.
-   This is still more than we would like. The whole-filter trim bench with
-   eight mismatch samples at typical meets its rows (see the README), but the
-   node common modes under mismatch at the other corners have not been run.
+
+Common-mode error of 60 mV under mismatch at slow_cold.
+   Eight samples of the whole filter still put the worst node 54 to 60 mV
+   from vcm at the three corners, and a 0.2 uA common-mode step moved node
+   2 by up to 69 mV. Splitting the mismatch by device group showed the vbn
+   branches (24 mV one sigma) and the CMFB amplifier's standing mirror (9 to
+   14 mV) as the largest terms, with the loops holding each node through the
+   pairs' small transconductance. Nine vbn branches, pairs at twice the
+   current with half the degeneration, and a degenerated mirror brought the
+   worst node to 20 to 22 mV (common_mode bench, 8 samples, every corner)
+   at a cost of about 8 uA.
 
 Test mode
 ---------
