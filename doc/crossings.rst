@@ -192,6 +192,43 @@ benches were not run there. With the drawn transconductor, the count and
 linearity benches were not run at the crossings. The planted fault for
 comparator_hysteresis was run at the sign-off corners only.
 
+
+Present cells
+-------------
+
+A third run of ``make crossings`` (CROSSINGS_JOBS=7) used the cells as they
+stand now: the drawn transconductor with W=1 compensation capacitors in all
+seven places, the stiffer CMFB amplifier and the nine-branch bias generator.
+Every row that these runs judge was met at all four crossings.
+
+=================================== ============ ============ ================= ==================
+Figure                              slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+=================================== ============ ============ ================= ==================
+trim: code, edge error (%)          4, 1.32      13, 0.86     14, 0.38          4, 0.57
+trim: edge drift, code held (%)     5.81         3.29         4.14              5.86
+trim: ripple (dB)                   0.500        0.505        0.507             0.499
+trim: attenuation (dB)              39.99        40.11        40.12             39.99
+linearity: hd3 (dBc)                -48.7        -54.9        -55.2             -49.0
+cmfb: phase margin, normal (deg)    70.7         66.6         64.9              72.2
+cmfb: phase margin, test mode (deg) 81.6         79.9         79.2              82.3
+cmfb: step overshoot (%)            5.1          9.8          12.3              4.3
+common_mode: worst node (mV)        0.26         0.70         1.29              1.55
+startup: settle (us)                2.91         1.71         2.92              1.34
+comparator: hysteresis (mV)         9.45         11.38        8.22              11.76
+bias: least Vds margin (mV)         126          118          109               114
+kick: charge (pC)                   2.00         2.07         1.94              2.15
+transconductor: Gm, code 8 (uS)     5.76         7.01         7.66              5.75
+=================================== ============ ============ ================= ==================
+
+The four count runs of this third run did not finish. With seven runs
+sharing the machine, each count run passed signoff's 30 minute limit for one
+bench run and was stopped, so this run gives no count_ratio or
+ring_at_window_end at the crossings with the present cells. The count bench
+now has an hour a run in signoff/jullowpass.toml. The count figures at the
+crossings are those of the first run above (schematic transconductor, earlier
+CMFB amplifier and bias generator). The noise, ac and idle benches and
+mismatch samples were not run at the crossings.
+
 Mismatch
 ========
 
