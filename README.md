@@ -40,6 +40,13 @@ MIM capacitor between nodes 1 and 3.
 | jullowpass (top) | spice/jullowpass.spice | 1 | vdd vss iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp |
 | test_controller | rtl/test_controller.sv | 1 | clk rst_n test_mode comp kick sdo sdo_valid done |
 
+The transconductor is drawn (layout/transconductor.tcl, a Magic Tcl script from the kit's device generators, with
+common-centroid tails and loads with dummies, interleaved degeneration halves and mirror-symmetric routing). Its
+configuration signoff/transconductor.toml holds DRC, LVS and a Gm row on the drawn cell, and every whole-filter bench
+simulates its extracted netlist in all seven places. The other blocks are still schematics.
+
+![The drawn transconductor](doc/transconductor_layout.png)
+
 The design of each block is described in doc/transconductor.md, doc/bias_and_cmfb.md and doc/test_mode.md. The
 review of the plan and the cases it raised are in doc/design_review.rst, and the failures met while designing are in
 doc/design_notes.rst.
@@ -65,8 +72,11 @@ so a tester never hangs.
 
 ## Results
 
-All figures come from one `signoff run signoff/jullowpass.toml` on the schematic (every leaf cell as hand-written
-SPICE, with junction areas and estimated wire loads; no block is drawn yet). Corners are typical (tt, 1.8 V, 27 C),
+Figures come from `signoff run signoff/jullowpass.toml` and `signoff run signoff/transconductor.toml`. In the
+jullowpass configuration every whole-filter bench simulates the extracted transconductor (wiring capacitance) in all
+seven places and every other cell as hand-written SPICE with junction areas and estimated wire loads. signoff marks
+such a figure as schematic, because the other cells are schematics. gm_code8 is the drawn cell alone, extracted. The
+crossings and mismatch runs are in doc/crossings.rst. Corners are typical (tt, 1.8 V, 27 C),
 slow_cold (ss with resistors and capacitors high, 1.62 V, 0 C) and fast_hot (ff with both low, 1.98 V, 70 C). The
 trim bench also holds the chosen code at the four crossings of 1.62 and 1.98 V with 0 and 70 C, and reports the
 worst. Rows with no figures are not built yet and stand in signoff/pending.
@@ -115,8 +125,9 @@ make sim       # the whole filter at the typical corner (ac bench)
 make test      # installs the Python packages, builds the RTL object, runs the tests and signoff run
 ```
 
-`make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing, and
-`make bench BENCH=transconductor` runs the transconductor alone with its next stage as load (Gm at codes 0, 8 and 15,
-output resistance, DC gain, excess phase at 100 kHz with and without the compensation capacitor, and the same cell
-with en low). No row uses that bench, so `signoff run` leaves it out, and `make test` runs it at typical for the record.
+`make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing. `make layout` draws the
+transconductor into build/layout/transconductor.gds, and `make layout-picture` remakes its picture. `make crossings`
+runs every bench at the four crossings of process with supply and temperature (outside CI, about one and a half
+hours), and `make compensation` runs the whole filter with and without the excess-phase capacitors at slow_cold and
+plots doc/compensation.png (it installs matplotlib from requirements-plot.txt).
 CI runs `.ci/run`, which calls `make test`.
