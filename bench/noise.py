@@ -1,6 +1,9 @@
 """Differential output noise from 1 Hz to 100 kHz at the trimmed code."""
 
+import csv
+import os
 from collections import defaultdict
+from pathlib import Path
 
 from common import corner, emit, load_filter, set_conditions, trim_search
 from measure.response import MeasurementError
@@ -36,7 +39,12 @@ plot = next((name for name in simulator.plot_names() if name.startswith("noise")
 if plot is None:
     raise MeasurementError("the noise analysis left no spectrum")
 freq = simulator.vector(f"{plot}.frequency").real
-total = integrated_noise(freq, simulator.vector(f"{plot}.onoise_spectrum").real, LOW, HIGH)
+spectrum = simulator.vector(f"{plot}.onoise_spectrum").real
+total = integrated_noise(freq, spectrum, LOW, HIGH)
+with (Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise_density.csv").open("w", newline="") as handle:
+    writer = csv.writer(handle)
+    writer.writerow(["frequency_hz", "density_v_per_rthz", "code"])
+    writer.writerows([f"{f:.6g}", f"{d:.6g}", code] for f, d in zip(freq, spectrum))
 
 # each device's share of the output noise power, and the sum by cell
 shares = {}
