@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CORNER ?= typical
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build layout layout-picture compensation sim bench test pytest signoff crossings clean
+.PHONY: all deps build layout layout-picture compensation datasheet sim bench test pytest signoff crossings clean
 
 all: build
 
@@ -32,6 +32,16 @@ compensation: layout
 	signoff sim $(CONFIG) compensation --corner slow_cold --out build/compensation
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	$(PYTHON) tools/plot_compensation.py doc/compensation.png build/compensation/spec/compensation/slow_cold
+
+# the datasheet's plots and results table from the last signoff runs and the model's records
+DATASHEET_RUN ?= build/signoff/jullowpass
+MODEL_RECORDS ?= build/model
+DATASHEET_CORNERS ?= typical slow_cold fast_hot
+
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUN) $(MODEL_RECORDS) --out doc --corners $(DATASHEET_CORNERS)
+	$(PYTHON) tools/results_table.py doc/datasheet.md
 
 # main job: the whole filter at the typical corner
 sim: layout
