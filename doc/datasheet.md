@@ -1,0 +1,172 @@
+# jullowpass datasheet
+
+jullowpass is a third-order elliptic gm-C lowpass for SKY130. It is placed ahead of a 1 MS/s SAR ADC as its anti-aliasing filter, with a 100 kHz passband edge, 0.5 dB of passband ripple and a transmission zero just above 300 kHz. It draws under 80 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C. A 4-bit trim moves the edge by about 4.7% a step, and a production test mode turns the first resonator into an oscillator whose frequency a small controller counts, so a tester can read the edge and set the trim without an analog measurement.
+
+The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The controller (test_controller) is SystemVerilog.
+
+## Block diagram
+
+The ladder is a doubly terminated prototype (shunt C1, series L2 bridged by C2, shunt C3) simulated by a leapfrog of seven identical transconductors. Each transconductor is a resistor-degenerated nfet pair with split tails and wide-swing cascoded pfet loads. An nfet MOS capacitor across each degeneration resistor adds a lead zero that cancels the cell's parasitic pole, which keeps the passband from peaking. The trim code switches segments of the same degeneration resistor in all seven cells, so every Gm and therefore the edge scale together.
+
+```
+              +gm             +gm             +gm
+  inp,inn --> [G_in] --+--> [G_12] --+--> [G_23] --+--> outp,outn
+                       |             |             |
+                    node 1        node 2        node 3
+                     (C1)          (L2)          (C3)
+                       |  ^          |  ^          |  ^
+                       +--+ G_s      |  |          +--+ G_l      (-gm, the terminations)
+                          ^--[G_21]--+  +--[G_32]--+             (-gm)
+                    node 1 ====== C_bridge (C2) ====== node 3
+
+  node 2 --> comparator --> comp --> test_controller --> kick --> kick_source --> node 1
+  one CMFB amplifier on each node; bias_generator from the 1 uA reference into iref
+```
+
+In test mode (tm high) G_in, G_s, G_23 and G_32 are switched off. Nodes 1 and 2 then form a resonator that rings at about 0.775 times the passband edge. The kick source starts it and holds a small negative conductance on node 1 that keeps the ring near 140 mV peak on node 2, and the comparator squares node 2 for the controller.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iref | in | 1 uA bias reference, sunk into the pin |
+| inp, inn | in | differential input |
+| outp, outn | out | differential output, high impedance |
+| vcm | out | output common-mode reference for the stage ahead, drives gates only |
+| t0, t1, t2, t3 | in | static trim code, 8 t3 + 4 t2 + 2 t1 + t0 |
+| tm | in | test mode, high to turn on the oscillator, comparator and kick source |
+| kick | in | from test_controller, starts the oscillation |
+| comp | out | to test_controller, comparator output |
+
+| test_controller pin | Direction | Function |
+|---|---|---|
+| clk | in | 1 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| test_mode | in | starts a test on its rising edge (tied to tm) |
+| comp | in | from the filter |
+| kick | out | to the filter, high for 4 cycles at the start of a test |
+| sdo | out | serial result, MSB first |
+| sdo_valid | out | high for the 20 cycles of the frame |
+| done | out | high from the end of the frame until test_mode falls |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Reference current into iref | | 1 | | uA |
+| Input common mode, from vcm | -50 | 0 | +50 | mV |
+| Differential input for 200 mVpp differential output | | 400 | | mVpp |
+| Load on outp and outn, each side to ground | | 1 | | pF |
+| Source resistance in each input | | 10 | | kOhm |
+| Controller clock | | 1 | | MHz |
+
+The passband gain is -6.02 dB, as in the doubly terminated ladder. The outputs must see a static load (the chip's ADC driver buffers them). The trim code must be static in normal operation. Code 8 is the middle of the range and higher codes lower the edge.
+
+The corners used for every result are typical (tt, 1.8 V, 27 C), slow_cold (ss with resistors and capacitors high, 1.62 V, 0 C) and fast_hot (ff with resistors and capacitors low, 1.98 V, 70 C).
+
+## Trim
+
+At typical the edge runs from 165 kHz at code 0 to 73.6 kHz at code 15, and code 8 gives 99.5 kHz (trim bench at typical, 27 C and 1.8 V, in the run named under the plots below). The step near the middle is about 4.7%, and it grows toward code 0. The code is chosen at 27 C and 1.8 V and then held, and the edge then moves by up to about 6% over the supply and temperature range (row edge_held in the results table).
+
+## Production test and trim
+
+The tester trims by counting the test-mode oscillation. The count tracks the edge because both are set by the same Gm/C ratio. A test proceeds as follows:
+
+1. Set the trim code on t0 to t3 and hold inp equal to inn. The input must stay quiet from 50 us before tm rises until done.
+2. Raise tm, which also drives test_mode of the controller. The controller asserts kick for 4 clock cycles, waits 32 cycles and then opens a 512-cycle window on the first change of the comparator. It counts every change of the comparator in the window and keeps the span in cycles from the first to the last counted change.
+3. Wait for sdo_valid. While sdo_valid is high, sample sdo on each falling edge of clk. The 20 bits are count[9:0] followed by span[9:0], both MSB first.
+4. Compute the ring frequency as f_osc = (count - 1) / (2 x span) MHz, with the clock at 1 MHz.
+5. Lower tm. done falls two clock edges after the controller samples test_mode low, and a new test needs a fresh rising edge.
+
+| Frame bits, in order sent | Field | Meaning |
+|---|---|---|
+| 1 to 10 | count[9:0] | comparator changes in the window, the opening change included |
+| 11 to 20 | span[9:0] | cycles from the first to the last counted change |
+
+A test takes about 0.6 ms from tm rising to the end of the frame. The span resolves the frequency to about 0.2%, where the count alone resolves about 1.3%. A frame with count 0 and span 0 means that the comparator did not change within 512 cycles of the window being armed (no ring, or a comparator stuck at one level), and the part must be rejected. The controller never hangs in that case.
+
+The tester compares f_osc with 77.5 kHz, which is the ring frequency of a filter whose edge is exactly 100 kHz (ratio 0.775 at typical). For example, a frame reading count 80 and span 510 gives f_osc = 79 / 1020 MHz = 77.45 kHz, so the edge is about 77.45 / 0.775 = 99.9 kHz. The ratio of ring frequency to edge is 0.775, 0.778 and 0.774 at typical, slow_cold and fast_hot (count bench at code 8, figures from the test-mode notes, section In the whole filter), and the row count_ratio holds the count over edge within 3% of its typical value.
+
+Because a higher code always gives a lower edge, four tests set the code by successive approximation from t3 down to t0. Start with code 8. If f_osc is at or above 77.5 kHz the bit under test stays high, otherwise it goes low, and the next bit down is set high for the next test. This finds the highest code whose edge is still at or above 100 kHz. Then test the code one above it, if that one has not been tested yet, and keep whichever of the two gives f_osc nearer to 77.5 kHz. If even code 0 gives an edge below 100 kHz, or code 15 one above it, that end code is kept. At typical, for example, the sequence tries codes 8, 4, 6 and 7, ends on code 7 (edge 104.1 kHz) and then keeps code 8 (99.5 kHz). The trim must be done at 27 C and 1.8 V, the conditions under which the row edge_trimmed is judged.
+
+## Results
+
+The table below holds every row of the specification at the three corners, from the last sign-off run of each configuration. A figure marked schematic comes from a whole-filter bench that simulates the drawn transconductor, extracted with its wiring capacitance, in all seven places and every other cell as hand-written SPICE with junction areas and estimated wire loads. signoff calls this schematic because most cells are still schematics. A figure marked extracted comes from the drawn transconductor alone, and one marked model from the real-number model. An empty cell means that the row is judged at fewer corners (function_typical and supply_current at typical, and the mismatch row ripple_mismatch on 8 samples at typical). Stretch rows gate nothing.
+
+<!-- results: generated by tools/results_table.py from build/signoff/{jullowpass,transconductor}/spec/values.csv -->
+No sign-off run has been written into this table yet. `make datasheet` writes it from the last runs of signoff/jullowpass.toml and signoff/transconductor.toml.
+<!-- end of results -->
+
+### Crossings
+
+Each bench was also run once at four crossings of process with supply and temperature, outside CI, by `make crossings` on the configuration crossings/jullowpass.toml with no mismatch samples. The figures below are from its third run, with the cells as they stand now (drawn transconductor, extracted, in all seven places). Sources are as in the results table (schematic).
+
+| Corner | Process | Resistors and capacitors | Supply | Temperature |
+|---|---|---|---|---|
+| slow_hot_low | ss | high | 1.62 V | 70 C |
+| fast_hot_low | ff | low | 1.62 V | 70 C |
+| slow_passives_low | ss | low | 1.62 V | 0 C |
+| fast_passives_high | ff | high | 1.98 V | 70 C |
+
+| Row (bench) | Limit | slow_hot_low | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|
+| Trim code (trim) | | 4 | 13 | 14 | 4 |
+| edge_trimmed (trim), % | <= 5 | 1.32 | 0.86 | 0.38 | 0.57 |
+| edge_held (trim), % | <= 10 | 5.81 | 3.29 | 4.14 | 5.86 |
+| ripple (trim), dB | <= 1 | 0.500 | 0.505 | 0.507 | 0.499 |
+| attenuation (trim), dB | >= 30 | 39.99 | 40.11 | 40.12 | 39.99 |
+| hd3 (linearity), dBc | <= -40 | -48.7 | -54.9 | -55.2 | -49.0 |
+| cmfb_phase_margin (cmfb), deg | >= 55 | 70.7 | 66.6 | 64.9 | 72.2 |
+| startup (startup), us | <= 200 | 2.91 | 1.71 | 2.92 | 1.34 |
+| comparator_hysteresis (comparator), mV | <= 15 | 9.45 | 11.38 | 8.22 | 11.76 |
+| gm_code8 (transconductor), uS | 5.5 to 7.9 | 5.76 | 7.01 | 7.66 | 5.75 |
+
+Every row was met at every crossing. The stretch goal hd3_stretch (-50 dBc) is missed at slow_hot_low and fast_passives_high, where the resistors are high and the trim goes to code 4. The count runs of this third run passed the time limit of a bench run and were stopped, so count_ratio and ring_at_window_end at the crossings come only from the first run, which still had the schematic transconductor and the earlier CMFB amplifier and bias generator. That run gave count_ratio between 0.18 and 0.81% and ring_at_window_end between 143 and 162 mV. The noise, ac and idle benches were not run at the crossings.
+
+### Mismatch
+
+Besides the mismatch rows of the results table, these runs used `signoff sim` with the kit's mismatch models and the fixed seeds 1 to 8, on the schematic of every cell (the transconductor too). The comparator figure is from its own bench with seeds 1 to 16.
+
+| Figure (bench) | Corner | Samples | Result |
+|---|---|---|---|
+| Count over edge, from the run without mismatch (count) | typical | 1 to 7 | -0.57 to +0.23% |
+| Ring at window end, least (count) | typical | 1 to 7 | 133.1 mV |
+| Span (count) | typical | 1 to 7 | 506 to 510 cycles |
+| HD3, worst, input common mode at vcm and 50 mV low (linearity) | slow_cold | 1 to 8 | -46.50 dBc, every sample at code 4 |
+| CMFB phase margin, least, normal and test mode (cmfb) | fast_hot | 1 to 3 | 67.5 and 80.4 deg |
+| Comparator offset, mean and standard deviation (comparator) | typical | 1 to 16 | 0.65 and 1.8 mV |
+
+The eighth count sample did not finish in the time of its run, and the cmfb bench ran 3 of its 8 samples. The noise, trim, idle and startup benches were not run under mismatch, and neither was the count bench at slow_cold or fast_hot.
+
+## Plots
+
+`make datasheet` remakes every plot below, and the results table, from a sign-off build folder and the model records (`make datasheet DATASHEET_RUN=build/signoff/jullowpass MODEL_RECORDS=build/model`). Each plot names the folder and corners it was made from in its lower right corner.
+
+The response, edge and noise plots in this revision come from runs at typical only: `signoff sim signoff/jullowpass.toml trim --corner typical -j 1 --samples 0 --out build/sim-datasheet` and the same command for the noise bench, on 2026-12-22. They will show all three corners once they are made from a full sign-off run.
+
+![Magnitude response at the trimmed code](datasheet_response.png)
+
+Differential gain at the trimmed code, at each corner's own supply and temperature (trim bench, transistors). The solid line marks 100 kHz and the dashed one 300 kHz, where the stopband starts.
+
+![Passband edge against trim code](datasheet_edge.png)
+
+Passband edge at every code (trim bench search at 27 C and 1.8 V on each corner's process and passives, transistors). The band is 95 to 105 kHz. When the model records exist, the model's sweep at each corner's own supply and temperature is drawn dashed.
+
+![HD3 against output amplitude](datasheet_hd3.png)
+
+HD3 against differential output amplitude at 10 kHz (real-number model, `make model-spectra`). The solid line is the -40 dBc limit and the dashed one the 200 mVpp of the hd3 row. This plot is not in the project yet, because the model records did not exist when the datasheet was written.
+
+![Output noise density](datasheet_noise.png)
+
+Differential output noise density at the trimmed code (noise bench, .noise on transistors). The row noise integrates it from 1 Hz to 100 kHz.
+
+![Test-mode count against passband edge](datasheet_count.png)
+
+Test-mode count against passband edge over the 16 trim codes at each corner (real-number model, `make model-trim`). This plot is not in the project yet, for the same reason as the HD3 plot.
+
+![The drawn transconductor](transconductor_layout.png)
+
+The drawn transconductor, 67.4 by 95.3 um, from `make layout-picture`. The other blocks are not drawn yet.
