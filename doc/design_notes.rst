@@ -120,6 +120,26 @@ Bridges with a threshold band.
    Icarus clocks every flip-flop twice. The kick lasted 2 us and the frame
    was garbled. Every bridge into the RTL has in_low equal to in_high.
 
+Controller flow and benches
+---------------------------
+
+13 Magic DRC errors in the routed controller.
+   The first flow run was clean in the router and in check_antennas, but
+   the PDK's full Magic deck found 13 licon.8a errors (poly overlap of a
+   poly contact) in the final GDS. Each sat inside a
+   sky130_fd_sc_hd__clkdlybuf4s15_1 or sky130_fd_sc_hd__a2111oi_0, and
+   both cells show the same errors when checked alone. The flow config now
+   lists them as cells not to use, and the next run gave 0 (flow/run.sh).
+
+The router's violation count was not read.
+   The detailed router ends its count with a period ("Number of violations
+   = 0."), which the first version of flow/run.sh did not match, so it
+   stopped with no count. It now takes the digits after the equals sign.
+
+No unpacked array parameters in Icarus.
+   Icarus 13 rejects a localparam array, so the model bench keeps its trim
+   codes in a variable.
+
 Benches
 -------
 

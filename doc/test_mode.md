@@ -41,6 +41,42 @@ The latencies below are the ones the testbench checks. Edge p is the first clock
 
 The testbench (tests/rtl/test_controller_tb.sv, run by tests/rtl/run_bench.sh) drives square waves at 62, 78 and 102 kHz with seeded start phases and compares count and span with values it computes from the toggle times and the window rule above. It also covers the window edges (a change on the last counted cycle and one cycle past it), a change on every cycle, changes during the wait, timeouts with the comparator stuck low, stuck high, or ringing only during the wait, a ring that dies in the window, test_mode falling while counting, reset while counting, and reset with unknown inputs. It counts unknown outputs on every clock edge after the first reset. The last run printed `unknown_outputs = 0`, `failures = 0` and `33 passed, 0 failed`. We also ran it against ten single-line changes of the RTL (window, wait and kick length, the first change not counted, span off by one, one synchroniser stage, rising changes only, a 19-bit frame, LSB first, done not reset) and every one failed the bench.
 
+## Bench around the model and reset test
+
+The logic bench (bench/logic.sh, the `logic` bench in signoff/jullowpass.toml) runs test_controller in Icarus with the real-number model (jullowpass_model) in place of the filter. The model's comp drives the controller and the controller's kick drives the model, with vin held at 0. The bench is compiled once and run three times, once with each corner's parameter file (model/params/typical.txt, slow_cold.txt and fast_hot.txt, passed as `+model_params=FILE`), and every run does one test at each of the trim codes 0, 4, 8, 13 and 15. test_mode rises at a seeded point in the clock period and falls a seeded 0 to 29 cycles after the frame.
+
+The expected result comes from the model's comp as the first synchroniser flop samples it at each clock edge, by the rules in the table above: a change sampled at p+37 to p+548 opens the window, changes sampled in the 512 edges from the opening one are counted (saturating at 1023), and the span runs from the first to the last counted change. The bench then checks kick, sdo_valid, the 20 bits of sdo and done edge by edge, and each of these that disagrees counts as one failure, as do a test whose comparator never changed and a comp change that lands on a clock edge. The clock is offset by 0.3 ns to keep its edges off the model's time grid. The bench prints `failures = N`, which the logic_bench row holds at 0.
+
+The reset test (tests/rtl/logic_reset_tb.sv, in the same bench) asserts and releases rst_n between clock edges with the inputs held low, with test_mode high (the test then runs to its timeout frame and holds done), with both inputs high, while counting, and with both inputs unknown while in reset. It samples the four outputs right after reset is asserted and 10 ns after every clock edge while reset is applied and after its release, about 2000 samples in all. Every output that is X or Z at a sample counts once in `unknown_outputs = N`, which the logic_reset row holds at 0. With the output resets of done or kick removed from a scratch copy of the RTL, it counted 9.
+
+The planted fault tests/faults/logic_comp_one_stage.patch drops the first flop of the comp synchroniser, so every change is acted on one edge early and the frame moves one cycle. With it applied to a scratch copy, the bench gave 62 failures over the 15 tests. The bench has not yet been run with the real-number model, which comes from its own branch. The runs quoted here used a square-wave stand-in with the model's ports that was not committed, and they took about one second for all three corners and the reset test.
+
+## Place and route
+
+test_controller goes through the PDK's stock OpenROAD flow (ORFS, platform sky130hd) by one script, flow/run.sh, with flow/config.mk and flow/constraint.sdc. It reads the RTL with the slang front end and works in its own folder ($SIGNOFF_DIR under signoff, otherwise build/flow). The settings are:
+
+| Setting | Value |
+|---|---|
+| Clock | clk, 1 MHz, 0.1 ns uncertainty |
+| Input and output delays | 200 ns max, 0 min, against clk |
+| Derate | 0.95 early and 1.05 late, cells and nets |
+| Flow corners | slow (ss_100C_1v60) and fast (ff_n40C_1v95) |
+| Hold and setup slack margins | 0.2 ns each |
+| Core utilization, placement density | 30%, 0.55 |
+| Cells not used | sky130_fd_sc_hd__clkdlybuf4s15_1, sky130_fd_sc_hd__a2111oi_0 |
+
+The two cells are left out because the PDK's Magic deck flags licon.8a inside them as drawn. After the flow the script runs its own checks on the routed block. It loads one corner at a time in OpenROAD, extracts parasitics with the PDK's calibre rules for that corner (max at slow, min at fast), reads the SDC with propagated clocks and takes the worst setup and hold slack. It counts antenna violations with check_antennas, takes the detailed router's last violation count, and runs the full Magic DRC (drc(full), the PDK's sky130A.tech) on the final GDS on one thread. `violations` is the sum of the router, antenna and Magic counts. The flow's own KLayout DRC and LVS are not run.
+
+The last run, `signoff sim signoff/jullowpass.toml flow -j 1`, took 2 minutes 5 seconds and gave:
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack (ns) | 797.18 | 798.89 |
+| Worst hold slack (ns) | 0.879 | 0.198 |
+| Routing, antenna, Magic DRC violations | 0, 0, 0 | |
+
+The block holds 364 cells (45 flip-flops, 30 timing repair buffers) on a 96.1 by 96.1 um die at 39% utilization. The setup slack is large because the clock is 1 MHz. The worst hold path at fast runs from a span flip-flop back to itself through its load logic, and sits at the 0.2 ns that the flow repaired to.
+
 ## Co-simulation in ngspice
 
 The whole-circuit bench runs the RTL inside ngspice through the XSPICE d_cosim model with Icarus. rtl/build_cosim.sh compiles the object to build/cosim/test_controller.vvp, which must exist before the decks run. ngspice loads ivlng.so, ivlng.vpi and libvvp.so from its own library folder (/usr/local/lib/ngspice here), and the script stops if they are missing. A deck references the object relative to the project root:
