@@ -203,13 +203,14 @@ module logic_model_tb;
 
     initial begin
         string parameters;
-        int seed = 1;
+        int seed;
         int trim_codes[5];
 
         if (!$value$plusargs("model_params=%s", parameters))
             parameters = "(none)";
         $display("model parameters %s", parameters);
         trim_codes = '{0, 4, 8, 13, 15};
+        seed = 1;
 
         // reset
         #200;
