@@ -49,7 +49,9 @@ The expected result comes from the model's comp as the first synchroniser flop s
 
 The reset test (tests/rtl/logic_reset_tb.sv, in the same bench) asserts and releases rst_n between clock edges with the inputs held low, with test_mode high (the test then runs to its timeout frame and holds done), with both inputs high, while counting, and with both inputs unknown while in reset. It samples the four outputs right after reset is asserted and 10 ns after every clock edge while reset is applied and after its release, about 2000 samples in all. Every output that is X or Z at a sample counts once in `unknown_outputs = N`, which the logic_reset row holds at 0. With the output resets of done or kick removed from a scratch copy of the RTL, it counted 9.
 
-The planted fault tests/faults/logic_comp_one_stage.patch drops the first flop of the comp synchroniser, so every change is acted on one edge early and the frame moves one cycle. With it applied to a scratch copy, the bench gave 62 failures over the 15 tests. The bench has not yet been run with the real-number model, which comes from its own branch. The runs quoted here used a square-wave stand-in with the model's ports that was not committed, and they took about one second for all three corners and the reset test.
+The planted fault tests/faults/logic_comp_one_stage.patch drops the first flop of the comp synchroniser, so every change is acted on one edge early and the frame moves one cycle.
+
+The bench has not yet been run with the model's generated parameter files. We ran bench/logic.sh by hand with a draft of the model and three parameter files typed in for the trial (k0 of 6.6 uS at code 8, scaled by 0.83 and 1.21 for the slow and fast files). It printed `failures = 0` and `unknown_outputs = 0`, with counts from 102 at code 0 to 65 at code 15 in the typical file, and took 77 s. With the fault applied to a scratch copy, every one of the 15 tests failed (`failures = 62`).
 
 ## Place and route
 
