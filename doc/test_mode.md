@@ -69,7 +69,7 @@ test_controller goes through the PDK's stock OpenROAD flow (ORFS, platform sky13
 
 The two cells are left out because the PDK's Magic deck flags licon.8a inside them as drawn. After the flow the script runs its own checks on the routed block. It loads one corner at a time in OpenROAD, extracts parasitics with the PDK's calibre rules for that corner (max at slow, min at fast), reads the SDC with propagated clocks and takes the worst setup and hold slack. It counts antenna violations with check_antennas, takes the detailed router's last violation count, and runs the full Magic DRC (drc(full), the PDK's sky130A.tech) on the final GDS on one thread. `violations` is the sum of the router, antenna and Magic counts. The flow's own KLayout DRC and LVS are not run.
 
-The last run, `signoff sim signoff/jullowpass.toml flow -j 1`, took 2 minutes 5 seconds and gave:
+The last run, `signoff sim signoff/jullowpass.toml flow -j 1`, took 2 minutes 16 seconds on one core and gave:
 
 | Figure | slow | fast |
 |---|---|---|
