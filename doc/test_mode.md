@@ -51,7 +51,7 @@ The reset test (tests/rtl/logic_reset_tb.sv, in the same bench) asserts and rele
 
 The planted fault tests/faults/logic_comp_one_stage.patch drops the first flop of the comp synchroniser, so every change is acted on one edge early and the frame moves one cycle.
 
-The bench has not yet been run with the model's generated parameter files. We ran bench/logic.sh by hand with a draft of the model and three parameter files typed in for the trial (k0 of 6.6 uS at code 8, scaled by 0.83 and 1.21 for the slow and fast files). It printed `failures = 0` and `unknown_outputs = 0`, with counts from 102 at code 0 to 65 at code 15 in the typical file, and took 77 s. With the fault applied to a scratch copy, every one of the 15 tests failed (`failures = 62`).
+The bench has not yet been run with the model's generated parameter files. bench/logic.sh and the `logic` bench of signoff sim were run with a draft of the model and three parameter files typed in for the trial (k0 of 6.6 uS at code 8, scaled by 0.83 and 1.21 for the slow and fast files). It printed `failures = 0` and `unknown_outputs = 0`, with counts from 102 at code 0 to 65 at code 15 in the typical file, and took 77 s. With the fault applied to a scratch copy, every one of the 15 tests failed (`failures = 62`).
 
 ## Place and route
 
