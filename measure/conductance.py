@@ -53,3 +53,18 @@ def limit_amplitude(voltage, current):
     k = rising[0]
     fraction = -conductance[k] / (conductance[k + 1] - conductance[k])
     return float(amplitudes[k] + fraction * (amplitudes[k + 1] - amplitudes[k]))
+
+
+def odd_polynomial(voltage, current, span):
+    """Linear and cubic coefficients of the curve's odd part within span of zero.
+
+    A fifth-order term is fitted too and dropped, so the cubic is the curve's own and not a chord.
+    """
+    half, odd = odd_part(voltage, current)
+    near = half <= span * (1 + 1e-9)
+    if np.count_nonzero(near) < 8 or half[near][-1] < span * 0.99:
+        raise MeasurementError(f"the sweep does not reach {span:g} V with 8 points")
+    x = half[near]
+    basis = np.column_stack([x, x**3, x**5])
+    coefficients, *_ = np.linalg.lstsq(basis, odd[near], rcond=None)
+    return float(coefficients[0]), float(coefficients[1])

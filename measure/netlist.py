@@ -58,3 +58,25 @@ def without_compensation(lines):
         raise MeasurementError("no compensation capacitor found across R")
     kept[0] = re.sub(r"^(\.subckt\s+)transconductor\b", r"\1transconductor_bare", kept[0], flags=re.I)
     return kept, dropped
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (30f, 1p, 2.2meg); trailing unit letters are ignored."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
+    if not found:
+        raise MeasurementError(f"{word!r} is not a SPICE number")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+def element_value(text, name):
+    """The value of a two-terminal element (a capacitor, say), found by its name."""
+    matches = [line.split() for line in text.splitlines()
+               if line.split() and line.split()[0].lower() == name.lower()]
+    if len(matches) != 1:
+        raise MeasurementError(f"{len(matches)} elements named {name}")
+    if len(matches[0]) < 4:
+        raise MeasurementError(f"{name} has no value")
+    return spice_number(matches[0][3])

@@ -78,3 +78,32 @@ def worst(values, sense):
         raise MeasurementError(f"unknown sense {sense!r}")
     name = pick(values, key=values.get)
     return name, values[name]
+
+
+def impulse_gain_db(samples, step, amplitude, freq):
+    """Gain in dB at freq of a system whose input was `amplitude` for one step, from its sampled output.
+
+    The held pulse has a sinc spectrum, which is divided out, so the result is the gain of the system
+    itself. The output must have settled by the end of the record.
+    """
+    samples = np.asarray(samples, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if samples.ndim != 1 or samples.size < 16:
+        raise MeasurementError("impulse response is missing or too short")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("impulse response holds a non-finite value")
+    if not (step > 0 and amplitude != 0 and np.isfinite(amplitude)):
+        raise MeasurementError("step and amplitude must be positive and finite")
+    if freq.ndim != 1 or freq.size == 0 or np.any(freq <= 0) or np.any(freq >= 0.5 / step):
+        raise MeasurementError("frequencies must lie between zero and half the sample rate")
+    peak = np.max(np.abs(samples))
+    if peak == 0 or np.max(np.abs(samples[-samples.size // 10:])) > 1e-4 * peak:
+        raise MeasurementError("impulse response is empty or has not settled")
+
+    index = np.arange(samples.size)
+    gain = np.empty(freq.size, dtype=complex)
+    for start in range(0, freq.size, 64):
+        omega = 2 * np.pi * freq[start:start + 64, None] * step
+        gain[start:start + 64] = np.exp(-1j * omega * index) @ samples
+    held = np.sinc(freq * step)
+    return 20 * np.log10(np.abs(gain) / (abs(amplitude) * held))

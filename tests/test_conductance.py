@@ -50,3 +50,22 @@ def test_conductance_that_never_turns():
 def test_garbled_curve_fails(voltage, current):
     with pytest.raises(MeasurementError):
         limit_amplitude(voltage, current)
+
+
+def test_odd_polynomial_recovers_the_cubic():
+    from measure.conductance import odd_polynomial
+    voltage = np.linspace(-0.3, 0.3, 61)
+    current = 6.6e-6 * voltage - 1.8e-6 * voltage**3 + 2e-6 * voltage**5 + 3e-9 + 1e-7 * voltage**2
+    linear, cubic = odd_polynomial(voltage, current, 0.25)
+    assert linear == pytest.approx(6.6e-6, rel=1e-6)
+    assert cubic == pytest.approx(-1.8e-6, rel=1e-4)
+    # a sign or factor of 2 in the curve shows in both
+    linear, cubic = odd_polynomial(voltage, -2 * current, 0.25)
+    assert (linear, cubic) == (pytest.approx(-13.2e-6, rel=1e-6), pytest.approx(3.6e-6, rel=1e-4))
+
+
+def test_odd_polynomial_needs_the_span():
+    from measure.conductance import odd_polynomial
+    voltage = np.linspace(-0.1, 0.1, 41)
+    with pytest.raises(MeasurementError):
+        odd_polynomial(voltage, voltage, 0.25)

@@ -37,3 +37,27 @@ def test_bare_cell_needs_the_input_pair_and_a_capacitor():
         without_compensation([line for line in lines if not line.startswith("X1 ")])
     with pytest.raises(MeasurementError):
         without_compensation([line for line in lines if not line.startswith(("X2 ", "X3 "))])
+
+
+def test_spice_numbers_and_element_values():
+    from measure.netlist import element_value, spice_number
+    assert spice_number("30f") == pytest.approx(30e-15)
+    assert spice_number("1p") == pytest.approx(1e-12)
+    assert spice_number("2.2meg") == pytest.approx(2.2e6)
+    assert spice_number("3m") == pytest.approx(3e-3)
+    assert spice_number("1e-12") == pytest.approx(1e-12)
+    text = "cw_n1p n1p vss 30f\nCW_N1N n1n vss 45f\ncload_p outp 0 1p\n"
+    assert element_value(text, "cw_n1n") == pytest.approx(45e-15)
+    assert element_value(text, "cload_p") == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("text, name", [
+    ("cw_n1p n1p vss 30f\n", "cw_n2p"),
+    ("cw_n1p n1p vss 30f\ncw_n1p n1p vss 30f\n", "cw_n1p"),
+    ("cw_n1p n1p vss thirty\n", "cw_n1p"),
+    ("cw_n1p n1p vss\n", "cw_n1p"),
+])
+def test_missing_or_garbled_element_fails(text, name):
+    from measure.netlist import element_value
+    with pytest.raises(MeasurementError):
+        element_value(text, name)

@@ -1,0 +1,230 @@
+"""Real-number model against the transistors, with its parameters from block runs at the same corner."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from common import ROOT, corner, emit, load_filter, percent, response, set_conditions
+from measure.conductance import limit_amplitude, odd_polynomial, small_signal
+from measure.icarus import STEP, compile_model, run_model, write_params
+from measure.netlist import element_value, subcircuit
+from measure.response import (
+    MeasurementError, attenuation_db, impulse_gain_db, passband_edge, ripple_db,
+)
+from measure.spice import read_wrdata, run_deck
+
+CODE = 8
+PHASE_HZ = 100e3
+SWEEP_PEAK = 0.3
+FIT_SPAN = 0.25
+KICK_LENGTH = 4e-6
+IMPULSE = 0.1
+IMPULSE_STOP = 200e-6
+
+TRANSCONDUCTOR = """
+* supply, reference and bias, as in the cell bench
+Vsupply vdd 0 {{vdd}}
+Iref vdd iref 1u
+Xbias vdd 0 iref low vcm vbn vbp vbc vbk vbq bias_generator
+Ecommon common 0 vcm 0 1
+Vhigh high 0 {{vdd}}
+Vlow low 0 0
+
+* one copy at every code, inputs from vdiff about vcm, outputs held at vcm
+Vdiff diff 0 dc 0 ac 1
+{copies}
+
+* output admittance at the middle code, cell on and cell off
+Vop_on op_on common 0 ac 0.5
+Von_on on_on common 0 ac -0.5
+Xon vdd 0 common common op_on on_on vbn vbn vbp vbc high low low low high transconductor
+Vop_off op_off common 0 ac 0.5
+Von_off on_off common 0 ac -0.5
+Xoff vdd 0 common common op_off on_off vbn vbn vbp vbc low low low low high transconductor
+
+.control
+set num_threads=1
+op
+
+ac lin 1 1 1
+{k0_lines}
+let g_out = real((i(von_on)-i(vop_on))/2)
+let g_out_off = real((i(von_off)-i(vop_off))/2)
+echo "g_out = $&g_out"
+echo "g_out_off = $&g_out_off"
+
+ac lin 1 {phase_hz:g} {phase_hz:g}
+let excess_phase = -phase((i(vop{code})-i(von{code}))/2)
+let c_in = -imag(i(ep{code}))/(2*pi*{phase_hz:g}*0.5)
+let c_out = imag((i(von_on)-i(vop_on))/2)/(2*pi*{phase_hz:g}*0.5)
+echo "excess_phase = $&excess_phase"
+echo "c_in = $&c_in"
+echo "c_out = $&c_out"
+
+dc vdiff -{peak:g} {peak:g} 0.01
+{curve_lines}
+wrdata gm_curve.txt {curve_names}
+.endc
+.end
+"""
+
+
+def copy_lines(code):
+    bits = ["high" if code >> bit & 1 else "low" for bit in range(4)]
+    return "\n".join([
+        f"Ep{code} ip{code} common diff 0 0.5",
+        f"En{code} in{code} common diff 0 -0.5",
+        f"Vop{code} op{code} common 0",
+        f"Von{code} on{code} common 0",
+        f"X{code} vdd 0 ip{code} in{code} op{code} on{code} vbn vbn vbp vbc high {' '.join(bits)} transconductor",
+    ])
+
+
+def figures(log, names):
+    """name = value lines printed by a deck; every one asked for must be there and finite."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+) = (\S+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
+    if missing:
+        raise MeasurementError(f"the deck printed no value for {' '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def deck(title, body):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+
+
+def reused(name):
+    """A block bench's deck body, less its title line, for this bench's own run."""
+    lines = (ROOT / "bench" / name).read_text().splitlines()
+    return "\n".join(lines[1:])
+
+
+def transconductor():
+    body = TRANSCONDUCTOR.format(
+        copies="\n".join(copy_lines(code) for code in range(16)),
+        k0_lines="\n".join(f"let k0_{code} = real((i(vop{code})-i(von{code}))/2)\necho \"k0_{code} = $&k0_{code}\""
+                           for code in range(16)),
+        curve_lines="\n".join(f"let curve{code} = (i(vop{code})-i(von{code}))/2" for code in range(16)),
+        curve_names=" ".join(f"curve{code}" for code in range(16)),
+        phase_hz=PHASE_HZ, code=CODE, peak=SWEEP_PEAK,
+    )
+    log = run_deck("model_transconductor", deck("jullowpass model bench, transconductor", body))
+    names = [f"k0_{code}" for code in range(16)] + ["g_out", "g_out_off", "excess_phase", "c_in", "c_out"]
+    found = figures(log, names)
+    values = {f"k0_code{code}": found[f"k0_{code}"] for code in range(16)}
+    values.update({name: found[name] for name in names[16:]})
+
+    voltage, curves = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "gm_curve.txt", 16)
+    for code, current in enumerate(curves):
+        linear, cubic = odd_polynomial(voltage, current, FIT_SPAN)
+        if abs(linear / values[f"k0_code{code}"] - 1) > 0.02:
+            raise MeasurementError(f"code {code}: DC slope {linear:.4g} S against {values[f'k0_code{code}']:.4g} S in AC")
+        values[f"k2_code{code}"] = cubic
+    return values
+
+
+def capacitors():
+    log = run_deck("model_capacitors", deck("jullowpass model bench, capacitor array", reused("capacitors.sp")))
+    found = figures(log, ["c_node1_pf", "c_node2_pf", "c_node3_pf", "c_bridge_pf"])
+    values = {f"c_array{node}": found[f"c_node{node}_pf"] * 1e-12 for node in (1, 2, 3)}
+    values["c_bridge"] = found["c_bridge_pf"] * 1e-12
+
+    # routing between blocks from the top netlist, output load from the fixture
+    top = "\n".join(subcircuit((ROOT / "spice" / "jullowpass.spice").read_text(), "jullowpass_core"))
+    for node in (1, 2, 3):
+        values[f"c_wire{node}"] = (element_value(top, f"cw_n{node}p") + element_value(top, f"cw_n{node}n")) / 2
+    fixture = (ROOT / "bench" / "filter_fixture.spice").read_text()
+    values["c_load"] = (element_value(fixture, "cload_p") + element_value(fixture, "cload_n")) / 2
+    return values
+
+
+def kick():
+    log = run_deck("model_kick", deck("jullowpass model bench, kick source", reused("kick.sp")))
+    found = figures(log, ["kick_charge_pc"])
+    voltage, (current,) = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "kick_curve.txt", 1)
+    return {
+        "kick_current": found["kick_charge_pc"] * 1e-12 / KICK_LENGTH,
+        "kick_conductance": small_signal(voltage, current),
+        "kick_limit": limit_amplitude(voltage, current),
+    }
+
+
+def comparator():
+    log = run_deck("model_comparator", deck("jullowpass model bench, comparator", reused("comparator.sp")))
+    found = figures(log, ["trip_high_mv", "trip_low_mv", "delay_rise_ns", "delay_fall_ns"])
+    return {
+        "trip_high": found["trip_high_mv"] * 1e-3,
+        "trip_low": found["trip_low_mv"] * 1e-3,
+        "delay_rise": found["delay_rise_ns"] * 1e-9,
+        "delay_fall": found["delay_fall_ns"] * 1e-9,
+    }
+
+
+def model_response(vvp, params, folder, freq, code=CODE):
+    table, _ = run_model(vvp, params, folder, f"impulse_code{code}", "impulse", code, IMPULSE_STOP,
+                         record_from=1e-6, amplitude=IMPULSE)
+    return impulse_gain_db(table[:, 1], STEP, IMPULSE, freq)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    vdd, temp = corner()
+    label = os.environ.get("SIGNOFF_CORNER", "corner")
+
+    # block runs
+    values = {}
+    for block in (transconductor, capacitors, kick, comparator):
+        values.update(block())
+    params = folder / "params.txt"
+    write_params(params, values, f"model parameters from the model bench's block runs at {label}")
+    for name, value in values.items():
+        print(f"parameter {name} {value:.6g}")
+
+    # whole filter on transistors, then the model on the same frequencies
+    simulator = load_filter("vsig sig 0 dc 0 ac 1")
+    set_conditions(simulator, vdd, temp, code=CODE)
+    freq, transistor_gain = response(simulator, per_decade=100)
+    transistor_edge = passband_edge(freq, transistor_gain)
+
+    vvp = compile_model(folder)
+    model_gain = model_response(vvp, params, folder, freq)
+    model_edge = passband_edge(freq, model_gain)
+    np.savetxt(folder / "responses.txt", np.column_stack([freq, transistor_gain, model_gain]),
+               header="frequency_hz transistor_db model_db")
+
+    emit(
+        edge_error_pct=abs(percent(model_edge, transistor_edge)),
+        model_edge_khz=model_edge / 1e3,
+        transistor_edge_khz=transistor_edge / 1e3,
+        ripple_db=ripple_db(freq, model_gain),
+        attenuation_db=attenuation_db(freq, model_gain),
+        dc_gain_db=float(model_gain[0]),
+        transistor_ripple_db=ripple_db(freq, transistor_gain),
+        transistor_attenuation_db=attenuation_db(freq, transistor_gain),
+        gm_code8_us=values["k0_code8"] * 1e6,
+        excess_phase_mrad=values["excess_phase"] * 1e3,
+        c_bridge_pf=values["c_bridge"] * 1e12,
+    )
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"model: {error}")

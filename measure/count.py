@@ -1,0 +1,45 @@
+"""The test controller's count and span, from the comparator's change times."""
+
+import numpy as np
+
+from .response import MeasurementError
+
+
+def window_count(changes, first_edge, clock_hz=1e6, wait=37, cycles=512, stop=None):
+    """Count and span as the controller forms them, and the time its window opens.
+
+    changes holds (time, level) pairs of the comparator output, which starts low. first_edge is the
+    first clock edge that samples test_mode high (edge p). The output is sampled on every clock edge,
+    and the window opens on the first sampled change at p + wait or later.
+    """
+    changes = np.asarray(changes, dtype=float).reshape(-1, 2)
+    if np.any(~np.isfinite(changes)):
+        raise MeasurementError("a change holds a non-finite value")
+    if np.any(np.diff(changes[:, 0]) < 0):
+        raise MeasurementError("change times run backwards")
+    if not np.all(np.isin(changes[:, 1], (0, 1))):
+        raise MeasurementError("a change level is neither 0 nor 1")
+    period = 1 / clock_hz
+    last_edge = first_edge + (wait + 2 * cycles) * period
+    if stop is not None and stop < last_edge:
+        raise MeasurementError("the record ends before the window can close")
+
+    edges = first_edge + np.arange(wait + 2 * cycles + 1) * period
+    seen = np.searchsorted(changes[:, 0], edges, side="right")
+    levels = np.concatenate([[0], changes[:, 1]])
+    sampled = levels[seen]
+    changed = np.nonzero(sampled[1:] != sampled[:-1])[0] + 1
+
+    opening = changed[(changed >= wait) & (changed < wait + cycles)]
+    if opening.size == 0:
+        return 0, 0, None
+    m0 = opening[0]
+    counted = changed[(changed >= m0) & (changed < m0 + cycles)]
+    return int(counted.size), int(counted[-1] - m0), float(edges[m0])
+
+
+def ring_frequency(count, span, clock_hz=1e6):
+    """The tester's frequency from count and span."""
+    if count < 2 or span <= 0:
+        raise MeasurementError(f"count {count} and span {span} give no frequency")
+    return (count - 1) / (2 * span) * clock_hz
