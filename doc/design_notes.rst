@@ -120,6 +120,30 @@ Bridges with a threshold band.
    Icarus clocks every flip-flop twice. The kick lasted 2 us and the frame
    was garbled. Every bridge into the RTL has in_low equal to in_high.
 
+Real-number model
+-----------------
+
+Names that Icarus reserves.
+   An array named table and a function named cell gave syntax errors, since
+   both are Verilog keywords (user primitives and configurations). They were
+   renamed.
+
+Functions with outputs.
+   Icarus 13 accepts only inputs on a function, so the derivative of the
+   three nodes, which returns three values, is a task.
+
+A driver that hung.
+   A first testbench had no time unit of its own and took Icarus's default
+   of 1 s, so a delay of 25 meant 25 s of 10 ns steps. Every model file now
+   declares timeunit 1ns.
+
+Agreement with the transistors.
+   The model's edge came out 0.43% to 0.49% above the transistors' at the
+   three corners on the first run (make model-params), so no attempt on
+   excess phase, output conductance or parasitics was needed. The remaining
+   difference is the input capacitance of the CMFB amplifiers, the comparator
+   and the kick source, which the model leaves out.
+
 Benches
 -------
 

@@ -78,20 +78,25 @@ def trim(folder, vvp):
         rows = list(pool.map(lambda job: edge_row(vvp, folder, *job), jobs))
     write_csv(folder / "trim.csv", rows)
 
-    # the tester's trim: the code whose count is nearest the typical ratio times 100 kHz
+    # A tester trims by count, or by the frequency from count and span, against typical code 8 scaled to 100 kHz.
     typical = next(row for row in rows if row["corner"] == "typical" and row["code"] == 8)
-    target = typical["count_per_edge"] * TARGET_HZ / 1e3
+    target_count = typical["count_per_edge"] * TARGET_HZ / 1e3
+    target_ring = typical["ring_khz"] / typical["edge_khz"] * TARGET_HZ / 1e3
     summary = []
     for corner in CORNERS:
         mine = [row for row in rows if row["corner"] == corner]
         by_edge = min(mine, key=lambda row: abs(row["edge_khz"] - TARGET_HZ / 1e3))
-        by_count = min(mine, key=lambda row: (abs(row["count"] - target), abs(row["edge_khz"] - TARGET_HZ / 1e3)))
+        by_count = min(mine, key=lambda row: (abs(row["count"] - target_count), abs(row["edge_khz"] - TARGET_HZ / 1e3)))
+        by_ring = min(mine, key=lambda row: abs(row["ring_khz"] - target_ring))
         ratios = np.array([row["count_per_edge"] for row in mine])
+        ring_ratios = np.array([row["ring_khz"] / row["edge_khz"] for row in mine])
         summary.append(dict(
             corner=corner, code_by_edge=by_edge["code"], edge_by_edge_khz=by_edge["edge_khz"],
-            code_by_count=by_count["code"], edge_by_count_khz=by_count["edge_khz"], target_count=target,
-            ratio_spread_pct=100 * (ratios.max() - ratios.min()) / typical["count_per_edge"],
-            ratio_code8_deviation_pct=100 * (mine[8]["count_per_edge"] / typical["count_per_edge"] - 1),
+            code_by_count=by_count["code"], edge_by_count_khz=by_count["edge_khz"],
+            code_by_ring=by_ring["code"], edge_by_ring_khz=by_ring["edge_khz"], target_count=target_count,
+            count_ratio_spread_pct=100 * (ratios.max() - ratios.min()) / typical["count_per_edge"],
+            ring_ratio_spread_pct=100 * (ring_ratios.max() - ring_ratios.min()) / ring_ratios.mean(),
+            count_ratio_code8_deviation_pct=100 * (mine[8]["count_per_edge"] / typical["count_per_edge"] - 1),
         ))
     write_csv(folder / "trim_summary.csv", summary)
     for row in rows:
@@ -116,7 +121,8 @@ def spectrum_row(vvp, folder, corner, code, tone, output_mvpp):
     stop = SETTLE + cycles / tone
     every = max(1, int(1 / (tone * STEP * 4096)))
     table, _ = run_model(vvp, params(corner), folder, f"sine_{corner}_{tone:g}_{output_mvpp}", "sine", code,
-                         stop, record_from=SETTLE - 5e-6, every=every, amplitude=amplitude, frequency=tone)
+                         stop + (every + 2) * STEP, record_from=SETTLE - 5e-6, every=every,
+                         amplitude=amplitude, frequency=tone)
     harmonics = harmonic_amplitudes(table[:, 0], table[:, 1], tone, SETTLE, cycles, (1, 3, 5))
     return dict(corner=corner, code=code, frequency_hz=tone, output_mvpp=2e3 * harmonics[1],
                 input_mvpp=2e3 * amplitude,
