@@ -33,6 +33,7 @@ module jullowpass_model (
   real slope1, slope2, slope3;
   real vin_last;
   logic decision;
+  int generation;
 
   function automatic real parameter_value(input string name, input string file);
     int fd, words;
@@ -96,6 +97,16 @@ module jullowpass_model (
     d2 = i2 / c22;
   endtask
 
+  // Each new decision or a fall of tm cancels any change still waiting for its delay.
+  task automatic drive_comp(input logic level, input real delay, input int mine);
+    fork
+      begin
+        #(delay * 1e9);
+        if (generation == mine) comp = level;
+      end
+    join_none
+  endtask
+
   initial begin
     string file;
     if (!$value$plusargs("model_params=%s", file)) $fatal(1, "model parameters: +model_params=FILE is not given");
@@ -143,6 +154,7 @@ module jullowpass_model (
     slope3 = 0;
     vin_last = 0;
     decision = 0;
+    generation = 0;
     comp = 0;
     vout = 0;
     vnode2 = 0;
@@ -182,16 +194,19 @@ module jullowpass_model (
 
     // comparator on node 2, the crossing placed within the step
     if (!test) begin
+      if (decision || comp) generation++;
       decision = 0;
-      comp <= 0;
+      comp = 0;
     end else if (!decision && v2 > trip_high) begin
       decision = 1;
+      generation++;
       crossing = (v2 - trip_high) / (v2 - last2) * step;
-      comp <= #((delay_rise > crossing ? delay_rise - crossing : 0.0) * 1e9) 1'b1;
+      drive_comp(1'b1, delay_rise > crossing ? delay_rise - crossing : 0.0, generation);
     end else if (decision && v2 < trip_low) begin
       decision = 0;
+      generation++;
       crossing = (v2 - trip_low) / (v2 - last2) * step;
-      comp <= #((delay_fall > crossing ? delay_fall - crossing : 0.0) * 1e9) 1'b0;
+      drive_comp(1'b0, delay_fall > crossing ? delay_fall - crossing : 0.0, generation);
     end
   end
 endmodule

@@ -1,6 +1,6 @@
 # Real-number model
 
-model/jullowpass.sv is a real-number SystemVerilog model of the ladder, the test-mode oscillator and the comparator. It runs in Icarus (iverilog -g2012) on a fixed 10 ns step of its own, and every parameter comes from block runs of the cells at one corner. It carries the runs that are too long for transistors (the distortion spectra and the full trim sweep), and the logic testbench uses it in place of the analog core.
+model/jullowpass.sv is a real-number SystemVerilog model of the ladder, the test-mode oscillator and the comparator. It runs in Icarus (iverilog -g2012) on a fixed 10 ns step of its own, and every parameter comes from block runs of the cells at one corner. It carries the runs that are too long for transistors (the distortion spectra and the full trim sweep, `make model-spectra` and `make model-trim`, recorded in the model records), and the logic testbench uses it in place of the analog core.
 
 ## Ports
 
@@ -51,7 +51,7 @@ With tm high, G_in, G_s, G_23 and G_32 are off. They carry no current and load t
 
 where g_kick is the small-signal conductance (negative) and A is the amplitude at which its describing function crosses zero, so the ring on node 1 settles at a peak of A. While kick is high the kick current is added into node 1.
 
-The comparator compares v2 with its trip points. Its decision rises when v2 exceeds trip_high and falls when v2 drops below trip_low, and comp follows the decision after delay_rise or delay_fall. The crossing is interpolated within the step, so comp is not quantised to the 10 ns grid. With tm low the comparator is off and comp is low.
+The comparator compares v2 with its trip points. Its decision rises when v2 exceeds trip_high and falls when v2 drops below trip_low, and comp follows the decision after delay_rise or delay_fall. The crossing is interpolated within the step, so comp is not quantised to the 10 ns grid. With tm low the comparator is off and comp is low, and a change still waiting for its delay when tm falls is dropped.
 
 ## Parameters
 
@@ -76,7 +76,7 @@ The transconductor runs are the extracted cell with its wiring capacitance, bias
 
 ## The model bench
 
-The bench makes its own block runs, writes the parameters, runs the model's impulse response at code 8 and simulates the whole filter's AC on transistors at the same corner and code. The model's gain is the discrete Fourier sum of its impulse response on the transistor run's frequencies (100 per decade from 1 Hz to 20 MHz), with the held pulse's sinc divided out. Both edges come from measure/response.py passband_edge. It takes about 2 minutes a corner, most of it the transconductor's DC sweep.
+The bench makes its own block runs, writes the parameters, runs the model's impulse response at code 8 and simulates the whole filter's AC on transistors at the same corner and code. The model's gain is the discrete Fourier sum of its impulse response on the transistor run's frequencies (100 per decade from 1 Hz to 20 MHz), with the held pulse's sinc divided out. Both edges come from measure/response.py passband_edge. It took about 2 minutes a corner here, most of it ngspice loading the PDK's models once in each of its five runs.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
