@@ -47,6 +47,9 @@ them.
        reported too, and the kick is 0.5 uA.
      - ``count`` at every corner. The controller testbench feeds 62, 78 and
        102 kHz with several start phases and checks count and span exactly.
+       The ``logic`` bench runs the controller around the real-number model
+       at five trim codes with each corner's parameters, and its planted
+       fault (one synchroniser stage dropped) must fail it.
    * - R4
      - An adc_bridge outputs X between its thresholds, and Icarus takes 0 to X
        and X to 1 each as a posedge, so every flip-flop is clocked twice a

@@ -119,12 +119,12 @@ def plot_edge(signoff, model, corners, out):
     # The model's sweep is added when its records exist, since the trim bench alone makes this plot.
     records = model / MODEL_TRIM
     if records.is_file():
-        data = read_table(records, ["corner", "code", "edge_hz"], "made by make model-trim")
+        data = read_table(records, ["corner", "code", "edge_khz"], "made by make model-trim")
         for corner in corners:
             chosen = data["corner"] == corner
             if not chosen.any():
                 raise InputError(f"{records} has no rows for {corner}")
-            axis.plot(data["code"][chosen], data["edge_hz"][chosen] / 1e3, "x--", markersize=4,
+            axis.plot(data["code"][chosen], data["edge_khz"][chosen], "x--", markersize=4,
                       color=COLOURS[corner], label=f"{corner}, model")
         sources.append(f"model {stamp([records])}")
     axis.axhspan(95, 105, color="grey", alpha=0.15, linewidth=0)
@@ -139,13 +139,13 @@ def plot_edge(signoff, model, corners, out):
 def plot_hd3(signoff, model, corners, out):
     figure, axis = new_figure()
     path = model / MODEL_SPECTRA
-    data = read_table(path, ["corner", "frequency_hz", "amplitude_vpp", "hd3_dbc"], "made by make model-spectra")
+    data = read_table(path, ["corner", "frequency_hz", "output_mvpp", "hd3_dbc"], "made by make model-spectra")
     for corner in corners:
         chosen = (data["corner"] == corner) & np.isclose(data["frequency_hz"], HD3_FREQUENCY_HZ)
         if not chosen.any():
             raise InputError(f"{path} has no rows for {corner} at {HD3_FREQUENCY_HZ / 1e3:g} kHz")
-        order = np.argsort(data["amplitude_vpp"][chosen])
-        axis.plot(data["amplitude_vpp"][chosen][order] * 1e3, data["hd3_dbc"][chosen][order], "o-",
+        order = np.argsort(data["output_mvpp"][chosen])
+        axis.plot(data["output_mvpp"][chosen][order], data["hd3_dbc"][chosen][order], "o-",
                   markersize=3, color=COLOURS[corner], label=corner)
     axis.axhline(-40, color="grey", linewidth=0.6)
     axis.axvline(200, color="grey", linewidth=0.6, linestyle="--")
@@ -177,12 +177,12 @@ def plot_noise(signoff, model, corners, out):
 def plot_count(signoff, model, corners, out):
     figure, axis = new_figure()
     path = model / MODEL_TRIM
-    data = read_table(path, ["corner", "code", "edge_hz", "count"], "made by make model-trim")
+    data = read_table(path, ["corner", "code", "edge_khz", "count"], "made by make model-trim")
     for corner in corners:
         chosen = data["corner"] == corner
         if not chosen.any():
             raise InputError(f"{path} has no rows for {corner}")
-        axis.plot(data["edge_hz"][chosen] / 1e3, data["count"][chosen], "o", markersize=4,
+        axis.plot(data["edge_khz"][chosen], data["count"][chosen], "o", markersize=4,
                   color=COLOURS[corner], label=corner)
     axis.axvline(100, color="grey", linewidth=0.6)
     axis.set_xlabel("passband edge (kHz)")

@@ -92,6 +92,8 @@ The tester compares f_osc with 77.5 kHz, which is the ring frequency of a filter
 
 Because a higher code always gives a lower edge, four tests set the code by successive approximation from t3 down to t0. Start with code 8. If f_osc is at or above 77.5 kHz the bit under test stays high, otherwise it goes low, and the next bit down is set high for the next test. This finds the highest code whose edge is still at or above 100 kHz. Then test the code one above it, if that one has not been tested yet, and keep whichever of the two gives f_osc nearer to 77.5 kHz. If even code 0 gives an edge below 100 kHz, or code 15 one above it, that end code is kept. At typical, for example, the sequence tries codes 8, 4, 6 and 7, ends on code 7 (edge 104.1 kHz) and then keeps code 8 (99.5 kHz). The trim must be done at 27 C and 1.8 V, the conditions under which the row edge_trimmed is judged.
 
+The model's full trim sweep (`make model-trim`, all 16 codes at each corner's parameters) shows how well this works over the whole range. The ratio of ring frequency to edge moves by 0.8 to 1.2% over the codes at one corner, and by 0.3% at code 8 between corners. A trim by ring frequency picks the same code as a trim by edge at typical and fast_hot. At slow_cold codes 4 and 5 lie 3.1% either side of 100 kHz, and it picks code 5 (96.9 kHz). A trim by count alone, without the span, resolves only 1/80 and picks code 12 (102.4 kHz) instead of 13 (98.5 kHz) at fast_hot, so the tester should use the span.
+
 ## Results
 
 The table below holds every row of the specification at the three corners, from the last sign-off run of each configuration. A figure marked schematic comes from a whole-filter bench that simulates the drawn transconductor, extracted with its wiring capacitance, in all seven places and every other cell as hand-written SPICE with junction areas and estimated wire loads. signoff calls this schematic because most cells are still schematics. A figure marked extracted comes from the drawn transconductor alone, and one marked model from the real-number model. An empty cell means that the row is judged at fewer corners (function_typical and supply_current at typical, and the mismatch row ripple_mismatch on 8 samples at typical). Stretch rows gate nothing.
@@ -145,7 +147,7 @@ The eighth count sample did not finish in the time of its run, and the cmfb benc
 
 `make datasheet` remakes every plot below, and the results table, from a sign-off build folder and the model records (`make datasheet DATASHEET_RUN=build/signoff/jullowpass MODEL_RECORDS=build/model`). Each plot names the folder and corners it was made from in its lower right corner.
 
-The response, edge and noise plots in this revision come from runs at typical only: `signoff sim signoff/jullowpass.toml trim --corner typical -j 1 --samples 0 --out build/sim-datasheet` and the same command for the noise bench, on 2026-12-22. They will show all three corners once they are made from a full sign-off run.
+The response, edge and noise plots come from the sign-off run named under the results table, and the HD3 and count plots from the model records of `make model-spectra` and `make model-trim` (their figures are in the model records document, section Trim sweep and section Spectra).
 
 ![Magnitude response at the trimmed code](datasheet_response.png)
 
@@ -157,7 +159,7 @@ Passband edge at every code (trim bench search at 27 C and 1.8 V on each corner'
 
 ![HD3 against output amplitude](datasheet_hd3.png)
 
-HD3 against differential output amplitude at 10 kHz (real-number model, `make model-spectra`). The solid line is the -40 dBc limit and the dashed one the 200 mVpp of the hd3 row. This plot is not in the project yet, because the model records did not exist when the datasheet was written.
+HD3 against differential output amplitude at 10 kHz (real-number model, `make model-spectra`). The solid line is the -40 dBc limit and the dashed one the 200 mVpp of the hd3 row.
 
 ![Output noise density](datasheet_noise.png)
 
@@ -165,7 +167,7 @@ Differential output noise density at the trimmed code (noise bench, .noise on tr
 
 ![Test-mode count against passband edge](datasheet_count.png)
 
-Test-mode count against passband edge over the 16 trim codes at each corner (real-number model, `make model-trim`). This plot is not in the project yet, for the same reason as the HD3 plot.
+Test-mode count against passband edge over the 16 trim codes at each corner (real-number model, `make model-trim`).
 
 ![The drawn transconductor](transconductor_layout.png)
 

@@ -51,7 +51,7 @@ The reset test (tests/rtl/logic_reset_tb.sv, in the same bench) asserts and rele
 
 The planted fault tests/faults/logic_comp_one_stage.patch drops the first flop of the comp synchroniser, so every change is acted on one edge early and the frame moves one cycle.
 
-The bench has not yet been run with the model's generated parameter files. bench/logic.sh and the `logic` bench of signoff sim were run with a draft of the model and three parameter files typed in for the trial (k0 of 6.6 uS at code 8, scaled by 0.83 and 1.21 for the slow and fast files). It printed `failures = 0` and `unknown_outputs = 0`, with counts from 102 at code 0 to 65 at code 15 in the typical file, and took 77 s. With the fault applied to a scratch copy, every one of the 15 tests failed (`failures = 62`).
+With the generated parameter files (model/params), `signoff sim signoff/jullowpass.toml logic -j 1` printed `failures = 0` and `unknown_outputs = 0` in 83 s. The counts at codes 0, 4, 8, 13 and 15 were 132, 100, 81, 65 and 60 with the typical file, 110, 83, 67, 54 and 50 with slow_cold and 155, 120, 98, 79 and 74 with fast_hot, each span between 506 and 511 cycles. With the fault applied to a scratch copy and a draft of the model, every one of the 15 tests failed (`failures = 62`).
 
 ## Place and route
 
