@@ -79,6 +79,7 @@ def cell_text(found):
 
 def table():
     values, sources, units, _ = read_values()
+    _, benches = row_settings()
     lines = [
         "| Row | Specification | Limit | " + " | ".join(CORNERS) + " | Source |",
         "|---|---|---|" + "---|" * len(CORNERS) + "---|",
@@ -91,9 +92,9 @@ def table():
         cells = [cell_text(values[name].get(corner, [])) for corner in CORNERS]
         label = f"{name} (stretch)" if stretch else name
         unit = f" {units[name]}" if units[name] else ""
-        row_sources = set().union(*sources[name].values())
-        lines.append(f"| {label} | {about} | {bound}{unit} | " + " | ".join(cells) + " | "
-                     + ", ".join(sorted(row_sources)) + " |")
+        bench = benches.get(name)
+        row_sources = BENCH_SOURCES.get(bench) or ", ".join(sorted(set().union(*sources[name].values())))
+        lines.append(f"| {label} | {about} | {bound}{unit} | " + " | ".join(cells) + f" | {row_sources} |")
     lines.append("")
     lines.append(f"Figures from the signoff run that finished at {stamp(VALUES)}.")
     return "\n".join(lines)

@@ -118,19 +118,20 @@ testbench in Icarus, and the flow rows from the routed controller.
 | count_ratio | Test-mode count over passband edge, deviation from its typical value, mid trim code | <= 3 % | 0 | 0.2205 | 1.108 | schematic |
 | cmfb_phase_margin | Least phase margin of the three CMFB loops | >= 55 deg | 69.46 | 70.63 | 67.14 | schematic |
 | startup | Time from the supply reaching 90% until every integrator node is within 10 mV of its final common mode and differential value | <= 200 us | 2.023 | 3.541 | 1.208 | schematic |
-| model_agreement | Passband edge of the real-number model against the transistors, parameters from block runs at the same corner | <= 2 | | | | open, see signoff/pending |
-| logic_bench | Failures of the controller's self-checking bench around the model | <= 0 | | | | open, see signoff/pending |
-| logic_reset | Outputs unknown after reset, Icarus | <= 0 | | | | open, see signoff/pending |
-| flow_violations | Routing, antenna and DRC violations of the controller through the kit's stock OpenROAD flow | <= 0 | | | | open, see signoff/pending |
-| flow_setup_slack | Worst setup slack of the routed controller at slow and fast corners with a 5% derate | >= 0 | | | | open, see signoff/pending |
-| flow_hold_slack | Worst hold slack of the routed controller at slow and fast corners with a 5% derate | >= 0 | | | | open, see signoff/pending |
+| model_agreement | Passband edge of the real-number model against the transistors, parameters from block runs at the same corner | <= 2 % | 0.4854 | 0.4269 | 0.4609 | model |
+| logic_bench | Failures of the controller's self-checking bench around the model | <= 0 | 0 |  |  | RTL and model |
+| logic_reset | Outputs unknown after reset, Icarus | <= 0 | 0 |  |  | RTL and model |
+| flow_violations | Routing, antenna and DRC violations of the controller through the kit's stock OpenROAD flow | <= 0 | 0 |  |  | routed layout |
+| flow_setup_slack | Worst setup slack of the routed controller at slow and fast corners with a 5% derate | >= 0 ns | 797.2 |  |  | routed layout |
+| flow_hold_slack | Worst hold slack of the routed controller at slow and fast corners with a 5% derate | >= 0 ns | 0.198 |  |  | routed layout |
 | ring_at_window_end | Node 2 oscillation amplitude, peak differential, when the count window closes, mid trim code | >= 60 mV | 141.8 | 142.3 | 141.1 | schematic |
 | cm_error_mismatch | Largest integrator-node common-mode error from vcm across mismatch, operating point, mid trim code | <= 40 mV | 6.769 to 23.16 (8 samples) | 6.638 to 24.04 (8 samples) | 6.998 to 22.22 (8 samples) | schematic |
 | test_ends_with_input_held | A test started with +0.16 V differential held at the input still ends with a frame | >= 1 | 1 | 1 | 1 | schematic |
 | comparator_hysteresis | Comparator hysteresis, input ramped slowly up and down through the trip points, tm high | <= 15 mV | 9.858 | 8.222 | 11.76 | schematic |
+| model_attenuation | Attenuation from 300 kHz of the real-number model, parameters from block runs at the corner, mid trim code | >= 30 dB | 40.02 | 39.97 | 33.79 | model |
 | gm_code8 | Transconductance at the mid trim code (8), drawn cell with its wiring capacitance | >= 5.5 and <= 7.9 uS | 6.642 | 6.164 | 7.133 | extracted |
 
-Figures from the signoff run that finished at 2026-12-22 11:23 UTC.
+Figures from the signoff run that finished at 2026-12-22 15:56 UTC.
 <!-- end of results -->
 
 ## Tools and set-up
