@@ -131,7 +131,7 @@ testbench in Icarus, and the flow rows from the routed controller.
 | model_attenuation | Attenuation from 300 kHz of the real-number model, parameters from block runs at the corner, mid trim code | >= 30 dB | 40.02 | 39.97 | 33.79 | model |
 | gm_code8 | Transconductance at the mid trim code (8), drawn cell with its wiring capacitance | >= 5.5 and <= 7.9 uS | 6.642 | 6.164 | 7.133 | extracted |
 
-Figures from the signoff run that finished at 2026-12-22 15:56 UTC.
+Figures from the signoff run that finished at 2026-12-22 16:21 UTC.
 <!-- end of results -->
 
 ## Tools and set-up
@@ -157,4 +157,5 @@ plots doc/compensation.png (it installs matplotlib from requirements-plot.txt). 
 model's parameter files from the model bench at the three corners, and `make model-trim` and `make model-spectra` write
 the model records under build/model. `make datasheet` remakes the datasheet's curves and results table from a signoff
 run and the model records. `bash flow/run.sh` runs the controller's flow alone (about 2 minutes).
-CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which calls `make test`. On a fresh clone with an empty HOME it took 24 minutes on 8 cores, and both
+configurations ended in SIGNOFF PASS (the run behind the results table).

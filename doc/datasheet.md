@@ -129,7 +129,7 @@ The table below holds every row of the specification at the three corners, from 
 | model_attenuation | Attenuation from 300 kHz of the real-number model, parameters from block runs at the corner, mid trim code | >= 30 dB | 40.02 (model) | 39.97 (model) | 33.79 (model) | signoff/jullowpass.toml |
 | gm_code8 | Transconductance at the mid trim code (8), drawn cell with its wiring capacitance | >= 5.5 and <= 7.9 uS | 6.642 (extracted) | 6.164 (extracted) | 7.133 (extracted) | signoff/transconductor.toml |
 
-The Run column names the configuration of each row. `signoff run signoff/jullowpass.toml` finished at 2026-12-22 15:56 UTC and `signoff run signoff/transconductor.toml` finished at 2026-12-22 15:37 UTC.
+The Run column names the configuration of each row. `signoff run signoff/jullowpass.toml` finished at 2026-12-22 16:21 UTC and `signoff run signoff/transconductor.toml` finished at 2026-12-22 16:03 UTC.
 <!-- end of results -->
 
 ### Crossings
