@@ -10,13 +10,13 @@ The degeneration is made of one unit resistor (w=0.69 l=6.26, about 3.47 kOhm in
 
 R at code 8 is about 100 kOhm rather than 126 kOhm. The input pair's body effect makes the source follow the gate by only about 1/(1 + gmb/gm), so Gm = 1/(R (1 + gmb/gm) + 2/gm). We sized R for Gm = 6.60 uS at code 8, typical, which keeps the linear range I R (1 + gmb/gm) near the planned 0.38 V. Code 0 gives Gm +64% and code 15 gives -25%.
 
-Two anti-parallel nfet_01v8 capacitors (W=1 L=0.5) across R provide the excess-phase compensation. They sit at 0 V, in depletion. The lag in this cell comes from the input cascode sources (drain_p, drain_n) and from Cgs, and the capacitor's lead zero cancels it. Capacitance from the sources to ground gives lead as well, so the capacitors were sized on the cell bench rather than from a pole estimate. On the schematic, W=4 cancelled the lag at typical. The drawn cell's source wiring already supplies most of that lead, so the capacitors were cut to W=1 against the extracted cell (see Layout below).
+Two anti-parallel nfet_01v8 capacitors (W=1 L=0.5) across R provide the excess-phase compensation. They sit at 0 V, in depletion. The lag in this cell comes from the input cascode sources (drain_p, drain_n) and from Cgs, and the capacitor's zero, which advances the phase, cancels it. Capacitance from the sources to ground advances the phase as well, so the capacitors were sized on the cell bench rather than from a pole estimate. On the schematic, W=4 cancelled the lag at typical. The drawn cell's source wiring already supplies most of that phase advance, so the capacitors were cut to W=1 against the extracted cell (see Layout below).
 
 With en low, the local tail gates and the cascode gate go to vss and the load gates to vdd. vbn and vcmfb reach the cell through nfet pass devices, and vbp through a transmission gate because it sits near mid-supply. No switch is in the signal path.
 
 ## Cell results
 
-The cell bench (bench/transconductor.py with bench/transconductor_cell.spice) biases the cell from the bias generator on a 1 uA reference, so the common mode and the bias currents are the corner's own. It loads the integrating copy with node 1's capacitance, its own cmfb amplifier and the input of the next cell. Excess phase is the phase lag of the short-circuit transadmittance at 100 kHz, which is the term that enters the resonator's damping next to 1/A. A negative value is a lead. The uncompensated copy is the same netlist with the capacitors across R left out, so the bench serves the schematic and the extracted cell alike.
+The cell bench (bench/transconductor.py with bench/transconductor_cell.spice) biases the cell from the bias generator on a 1 uA reference, so the common mode and the bias currents are the corner's own. It loads the integrating copy with node 1's capacitance, its own cmfb amplifier and the input of the next cell. Excess phase is the phase lag of the short-circuit transadmittance at 100 kHz, which is the term that enters the resonator's damping next to 1/A. A negative value is a phase advance. The uncompensated copy is the same netlist with the capacitors across R left out, so the bench serves the schematic and the extracted cell alike.
 
 The figures below come from `signoff run signoff/transconductor.toml`, which runs the bench on the extracted cell (wiring capacitance included) at the specification's three corners.
 
@@ -84,9 +84,9 @@ The input pair (each device as two fingers of W=10), the input cascodes and the 
 
 ### Excess phase on the drawn cell
 
-The drawn cell leads at 100 kHz even without the compensation capacitors. The two source nets carry about 15 fF more to vss than the schematic's estimate (about 19 fF each in the extraction), and the resistor array's wiring adds more along the chain. To the differential half-circuit this capacitance sits across R/2 just as the compensation capacitors do, so it supplies the lead that they were sized for. With the schematic's W=4 capacitors the extracted cell gave -1.43, -1.95 and -0.89 mrad (typical, slow_cold, fast_hot), and -0.60, -0.94 and -0.23 mrad with them left out. We cut them to W=1, which gives -1.06, -1.52 and -0.58 mrad. No capacitor size reaches zero on this layout. The remaining step is less wiring on the source nets, which belongs with the layout of the whole ladder. Every figure stays inside the 3 mrad that the test-mode resonator and the ripple budget allow.
+The drawn cell advances the phase at 100 kHz even without the compensation capacitors. The two source nets carry about 15 fF more to vss than the schematic's estimate (about 19 fF each in the extraction), and the resistor array's wiring adds more along the chain. To the differential half-circuit this capacitance sits across R/2 just as the compensation capacitors do, so it supplies the phase advance that they were sized for. With the schematic's W=4 capacitors the extracted cell gave -1.43, -1.95 and -0.89 mrad (typical, slow_cold, fast_hot), and -0.60, -0.94 and -0.23 mrad with them left out. We cut them to W=1, which gives -1.06, -1.52 and -0.58 mrad. No capacitor size reaches zero on this layout. The remaining step is less wiring on the source nets, which belongs with the layout of the whole ladder. Every figure stays inside the 3 mrad that the test-mode resonator and the ripple budget allow.
 
-`make compensation` runs the whole filter with the drawn cell in all seven places twice in one deck, with and without the capacitors, at the trimmed code (code 4) at slow_cold, where the cell leads most. It gives an edge of 102.88 kHz and 0.500 dB of ripple with the capacitors, and 103.05 kHz and 0.498 dB without them. Neither response peaks near the edge (the largest gain from 50 to 110 kHz is 0.024 dB and 0.015 dB below DC). doc/compensation.png shows the two responses and their difference.
+`make compensation` runs the whole filter with the drawn cell in all seven places twice in one deck, with and without the capacitors, at the trimmed code (code 4) at slow_cold, where the cell's phase advance is largest. It gives an edge of 102.88 kHz and 0.500 dB of ripple with the capacitors, and 103.05 kHz and 0.498 dB without them. Neither response peaks near the edge (the largest gain from 50 to 110 kHz is 0.024 dB and 0.015 dB below DC). doc/compensation.png shows the two responses and their difference.
 
 ![Response near the edge with and without the compensation capacitors, drawn cell, slow_cold](compensation.png)
 
