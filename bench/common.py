@@ -1,5 +1,6 @@
 """The whole filter loaded once in ngspice, for the command benches."""
 
+import csv
 import os
 import sys
 from pathlib import Path
@@ -91,6 +92,14 @@ def trim_search(simulator):
 
 def percent(value, reference):
     return 100.0 * (value - reference) / reference
+
+
+def save_curve(name, columns, rows):
+    """A curve kept as CSV in the run folder, for the datasheet's plots."""
+    with (Path(os.environ.get("SIGNOFF_DIR", ".")) / name).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows(rows)
 
 
 def emit(**figures):

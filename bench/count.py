@@ -8,6 +8,7 @@ import numpy as np
 
 from common import ROOT, emit, filter_deck, percent
 from measure.corners import typical_header
+from measure.count import ring_frequency
 from measure.response import MeasurementError, passband_edge
 from measure.spice import read_wrdata, run_deck
 
@@ -110,13 +111,13 @@ def measure(label, header, held_input=0.0):
     comp_changes = changes(time, comp, half)
     opened = comp_changes[comp_changes > kick_fall[0] + 30e-6][0]
     closed = opened + 512 / CLOCK_HZ
-    period = 2 * span / (count - 1) / CLOCK_HZ
+    oscillation = ring_frequency(count, span, CLOCK_HZ)
+    period = 1 / oscillation
     amplitude = {}
     for name, at in (("start", opened), ("end", closed)):
         near = (time >= at - period) & (time <= at)
         amplitude[name] = 0.5 * np.ptp(node2[near]) * 1e3
 
-    oscillation = (count - 1) / (2 * span) * CLOCK_HZ
     print(f"{label}: count {count}, span {span}, ring {oscillation / 1e3:.3f} kHz, "
           f"node 2 {amplitude['start']:.1f} mV at window start and {amplitude['end']:.1f} mV at its end, "
           f"kick {kick_us:.3f} us, frame {frame_us:.3f} us")

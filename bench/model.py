@@ -9,10 +9,10 @@ import numpy as np
 
 from common import ROOT, corner, emit, load_filter, percent, response, set_conditions
 from measure.conductance import limit_amplitude, odd_polynomial, small_signal
-from measure.icarus import STEP, compile_model, run_model, write_params
+from measure.icarus import compile_model, model_gain_db, write_params
 from measure.netlist import element_value, subcircuit
 from measure.response import (
-    MeasurementError, attenuation_db, impulse_gain_db, passband_edge, ripple_db,
+    MeasurementError, attenuation_db, passband_edge, ripple_db,
 )
 from measure.spice import read_wrdata, run_deck
 
@@ -21,8 +21,6 @@ PHASE_HZ = 100e3
 SWEEP_PEAK = 0.3
 FIT_SPAN = 0.25
 KICK_LENGTH = 4e-6
-IMPULSE = 0.1
-IMPULSE_STOP = 200e-6
 
 TRANSCONDUCTOR = """
 * supply, reference and bias, as in the cell bench
@@ -174,12 +172,6 @@ def comparator():
     }
 
 
-def model_response(vvp, params, folder, freq, code=CODE):
-    table, _ = run_model(vvp, params, folder, f"impulse_code{code}", "impulse", code, IMPULSE_STOP,
-                         record_from=1e-6, amplitude=IMPULSE)
-    return impulse_gain_db(table[:, 1], STEP, IMPULSE, freq)
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -203,7 +195,7 @@ def main():
     transistor_edge = passband_edge(freq, transistor_gain)
 
     vvp = compile_model(folder)
-    model_gain = model_response(vvp, params, folder, freq)
+    model_gain = model_gain_db(vvp, params, folder, f"impulse_code{CODE}", CODE, freq)
     model_edge = passband_edge(freq, model_gain)
     np.savetxt(folder / "responses.txt", np.column_stack([freq, transistor_gain, model_gain]),
                header="frequency_hz transistor_db model_db")

@@ -1,11 +1,8 @@
 """Differential output noise from 1 Hz to 100 kHz at the trimmed code."""
 
-import csv
-import os
 from collections import defaultdict
-from pathlib import Path
 
-from common import corner, emit, load_filter, set_conditions, trim_search
+from common import corner, emit, load_filter, save_curve, set_conditions, trim_search
 from measure.response import MeasurementError
 from measure.spectrum import integrated_noise
 
@@ -41,10 +38,8 @@ if plot is None:
 freq = simulator.vector(f"{plot}.frequency").real
 spectrum = simulator.vector(f"{plot}.onoise_spectrum").real
 total = integrated_noise(freq, spectrum, LOW, HIGH)
-with (Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise_density.csv").open("w", newline="") as handle:
-    writer = csv.writer(handle)
-    writer.writerow(["frequency_hz", "density_v_per_rthz", "code"])
-    writer.writerows([f"{f:.6g}", f"{d:.6g}", code] for f, d in zip(freq, spectrum))
+save_curve("noise_density.csv", ["frequency_hz", "density_v_per_rthz", "code"],
+           ([f"{f:.6g}", f"{d:.6g}", code] for f, d in zip(freq, spectrum)))
 
 # each device's share of the output noise power, and the sum by cell
 shares = {}

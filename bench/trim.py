@@ -1,11 +1,7 @@
 """Trim search at 27 C and 1.8 V, then the held code over supply and temperature."""
 
-import csv
-import os
-from pathlib import Path
-
 from common import (
-    CROSSINGS, TARGET_HZ, corner, emit, load_filter, percent, response, set_conditions, trim_search,
+    CROSSINGS, TARGET_HZ, corner, emit, load_filter, percent, response, save_curve, set_conditions, trim_search,
 )
 from measure.response import attenuation_db, passband_edge, ripple_db, worst
 
@@ -13,11 +9,7 @@ simulator = load_filter("vsig sig 0 dc 0 ac 1")
 code, edges = trim_search(simulator)
 for each in sorted(edges):
     print(f"code {each:2d}: edge {edges[each] / 1e3:8.3f} kHz")
-run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-with (run_dir / "trim_edges.csv").open("w", newline="") as handle:
-    writer = csv.writer(handle)
-    writer.writerow(["code", "edge_hz"])
-    writer.writerows([each, f"{edges[each]:.6g}"] for each in sorted(edges))
+save_curve("trim_edges.csv", ["code", "edge_hz"], ([each, f"{edges[each]:.6g}"] for each in sorted(edges)))
 
 # held code at the corner's own point and at the four crossings
 vdd, temp = corner()
@@ -31,10 +23,8 @@ for name, (supply, heat) in points.items():
 
     # the corner's own point, kept for the datasheet's plot
     if (supply, heat) == (vdd, temp):
-        with (run_dir / "trim_response.csv").open("w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(["frequency_hz", "gain_db", "code"])
-            writer.writerows([f"{f:.6g}", f"{g:.6g}", code] for f, g in zip(freq, gain))
+        save_curve("trim_response.csv", ["frequency_hz", "gain_db", "code"],
+                   ([f"{f:.6g}", f"{g:.6g}", code] for f, g in zip(freq, gain)))
     drift[name] = abs(percent(edge, TARGET_HZ))
     ripple[name] = ripple_db(freq, gain)
     attenuation[name] = attenuation_db(freq, gain)

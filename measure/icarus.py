@@ -5,11 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .response import MeasurementError
+from .response import MeasurementError, impulse_gain_db
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "jullowpass.sv", ROOT / "model" / "drive.sv"]
 STEP = 10e-9
+IMPULSE = 0.1
+IMPULSE_STOP = 200e-6
 
 # every parameter the model reads, in the order they are written
 NAMES = (
@@ -82,3 +84,10 @@ def run_model(vvp, params, folder, label, mode, code, stop, record_from=0.0, eve
         return table, None
     found = np.loadtxt(changes, ndmin=2) if changes.stat().st_size else np.empty((0, 2))
     return table, found
+
+
+def model_gain_db(vvp, params, folder, label, code, freq):
+    """The model's gain in dB at freq, from its response to an input held for one step."""
+    table, _ = run_model(vvp, params, folder, label, "impulse", code, IMPULSE_STOP, record_from=1e-6,
+                         amplitude=IMPULSE)
+    return impulse_gain_db(table[:, 1], STEP, IMPULSE, freq)

@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from measure.count import ring_frequency, window_count
-from measure.icarus import NAMES, STEP, compile_model, run_model, write_params
+from measure.icarus import NAMES, compile_model, model_gain_db, run_model, write_params
 from measure.response import (
-    MeasurementError, attenuation_db, impulse_gain_db, passband_edge, ripple_db,
+    MeasurementError, attenuation_db, passband_edge, ripple_db,
 )
 
 # doubly terminated elliptic prototype, 0.5 dB ripple, edge at 1 rad/s
@@ -48,8 +48,7 @@ def impulse(model, values, label, code=8):
     folder, vvp = model
     params = folder / f"{label}.txt"
     write_params(params, values, "test parameters")
-    table, _ = run_model(vvp, params, folder, label, "impulse", code, 200e-6, record_from=1e-6, amplitude=0.1)
-    return impulse_gain_db(table[:, 1], STEP, 0.1, FREQ)
+    return model_gain_db(vvp, params, folder, label, code, FREQ)
 
 
 def test_ideal_model_gives_the_prototype(model):

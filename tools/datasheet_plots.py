@@ -52,6 +52,13 @@ def read_table(path, columns, made_by):
     return table
 
 
+def bench_tables(signoff, bench, name, columns, corners):
+    """One CSV file a corner from a bench's run folders, with the paths read."""
+    paths = [signoff / "spec" / bench / corner / name for corner in corners]
+    tables = [read_table(path, columns, f"written by the {bench} bench") for path in paths]
+    return list(zip(corners, tables)), paths
+
+
 def stamp(paths):
     newest = max(path.stat().st_mtime for path in paths)
     return datetime.fromtimestamp(newest, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -86,11 +93,8 @@ def model_source(model, paths, corners):
 # magnitude response at the trimmed code
 def plot_response(signoff, model, corners, out):
     figure, axis = new_figure()
-    paths = []
-    for corner in corners:
-        path = signoff / "spec" / "trim" / corner / "trim_response.csv"
-        data = read_table(path, ["frequency_hz", "gain_db", "code"], "written by the trim bench")
-        paths.append(path)
+    tables, paths = bench_tables(signoff, "trim", "trim_response.csv", ["frequency_hz", "gain_db", "code"], corners)
+    for corner, data in tables:
         code = int(data["code"][0])
         axis.semilogx(data["frequency_hz"] / 1e3, data["gain_db"], color=COLOURS[corner],
                       label=f"{corner}, code {code}")
@@ -107,11 +111,8 @@ def plot_response(signoff, model, corners, out):
 # passband edge against trim code
 def plot_edge(signoff, model, corners, out):
     figure, axis = new_figure()
-    paths = []
-    for corner in corners:
-        path = signoff / "spec" / "trim" / corner / "trim_edges.csv"
-        data = read_table(path, ["code", "edge_hz"], "written by the trim bench")
-        paths.append(path)
+    tables, paths = bench_tables(signoff, "trim", "trim_edges.csv", ["code", "edge_hz"], corners)
+    for corner, data in tables:
         axis.plot(data["code"], data["edge_hz"] / 1e3, "o-", markersize=3, color=COLOURS[corner],
                   label=f"{corner}, transistors")
     sources = [transistor_source(signoff, paths, corners)]
@@ -158,11 +159,9 @@ def plot_hd3(signoff, model, corners, out):
 # output noise density at the trimmed code
 def plot_noise(signoff, model, corners, out):
     figure, axis = new_figure()
-    paths = []
-    for corner in corners:
-        path = signoff / "spec" / "noise" / corner / "noise_density.csv"
-        data = read_table(path, ["frequency_hz", "density_v_per_rthz", "code"], "written by the noise bench")
-        paths.append(path)
+    tables, paths = bench_tables(signoff, "noise", "noise_density.csv",
+                                 ["frequency_hz", "density_v_per_rthz", "code"], corners)
+    for corner, data in tables:
         code = int(data["code"][0])
         axis.loglog(data["frequency_hz"], data["density_v_per_rthz"] * 1e9, color=COLOURS[corner],
                     label=f"{corner}, code {code}")

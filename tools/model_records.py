@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.count import ring_frequency, window_count  # noqa: E402
-from measure.icarus import STEP, compile_model, run_model  # noqa: E402
+from measure.icarus import STEP, compile_model, model_gain_db, run_model  # noqa: E402
 from measure.response import (  # noqa: E402
-    MeasurementError, attenuation_db, impulse_gain_db, passband_edge, ripple_db,
+    MeasurementError, attenuation_db, passband_edge, ripple_db,
 )
 from measure.spectrum import harmonic_amplitudes  # noqa: E402
 
@@ -21,7 +21,6 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 CODES = range(16)
 TARGET_HZ = 100e3
 FREQ = np.geomspace(1.0, 20e6, 731)
-IMPULSE = 0.1
 JOBS = 2
 
 # test mode as the controller runs it: first clock edge on tm at 10.5 us, 37 edges of kick and wait
@@ -42,9 +41,7 @@ def params(corner):
 
 
 def response(vvp, folder, corner, code):
-    table, _ = run_model(vvp, params(corner), folder, f"impulse_{corner}_{code}", "impulse", code, 200e-6,
-                         record_from=1e-6, amplitude=IMPULSE)
-    return impulse_gain_db(table[:, 1], STEP, IMPULSE, FREQ)
+    return model_gain_db(vvp, params(corner), folder, f"impulse_{corner}_{code}", code, FREQ)
 
 
 def edge_row(vvp, folder, corner, code):
@@ -109,13 +106,14 @@ def trim(folder, vvp):
 
 
 def trimmed_code(vvp, folder, corner):
-    """The code whose model edge at the corner's own parameters is nearest 100 kHz."""
-    edges = {code: passband_edge(FREQ, response(vvp, folder, corner, code)) for code in CODES}
-    return min(edges, key=lambda code: abs(edges[code] - TARGET_HZ))
+    """The code whose model edge at the corner's own parameters is nearest 100 kHz, and its gain."""
+    gains = {code: response(vvp, folder, corner, code) for code in CODES}
+    code = min(gains, key=lambda code: abs(passband_edge(FREQ, gains[code]) - TARGET_HZ))
+    return code, gains[code]
 
 
-def spectrum_row(vvp, folder, corner, code, tone, output_mvpp):
-    gain = 10 ** (np.interp(np.log(tone), np.log(FREQ), response_cache[(corner, code)]) / 20)
+def spectrum_row(vvp, folder, corner, code, response_db, tone, output_mvpp):
+    gain = 10 ** (np.interp(np.log(tone), np.log(FREQ), response_db) / 20)
     amplitude = output_mvpp / 2e3 / gain
     cycles = 2 if tone < 10e3 else 4
     stop = SETTLE + cycles / tone
@@ -130,16 +128,12 @@ def spectrum_row(vvp, folder, corner, code, tone, output_mvpp):
                 hd5_dbc=20 * np.log10(max(harmonics[5], 1e-30) / harmonics[1]))
 
 
-response_cache = {}
-
-
 def spectra(folder, vvp):
-    codes = {}
+    trimmed = {}
     for corner in CORNERS:
-        codes[corner] = trimmed_code(vvp, folder, corner)
-        response_cache[(corner, codes[corner])] = response(vvp, folder, corner, codes[corner])
-        print(f"{corner}: code {codes[corner]}, the model's edge nearest 100 kHz at this corner")
-    jobs = [(corner, codes[corner], tone, mvpp) for corner in CORNERS for tone in TONES for mvpp in OUTPUT_MVPP]
+        trimmed[corner] = trimmed_code(vvp, folder, corner)
+        print(f"{corner}: code {trimmed[corner][0]}, the model's edge nearest 100 kHz at this corner")
+    jobs = [(corner, *trimmed[corner], tone, mvpp) for corner in CORNERS for tone in TONES for mvpp in OUTPUT_MVPP]
     with ThreadPoolExecutor(JOBS) as pool:
         rows = list(pool.map(lambda job: spectrum_row(vvp, folder, *job), jobs))
     write_csv(folder / "spectra.csv", rows)

@@ -77,6 +77,15 @@ def cell_text(found):
     return ", ".join(f"{value:.4g}" for value in found)
 
 
+def open_row(name, label, about, bound):
+    state = "open, see signoff/pending" if f"jullowpass:spec:{name}" in pending() else "no figure in this run"
+    return f"| {label} | {about} | {bound} |" + " |" * len(CORNERS) + f" {state} |"
+
+
+def source(name, corner_sources, benches):
+    return BENCH_SOURCES.get(benches.get(name)) or ", ".join(sorted(corner_sources))
+
+
 def table():
     values, sources, units, _ = read_values()
     _, benches = row_settings()
@@ -85,16 +94,14 @@ def table():
         "|---|---|---|" + "---|" * len(CORNERS) + "---|",
     ]
     for name, (about, bound, stretch) in limits().items():
+        label = f"{name} (stretch)" if stretch else name
         if name not in values:
-            state = "open, see signoff/pending" if f"jullowpass:spec:{name}" in pending() else "no figure in this run"
-            lines.append(f"| {name} | {about} | {bound} |" + " |" * len(CORNERS) + f" {state} |")
+            lines.append(open_row(name, label, about, bound))
             continue
         cells = [cell_text(values[name].get(corner, [])) for corner in CORNERS]
-        label = f"{name} (stretch)" if stretch else name
         unit = f" {units[name]}" if units[name] else ""
-        bench = benches.get(name)
-        row_sources = BENCH_SOURCES.get(bench) or ", ".join(sorted(set().union(*sources[name].values())))
-        lines.append(f"| {label} | {about} | {bound}{unit} | " + " | ".join(cells) + f" | {row_sources} |")
+        row_source = source(name, set().union(*sources[name].values()), benches)
+        lines.append(f"| {label} | {about} | {bound}{unit} | " + " | ".join(cells) + f" | {row_source} |")
     lines.append("")
     lines.append(f"Figures from the signoff run that finished at {stamp(VALUES)}.")
     return "\n".join(lines)
@@ -121,15 +128,13 @@ def datasheet_table():
     for name, (about, bound, stretch) in limits().items():
         label = f"{name} (stretch)" if stretch else name
         if name not in values:
-            state = "open, see signoff/pending" if f"jullowpass:spec:{name}" in pending() else "no figure in this run"
-            lines.append(f"| {label} | {about} | {bound} |" + " |" * len(CORNERS) + f" {state} |")
+            lines.append(open_row(name, label, about, bound))
             continue
         cells = []
         for corner in CORNERS:
             found = values[name].get(corner, [])
             if found:
-                source = BENCH_SOURCES.get(benches.get(name), ", ".join(sorted(sources[name][corner])))
-                cells.append(f"{cell_text(found)} ({source})")
+                cells.append(f"{cell_text(found)} ({source(name, sources[name][corner], benches)})")
             else:
                 cells.append("not run" if corner in judged.get(name, CORNERS) else "")
         unit = f" {units[name]}" if units[name] else ""
