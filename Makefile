@@ -67,13 +67,31 @@ CROSSINGS_CORNERS ?= slow_hot_low fast_hot_low slow_passives_low fast_passives_h
 CROSSINGS_BENCHES ?= trim linearity count cmfb startup transconductor bias cmfb_cell comparator kick capacitors
 CROSSINGS_JOBS ?= 2
 
+# The count benches run two long transients on the drawn cell, and they once passed their time limit with
+# seven runs sharing the machine. They run first, at most CROSSINGS_LONG_JOBS at a time, with no other run
+# beside them.
+CROSSINGS_LONG := count count_input
+CROSSINGS_LONG_JOBS ?= 2
+CROSSINGS_RUN := signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0.$$1 \
+	> build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/crossings/failed
+
 crossings: build layout
 	mkdir -p build/crossings
 	rm -f build/crossings/failed
-	for bench in $(CROSSINGS_BENCHES); do for corner in $(CROSSINGS_CORNERS); do \
-		echo $$bench $$corner; done; done | xargs -P $(CROSSINGS_JOBS) -L 1 sh -c \
-		'signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$0.$$1 \
-			> build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/crossings/failed'
+	@date -u "+crossings started %Y-%m-%d %H:%M UTC on $(CROSSINGS_CONFIG)"
+
+# long benches, then the rest
+	for bench in $(filter $(CROSSINGS_LONG),$(CROSSINGS_BENCHES)); do for corner in $(CROSSINGS_CORNERS); do \
+		echo $$bench $$corner; done; done | xargs -r -P $(CROSSINGS_LONG_JOBS) -L 1 sh -c '$(CROSSINGS_RUN)'
+	for bench in $(filter-out $(CROSSINGS_LONG),$(CROSSINGS_BENCHES)); do for corner in $(CROSSINGS_CORNERS); do \
+		echo $$bench $$corner; done; done | xargs -r -P $(CROSSINGS_JOBS) -L 1 sh -c '$(CROSSINGS_RUN)'
+
+# figures and rows of every run, for the record
+	@date -u "+crossings ended %Y-%m-%d %H:%M UTC"
+	@for bench in $(CROSSINGS_BENCHES); do for corner in $(CROSSINGS_CORNERS); do \
+		grep -h -e "^$$bench $$corner: " -e "^row " build/crossings/$$bench.$$corner.log \
+			|| echo "$$bench $$corner: no figures (build/crossings/$$bench.$$corner.log)"; \
+	done; done
 	@if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
 
 # Model parameters from the model bench's block runs at each corner, for the records and the logic bench.

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.response import MeasurementError, passband_edge  # noqa: E402
-from measure.shared import Ngspice  # noqa: E402
+from measure.libngspice import Ngspice  # noqa: E402
 
 TARGET_HZ = 100e3
 TRIM_VDD = 1.8
@@ -20,6 +20,7 @@ CODES = range(16)
 
 # the crossings of the supply and temperature ranges
 CROSSINGS = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
+SIDES = [(1.8, 0.0), (1.8, 70.0), (1.62, 27.0), (1.98, 27.0)]
 
 FILTER = "xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp jullowpass"
 

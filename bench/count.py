@@ -8,7 +8,7 @@ import numpy as np
 
 from common import ROOT, emit, filter_deck, percent
 from measure.corners import typical_header
-from measure.count import ring_frequency
+from measure.count import frames_seen, ring_frequency
 from measure.response import MeasurementError, passband_edge
 from measure.spice import read_wrdata, run_deck
 
@@ -38,6 +38,9 @@ wrdata ac_{label}.txt gain
 
 # The clock and test_mode have 10 ns edges. Every bridge into the RTL has
 # in_low equal to in_high, because an X between them is a second posedge.
+# The step is held to 20 ns because Icarus cannot go back in time: with 100 ns,
+# ngspice rejected a step after the RTL had taken an event and stopped on a time
+# reversal in the co-simulation.
 TRAN = f"""
 vclk clk 0 pulse(0 {{vdd}} 500n 10n 10n 490n 1u)
 vrst rst_src 0 pwl(0 0 5u 0 5.01u {{vdd}})
@@ -55,7 +58,7 @@ cdone done 0 5f
 .control
 set num_threads=1
 save clk kick sdo sdo_valid done comp xdut.n2p xdut.n2n
-tran 20n {STOP:g} 0 100n
+tran 20n {STOP:g} 0 20n
 wrdata tran_{{label}}.txt v(clk) v(kick) v(sdo) v(sdo_valid) v(done) v(comp) v(xdut.n2p)-v(xdut.n2n)
 .endc
 """
@@ -85,6 +88,12 @@ def measure(label, header, held_input=0.0):
     vdd = clock.max()
     half = vdd / 2
 
+    # A held-input run with other than one frame returns that number as its figure instead of failing below.
+    frames = frames_seen(time, valid, half)
+    if held_input and frames != 1:
+        print(f"{label}: {frames} frames with the input held")
+        return dict(frames=frames)
+
     # kick length and frame length count RTL clock edges, so a doubled clock shows here
     kick_rise, kick_fall = crossings(time, kick, half, True), crossings(time, kick, half, False)
     valid_rise, valid_fall = crossings(time, valid, half, True), crossings(time, valid, half, False)
@@ -104,7 +113,7 @@ def measure(label, header, held_input=0.0):
     span = int("".join(map(str, bits[10:])), 2)
     if count < 2 or span == 0:
         print(f"{label}: the ring gave count {count} and span {span}, kick {kick_us:.3f} us, frame {frame_us:.3f} us")
-        return dict(count=count, span=span, oscillation=0.0, kick=kick_us, frame=frame_us,
+        return dict(frames=frames, count=count, span=span, oscillation=0.0, kick=kick_us, frame=frame_us,
                     ring_start=0.0, ring_end=0.0)
 
     # ring amplitude where the window opens and closes
@@ -121,7 +130,7 @@ def measure(label, header, held_input=0.0):
     print(f"{label}: count {count}, span {span}, ring {oscillation / 1e3:.3f} kHz, "
           f"node 2 {amplitude['start']:.1f} mV at window start and {amplitude['end']:.1f} mV at its end, "
           f"kick {kick_us:.3f} us, frame {frame_us:.3f} us")
-    return dict(count=count, span=span, oscillation=oscillation, kick=kick_us, frame=frame_us,
+    return dict(frames=frames, count=count, span=span, oscillation=oscillation, kick=kick_us, frame=frame_us,
                 ring_start=amplitude["start"], ring_end=amplitude["end"])
 
 
@@ -141,7 +150,9 @@ def main():
     here = measure(label, header, held_input)
     if held_input:
         print(f"input held at {held_input:g} V differential when test mode starts")
-        emit(count=here["count"], span=here["span"], frame_us=here["frame"], test_ended=1)
+        emit(frames_seen=here["frames"])
+        if here["frames"] == 1:
+            emit(count=here["count"], span=here["span"], frame_us=here["frame"])
         return
     if here["count"] < 2:
         raise MeasurementError(f"the ring gave count {here['count']}")

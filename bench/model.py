@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import ROOT, corner, emit, load_filter, percent, response, set_conditions
+from common import ROOT, corner, emit, load_filter, percent, response, set_conditions, trim_search
 from measure.conductance import limit_amplitude, odd_polynomial, small_signal
 from measure.icarus import compile_model, model_gain_db, write_params
 from measure.netlist import element_value, subcircuit
@@ -190,6 +190,7 @@ def main():
 
     # whole filter on transistors, then the model on the same frequencies
     simulator = load_filter("vsig sig 0 dc 0 ac 1")
+    trimmed, _ = trim_search(simulator)
     set_conditions(simulator, vdd, temp, code=CODE)
     freq, transistor_gain = response(simulator, per_decade=100)
     transistor_edge = passband_edge(freq, transistor_gain)
@@ -200,12 +201,21 @@ def main():
     np.savetxt(folder / "responses.txt", np.column_stack([freq, transistor_gain, model_gain]),
                header="frequency_hz transistor_db model_db")
 
+    # attenuation at the code the trim bench picks on the transistors
+    if trimmed == CODE:
+        trimmed_gain = model_gain
+    else:
+        trimmed_gain = model_gain_db(vvp, params, folder, f"impulse_code{trimmed}", trimmed, freq)
+    print(f"attenuation judged at trim code {trimmed}")
+
     emit(
         edge_error_pct=abs(percent(model_edge, transistor_edge)),
         model_edge_khz=model_edge / 1e3,
         transistor_edge_khz=transistor_edge / 1e3,
         ripple_db=ripple_db(freq, model_gain),
-        attenuation_db=attenuation_db(freq, model_gain),
+        attenuation_db=attenuation_db(freq, trimmed_gain),
+        trim_code=trimmed,
+        attenuation_code8_db=attenuation_db(freq, model_gain),
         dc_gain_db=float(model_gain[0]),
         transistor_ripple_db=ripple_db(freq, transistor_gain),
         transistor_attenuation_db=attenuation_db(freq, transistor_gain),

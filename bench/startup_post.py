@@ -4,7 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure.netlist import element_value  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
 from measure.startup import settle_time  # noqa: E402
@@ -13,7 +15,8 @@ try:
     time, columns = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt", 9)
     supply, vcm, current, *ends = columns
     nodes = {"node 1": ends[0:2], "node 2": ends[2:4], "node 3": ends[4:6]}
-    settle = settle_time(time, supply, vcm, -current, nodes)
+    reference = element_value((ROOT / "bench" / "filter_fixture.spice").read_text(), "iref")
+    settle = settle_time(time, supply, vcm, -current, nodes, reference)
 except MeasurementError as error:
     sys.exit(f"startup: {error}")
 

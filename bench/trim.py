@@ -1,9 +1,9 @@
 """Trim search at 27 C and 1.8 V, then the held code over supply and temperature."""
 
 from common import (
-    CROSSINGS, TARGET_HZ, corner, emit, load_filter, percent, response, save_curve, set_conditions, trim_search,
+    CROSSINGS, SIDES, TARGET_HZ, corner, emit, load_filter, percent, response, save_curve, set_conditions, trim_search,
 )
-from measure.response import attenuation_db, passband_edge, ripple_db, worst
+from measure.response import attenuation_db, passband_edge, residual_drift_pct, ripple_db, worst
 
 simulator = load_filter("vsig sig 0 dc 0 ac 1")
 code, edges = trim_search(simulator)
@@ -11,11 +11,12 @@ for each in sorted(edges):
     print(f"code {each:2d}: edge {edges[each] / 1e3:8.3f} kHz")
 save_curve("trim_edges.csv", ["code", "edge_hz"], ([each, f"{edges[each]:.6g}"] for each in sorted(edges)))
 
-# held code at the corner's own point and at the four crossings
+# held code at the corner's own point, the four crossings and the middle of each side
+# The side points split the drift into its supply and temperature parts in the log.
 vdd, temp = corner()
 points = {f"{vdd}V_{temp}C": (vdd, temp)}
-points.update({f"{supply}V_{heat}C": (supply, heat) for supply, heat in CROSSINGS})
-drift, ripple, attenuation = {}, {}, {}
+points.update({f"{supply}V_{heat}C": (supply, heat) for supply, heat in CROSSINGS + SIDES})
+drift, held, ripple, attenuation = {}, {}, {}, {}
 for name, (supply, heat) in points.items():
     set_conditions(simulator, supply, heat, code=code)
     freq, gain = response(simulator)
@@ -26,6 +27,7 @@ for name, (supply, heat) in points.items():
         save_curve("trim_response.csv", ["frequency_hz", "gain_db", "code"],
                    ([f"{f:.6g}", f"{g:.6g}", code] for f, g in zip(freq, gain)))
     drift[name] = abs(percent(edge, TARGET_HZ))
+    held[name] = edge
     ripple[name] = ripple_db(freq, gain)
     attenuation[name] = attenuation_db(freq, gain)
     print(f"{name}: edge {edge / 1e3:.3f} kHz, ripple {ripple[name]:.3f} dB, "
@@ -36,12 +38,18 @@ above = percent(edges[code + 1], edges[code]) if code < 15 else 0.0
 worst_drift = worst(drift, "max")
 worst_ripple = worst(ripple, "max")
 worst_attenuation = worst(attenuation, "min")
+
+# a part that the nearest code leaves half the larger neighbouring step from 100 kHz
+step = max(abs(below), abs(above))
+residual_point, residual = residual_drift_pct(held, edges[code], step, TARGET_HZ)
+print(f"part half a step ({step / 2:.2f} %) off, worst held at {residual_point}: {residual:.2f} %")
 print(f"worst: drift at {worst_drift[0]}, ripple at {worst_ripple[0]}, "
       f"attenuation at {worst_attenuation[0]}")
 emit(
     trim_code=code,
     edge_error_pct=abs(percent(edges[code], TARGET_HZ)),
     edge_drift_pct=worst_drift[1],
+    edge_held_residual_pct=residual,
     ripple_db=worst_ripple[1],
     attenuation_db=worst_attenuation[1],
     step_below_pct=below,

@@ -26,15 +26,19 @@ sign-off. CI runs only the configurations in signoff/, so it never runs these.
 
    signoff sim crossings/jullowpass.toml BENCH --corner CORNER -j 1 --samples 0 --out build/crossings/BENCH.CORNER
 
-two runs at a time, and keeps each log as build/crossings/BENCH.CORNER.log.
-Each run gets its own folder, because two runs of the same bench would
-otherwise share build/signoff/jullowpass.sim.BENCH. Mismatch samples are left
-out (``--samples 0``), since without it the trim bench also runs the eight
-samples of ripple_mismatch at each crossing. ``CROSSINGS_BENCHES``,
-``CROSSINGS_CORNERS`` and ``CROSSINGS_JOBS`` select a part of the run. The
-count bench takes about 20 minutes a corner, because it runs the typical
-reference as well, and the whole set takes about one and a half hours with two runs
-at a time.
+and keeps each log as build/crossings/BENCH.CORNER.log. Each run gets its own
+folder, because two runs of the same bench would otherwise share
+build/signoff/jullowpass.sim.BENCH. Mismatch samples are left out
+(``--samples 0``), since without it the trim bench also runs the eight
+samples of ripple_mismatch at each crossing. The count benches run first, at
+most ``CROSSINGS_LONG_JOBS`` (2) at a time and with no other run beside them,
+because each runs two long transients on the drawn cell and has an hour a run.
+The other benches follow, ``CROSSINGS_JOBS`` (2) at a time.
+``CROSSINGS_BENCHES`` and ``CROSSINGS_CORNERS`` select a part of the run. At
+the end the target prints its start and end times, the figures and rows of
+every run from its log, and the runs that failed, so the record can be written
+from its output. On the schematic transconductor the count bench took about
+20 minutes a corner, because it runs the typical reference as well.
 
 The short benches of the blocks are bias, cmfb_cell, comparator, kick and
 capacitors. Each loads its block with the next stage and takes every bias from
@@ -44,17 +48,51 @@ corners are in the test-mode notes and in the bias and CMFB notes.
 Results
 -------
 
-The crossings were run twice. The first run covers every bench listed above
-on the schematic, with every leaf cell as hand-written SPICE with junction
-areas and estimated wire loads, and with the transconductor as it stood before
-it was drawn (W=4 compensation capacitors). The drawn transconductor, with its
-extracted wiring capacitance and W=1 compensation capacitors, then replaced all
-seven instances, and the benches that contain it and run in minutes were run
-again at the crossings (see "Drawn transconductor" below). Every figure names
-its bench and corner, and all come from ``make crossings`` on the
-configuration crossings/jullowpass.toml.
+The crossings were run three times. The first run covers every bench listed
+above on the schematic, with every leaf cell as hand-written SPICE with
+junction areas and estimated wire loads, and with the transconductor as it
+stood before it was drawn (W=4 compensation capacitors). The drawn
+transconductor, with its extracted wiring capacitance and W=1 compensation
+capacitors, then replaced all seven instances, and the benches that contain it
+and run in minutes were run again at the crossings (see "Drawn transconductor"
+below). The third run followed the merge of the stiffer common-mode loops
+(see "Present cells" below). Every figure names its bench and corner.
 
-Every row that these benches judge was met at all four crossings in both runs.
+Every run used ``make crossings`` on crossings/jullowpass.toml at the four
+crossings, with one core and its own folder for each bench run and no mismatch
+samples. No run's start time was recorded, so the times below come from the
+git history of this record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Benches and runs at a time
+     - Cells
+     - When (2026-12-22, UTC)
+   * - first
+     - The default list above, two at a time
+     - Schematic of every cell, transconductor with W=4 capacitors
+     - Before 07:05, on the branch that added the crossings target. Only that
+       branch simulated the W=4 schematic transconductor in this
+       configuration, and it was merged at 07:05 (commit b1efa87). The record
+       was committed at 07:37 (c85ad2d).
+   * - second
+     - trim, cmfb, startup, bias, cmfb_cell and transconductor. The make
+       variables used are not recorded.
+     - Drawn transconductor with W=1 capacitors, other cells as in the first
+       run
+     - Between the merge at 07:05 (b1efa87), which brought the drawn cell into
+       this configuration, and the record's commit at 07:37 (c85ad2d)
+   * - third
+     - CROSSINGS_JOBS=7. The bench list is not recorded. It held
+       common_mode, which is not in the default list.
+     - Drawn transconductor with W=1 capacitors, stiffer CMFB amplifier,
+       nine-branch bias generator
+     - Between the merge at 08:15 (26f31c0), the first tree with all three,
+       and the record's commit at 09:34 (00a9b39)
+
+Every row that these benches judge was met at all four crossings in every run.
 The only misses are of the stretch row hd3_stretch, which gates nothing.
 
 Schematic run
@@ -75,6 +113,8 @@ cmfb_phase_margin (cmfb), deg           at least 55           78.2         76.0 
 startup (startup), us                   at most 200           1.47         1.05         2.21              0
 comparator_hysteresis (comparator), mV  at most 15            9.45         11.38        8.22              11.76
 ======================================= ===================== ============ ============ ================= ==================
+
+From the first run (schematic, W=4 capacitors).
 
 At fast_passives_high every node was already within 10 mV of its final value
 when the supply reached 90% of 1.98 V, so the startup figure is 0.
@@ -98,6 +138,8 @@ CMFB margin in test mode (deg)      84.3         83.1         82.5              
 Common-mode error, quiet (mV)       1.57         0.17         1.30              1.41
 Common-mode step overshoot (%)      6.6          8.9          11.6              5.5
 =================================== ============ ============ ================= ==================
+
+From the first run (schematic, W=4 capacitors).
 
 The HD3 stretch goal (-50 dBc) is missed wherever the resistors are high
 (slow_hot_low and fast_passives_high), as it is at slow_cold (-47.74 dBc in the
@@ -128,6 +170,8 @@ Node 1, 2, 3 capacitance (capacitors), pF      19.0, 11.9,  15.0, 9.35,  15.0, 9
 Bridge (capacitors), pF                        2.42         1.90         1.90              2.42
 ============================================== ============ ============ ================= ==================
 
+From the first run (schematic, W=4 capacitors).
+
 The phase margins are given with their crossover in MHz. The bias generator
 and comparator contain no resistor, so slow_passives_low gives them the same
 figures as slow_cold, and the capacitor array follows only the capacitor
@@ -147,6 +191,10 @@ Least Vds of tail and input device, mV         249, 186     214, 201     202, 25
 Least Vds of input cascode, mV                 191          131          157               140
 Supply current, en high (uA) and en low (nA)   6.40, 0.32   6.43, 10.8   6.31, 0.02        6.59, 20.8
 ============================================== ============ ============ ================= ==================
+
+On the first run's tree (schematic, W=4 capacitors), before the merge at 07:05
+UTC. The record does not say whether the transconductor bench ran within the
+first run or in a later ``make crossings`` on the same tree.
 
 The cell draws 10.8 nA and 20.8 nA with en low at the fast crossings at 70 C,
 against 0.3 nA or less at the slow ones. That is the leakage of the off
@@ -179,6 +227,8 @@ Excess phase at 100 kHz (transconductor), mrad -1.44        -0.60        -0.83  
 Input cascode least Vds (transconductor), mV   192          132          158               140
 ============================================== ============ ============ ================= ==================
 
+From the second run (drawn transconductor, W=1 capacitors).
+
 The drawn cell gives a slight phase lead at 100 kHz at every crossing, where
 the schematic with W=4 capacitors gave between -0.29 and +0.15 mrad. The
 count and linearity benches take 10 to 20 minutes a corner and were not run
@@ -197,8 +247,9 @@ Present cells
 -------------
 
 A third run of ``make crossings`` (CROSSINGS_JOBS=7) used the cells as they
-stand now: the drawn transconductor with W=1 compensation capacitors in all
-seven places, the stiffer CMFB amplifier and the nine-branch bias generator.
+stood after the merge at 08:15 UTC: the drawn transconductor with W=1
+compensation capacitors in all seven places, the stiffer CMFB amplifier and
+the nine-branch bias generator.
 Every row that these runs judge was met at all four crossings.
 
 =================================== ============ ============ ================= ==================
@@ -220,6 +271,8 @@ kick: charge (pC)                   2.00         2.07         1.94              
 transconductor: Gm, code 8 (uS)     5.76         7.01         7.66              5.75
 =================================== ============ ============ ================= ==================
 
+From the third run.
+
 The four count runs of this third run did not finish. With seven runs
 sharing the machine, each count run passed signoff's 30 minute limit for one
 bench run and was stopped, so this run gives no count_ratio or
@@ -237,6 +290,13 @@ Mismatch runs use the kit's mismatch models with the fixed seeds of
 The common-mode loops and the bias generator were changed before these runs
 (see the notes on the bias generator and CMFB amplifier, section Mismatch),
 and every figure below comes from the present cells.
+
+Every mismatch run below was a ``signoff sim`` of one bench with
+``--samples 8`` on signoff/jullowpass.toml, the only configuration in its
+tree, at the corners named in its section. The cells were those of commit
+dcab9dc (2026-12-22 06:02 UTC), which made the last change to the bias
+generator, and the record was committed on top of it at 07:37 UTC (0e343a1).
+The runs' own times are not recorded.
 
 Node common mode
 ----------------
@@ -266,10 +326,13 @@ three corners).
      - 20.3
      - 10.7
 
+From the ``common_mode`` runs at typical, slow_cold and fast_hot described at
+the start of this section.
+
 With the cells as they were before, the same seeds gave 56.9, 60.0 and
-53.7 mV. At slow_cold we also drove a 400 mVpp 90 kHz input and took each
-node's mean common mode over two periods after 178 us. No node moved by more
-than 1.7 mV from its operating point, and the worst node reached 23.2 mV.
+53.7 mV. At slow_cold a 400 mVpp 90 kHz input was also driven, and each
+node's mean common mode was taken over two periods after 178 us. No node moved
+by more than 1.7 mV from its operating point, and the worst node reached 23.2 mV.
 That run used a scratch copy of the bench.
 
 Test-mode count at typical
@@ -349,6 +412,10 @@ mismatch.
      - 0.7984
      - -0.29
 
+From the ``count`` run at typical described at the start of this section. The
+record does not say whether the row without mismatch came from the same
+invocation.
+
 The least ring at window end was 133.1 mV, against the 60 mV that
 three times the 3 sigma offsets of node 2 and the comparator plus its 10 mV of
 hysteresis ask for (row ring_at_window_end), so the comparator kept toggling to
@@ -408,6 +475,10 @@ differential output, 10 kHz, with the input common mode at vcm and 50 mV low.
      - -48.62
      - -48.58
 
+From the ``linearity`` run at slow_cold described at the start of this
+section. The record does not say whether the row without mismatch came from
+the same invocation.
+
 Every run chose code 4. The worst was sample 7 at
 -46.50 dBc with the common mode 50 mV low, 6.5 dB inside the -40 dBc
 limit of the hd3 row. No sample meets the -50 dBc stretch goal at slow_cold,
@@ -425,7 +496,7 @@ the common-mode error with a 400 mVpp 90 kHz input was at most 14.9 mV.
 Not run
 -------
 
-Under mismatch we did not run the noise, trim, idle or startup benches, nor the
-count bench at slow_cold or fast_hot (each of those runs also simulates its
+Under mismatch the noise, trim, idle and startup benches were not run, nor was
+the count bench at slow_cold or fast_hot (each of those runs also simulates its
 typical reference).
 

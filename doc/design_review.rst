@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part
-in it and who worked concrete failing cases through it by hand. A second
+The plan was reviewed before any circuit existed. Concrete failing cases were
+worked through the plan step by step, by reading and by calculation, and no
+circuit was simulated. A second
 reading of the plan and the specification added two more cases (S1 and S2), and a review of the first circuit added C1 to C5.
 Each case below is kept with the fix that was made and the run or test that
 would fail if the fault came back. Figures quoted here name the run that made

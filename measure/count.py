@@ -43,3 +43,22 @@ def ring_frequency(count, span, clock_hz=1e6):
     if count < 2 or span <= 0:
         raise MeasurementError(f"count {count} and span {span} give no frequency")
     return (count - 1) / (2 * span) * clock_hz
+
+
+def frames_seen(time, valid, level):
+    """Frames the controller sent in a run: rises of sdo_valid through level."""
+    time = np.asarray(time, dtype=float)
+    valid = np.asarray(valid, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError("the run holds no time points")
+    if valid.shape != time.shape:
+        raise MeasurementError(f"sdo_valid holds {valid.size} points against {time.size} time points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(valid))):
+        raise MeasurementError("the run holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    if not (np.isfinite(level) and level > 0):
+        raise MeasurementError(f"threshold {level!r} V is not a positive level")
+
+    high = valid > level
+    return int(np.count_nonzero(high[1:] & ~high[:-1]))

@@ -107,3 +107,26 @@ def impulse_gain_db(samples, step, amplitude, freq):
         gain[start:start + 64] = np.exp(-1j * omega * index) @ samples
     held = np.sinc(freq * step)
     return 20 * np.log10(np.abs(gain) / (abs(amplitude) * held))
+
+
+def residual_drift_pct(held, trimmed, step_pct, target=100e3):
+    """Worst held-edge error of a part that the trim leaves half a step from target.
+
+    held maps each supply and temperature point to the edge with the code held, and trimmed is the
+    same code's edge at the trim point. The part's own edge at the trim point lies half of step_pct
+    above or below target, and drifts by each point's ratio held / trimmed.
+    """
+    if not held:
+        raise MeasurementError("no held points")
+    if not (np.isfinite(trimmed) and trimmed > 0):
+        raise MeasurementError("the trimmed edge must be positive and finite")
+    if not (np.isfinite(step_pct) and 0 < step_pct < 100):
+        raise MeasurementError(f"trim step of {step_pct!r} % is out of range")
+    errors = {}
+    for name, edge in held.items():
+        if edge is None or not (np.isfinite(edge) and edge > 0):
+            raise MeasurementError(f"held edge {name} is missing")
+        for sign in (1, -1):
+            part = target * (1 + sign * step_pct / 200)
+            errors[f"{name} {'high' if sign > 0 else 'low'}"] = abs(100 * (part * edge / trimmed - target) / target)
+    return worst(errors, "max")

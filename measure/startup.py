@@ -7,14 +7,15 @@ from .response import MeasurementError
 SETTLE_V = 10e-3
 QUIET_V = 1e-3
 QUIET_S = 50e-6
+QUIET_SHARE = 0.02
 
 # A filter that never starts still holds still, so the end state is judged too.
-# A running filter sits within a few mV of vcm with zero input, and draws its
-# idle current (64 uA typical, from the idle bench).
+# A running filter sits within a few mV of vcm with zero input. One whose bias
+# never started draws little more than its reference current, and a running one
+# draws tens of times that.
 COMMON_MODE_V = 25e-3
 DIFFERENTIAL_V = 20e-3
-IDLE_A = 64e-6
-IDLE_TOLERANCE = 0.25
+RUNNING_RATIO = 10
 
 
 def _trace(name, values, size):
@@ -26,10 +27,11 @@ def _trace(name, values, size):
     return values
 
 
-def settle_time(time, supply, vcm, current, nodes, idle=IDLE_A):
+def settle_time(time, supply, vcm, current, nodes, reference):
     """Seconds from the supply's 90% point until every node holds its final common mode and differential.
 
-    nodes maps a name to its (p, n) traces, and current is the supply current drawn (positive).
+    nodes maps a name to its (p, n) traces, current is the supply current drawn (positive), and
+    reference is the reference current into iref, which the supply current includes.
     """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 3 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
@@ -39,6 +41,8 @@ def settle_time(time, supply, vcm, current, nodes, idle=IDLE_A):
     current = _trace("supply current", current, time.size)
     if not nodes:
         raise MeasurementError("no nodes to judge")
+    if not (np.isfinite(reference) and reference > 0):
+        raise MeasurementError(f"reference current {reference!r} A is not positive")
 
     crossed = np.nonzero(supply >= 0.9 * supply[-1])[0]
     if supply[-1] <= 0 or crossed.size == 0:
@@ -50,9 +54,12 @@ def settle_time(time, supply, vcm, current, nodes, idle=IDLE_A):
 
     # end state
     drawn = np.mean(current[tail])
-    if abs(drawn - idle) > IDLE_TOLERANCE * idle:
-        raise MeasurementError(f"the filter ends drawing {drawn * 1e6:.2f} uA against {idle * 1e6:.1f} uA idle")
-    reference = np.mean(vcm[tail])
+    if drawn < RUNNING_RATIO * reference:
+        raise MeasurementError(f"the filter ends drawing {drawn * 1e6:.2f} uA, less than {RUNNING_RATIO} times "
+                               f"its {reference * 1e6:.3g} uA reference")
+    if np.ptp(current[tail]) > QUIET_SHARE * drawn:
+        raise MeasurementError(f"the supply current still moves in the last {QUIET_S * 1e6:g} us")
+    vcm_end = np.mean(vcm[tail])
 
     settle = start
     for name, (positive, negative) in nodes.items():
@@ -60,8 +67,8 @@ def settle_time(time, supply, vcm, current, nodes, idle=IDLE_A):
         negative = _trace(f"{name} n", negative, time.size)
         common = (positive + negative) / 2
         differential = positive - negative
-        if abs(common[-1] - reference) > COMMON_MODE_V:
-            raise MeasurementError(f"{name} ends with its common mode {(common[-1] - reference) * 1e3:.1f} mV "
+        if abs(common[-1] - vcm_end) > COMMON_MODE_V:
+            raise MeasurementError(f"{name} ends with its common mode {(common[-1] - vcm_end) * 1e3:.1f} mV "
                                    f"from vcm")
         if abs(differential[-1]) > DIFFERENTIAL_V:
             raise MeasurementError(f"{name} ends at {differential[-1] * 1e3:.1f} mV differential")

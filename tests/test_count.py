@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.count import ring_frequency, window_count
+from measure.count import frames_seen, ring_frequency, window_count
 from measure.response import MeasurementError
 
 CLOCK = 1e-6
@@ -73,3 +73,40 @@ def test_garbled_changes_fail(changes):
 def test_short_record_fails():
     with pytest.raises(MeasurementError):
         window_count(square(78e3, 20e-6, 400e-6), FIRST_EDGE, stop=400e-6)
+
+
+def valid_trace(pulses, stop=630e-6, step=0.1e-6, vdd=1.8):
+    """sdo_valid sampled every step, high for 20 us from each start in pulses."""
+    time = np.arange(0, stop, step)
+    valid = np.zeros_like(time)
+    for start in pulses:
+        valid[(time >= start) & (time < start + 20e-6)] = vdd
+    return time, valid
+
+
+@pytest.mark.parametrize("pulses", [[], [560e-6], [200e-6, 560e-6]])
+def test_frames_seen_counts_rises_of_sdo_valid(pulses):
+    time, valid = valid_trace(pulses)
+    assert frames_seen(time, valid, 0.9) == len(pulses)
+
+
+def test_sdo_valid_high_from_the_start_is_no_frame():
+    time, valid = valid_trace([])
+    valid[:50] = 1.8
+    assert frames_seen(time, valid, 0.9) == 0
+
+
+def test_garbled_or_missing_sdo_valid_fails():
+    time, valid = valid_trace([560e-6])
+    with pytest.raises(MeasurementError):
+        frames_seen(time, valid[:-3], 0.9)
+    with pytest.raises(MeasurementError):
+        frames_seen(time[:0], valid[:0], 0.9)
+    broken = valid.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError):
+        frames_seen(time, broken, 0.9)
+    with pytest.raises(MeasurementError):
+        frames_seen(time[::-1], valid, 0.9)
+    with pytest.raises(MeasurementError):
+        frames_seen(time, valid, np.nan)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.response import (
-    MeasurementError, attenuation_db, dc_gain_db, passband_edge, ripple_db, worst,
+    MeasurementError, attenuation_db, dc_gain_db, passband_edge, residual_drift_pct, ripple_db, worst,
 )
 
 # doubly terminated elliptic prototype, 0.5 dB ripple, 40 dB stopband from 3 times the edge
@@ -103,3 +103,36 @@ def test_missing_value_in_worst_fails():
         worst({"a": 1.0, "b": None}, "max")
     with pytest.raises(MeasurementError):
         worst({}, "max")
+
+
+def test_residual_drift_takes_half_a_step_each_way():
+    # held 7% low at one point: a part trimmed 3% low ends near 9.8% low
+    name, value = residual_drift_pct({"cold": 104e3, "hot": 93e3}, 100e3, 6.0)
+    assert name == "hot low"
+    assert value == pytest.approx(100 * (1 - 0.97 * 0.93), rel=1e-9)
+
+
+def test_residual_drift_picks_the_worst_in_either_order():
+    high = {"cold": 108e3, "hot": 97e3}
+    assert residual_drift_pct(high, 100e3, 4.0) == ("cold high", pytest.approx(100 * (1.02 * 1.08 - 1)))
+    reordered = dict(reversed(list(high.items())))
+    assert residual_drift_pct(reordered, 100e3, 4.0)[0] == "cold high"
+
+
+def test_residual_drift_is_relative_to_the_trimmed_edge():
+    # a part trimmed to 102 kHz with no drift has only the half step left
+    name, value = residual_drift_pct({"same": 102e3}, 102e3, 6.0)
+    assert value == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("held, trimmed, step", [
+    ({}, 100e3, 6.0),
+    ({"hot": float("nan")}, 100e3, 6.0),
+    ({"hot": None}, 100e3, 6.0),
+    ({"hot": 95e3}, 0.0, 6.0),
+    ({"hot": 95e3}, 100e3, 0.0),
+    ({"hot": 95e3}, 100e3, float("nan")),
+])
+def test_residual_drift_rejects_bad_input(held, trimmed, step):
+    with pytest.raises(MeasurementError):
+        residual_drift_pct(held, trimmed, step)

@@ -2,12 +2,14 @@ import numpy as np
 import pytest
 
 from measure.response import MeasurementError
-from measure.startup import IDLE_A, settle_time
+from measure.startup import settle_time
 
 TIME = np.arange(0, 400e-6, 0.1e-6)
 RAMP = 10e-6
 VDD = 1.8
 VCM = 0.93
+REFERENCE = 1e-6
+DRAWN = 72e-6
 
 
 def decay(size, tau):
@@ -20,7 +22,7 @@ def good_run(slow_node="node 2", tau=20e-6):
     decays from 50 mV with tau (within 10 mV after tau ln 5)."""
     supply = VDD * np.clip(TIME / RAMP, 0, 1)
     vcm = VCM * np.clip(TIME / RAMP, 0, 1)
-    current = IDLE_A * np.clip(TIME / RAMP, 0, 1)
+    current = DRAWN * np.clip(TIME / RAMP, 0, 1)
     nodes = {}
     for name in ("node 1", "node 2", "node 3"):
         common = VCM + decay(0.3, 5e-6)
@@ -33,41 +35,65 @@ def good_run(slow_node="node 2", tau=20e-6):
 def test_settling_follows_the_slowest_node(slow_node):
     supply, vcm, current, nodes = good_run(slow_node)
     expected = RAMP + 20e-6 * np.log(5) - 9e-6
-    assert settle_time(TIME, supply, vcm, current, nodes) == pytest.approx(expected, abs=0.15e-6)
+    assert settle_time(TIME, supply, vcm, current, nodes, REFERENCE) == pytest.approx(expected, abs=0.15e-6)
 
 
 def test_common_mode_sets_the_time_when_the_differential_is_fast():
     supply, vcm, current, nodes = good_run(tau=1e-6)
     expected = RAMP + 5e-6 * np.log(30) - 9e-6
-    assert settle_time(TIME, supply, vcm, current, nodes) == pytest.approx(expected, abs=0.15e-6)
+    assert settle_time(TIME, supply, vcm, current, nodes, REFERENCE) == pytest.approx(expected, abs=0.15e-6)
 
 
 def test_nodes_stuck_at_zero_fail():
     supply, vcm, current, _ = good_run()
     stuck = {name: (np.zeros_like(TIME), np.zeros_like(TIME)) for name in ("node 1", "node 2", "node 3")}
     with pytest.raises(MeasurementError, match="common mode"):
-        settle_time(TIME, supply, vcm, current, stuck)
+        settle_time(TIME, supply, vcm, current, stuck, REFERENCE)
 
 
 def test_node_at_the_rail_fails():
     supply, vcm, current, nodes = good_run()
     nodes["node 3"] = (supply, supply)
     with pytest.raises(MeasurementError, match="node 3"):
-        settle_time(TIME, supply, vcm, current, nodes)
+        settle_time(TIME, supply, vcm, current, nodes, REFERENCE)
 
 
 def test_latched_differential_fails():
     supply, vcm, current, nodes = good_run()
     nodes["node 2"] = (vcm + 0.2, vcm - 0.2)
     with pytest.raises(MeasurementError, match="differential"):
-        settle_time(TIME, supply, vcm, current, nodes)
+        settle_time(TIME, supply, vcm, current, nodes, REFERENCE)
 
 
-@pytest.mark.parametrize("share", [0.1, 2.0])
-def test_supply_current_away_from_idle_fails(share):
+@pytest.mark.parametrize("drawn", [64e-6, 80e-6, 120e-6])
+def test_any_running_current_passes(drawn):
     supply, vcm, current, nodes = good_run()
-    with pytest.raises(MeasurementError, match="uA"):
-        settle_time(TIME, supply, vcm, current * share, nodes)
+    expected = RAMP + 20e-6 * np.log(5) - 9e-6
+    settle = settle_time(TIME, supply, vcm, current * drawn / DRAWN, nodes, REFERENCE)
+    assert settle == pytest.approx(expected, abs=0.15e-6)
+
+
+def test_filter_that_never_starts_fails():
+    """Bias never up: vcm and every node stay at 0 V, and only the reference and leakage flow."""
+    supply, _, _, _ = good_run()
+    zero = np.zeros_like(TIME)
+    stuck = {name: (zero, zero) for name in ("node 1", "node 2", "node 3")}
+    current = (REFERENCE + 0.2e-6) * np.clip(TIME / RAMP, 0, 1)
+    with pytest.raises(MeasurementError, match="reference"):
+        settle_time(TIME, supply, zero, current, stuck, REFERENCE)
+
+
+def test_no_current_fails():
+    supply, vcm, _, nodes = good_run()
+    with pytest.raises(MeasurementError, match="reference"):
+        settle_time(TIME, supply, vcm, np.zeros_like(TIME), nodes, REFERENCE)
+
+
+def test_supply_current_still_moving_fails():
+    supply, vcm, current, nodes = good_run()
+    current = current * (1 + 0.05 * np.sin(2 * np.pi * 1e5 * TIME))
+    with pytest.raises(MeasurementError, match="supply current still moves"):
+        settle_time(TIME, supply, vcm, current, nodes, REFERENCE)
 
 
 def test_node_still_moving_fails():
@@ -75,18 +101,22 @@ def test_node_still_moving_fails():
     p, n = nodes["node 1"]
     nodes["node 1"] = (p + 2e-3 * np.sin(2 * np.pi * 1e5 * TIME), n + 2e-3 * np.sin(2 * np.pi * 1e5 * TIME))
     with pytest.raises(MeasurementError, match="still moves"):
-        settle_time(TIME, supply, vcm, current, nodes)
+        settle_time(TIME, supply, vcm, current, nodes, REFERENCE)
 
 
 def test_missing_or_garbled_input_fails():
     supply, vcm, current, nodes = good_run()
     with pytest.raises(MeasurementError):
-        settle_time(TIME, supply[:-5], vcm, current, nodes)
+        settle_time(TIME, supply[:-5], vcm, current, nodes, REFERENCE)
     broken = supply.copy()
     broken[100] = np.nan
     with pytest.raises(MeasurementError):
-        settle_time(TIME, broken, vcm, current, nodes)
+        settle_time(TIME, broken, vcm, current, nodes, REFERENCE)
     with pytest.raises(MeasurementError):
-        settle_time(TIME, supply, vcm, current, {})
+        settle_time(TIME, supply, vcm, current, {}, REFERENCE)
     with pytest.raises(MeasurementError, match="90%"):
-        settle_time(TIME, np.zeros_like(TIME), vcm, current, nodes)
+        settle_time(TIME, np.zeros_like(TIME), vcm, current, nodes, REFERENCE)
+    with pytest.raises(MeasurementError):
+        settle_time(TIME, supply, vcm, current[:-5], nodes, REFERENCE)
+    with pytest.raises(MeasurementError, match="reference current"):
+        settle_time(TIME, supply, vcm, current, nodes, np.nan)

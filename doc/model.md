@@ -76,7 +76,7 @@ The transconductor runs are the extracted cell with its wiring capacitance, bias
 
 ## The model bench
 
-The bench makes its own block runs, writes the parameters, runs the model's impulse response at code 8 and simulates the whole filter's AC on transistors at the same corner and code. The model's gain is the discrete Fourier sum of its impulse response on the transistor run's frequencies (100 per decade from 1 Hz to 20 MHz), with the held pulse's sinc divided out. Both edges come from measure/response.py passband_edge. It took about 2 minutes a corner here, most of it ngspice loading the PDK's models once in each of its five runs.
+The bench makes its own block runs, writes the parameters, runs the model's impulse response at code 8 and simulates the whole filter's AC on transistors at the same corner and code. The model's gain is the discrete Fourier sum of its impulse response on the transistor run's frequencies (100 per decade from 1 Hz to 20 MHz), with the held pulse's sinc divided out. Both edges come from measure/response.py passband_edge. The bench then runs the trim search of the trim bench (bench/common.py trim_search) on the same transistor filter, which picks the code whose edge at 27 C and 1.8 V is nearest 100 kHz, and prints the model's attenuation at that code as attenuation_db, with the code as trim_code and the model's attenuation at code 8 as attenuation_code8_db. The edge comparison stays at code 8. The bench took about 2 minutes a corner before the trim search was added, most of it ngspice loading the PDK's models once in each of its five runs, and 3.7 minutes at typical with it.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -84,11 +84,13 @@ The bench makes its own block runs, writes the parameters, runs the model's impu
 | Transistor edge, code 8 (kHz) | 99.57 | 82.38 | 120.86 |
 | edge_error_pct | 0.49 | 0.43 | 0.46 |
 | Model ripple (dB) | 0.504 | 0.503 | 0.504 |
-| Model attenuation (dB) | 40.02 | 39.97 | 33.79 |
+| Model attenuation, code 8 (dB) | 40.02 | 39.97 | 33.79 |
 
 These come from `make model-params`, which ran `signoff sim signoff/jullowpass.toml model --corner CORNER -j 1` at each corner. The model's edge sits about 0.5% above the transistors' at every corner. The model leaves out the input capacitance of the three CMFB amplifiers, the comparator and the kick source on the nodes, which lowers the transistors' edge by a few tenths of a percent.
 
-The row model_attenuation holds the specification's 30 dB on the model's own attenuation. The planted fault tests/faults/bridge_crossed.patch joins the bridging capacitor to unlike-signed outputs. With it the bench at typical gave a model attenuation of 24.49 dB against 24.58 dB on transistors, and an edge error of 0.47%, so the model still agrees with the circuit and the row catches the fault.
+The table's attenuation comes from the bench as it was then, at code 8. With the trim search, `signoff sim signoff/jullowpass.toml model --corner typical -j 1` chose code 8 and gave the same 40.02 dB. The slow_cold and fast_hot corners have not been run with the trim search.
+
+The row model_attenuation holds the specification's 30 dB on the model's own attenuation at the trimmed code, which is the code a part is used at. The planted fault tests/faults/bridge_crossed.patch joins the bridging capacitor to unlike-signed outputs. With it the bench at typical gave an edge error of 0.47%, so the model still agrees with the circuit, and a model attenuation of 24.49 dB at code 8 against 24.58 dB on transistors. The fault raises the transistors' edge at code 8 to 108.6 kHz, so the trim search chose code 10, where the model's attenuation was 26.27 dB and the row catches the fault.
 
 ## What the model leaves out
 
