@@ -52,6 +52,60 @@ The extracted input device listed drain first.
    search for the source nets by the third terminal missed the capacitors.
    It now takes both diffusion nets of every input finger.
 
+Edge drift of -7.0% with the trim code held.
+   At slow_cold the trimmed part (code 4) fell from 101.3 kHz at 27 C and
+   1.8 V to 94.2 kHz at 1.62 V and 70 C (trim bench at slow_cold). A cell
+   alone at the ss process and code 4 showed -1.9% of Gm from 1.8 to 1.62 V
+   and -5.1% from 27 to 70 C. The trim switches carried most of the supply
+   term: each was sized for a tenth of its segment, and its Ron follows the
+   gate drive (vdd less the source voltage) and the mobility. Switches three
+   times wider at L=0.15 brought the supply term to -0.5% and the
+   temperature term to -4.1%, and more current in the pair (below) took
+   another 0.2%. Eight fixed units of l=5.8 in place of six of l=6.26 keep
+   Gm at code 8 and the trim's span. The worst held edge of a part trimmed
+   half a step off is now 7.6% at slow_cold (trim bench, schematic cell).
+
+HD3 of -47.8 dBc at slow_cold.
+   The degenerated pair in weak inversion has HD3 close to
+   (n Vt / 6 v) (Gm v / I)^3 for a peak input v, so at a fixed Gm it falls as
+   the cube of the side current. G_in at code 4 and slow_cold, with 0.2 V
+   peak and 3 uA, gave about -49 dBc on its own. Five units a side (3.75 uA)
+   gave -53.7 dBc (linearity bench at slow_cold, schematic cell) for 8 uA
+   more supply current, partly paid back by six vbn branches in place of
+   nine.
+
+Noise of 134 uV at fast_hot.
+   The device list of the noise bench put the split tails at about 60% of
+   the output noise, about half of it thermal and half flicker. The tails'
+   thermal noise goes with their gm, so they moved to W/L = 0.5, and their
+   flicker noise falls as I/L^2, so they moved to L=8. The P units went from
+   L=2 to L=4 for the same reasons, and the input pair from W=20 L=1 to
+   W=40 L=2. The noise at fast_hot came to 113 uV (noise bench, schematic
+   cell).
+
+Tails 36% strong against their diode.
+   Tail units of W=8 L=8 on a W=4 L=4 diode drew 1.02 uA each instead of
+   0.75 uA, since the two lengths fall in different bins of the kit's
+   model, and the CMFB loops could not absorb it. Every N unit on vbn (the
+   cells' tails, the bias generator's diodes, the CMFB amplifiers' tails
+   and sinks) now has one geometry, and the CMFB units share theirs with
+   the CMFB amplifier's diode.
+
+A phase advance of 1.2 mrad from long tails.
+   With W=6 L=12 tails the schematic cell advanced the phase at 100 kHz by
+   1.25 mrad without its compensation capacitors (cell bench at typical).
+   Only 0.3 mrad of that was the tails' drain junction. The rest is the
+   tails' large gate area on the source nets, with their gates held at AC
+   ground and their Vds only about twice Vdsat. W=4 L=8 tails and a W=40
+   L=2 input pair, whose Cgs gives a lag, turned it into a lag of
+   1.4 mrad, which the compensation capacitors can cancel.
+
+CMFB margin of 34 degrees.
+   With W=6 L=12 CMFB units and diode, vcmfb carried about four times the
+   gate capacitance, and the diode pole fell onto the loops' crossover
+   (cmfb bench at fast_hot). W=3 L=6 for the CMFB units and their diode
+   restored 65 to 68 degrees.
+
 Bias generator and CMFB amplifier
 ---------------------------------
 
@@ -166,6 +220,14 @@ Agreement with the transistors.
 
 Benches
 -------
+
+Time reversal in the co-simulation.
+   With the present cells the count bench at typical stopped at 577.5 us
+   with "time reversal ... in Icarus Shim VPI": ngspice rejected a time
+   step after the controller had taken an event, and Icarus cannot go back.
+   Holding the largest step to 20 ns (it was 100 ns) let the run finish,
+   with a count of 79 and a ring of 146 mV at the window's end (count
+   bench at typical, schematic cell), for about 15% more run time.
 
 Tone gain 6 dB low.
    The ac bench divided the output swing by 0.8 V instead of the 0.4 Vpp

@@ -12,10 +12,10 @@ Xdegen_ra source_ra tail_a vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 * tail A, two strings of two N units
 * Four units at one unit's current halve the tail's own mismatch.
-Xtail_a1 tail_a vbn tail_a_mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail_a2 tail_a_mid1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail_a3 tail_a vbn tail_a_mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail_a4 tail_a_mid2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_a1 tail_a vbn tail_a_mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_a2 tail_a_mid1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_a3 tail_a vbn tail_a_mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_a4 tail_a_mid2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair B, outn against vcm
 Xsense_b vdd outn source_sb vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -24,19 +24,19 @@ Xdegen_sb source_sb tail_b vss sky130_fd_pr__res_high_po w=0.35 l=75
 Xdegen_rb source_rb tail_b vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 * tail B
-Xtail_b1 tail_b vbn tail_b_mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail_b2 tail_b_mid1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail_b3 tail_b vbn tail_b_mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail_b4 tail_b_mid2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_b1 tail_b vbn tail_b_mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_b2 tail_b_mid1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_b3 tail_b vbn tail_b_mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail_b4 tail_b_mid2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos reference, one N unit's current from the same four-unit sink as a tail
 * The cascode on vcm holds the sink near the pair tails' Vds, so the sink and
 * the two tails stay in ratio at every supply.
 Xpref_cascode pref vcm pref_sink vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xpref_sink1 pref_sink vbn pref_mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpref_sink2 pref_mid1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpref_sink3 pref_sink vbn pref_mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpref_sink4 pref_mid2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpref_sink1 pref_sink vbn pref_mid1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpref_sink2 pref_mid1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpref_sink3 pref_sink vbn pref_mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpref_sink4 pref_mid2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * P mirror, each device on its own 150k source resistor
 * An error in the standing current reaches the node divided only by the pairs'
@@ -56,11 +56,12 @@ Xsource2 vcmfb pref source2_top vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5
 Xsource2_degen vdd source2_top vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * vcmfb diode
-* The N unit sits under a quarter-size input device on vcm, so it runs at the
-* tails' Vds like the CMFB units it drives. As a plain diode at 0.6 V it needed
-* 2% more current than they did, worth 10 mV of common-mode error.
-Xdiode_replica vcmfb vcm diode_drain vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xdiode diode_drain vcmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The diode has the geometry of the CMFB units it drives (W=3 L=6) and sits
+* under a fifth-size input device on vcm, so it runs at their Vds. As a plain
+* diode at 0.6 V it needed 2% more current than they did, worth 10 mV of
+* common-mode error.
+Xdiode_replica vcmfb vcm diode_drain vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdiode diode_drain vcmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * estimated wire loads
 Cwire_outp outp vss 2f
