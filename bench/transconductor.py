@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.netlist import subcircuit, without_compensation  # noqa: E402
+from measure.netlist import drawn_junctions, subcircuit, with_junctions, without_compensation  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 from measure.spice import run_deck  # noqa: E402
 
@@ -21,8 +21,15 @@ def main():
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     text = Path(netlist).read_text()
-    bare, dropped = without_compensation(subcircuit(text, "transconductor"))
+    cell = subcircuit(text, "transconductor")
+    bare, dropped = without_compensation(cell)
     print(f"transconductor_bare: {dropped} compensation devices left out")
+
+    # Magic gives a capacitor whose drain and source share a net that whole net's diffusion
+    # as its source junction, so a copy with the drawn junctions gives the true excess phase.
+    schematic = subcircuit((ROOT / "spice" / "transconductor.spice").read_text(), "transconductor")
+    true, restored = with_junctions(cell, drawn_junctions(schematic), "transconductor_true")
+    print(f"transconductor_true: {restored} compensation devices with their drawn junctions")
 
     # the analog configuration lists the cell alone, so its neighbours come from their schematics
     defined = {words[1] for words in (line.split() for line in text.splitlines())
@@ -35,6 +42,7 @@ def main():
         f".include {netlist}",
         *neighbours,
         *bare,
+        *true,
         (ROOT / "bench" / "transconductor_cell.spice").read_text(),
         ".end",
     ])

@@ -31,6 +31,13 @@ Vop_bare op_bare common 0
 Von_bare on_bare common 0
 Xbare vdd 0 ip_bare in_bare op_bare on_bare vbn vbn vbp vbc high low low low high transconductor_bare
 
+* code 8 with the compensation capacitors' junctions as drawn
+Vip_true ip_true common 0 ac 0.5
+Vin_true in_true common 0 ac -0.5
+Vop_true op_true common 0
+Von_true on_true common 0
+Xtrue vdd 0 ip_true in_true op_true on_true vbn vbn vbp vbc high low low low high transconductor_true
+
 * codes 0 and 15
 Vip_low ip_low common 0 ac 0.5
 Vin_low in_low common 0 ac -0.5
@@ -86,6 +93,7 @@ Xhead3 vdd 0 head_peak head_below head_up head_down vbn vbn vbp vbc high low low
 Xhead4 vdd 0 head_peak head_below head_down head_up vbn vbn vbp vbc high low low low high transconductor
 
 .save i(vdd_short) i(vdd_off) i(vop_short) i(von_short) i(vip_short) i(vop_bare) i(von_bare)
+.save i(vop_true) i(von_true)
 .save i(vop_low) i(von_low) i(vop_high) i(von_high) i(vop_out) i(von_out) i(vop_off) i(von_off)
 .save i(vop_off_out) i(von_off_out) v(op_load) v(on_load) v(vcm) v(vdd)
 .save v(head_up) v(head_down)
@@ -186,10 +194,12 @@ echo "dc_gain_loaded = $&dc_gain_loaded"
 ac lin 1 100k 100k
 let excess_phase_mrad = -phase((i(vop_short)-i(von_short))/2)*1e3
 let excess_phase_uncomp_mrad = -phase((i(vop_bare)-i(von_bare))/2)*1e3
+let excess_phase_true_mrad = -phase((i(vop_true)-i(von_true))/2)*1e3
 let cin_ff = -imag(i(vip_short))/(2*pi*1e5*0.5)*1e15
 let cout_ff = imag((i(von_out)-i(vop_out))/2)/(2*pi*1e5*0.5)*1e15
 echo "excess_phase_mrad = $&excess_phase_mrad"
 echo "excess_phase_uncomp_mrad = $&excess_phase_uncomp_mrad"
+echo "excess_phase_true_mrad = $&excess_phase_true_mrad"
 echo "cin_ff = $&cin_ff"
 echo "cout_ff = $&cout_ff"
 .endc

@@ -221,6 +221,17 @@ Agreement with the transistors.
 Benches
 -------
 
+Operating point lost in the trim search.
+   With the drawn cell the trim search at typical stopped at code 13 with
+   NaN after gmin and source stepping, and in other orders at codes 4 or 15.
+   Two operating points of the same circuit at code 7 differed by 155 mV on
+   node 2 and 60 mV on node 1. The kick source's tail nodes float while tm
+   is low, held only by leakage, and one of the two had them below ground,
+   where the cross pair conducts from node 1. A shunt of 10 GOhm on every
+   node (rshunt in the configuration's spice options) gives those nodes a
+   path and the search ran through all 16 codes. The off state of the kick
+   source still needs a defined level in the circuit itself.
+
 Time reversal in the co-simulation.
    With the present cells the count bench at typical stopped at 577.5 us
    with "time reversal ... in Icarus Shim VPI": ngspice rejected a time
@@ -242,3 +253,61 @@ Negative loop gain on node 2.
    less the wrapped phase at the unity crossing, and the bench also steps the
    common-mode current of each node with every loop closed (6.4% overshoot at
    most, cmfb bench at typical).
+
+Transconductor layout
+---------------------
+
+Trim switches shorted to their own gates.
+   The first redraw made each trim switch one multi-finger device at
+   L=0.15. The kit's generator then places the gate contacts alternately
+   above and below the diffusion, and at that length its finger pitch is
+   0.48 um rather than L + 0.29, so the source and drain drops landed on
+   gate contacts and LVS merged the chain nodes with the trim nets. Each
+   switch is now one to four single-finger devices side by side, which
+   LVS merges into the schematic's device.
+
+A procedure named switch.
+   The script's first helper for the trim switches was called switch,
+   which replaces Tcl's own command of that name. Magic printed an error
+   for each device and went on, and the GDS that it wrote gave 78 nets in
+   LVS. The helper is now trim_switch. Note that Magic does not stop at a
+   Tcl error, so the script's output must be read for error lines.
+
+Five units a side in one mirrored row.
+   With five tail units or five P units per side, a row mirrored about
+   the cell's axis cannot give both sides one centroid, since the slot
+   positions of five units always add up to an odd number of half pitches.
+   The tails went to two columns with the units of each side split evenly
+   between them, and the P units to two rows whose slot sums cancel.
+
+Common-mode error of 92 mV from split tail fingers.
+   The tails were first drawn as units of two W=2 fingers on a shared
+   drain. That finger width falls in another bin of the kit's model than
+   the bias generator's W=4 diode, and the loaded copy in the cell bench
+   sat 92 mV above vcm at typical and 124 mV at slow_cold (it was within
+   2 mV on the schematic). Two W=4 units of one side now share each drain
+   strip, which keeps the schematic's finger and still halves the junction
+   (0.23 mV at typical, signed-off run).
+
+Latch-up rule LU.3 on the first P row.
+   Magic's DRC found 18 places of the first P row more than 15 um from an
+   n tap, since the second row pushed the well's only tap strip up. A tap
+   strip below the first row fixed it.
+
+Source nets 4.9 fF apart.
+   The first redraw put source_p next to vss in the resistor and tail
+   channels and source_n next to source_p, so the extraction gave 23.2 fF
+   from source_p to vss and 18.3 fF from source_n. Each source track now
+   has the same neighbours as its twin, and each compensation capacitor
+   sits on its own side's source run (19.0 and 18.5 fF, signed-off run).
+
+Lead from the extraction, not the drawing.
+   Magic gives a MOS whose drain and source share one net the whole net's
+   diffusion as its source junction, so each source net was simulated
+   with about twice its junction. The earlier cut of the capacitors to
+   W=1 rested partly on that lead. A two-device test layout showed the
+   doubling with the drawn strips measured apart (0.29 um2 drawn, 1.74 um2
+   extracted). The cell bench now also prints the excess phase with the
+   capacitors' drawn junctions, which is 0.27 to 0.48 mrad more lagging
+   than the figure as extracted, and the capacitors (W=2 L=3) are sized on
+   that figure.

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed. Concrete failing cases were
 worked through the plan step by step, by reading and by calculation, and no
-circuit was simulated. A second
-reading of the plan and the specification added two more cases (S1 and S2), and a review of the first circuit added C1 to C5.
-Each case below is kept with the fix that was made and the run or test that
+circuit was simulated. A second reading of the plan and the specification
+added two more cases (S1 and S2), a review of the first circuit added C1 to
+C5, and a review of the finished specification added D1 to D5. Each case below is kept with the fix that was made and the run or test that
 would fail if the fault came back. Figures quoted here name the run that made
 them.
 
@@ -192,3 +192,67 @@ them.
      - The cell bench on the drawn cell at every corner prints the excess
        phase with and without the capacitors, and ``make compensation``
        compares the whole filter with and without them at slow_cold.
+   * - D1
+     - The edge_held row held only where the trim happened to land. At
+       slow_cold code 4 gave 101.32 kHz at 27 C and 1.8 V and 94.25 kHz at
+       1.62 V and 70 C (-7.0%), with steps of 6.0% and 6.6% either side, so
+       a part that the nearest code leaves 3% low sat near -10% when held,
+       before the ring-frequency trim's own error of up to 1.1%.
+     - serious
+     - The drift was split into its parts on the cell at the ss process
+       (design notes, "Edge drift of -7.0%"). The trim switches' Ron, a tenth
+       of each segment and following the gate drive, gave most of the supply
+       term, so the switches are three times wider at minimum length. More
+       current in the pair lowers the 2nVt/I share of 1/Gm. What is left is
+       the resistor's coefficient and the Vt term over temperature.
+     - Row ``edge_held_residual`` (trim bench, every corner, 10%), which
+       takes a part half the larger neighbouring step off 100 kHz and holds
+       it at the corner's point, the four crossings and the middle of each
+       side of the range. The crossings record runs it at the four crossings.
+   * - D2
+     - In the extracted cell each compensation nfet (drain and source on one
+       net) carried the whole source net's diffusion, about twice the net's
+       junction. With the drawn values put back the cell led by 0.68 mrad at
+       typical with the capacitors and 0.57 mrad without, so the capacitors
+       added lead instead of cancelling a lag.
+     - moderate
+     - The doubling comes from the extraction, and stands as a 'tool:' row in
+       the open items. The cell bench also simulates the extracted cell with
+       those devices' junction terms set to their drawn values. Shorter,
+       lighter source nets, W=4 L=8 tails and a W=40 L=2 input pair give the
+       cell a lag for the capacitors to cancel, and the capacitors were sized
+       on the true figure (transconductor notes, Excess phase).
+     - The cell bench on the drawn cell at every corner prints the excess
+       phase as extracted, with the drawn junctions, and without the
+       capacitors, and ``make compensation`` compares the whole filter with
+       and without them at slow_cold.
+   * - D3
+     - model_attenuation was judged at code 8, where a fast part's edge
+       (120.9 kHz at fast_hot) puts 300 kHz in the transition band, so it
+       read 33.8 dB with nothing wrong in the array.
+     - moderate
+     - The model bench runs the trim bench's search on the transistors and
+       judges the model's attenuation at that code. model_agreement keeps
+       code 8.
+     - Row ``model_attenuation`` at every corner, and the fault
+       ``bridge_crossed`` must still fail it.
+   * - D4
+     - test_ends_with_input_held printed a constant 1, so the row could fail
+       only if the measurement raised.
+     - minor
+     - The bench prints the number of frames seen (rises of sdo_valid), and
+       the row bounds that number.
+     - Row ``test_ends_with_input_held`` (count_input bench, every corner),
+       and ``tests/test_count.py`` on synthetic traces with zero, one and two
+       frames.
+   * - D5
+     - Figures without their run, a stale device comment, two documents that
+       disagreed with the netlist and the README, this table saying cases
+       were worked by hand, and the start-up check tied to a typed idle
+       current.
+     - minor
+     - Each was repaired. Every figure table in the crossings record and the
+       datasheet names its run, and the start-up check asks for a running,
+       steady supply current instead of a typed one.
+     - ``tests/test_startup.py`` keeps a filter that never starts, which must
+       fail.

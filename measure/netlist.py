@@ -39,25 +39,79 @@ def input_diffusion_nets(lines):
     return found["inp"] | found["inn"]
 
 
-def without_compensation(lines):
-    """The cell as a subcircuit transconductor_bare, less the nfet capacitors across R.
+def compensation_devices(lines):
+    """Indices of the nfet capacitors across R.
 
     Those are the nfets whose drain, gate and source all sit on the input pair's
     drain and source nets. Only the capacitors join two of those nets by a gate.
     """
     sources = input_diffusion_nets(lines)
-    kept, dropped = [], 0
-    for line in lines:
+    found = []
+    for index, line in enumerate(lines):
         words = line.split()
         if len(words) > 4 and words[0][0] in "xX" and "sky130_fd_pr__nfet_01v8" in words \
                 and set(words[1:4]) <= sources:
-            dropped += 1
-            continue
-        kept.append(line)
-    if dropped == 0:
+            found.append(index)
+    if not found:
         raise MeasurementError("no compensation capacitor found across R")
-    kept[0] = re.sub(r"^(\.subckt\s+)transconductor\b", r"\1transconductor_bare", kept[0], flags=re.I)
-    return kept, dropped
+    return found
+
+
+def renamed(lines, name):
+    """The subcircuit's lines with its .subckt line naming it NAME."""
+    header, count = re.subn(r"^(\.subckt\s+)\S+", rf"\g<1>{name}", lines[0], flags=re.I)
+    if count != 1:
+        raise MeasurementError(f"{lines[0]!r} is not a .subckt line")
+    return [header, *lines[1:]]
+
+
+def without_compensation(lines):
+    """The cell as a subcircuit transconductor_bare, less the nfet capacitors across R."""
+    dropped = set(compensation_devices(lines))
+    kept = [line for index, line in enumerate(lines) if index not in dropped]
+    return renamed(kept, "transconductor_bare"), len(dropped)
+
+
+JUNCTION_TERMS = ("ad", "as", "pd", "ps")
+
+
+def device_terms(line, names=JUNCTION_TERMS + ("w", "l")):
+    """The named parameters of one device line, as numbers; each must appear exactly once."""
+    pairs = [word.split("=", 1) for word in line.split()[1:] if "=" in word]
+    terms = {}
+    for name in names:
+        values = [value for key, value in pairs if key.lower() == name]
+        if len(values) != 1:
+            raise MeasurementError(f"{len(values)} values of {name} in {line!r}")
+        terms[name] = spice_number(values[0])
+    return terms
+
+
+def drawn_junctions(schematic_lines):
+    """The junction terms of the schematic's capacitors across R, which are drawn as single fingers."""
+    terms = [device_terms(schematic_lines[index]) for index in compensation_devices(schematic_lines)]
+    if any(term != terms[0] for term in terms):
+        raise MeasurementError("the compensation capacitors differ in size or junctions")
+    return terms[0]
+
+
+def with_junctions(lines, drawn, name):
+    """The cell as subcircuit NAME, with its capacitors across R given the drawn ad, as, pd and ps.
+
+    Every capacitor must have the drawn W and L, so the terms belong to it.
+    """
+    changed = compensation_devices(lines)
+    result = list(lines)
+    for index in changed:
+        terms = device_terms(lines[index])
+        if any(abs(terms[size] - drawn[size]) > 1e-3 * drawn[size] for size in ("w", "l")):
+            raise MeasurementError(f"{lines[index]!r} is not the drawn W={drawn['w']:g} L={drawn['l']:g}")
+        words = []
+        for word in lines[index].split():
+            key = word.split("=", 1)[0].lower()
+            words.append(f"{key}={drawn[key]:g}" if "=" in word and key in JUNCTION_TERMS else word)
+        result[index] = " ".join(words)
+    return renamed(result, name), len(changed)
 
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

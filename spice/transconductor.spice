@@ -54,7 +54,7 @@ Xload_cascode_n outn vbc cascode_n vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 a
 
 * degeneration R, source_p half
 * Every piece is one unit (w=0.69 l=5.8, about 3.47 kOhm with its head), so the binary weights hold
-* head resistance included. The fixed six units sit at the source end, and the trim segments sit
+* head resistance included. The fixed eight units sit at the source end, and the trim segments sit
 * towards the midpoint, where the switches see the least signal.
 Xfixed_p1 source_p fixed_p1 vss sky130_fd_pr__res_high_po w=0.69 l=5.8
 Xfixed_p2 fixed_p1 fixed_p2 vss sky130_fd_pr__res_high_po w=0.69 l=5.8
@@ -119,9 +119,10 @@ Xshort0_n bit0_n t0_n middle vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=
 
 * excess-phase compensation
 * Two anti-parallel nfet capacitors across R, at 0 V and so in depletion. Their lead cancels the lag
-* of the input cascode sources. Their width is set on the drawn cell's cell bench.
-Xcompensation_p source_n source_p source_n vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xcompensation_n source_p source_n source_p vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* of the input pair's Cgs and the input cascode sources. W=2 L=3 is set on the drawn cell's excess
+* phase with the drawn junctions, and the long channel keeps the lead nearly even over the corners.
+Xcompensation_p source_n source_p source_n vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcompensation_n source_p source_n source_p vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * enable
 * With en low the local gates go to vss (tails, cascode bias) and vdd (loads), so the cell draws

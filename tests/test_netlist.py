@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.netlist import subcircuit, without_compensation
+from measure.netlist import drawn_junctions, subcircuit, with_junctions, without_compensation
 from measure.response import MeasurementError
 
 CELL = (Path(__file__).parent / "cases" / "cell_with_compensation.spice").read_text()
@@ -61,3 +61,52 @@ def test_missing_or_garbled_element_fails(text, name):
     from measure.netlist import element_value
     with pytest.raises(MeasurementError):
         element_value(text, name)
+
+
+DRAWN = {"ad": 1.16, "as": 1.16, "pd": 8.58, "ps": 8.58, "w": 4.0, "l": 0.5}
+
+
+def test_true_cell_gets_the_drawn_junctions_and_nothing_else():
+    lines = subcircuit(CELL, "transconductor")
+    true, restored = with_junctions(lines, DRAWN, "transconductor_true")
+    assert restored == 2
+    assert true[0] == ".subckt transconductor_true vdd vss inp inn outp outn"
+    assert true[3] == "X2 s2 s1 s2 vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5"
+    assert true[4] == "X3 s1 s2 s1 vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5"
+    assert true[1:3] + true[5:] == lines[1:3] + lines[5:]
+
+
+def test_drawn_junctions_come_from_the_schematic_capacitors():
+    terms = "ad=1.16 as=1.16 pd=8.58 ps=8.58 w=4 l=0.5"
+    schematic = [
+        ".subckt transconductor vdd vss inp inn outp outn",
+        "Xinput_p drain_p inp source_p vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58",
+        "Xinput_n drain_n inn source_n vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58",
+        f"Xcompensation_p source_n source_p source_n vss sky130_fd_pr__nfet_01v8 {terms}",
+        f"Xcompensation_n source_p source_n source_p vss sky130_fd_pr__nfet_01v8 {terms}",
+        ".ends transconductor",
+    ]
+    assert drawn_junctions(schematic) == DRAWN
+    schematic[4] = schematic[4].replace("w=4", "w=5")
+    with pytest.raises(MeasurementError):
+        drawn_junctions(schematic)
+
+
+@pytest.mark.parametrize("old, new", [
+    (" as=9.02", ""),
+    (" ad=1.16", " ad=1.16 ad=1.16"),
+    ("ps=70.32", "ps=seventy"),
+    ("ps=70.32", "ps="),
+    ("w=4 l=0.5", "w=6 l=0.5"),
+])
+def test_garbled_capacitor_fails(old, new):
+    lines = subcircuit(CELL, "transconductor")
+    lines[3] = lines[3].replace(old, new)
+    with pytest.raises(MeasurementError):
+        with_junctions(lines, DRAWN, "transconductor_true")
+
+
+def test_true_cell_needs_the_capacitors():
+    lines = [line for line in subcircuit(CELL, "transconductor") if not line.startswith(("X2 ", "X3 "))]
+    with pytest.raises(MeasurementError):
+        with_junctions(lines, DRAWN, "transconductor_true")

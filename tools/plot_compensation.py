@@ -1,7 +1,8 @@
 """Response near the edge with and without the excess-phase capacitors, from compensation runs.
 
 Usage: python3 tools/plot_compensation.py OUT.png RUN_FOLDER [RUN_FOLDER ...]
-Each folder holds the compensation.txt that bench/compensation.py wrote at one corner.
+Each folder holds the compensation.txt that bench/compensation.py wrote at one corner: the filter on
+the extracted cell, without the capacitors, and with them at their drawn junctions.
 """
 
 import sys
@@ -21,12 +22,16 @@ def main(out, folders):
     for folder in folders:
         path = Path(folder) / "compensation.txt"
         label = Path(folder).name
-        freq, with_caps, without_caps = np.loadtxt(path, unpack=True)
-        line, = axis.plot(freq / 1e3, with_caps - with_caps[0], label=f"{label}, with")
-        axis.plot(freq / 1e3, without_caps - without_caps[0], "--", color=line.get_color(),
-                  label=f"{label}, without")
-        difference.plot(freq / 1e3, (with_caps - with_caps[0]) - (without_caps - without_caps[0]),
-                         color=line.get_color(), label=label)
+        freq, with_caps, without_caps, true_caps = np.loadtxt(path, unpack=True)
+        without = without_caps - without_caps[0]
+        line, = axis.plot(freq / 1e3, with_caps - with_caps[0], label=f"{label}, with, as extracted")
+        axis.plot(freq / 1e3, true_caps - true_caps[0], ":", color=line.get_color(),
+                  label=f"{label}, with, drawn junctions")
+        axis.plot(freq / 1e3, without, "--", color=line.get_color(), label=f"{label}, without")
+        difference.plot(freq / 1e3, (with_caps - with_caps[0]) - without, color=line.get_color(),
+                        label=f"{label}, as extracted")
+        difference.plot(freq / 1e3, (true_caps - true_caps[0]) - without, ":", color=line.get_color(),
+                        label=f"{label}, drawn junctions")
     axis.set_xlim(20, 130)
     axis.set_ylim(-1.5, 0.25)
     axis.set_xscale("log")

@@ -2,43 +2,53 @@
 
 ## Transconductor
 
-The cell is an nfet_01v8 pair (W=20 L=1) with split tails and a res_high_po degeneration resistor R between the two sources. Each tail is three N units on vbn and one on vcmfb, and each load is four P units on vbp under a W=10 L=1 wide-swing cascode on vbc, so each side carries 3.0 uA. The input of one side pulls current from the opposite output, so a positive differential input raises outp and the cell delivers Gm (v(inp) - v(inn)) into outp.
+The cell is an nfet_01v8 pair (W=40 L=2) with split tails and a res_high_po degeneration resistor R between the two sources. Each tail is four N units (W=4 L=8) on vbn and one CMFB unit (W=3 L=6) on vcmfb, and each load is five P units (W=5 L=4) on vbp under a W=10 L=1 wide-swing cascode on vbc, so each side carries 3.75 uA. The input of one side pulls current from the opposite output, so a positive differential input raises outp and the cell delivers Gm (v(inp) - v(inn)) into outp.
 
-Each input device has an nfet cascode (W=10 L=0.5) between its drain and the output. Without it the cell's DC gain equals the input device's own gm/gds, which is about 160 for nfet_01v8 at these lengths and currents (L=4 still gives only 280), far short of the 400 that test mode needs. The cascode gate is made inside the cell. A pfet follower (W=5 L=2, body on its source) sits on the midpoint of R, which carries the source common mode, and a P unit at twice its length (W=5 L=4, about 0.33 uA) feeds it from load_gate. The cascode sources therefore sit one pfet Vgs minus one nfet Vgs above the input sources, about 0.25 V, and follow the input common mode and the corner. This costs about 0.33 uA per cell.
+Each input device has an nfet cascode (W=10 L=0.5) between its drain and the output. Without it the cell's DC gain equals the input device's own gm/gds, about 160, far short of the 400 that test mode needs. The cascode gate is made inside the cell. A pfet follower (W=5 L=2, body on its source) sits on the midpoint of R, which carries the source common mode, and a pfet at twice a P unit's length (W=5 L=8) feeds it from load_gate. The cascode sources therefore sit one pfet Vgs minus one nfet Vgs above the input sources, about 0.25 V, and follow the input common mode and the corner.
 
-The degeneration is made of one unit resistor (w=0.69 l=6.26, about 3.47 kOhm including its head), so the binary weights hold with the head resistance included. Each half is six fixed units at the source end followed by segments of 8, 4, 2 and 1 units for t3 to t0, with the smallest segment next to the midpoint. The segments near the midpoint see the least signal, which keeps the switch resistance out of the distortion. An nfet_01v8 switch (L=0.5, W of 1, 2, 4 and 8 um) shorts each segment whose bit is low, so its Ron stays near a tenth of the segment at every code. The switches are driven from four small inverters inside the cell.
+The degeneration is made of one unit resistor (w=0.69 l=5.8, about 3.47 kOhm including its head), so the binary weights hold with the head resistance included. Each half is eight fixed units at the source end followed by segments of 8, 4, 2 and 1 units for t3 to t0, with the smallest segment next to the midpoint. The segments near the midpoint see the least signal, which keeps the switch resistance out of the distortion. An nfet_01v8 switch at L=0.15 (W of 3, 6, 12 and 24 um) shorts each segment whose bit is low, so its Ron stays near a fortieth of the segment and adds little supply and temperature drift. The switches are driven from four small inverters inside the cell.
 
-R at code 8 is about 100 kOhm rather than 126 kOhm. The input pair's body effect makes the source follow the gate by only about 1/(1 + gmb/gm), so Gm = 1/(R (1 + gmb/gm) + 2/gm). We sized R for Gm = 6.60 uS at code 8, typical, which keeps the linear range I R (1 + gmb/gm) near the planned 0.38 V. Code 0 gives Gm +64% and code 15 gives -25%.
+R at code 8 is about 100 kOhm rather than 126 kOhm. The input pair's body effect makes the source follow the gate by only about 1/(1 + gmb/gm), so Gm = 1/(R (1 + gmb/gm) + 2/gm). R is sized for about 6.6 uS at code 8, typical. Code 0 gives Gm +70% and code 15 gives -26% (cell bench on the drawn cell, typical).
 
-Two anti-parallel nfet_01v8 capacitors (W=1 L=0.5) across R provide the excess-phase compensation. They sit at 0 V, in depletion. The lag in this cell comes from the input cascode sources (drain_p, drain_n) and from Cgs, and the capacitor's zero, which advances the phase, cancels it. Capacitance from the sources to ground advances the phase as well, so the capacitors were sized on the cell bench rather than from a pole estimate. On the schematic, W=4 cancelled the lag at typical. The drawn cell's source wiring already supplies most of that phase advance, so the capacitors were cut to W=1 against the extracted cell (see Layout below).
+Two anti-parallel nfet_01v8 capacitors (W=2 L=3) across R provide the excess-phase compensation. They sit at 0 V, in depletion. The lag in this cell comes from the input devices' Cgs and from the input cascode sources (drain_p, drain_n), and the capacitors' zero, which advances the phase, cancels it. Capacitance from the sources to ground advances the phase as well, so the capacitors are sized on the extracted cell rather than from a pole estimate (see Excess phase below).
 
 With en low, the local tail gates and the cascode gate go to vss and the load gates to vdd. vbn and vcmfb reach the cell through nfet pass devices, and vbp through a transmission gate because it sits near mid-supply. No switch is in the signal path.
 
 ## Cell results
 
-The cell bench (bench/transconductor.py with bench/transconductor_cell.spice) biases the cell from the bias generator on a 1 uA reference, so the common mode and the bias currents are the corner's own. It loads the integrating copy with node 1's capacitance, its own cmfb amplifier and the input of the next cell. Excess phase is the phase lag of the short-circuit transadmittance at 100 kHz, which is the term that enters the resonator's damping next to 1/A. A negative value is a phase advance. The uncompensated copy is the same netlist with the capacitors across R left out, so the bench serves the schematic and the extracted cell alike.
+The cell bench (bench/transconductor.py with bench/transconductor_cell.spice) biases the cell from the bias generator on a 1 uA reference, so the common mode and the bias currents are the corner's own. It loads the integrating copy with node 1's capacitance, its own CMFB amplifier and the input of the next cell. Excess phase is the phase lag of the short-circuit transadmittance at 100 kHz, which is the term that enters the resonator's damping next to 1/A. A negative value is a phase advance. The bench runs three copies of the cell at code 8:
 
-The figures below come from `signoff run signoff/transconductor.toml`, which runs the bench on the extracted cell (wiring capacitance included) at the specification's three corners.
+| Copy | Figure | Netlist |
+|---|---|---|
+| as simulated | excess_phase_mrad | the netlist under test |
+| drawn junctions | excess_phase_true_mrad | the same, with the capacitors' ad, as, pd and ps set to the schematic's values |
+| uncompensated | excess_phase_uncomp_mrad | the same, with the capacitors across R left out |
+
+The capacitors are drawn as single fingers, so their schematic junction terms are their drawn ones. The bench stops if an extracted capacitor's W or L differs from the schematic's. On the schematic the first two copies are the same netlist. The reason for the second copy is under Extraction of the compensation capacitors below.
+
+The figures below come from `signoff run signoff/transconductor.toml` (SIGNOFF PASS, finished at 2026-12-22 21:19 UTC), which runs the bench on the extracted cell (wiring capacitance included) at the specification's three corners.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| gm_us (code 8) | 6.64 | 6.16 | 7.13 |
-| gm_code0_us | 11.00 | 10.29 | 11.45 |
-| gm_code15_us | 4.94 | 4.57 | 5.37 |
-| rout_mohm (differential) | 961 | 886 | 823 |
-| dc_gain | 6380 | 5460 | 5870 |
-| excess_phase_mrad | -1.06 | -1.52 | -0.58 |
-| excess_phase_uncomp_mrad | -0.57 | -0.90 | -0.21 |
-| idd_ua | 6.44 | 6.32 | 6.59 |
-| gm_off_us | 8e-11 | 8e-11 | 9e-11 |
-| iout_off_na | 0.004 | 0.004 | 0.004 |
-| idd_off_na | 0.27 | 0.02 | 21 |
-| cin_ff (per side) | 50.5 | 49.0 | 52.7 |
-| cout_ff (per side) | 17.5 | 18.4 | 16.7 |
-| vds_tail_mv (least, headroom cases) | 201 | 196 | 217 |
-| vds_input_cascode_mv (least) | 146 | 165 | 133 |
+| gm_us (code 8) | 6.69 | 6.19 | 7.24 |
+| gm_code0_us | 11.36 | 10.65 | 12.00 |
+| gm_code15_us | 4.93 | 4.55 | 5.39 |
+| rout_mohm (differential) | 690 | 560 | 659 |
+| dc_gain | 4620 | 3470 | 4770 |
+| excess_phase_true_mrad | 0.22 | -0.23 | 0.81 |
+| excess_phase_mrad (as extracted) | -0.15 | -0.71 | 0.54 |
+| excess_phase_uncomp_mrad | 0.74 | 0.33 | 1.32 |
+| idd_ua | 7.93 | 7.78 | 8.09 |
+| gm_off_us | 8e-10 | 8e-10 | 9e-10 |
+| iout_off_na | 0.005 | 0.005 | 0.003 |
+| idd_off_na | 0.27 | 0.03 | 21 |
+| cin_ff (per side) | 175.1 | 170.0 | 183.4 |
+| cout_ff (per side) | 18.0 | 19.0 | 17.2 |
+| vout_cm_offset_mv (loaded copy) | 0.23 | -0.13 | 0.91 |
+| vds_tail_mv (least, headroom cases) | 207 | 201 | 224 |
+| vds_input_cascode_mv (least) | 148 | 166 | 138 |
 
-The headroom case puts the input common mode 50 mV low with a 0.1 V trough on one side (and 50 mV high with a 0.1 V peak), and holds the outputs at vcm +- 0.1 V. The margins below are Vds - Vdsat at slow_cold, read from the devices in a development copy of the bench. The committed bench prints the least Vds of each group instead, because device names are not stable under sign-off.
+The headroom case puts the input common mode 50 mV low with a 0.1 V trough on one side (and 50 mV high with a 0.1 V peak), and holds the outputs at vcm +- 0.1 V. The margins below are Vds - Vdsat at slow_cold, read from the devices in a development copy of the bench on the earlier cell (W=20 L=1 pair, W=4 L=4 tails, W=5 L=2 P units). They were not rerun for the present sizes, and the least Vds of each group in the table above is the current check. The committed bench prints the least Vds of each group because device names are not stable under sign-off.
 
 | Device group | vcm 0.95 V | vcm 1.00 V | vcm 1.05 V |
 |---|---|---|---|
@@ -48,49 +58,69 @@ The headroom case puts the input common mode 50 mV low with a 0.1 V trough on on
 | P unit | 153 mV | 153 mV | 152 mV |
 | load cascode | 225 mV | 176 mV | 126 mV |
 
-The least margin at fast_hot is 88 mV (input cascode, vcm 0.95 V). Note that the P unit margin depends on vbc, which the bench makes from its own diode (pfet W=1 L=8 at 0.75 uA, about Vdsat + 150 mV).
+Note that the P unit margin depends on vbc, which the bench makes from its own diode (pfet W=1 L=8 at 0.75 uA, about Vdsat + 150 mV).
 
 ## Layout
 
-The cell is drawn by a Magic Tcl script from the kit's device generators, and `make layout` writes it to build/layout/transconductor.gds. It measures 67.4 by 95.3 um (6423 um2). The picture below is made by `make layout-picture`.
+The cell is drawn by a Magic Tcl script from the kit's device generators, and `make layout` writes it to build/layout/transconductor.gds. It measures 67.4 by 133.0 um (8964 um2). The picture below is made by `make layout-picture`.
 
 ![Transconductor layout](transconductor_layout.png)
 
 ### Floorplan
 
-The devices sit in seven rows, from the bottom:
+The devices sit in these rows, from the bottom:
 
 1. the logic pfets, the cascode-gate follower and its bias, in their own nwell
-2. the logic nfets and the eight trim switches
+2. the logic nfets and the trim switches
 3. the degeneration resistor array
-4. the tail units
+4. the tail array, five rows in two columns
 5. the input pair, the input cascodes and the two compensation capacitors
-6. the P units
+6. two rows of P units
 7. the load cascodes, in one nwell with the P units
 
-Each row has a wiring channel on either side, one for the gates and one for the sources and drains. A channel is a set of horizontal metal2 tracks, and each terminal drops to its track on metal1. Channels are joined by metal3 risers. The nets of the p side rise on the left, their n-side twins at mirrored places on the right, and the vss and vdd straps run up the left and right edges. Substrate tap strips lie between the channels of neighbouring rows, where no drop crosses them. The follower's well is tied to its source (cascode_gate), as in the schematic, and is kept 1.8 um from the well of row 1.
+Each row has a wiring channel on either side, one for the gates and one for the sources and drains. A channel is a set of horizontal metal2 tracks, and each terminal drops to its track on metal1. Channels are joined by metal3 risers. The nets of the p side rise on the left, their n-side twins at mirrored places on the right, and the vss and vdd straps run up the left and right edges. Substrate tap strips lie between the channels of neighbouring rows, where no drop crosses them. The well of the P units has a tap strip below its first row as well as above, because the first row would otherwise sit more than 15 um from a tap (LU.3). The follower's well is tied to its source (cascode_gate), as in the schematic, and is kept 1.8 um from the well of row 1.
+
+Each trim switch is drawn as one to four single-finger devices side by side (one W=3 for t3, one W=6 for t2, two for t1 and four for t0), which LVS merges into the schematic's device. The kit's generator puts the gate contacts of a multi-finger device at L=0.15 alternately above and below the diffusion, where they would meet the source and drain drops.
 
 ### Matching
 
-The eight tail units form one row in the order p n n p n p p n, with a dummy at each end whose gate, source and drain are on vss. Both sides have their centroid at the middle of the row, and the mirror about the cell's vertical axis maps every p unit onto an n unit. The two cmfb units take the two middle places, one per side. The assignment of units to tail_gate and cmfb_gate is one list at the top of the script, so the cmfb share can move without touching the wiring. The P units use the same order, with pfet dummies on vdd.
+The tail array has two columns with a dummy row below and above. A tail_gate device is two W=4 L=8 units of one side on a shared drain strip. Each side has one such device in either column (rows 1 and 3 in the order p n and n p), so the tail_gate units of both sides share one centroid, and the mirror about the cell's vertical axis maps every p device onto an n device. The two CMFB units take the middle row, one per side at mirrored places. The assignment of rows to sides and gates is one list at the top of the script, so the CMFB share can move without touching the wiring. The shared drain halves the source nets' tail junction and leaves it almost no sidewall. The units keep the schematic's W=4 per finger, because a narrower finger falls in another bin of the kit's model than the bias generator's W=4 diode.
 
-The two degeneration halves share one row of 44 unit resistors at 1.17 um pitch, with a dummy on vss at each end. Unit k of the p half sits next to unit k of the n half, and the pairs alternate p n, n p along the row, so each segment of one half lies among the units of the same segment of the other. Each chain runs up and down the row, with its odd units upwards, so the four trim taps of each half come out in the bottom channel and the midpoint in the top one. The trim switches sit below their own segments in row 2.
+The ten P units sit in two mirrored rows of nine slots, with pfet dummies on vdd. Five units a side cannot share a centroid in one mirrored row, since the slot positions of five units always add up to an odd number of half pitches. The first row holds three units a side in the order d n p n d p n p d, and the second two a side in the order d p d n d p d n d. The p units' slot sums are 2 and -2, so both sides share the centroid in both directions.
 
-The input pair (each device as two fingers of W=10), the input cascodes and the compensation capacitors are mirrored about x = 0, and so are their wires. The two source nets rise at the centre, 1.8 um apart, with a grounded metal3 riser between them. Any capacitance from one source to the other adds to the compensation capacitors, and the shield brings the extracted coupling from 7.1 fF down to 2.2 fF. Both source nets carry the same length of wire out of the resistor array.
+The two degeneration halves share one row of 46 unit resistors at 1.17 um pitch, with a dummy on vss at each end. Unit k of the p half sits next to unit k of the n half, and the pairs alternate p n, n p along the row, so each segment of one half lies among the units of the same segment of the other. Each chain runs up and down the row, with its odd units upwards, so the four trim taps of each half come out in the bottom channel and the midpoint in the top one. The trim switches sit in row 2, each next to the taps of its own segment.
+
+The input pair (each device as four fingers of W=10, with the source on the two inner strips), the input cascodes and the compensation capacitors are mirrored about x = 0, and so are their wires. Each capacitor sits on its own side's source run (compensation_n, whose drain and source are on source_p, on the left), so the two source runs below the input row are mirror images on one track and only the capacitors' gates cross the axis. The two source nets rise at the centre, 1.8 um apart, with a grounded metal3 riser between them. Any capacitance from one source to the other adds to the compensation capacitors twice over. In every source channel each source track has the same neighbours as its twin, and in the resistor array's channel neither lies next to vss. The extracted cell has 19.0 fF from source_p to vss and 18.5 fF from source_n, and 2.6 fF between them (wiring only, extraction of the signed-off run).
 
 ### Results
 
-`signoff run signoff/transconductor.toml` gives zero DRC errors in Magic's full rules and in the kit's KLayout deck, and LVS matches the schematic. It then runs the cell bench on the extracted netlist at the three corners (the table under Cell results). The configuration's row holds Gm at code 8 between 5.5 and 7.9 uS. Below that range the trim codes 3 to 15 would no longer reach the edge at slow_cold, and above it they would no longer reach it at fast_hot. The cell measures 67.4 x 95.3 um (6423 um2).
+`signoff run signoff/transconductor.toml` gives zero DRC errors in Magic's full rules and in the kit's KLayout deck, and LVS matches the schematic. It then runs the cell bench on the extracted netlist at the three corners (the table under Cell results). The configuration's row holds Gm at code 8 between 5.5 and 7.9 uS, and the run gives 6.69, 6.19 and 7.24 uS. Below that range the trim codes 3 to 15 would no longer reach the edge at slow_cold, and above it they would no longer reach it at fast_hot. The layout fault tests/faults/layout_compensation_gate.patch, which wires one capacitor's gate onto its own source net, is caught by LVS in the same run.
+
+### Extraction of the compensation capacitors
+
+Magic's extraction gives a MOS whose drain and source share one net the whole net's diffusion as its source junction. In the extracted cell each compensation capacitor comes out with ad=0.58 pd=4.58 (its own drawn strip) but as=10.15 ps=74.06, the sum of every strip on its source net, while every other device on that net keeps its own strips. Each source net is therefore simulated with about twice its junction.
+
+A two-device test layout outside the project separates drawing from extraction. A W=1 L=0.5 nfet with its drain and source tied, and a W=4 L=1 nfet with its drain on the same net, were drawn from the kit's generator and extracted with the sign-off commands (flattened GDS, `extract all`, `ext2spice lvs`, `ext2spice cthresh 0`, Magic 8.3.629). The drawn diffusion, measured on the GDS as diffusion less poly, is 0.29 um2 and 2.58 um for each capacitor strip and 1.16 um2 and 8.58 um for the other device's drain. The extraction gave the capacitor ad=0.29 pd=2.58 and as=1.74 ps=13.74, the net's total, and the other device its own 1.16 and 8.58. The same came out without `ext2spice lvs`. The doubling is the extraction's, not the drawing's.
+
+The cell bench's second copy restores the drawn terms, and excess_phase_true_mrad is the figure the design is held to. The extra junction advances the phase by 0.37, 0.48 and 0.27 mrad at typical, slow_cold and fast_hot (excess_phase_mrad against excess_phase_true_mrad, signed-off run). Every whole-filter bench in signoff/jullowpass.toml simulates the extracted netlist as it comes, so the seven cells there carry the extra junction.
 
 ### Excess phase on the drawn cell
 
-The drawn cell advances the phase at 100 kHz even without the compensation capacitors. The two source nets carry about 15 fF more to vss than the schematic's estimate (about 19 fF each in the extraction), and the resistor array's wiring adds more along the chain. To the differential half-circuit this capacitance sits across R/2 just as the compensation capacitors do, so it supplies the phase advance that they were sized for. With the schematic's W=4 capacitors the extracted cell gave -1.43, -1.95 and -0.89 mrad (typical, slow_cold, fast_hot), and -0.60, -0.94 and -0.23 mrad with them left out. We cut them to W=1, which gives -1.06, -1.52 and -0.58 mrad. No capacitor size reaches zero on this layout. The remaining step is less wiring on the source nets, which belongs with the layout of the whole ladder. Every figure stays inside the 3 mrad that the test-mode resonator and the ripple budget allow.
+Without its capacitors the drawn cell lags by 0.74, 0.33 and 1.32 mrad (typical, slow_cold, fast_hot). The W=40 L=2 input pair's Cgs gives most of the lag. The source nets' capacitance to ground works the other way, which is why the tails share their drain strips and the input sources take the inner strips. The capacitors were sized on the true figure with these cell-bench runs on the final drawing:
 
-`make compensation` runs the whole filter with the drawn cell in all seven places twice in one deck, with and without the capacitors, at the trimmed code (code 4) at slow_cold, where the cell's phase advance is largest. It gives an edge of 102.88 kHz and 0.500 dB of ripple with the capacitors, and 103.05 kHz and 0.498 dB without them. Neither response peaks near the edge (the largest gain from 50 to 110 kHz is 0.024 dB and 0.015 dB below DC). doc/compensation.png shows the two responses and their difference.
+| Capacitors | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| none | 0.74 | 0.33 | 1.32 |
+| W=3.5 L=1 | 0.29 | -0.18 | 0.92 |
+| W=4 L=1 | 0.21 | -0.26 | 0.86 |
+| W=2 L=2 | 0.37 | -0.07 | 0.97 |
+| W=2 L=3 (chosen) | 0.22 | -0.23 | 0.81 |
+
+The W=4 L=1, W=2 L=2 and W=2 L=3 runs had an empty track on either side of the source runs in the tail and input channels. That moved the uncompensated figure by less than 0.03 mrad, so the tracks were taken out again, and the last row is the signed-off run. The lead of a long capacitor varies less over the corners. At W=2 L=3, slow_cold gets 1.08 times the typical lead and fast_hot 0.98 times, against 1.13 and 0.88 times at W=4 L=1, so W=2 L=3 leaves more margin at both ends. With it the true excess phase is 0.22 mrad at typical, and smaller in magnitude than without the capacitors at every corner. The uncompensated cell's spread over the corners (1 mrad) is larger than any fixed capacitor can follow, and fast_hot keeps a lag of 0.81 mrad.
+
+`make compensation` runs the whole filter with the drawn cell in all seven places three times in one deck, at the trimmed code (code 4) at slow_cold: with the capacitors as extracted, with them at their drawn junctions, and without them. The three edges are 104.63, 104.77 and 104.92 kHz, and the ripple is 0.491, 0.490 and 0.488 dB. The largest gain from 50 to 110 kHz is 0.003 dB below DC as extracted, and 0.005 dB and 0.014 dB above it with the drawn junctions and without the capacitors, so none of the responses peaks near the edge. The run finished at 2026-12-22 21:15 UTC, with every other cell as its schematic. doc/compensation.png shows the three responses and their differences from the one without the capacitors.
 
 ![Response near the edge with and without the compensation capacitors, drawn cell, slow_cold](compensation.png)
-
-With the drawn cell in all seven places and the W=4 capacitors, `signoff sim signoff/jullowpass.toml ac --corner typical` gave an edge of 99.43 kHz and a 10 kHz tone gain of -6.151 dB, against 99.92 kHz and -6.152 dB on the schematic. `signoff sim signoff/jullowpass.toml count --corner typical` still gave a ring of 139.8 mV at the end of the window and an oscillation at 77.45 kHz. The whole-filter figures at every corner with the W=1 capacitors are in the README.
 
 ## Capacitor array
 
@@ -105,8 +135,10 @@ Each node's differential capacitance is c_n Gm / (2 pi 100 kHz) with Gm = 6.60 u
 
 The grounded MIM is one 22.21 um device (1.00 pF) per output, with its bottom plate on vss. The bottom-plate estimate takes each met3 plate 0.2 um larger than its MIM, at Magic's met3-to-substrate figures (12.37 aF/um2 and 40.99 aF/um). The input capacitance of the cmfb amplifiers, the comparator and the kick source is not counted, and will lower the edge slightly.
 
+Note that the array was sized for the earlier cell. The present cell's input capacitance is 175 fF per side at typical (cell bench, signed-off run above), against the 50.6 fF in the table, so each node, with two inputs per side, carries about 0.12 pF more differential capacitance than planned (1.2% of node 2's). The whole filter was not rerun with the present cell, apart from `make compensation` (under Excess phase on the drawn cell).
+
 While sizing the array, a development ladder (seven transconductors, this array, ideal common-mode loops on vcmfb) was run in AC at code 8. It gave an edge of 100.2 kHz, DC gain -6.03 dB, ripple 0.50 dB and attenuation 40.0 dB at typical. In the whole filter with its real CMFB amplifiers and bias generator, the ac bench gives 99.94 kHz at code 8, typical, and the trim bench picks code 4 at slow_cold and code 13 at fast_hot (figures in the README). At 27 C and 1.8 V, the ss corner with res and cap high lands between codes 4 (102.1 kHz) and 5 (95.9 kHz), and the ff corner with res and cap low between codes 13 (102.2 kHz) and 14 (98.5 kHz). The Gm step near code 4 is 6.2 to 6.6%, slightly above the planned 6%.
 
 ## Not run
 
-Noise, distortion, mismatch and transient runs of the cell alone were not run. The whole filter's noise, distortion and mismatch figures come from the project's benches and are listed in the README.
+Noise, distortion, mismatch and transient runs of the cell alone were not run. `signoff run signoff/jullowpass.toml` was not run with the present cell, so the README's whole-filter figures belong to the earlier cell.
