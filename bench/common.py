@@ -63,6 +63,11 @@ def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
     ]
     simulator = Ngspice(lines)
     simulator.command("set num_threads=1")
+
+    # When Newton, gmin and source stepping all fail, ngspice finds the operating point by a
+    # transient. Its default 10 us did not settle the off kick source and comparator at some
+    # trim codes, and the search then lost every later code, so it runs for 200 us.
+    simulator.command("optran 1 1 1 1u 200u 0")
     return simulator
 
 

@@ -17,6 +17,7 @@ TM_RISE = 20e-6
 STOP = 630e-6
 KICK_CYCLES = 4
 FRAME_BITS = 20
+MAX_STEPS = ("20n", "13n")
 
 
 def deck(label, header, body, held_input=0.0):
@@ -40,7 +41,8 @@ wrdata ac_{label}.txt gain
 # in_low equal to in_high, because an X between them is a second posedge.
 # The step is held to 20 ns because Icarus cannot go back in time: with 100 ns,
 # ngspice rejected a step after the RTL had taken an event and stopped on a time
-# reversal in the co-simulation.
+# reversal in the co-simulation. It still did once at 20 ns (fast_hot_low), so a
+# run that stops on a time reversal is made again at 13 ns.
 TRAN = f"""
 vclk clk 0 pulse(0 {{vdd}} 500n 10n 10n 490n 1u)
 vrst rst_src 0 pwl(0 0 5u 0 5.01u {{vdd}})
@@ -82,8 +84,20 @@ def passband(label, header):
     return passband_edge(freq, gain)
 
 
+def transient(label, header, held_input):
+    """The test-mode transient, once more at a smaller step if the co-simulation reverses time."""
+    body = TRAN.replace("{label}", label)
+    for step in MAX_STEPS:
+        try:
+            return run_deck(f"tran_{label}", deck(label, header, body.replace(" 0 20n\n", f" 0 {step}\n"), held_input))
+        except MeasurementError as error:
+            if "time reversal" not in str(error) or step == MAX_STEPS[-1]:
+                raise
+            print(f"{label}: time reversal in the co-simulation at a {step} step, run again")
+
+
 def measure(label, header, held_input=0.0):
-    run_deck(f"tran_{label}", deck(label, header, TRAN.replace("{label}", label), held_input))
+    transient(label, header, held_input)
     time, (clock, kick, sdo, valid, done, comp, node2) = read_wrdata(f"tran_{label}.txt", 7)
     vdd = clock.max()
     half = vdd / 2

@@ -18,7 +18,7 @@ vdiff diff 0 0
 ecommon common 0 vcm 0 1
 ehold_p outp common diff 0 0.5
 ehold_n outn common diff 0 -0.5
-xkick vdd_kick 0 vbk kick outp outn kick_source
+xkick vdd_kick 0 vbk kick tm outp outn kick_source
 
 .control
 set num_threads=1

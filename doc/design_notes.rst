@@ -222,15 +222,21 @@ Benches
 -------
 
 Operating point lost in the trim search.
-   With the drawn cell the trim search at typical stopped at code 13 with
-   NaN after gmin and source stepping, and in other orders at codes 4 or 15.
-   Two operating points of the same circuit at code 7 differed by 155 mV on
-   node 2 and 60 mV on node 1. The kick source's tail nodes float while tm
-   is low, held only by leakage, and one of the two had them below ground,
-   where the cross pair conducts from node 1. A shunt of 10 GOhm on every
-   node (rshunt in the configuration's spice options) gives those nodes a
-   path and the search ran through all 16 codes. The off state of the kick
-   source still needs a defined level in the circuit itself.
+   With the drawn cell the trim search stopped on a failed operating point
+   (NaN after gmin and source stepping, then the transient operating point
+   failing on a too small step), at code 13 at typical and code 7 at
+   fast_hot, and ngspice then failed every later code. Two operating points
+   of the same circuit at code 7 differed by 155 mV on node 2 and 60 mV on
+   node 1, and the nodes that moved most were the comparator's tail and
+   mirror and the kick source's tails, which float while tm is low. With
+   the comparator left out of the netlist every code converged at fast_hot.
+   The comparator now pulls its tail and mirror nodes to vdd while tm is
+   low, as it already did its two gain-stage nodes. The benches also keep
+   10 GOhm from every node to ground (rshunt in the configuration's spice
+   options) and let ngspice's transient operating point run for 200 us
+   (bench/common.py). The kick source's tail nodes still float while tm is
+   low, since the cell has no tm pin; they need a defined level in the cell
+   itself.
 
 Time reversal in the co-simulation.
    With the present cells the count bench at typical stopped at 577.5 us

@@ -39,7 +39,7 @@ xcap n1p n1n n2p n2n n3p n3n vss capacitor_array
 
 * test mode
 xkick_buf kick vss vss vdd vdd kick_drive sky130_fd_sc_hd__buf_2
-xkick vdd vss vbk kick_drive n1p n1n kick_source
+xkick vdd vss vbk kick_drive tm n1p n1n kick_source
 xcomp vdd vss n2p n2n tm vbq comp_raw comparator
 xcomp_buf comp_raw vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
 

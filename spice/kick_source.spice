@@ -1,5 +1,5 @@
 * kick_source: start-up kick and the test-mode negative conductance on node 1
-.subckt kick_source vdd vss vbk kick outp outn
+.subckt kick_source vdd vss vbk kick tm outp outn
 
 * sink from outn
 Xsink sink vbk vss vss sky130_fd_pr__nfet_01v8 W=2.87 L=4 ad=0.83 as=0.83 pd=6.32 ps=6.32 $ two thirds of an N unit, 0.5 uA
@@ -46,6 +46,16 @@ Xsupply_p3 outp supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0
 Xsupply_n1 outn supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsupply_n2 outn supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsupply_n3 outn supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* off state
+* With tm low every tail is off and its node is held only by leakage. These pull the
+* tail nodes and the supply gate to vdd, so both pairs and the supply pfets are off
+* with no node left floating. Left floating, the tails could settle where the cross
+* pair conducts from node 1, and the filter's operating point moved from one run to
+* the next.
+Xoff_cross cross_tail tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+Xoff_damping damping_tail tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+Xoff_supply supply_gate tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 
 * estimated wire loads
 Cw_kick kick vss 2f

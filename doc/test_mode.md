@@ -98,7 +98,7 @@ The comparator is a continuous-time two-stage circuit. An nfet_01v8 pair (W=8, L
 
 Hysteresis comes from current steering. A current of about 1/9 of an N unit is drawn from whichever first-stage node holds the present decision, selected by out and its complement. The input must then overcome that current before the output can change. The hysteresis is set by a current ratio and the pair's gm, so it tracks temperature roughly as nVt. The positive feedback through the steering switches also gives clean output edges of 1 to 5 ns from a slow sine.
 
-While tm is low, vbq is at vss, so every bias current is off. Two pfets on tm pull the first-stage output and the gain-stage output to vdd, so the gain stage is off, out is held low and no node floats. The output inverter uses L = 0.5 because its pfet is the one device that sees the full supply while off, and at fast_hot a minimum-length pfet there leaked 21 nA. The inputs are gates only. The input capacitance seen by a differential source is about 17 fF with tm high and 15 fF with tm low, against 10.6 pF on node 2.
+While tm is low, vbq is at vss, so every bias current is off. Four pfets on tm pull the first-stage output, the gain-stage output, the mirror and the pair's tail to vdd, so the gain stage is off, out is held low and no node floats. The output inverter uses L = 0.5 because its pfet is the one device that sees the full supply while off, and at fast_hot a minimum-length pfet there leaked 21 nA. The inputs are gates only. The input capacitance seen by a differential source is about 17 fF with tm high and 15 fF with tm low, against 10.6 pF on node 2.
 
 The comparator bench (bench/comparator.sp) takes vbq from the bias generator on a 1 uA reference, feeds the input about vcm through 10 kOhm per side and loads out with the sky130_fd_sc_hd__buf_2 that follows it in the top. The trip points come from ramps of 0.6 mV/us up and down, and the delay is for a step from -20 mV to +20 mV and back with 10 ns edges, from the input's zero crossing to out at half the supply. Supply currents exclude the vbq reference. The figures below are from `signoff sim signoff/jullowpass.toml comparator` on the schematic at each corner.
 
@@ -120,7 +120,7 @@ At every corner we also drove sines at 60 kHz with 20 mV peak differential and 1
 
 ## kick_source
 
-Two nfet_01v8 copies of two thirds of an N unit (W=2.87, L=4) on vbk make 0.5 uA each. One sinks from outn through an nfet switch on kick. The other feeds a pfet diode (W=2, L=1) that a matching pfet mirrors into outp. The pfet side is switched at its gate, since a series pfet switch sitting near 1 V would have almost no gate drive at 1.62 V and 0 C. With kick low, a pfet pulls the mirror gate to vdd and the reference branch is cut, so the cell draws no current and both outputs see only an off drain. With tm low, vbk is at vss and nothing conducts.
+Two nfet_01v8 copies of two thirds of an N unit (W=2.87, L=4) on vbk make 0.5 uA each. One sinks from outn through an nfet switch on kick. The other feeds a pfet diode (W=2, L=1) that a matching pfet mirrors into outp. The pfet side is switched at its gate, since a series pfet switch sitting near 1 V would have almost no gate drive at 1.62 V and 0 C. With kick low, a pfet pulls the mirror gate to vdd and the reference branch is cut, so the cell draws no current and both outputs see only an off drain. With tm low, vbk is at vss and nothing conducts. Three minimum pfets on tm then pull the two tail nodes and the supply gate to vdd, so both pairs and the supply pfets are off and no node floats. Without them the tails were held only by leakage, and the whole filter's operating point could settle with the cross pair conducting from node 1 (design notes, "Operating point lost in the trim search").
 
 The kick bench (bench/kick.sp, with bench/kick_post.py for the conductance) takes vbk from the bias generator on a 1 uA reference and drives kick through the sky130_fd_sc_hd__buf_2 of the top. Sources hold outp and outn about vcm where node 1's capacitors would be, so their currents are the cell's output currents. The charge is taken over the 4 us kick less the standing current just before it. The figures are from `signoff sim signoff/jullowpass.toml kick` on the schematic.
 
@@ -135,6 +135,8 @@ The kick bench (bench/kick.sp, with bench/kick_post.py for the conductance) take
 | Node 1 differential peak where the conductance limits (mV) | 123 | 123 | 124 |
 | Supply current with tm low, the larger of kick high and low (nA) | 0.43 | 0.42 | 0.53 |
 | Output current with tm low and kick high (nA) | 0.08 | 0.08 | 0.10 |
+
+The two tm-low rows above are from the cell before the pull-ups. With them, `signoff sim signoff/jullowpass.toml kick --corner typical` (2026-12-22, 22:44 UTC) gave 15.6 nA of supply current and 0.93 nA into an output with tm low, which is the cross pair's leakage at zero Vgs from the raised tail. The other corners were not rerun.
 
 The common-mode charge is 3% or less of the differential charge and is absorbed by the CMFB loop of node 1.
 

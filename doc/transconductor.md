@@ -6,7 +6,7 @@ The cell is an nfet_01v8 pair (W=40 L=2) with split tails and a res_high_po dege
 
 Each input device has an nfet cascode (W=10 L=0.5) between its drain and the output. Without it the cell's DC gain equals the input device's own gm/gds, about 160, far short of the 400 that test mode needs. The cascode gate is made inside the cell. A pfet follower (W=5 L=2, body on its source) sits on the midpoint of R, which carries the source common mode, and a pfet at twice a P unit's length (W=5 L=8) feeds it from load_gate. The cascode sources therefore sit one pfet Vgs minus one nfet Vgs above the input sources, about 0.25 V, and follow the input common mode and the corner.
 
-The degeneration is made of one unit resistor (w=0.69 l=5.8, about 3.47 kOhm including its head), so the binary weights hold with the head resistance included. Each half is eight fixed units at the source end followed by segments of 8, 4, 2 and 1 units for t3 to t0, with the smallest segment next to the midpoint. The segments near the midpoint see the least signal, which keeps the switch resistance out of the distortion. An nfet_01v8 switch at L=0.15 (W of 3, 6, 12 and 24 um) shorts each segment whose bit is low, so its Ron stays near a fortieth of the segment and adds little supply and temperature drift. The switches are driven from four small inverters inside the cell.
+The degeneration is made of one unit resistor (w=0.69 l=5.8, about 3.26 kOhm including its head), so the binary weights hold with the head resistance included. Each half is eight fixed units at the source end followed by segments of 8, 4, 2 and 1 units for t3 to t0, with the smallest segment next to the midpoint. The segments near the midpoint see the least signal, which keeps the switch resistance out of the distortion. An nfet_01v8 switch at L=0.15 (W of 3, 6, 12 and 24 um) shorts each segment whose bit is low, so its Ron stays near a fortieth of the segment and adds little supply and temperature drift. The switches are driven from four small inverters inside the cell.
 
 R at code 8 is about 100 kOhm rather than 126 kOhm. The input pair's body effect makes the source follow the gate by only about 1/(1 + gmb/gm), so Gm = 1/(R (1 + gmb/gm) + 2/gm). R is sized for about 6.6 uS at code 8, typical. Code 0 gives Gm +70% and code 15 gives -26% (cell bench on the drawn cell, typical).
 
