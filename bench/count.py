@@ -30,6 +30,7 @@ vtm tm_src 0 0
 vkick kick_src 0 0
 .control
 set num_threads=1
+optran 1 1 1 1u 200u 0
 save outp outn
 ac dec 50 10 1meg
 let gain = db(v(outp)-v(outn))
@@ -59,6 +60,7 @@ cvalid sdo_valid 0 5f
 cdone done 0 5f
 .control
 set num_threads=1
+optran 1 1 1 1u 200u 0
 save clk kick sdo sdo_valid done comp xdut.n2p xdut.n2n
 tran 20n {STOP:g} 0 20n
 wrdata tran_{{label}}.txt v(clk) v(kick) v(sdo) v(sdo_valid) v(done) v(comp) v(xdut.n2p)-v(xdut.n2n)

@@ -218,10 +218,14 @@ them.
      - moderate
      - The doubling comes from the extraction, and stands as a 'tool:' row in
        the open items. The cell bench also simulates the extracted cell with
-       those devices' junction terms set to their drawn values. Shorter,
-       lighter source nets, W=4 L=8 tails and a W=40 L=2 input pair give the
-       cell a lag for the capacitors to cancel, and the capacitors were sized
-       on the true figure (transconductor notes, Excess phase).
+       those devices' junction terms set to their drawn values. W=4 L=8
+       tails and a W=40 L=2 input pair, whose Cgs gives a lag, leave the
+       uncompensated cell lagging (0.33 to 1.32 mrad), and the capacitors
+       (W=2 L=3) were sized on the true figure, which is 0.22 mrad at
+       typical and smaller than the uncompensated figure at every corner
+       (cell bench on the drawn cell, ``signoff run
+       signoff/transconductor.toml``, 21:19 UTC). The source nets still
+       carry about 19 fF each to vss.
      - The cell bench on the drawn cell at every corner prints the excess
        phase as extracted, with the drawn junctions, and without the
        capacitors, and ``make compensation`` compares the whole filter with

@@ -1,6 +1,6 @@
 # jullowpass datasheet
 
-jullowpass is a third-order elliptic gm-C lowpass for SKY130. It is placed ahead of a 1 MS/s SAR ADC as its anti-aliasing filter, with a 100 kHz passband edge, 0.5 dB of passband ripple and a transmission zero just above 300 kHz. It draws under 80 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C. A 4-bit trim moves the edge by about 4.7% a step, and a production test mode turns the first resonator into an oscillator whose frequency a small controller counts, so a tester can read the edge and set the trim without an analog measurement.
+jullowpass is a third-order elliptic gm-C lowpass for SKY130. It is placed ahead of a 1 MS/s SAR ADC as its anti-aliasing filter, with a 100 kHz passband edge, 0.5 dB of passband ripple and a transmission zero just above 300 kHz. It draws under 80 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C. A 4-bit trim moves the edge by about 5% a step, and a production test mode turns the first resonator into an oscillator whose frequency a small controller counts, so a tester can read the edge and set the trim without an analog measurement.
 
 The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The controller (test_controller) is SystemVerilog.
 
@@ -69,7 +69,7 @@ The corners used for every result are typical (tt, 1.8 V, 27 C), slow_cold (ss w
 
 ## Trim
 
-At typical the edge runs from 165 kHz at code 0 to 73.6 kHz at code 15, and code 8 gives 99.5 kHz (trim bench at typical, 27 C and 1.8 V, in the run named under the plots below). The step near the middle is about 4.7%, and it grows toward code 0. The code is chosen at 27 C and 1.8 V and then held, and the edge then moves by up to about 6% over the supply and temperature range (row edge_held in the results table).
+At typical the edge runs from 170.7 kHz at code 0 to 73.1 kHz at code 15, and code 8 gives 100.0 kHz (trim bench at typical, 27 C and 1.8 V, `signoff sim signoff/jullowpass.toml trim --corner typical --samples 0`, 2026-12-22 22:47 UTC). The step near the middle is about 5.1%, and it grows toward code 0 (7.2% below code 4 at slow_cold). The code is chosen at 27 C and 1.8 V and then held. The edge then falls by 5.4 to 6.1% from 0 to 70 C and rises by 0.4 to 0.9% from 1.62 to 1.98 V (trim bench at the three corners, same runs). A part that the nearest code leaves half a step from 100 kHz stays within 7.6% of 100 kHz over the whole range at the worst corner (row edge_held_residual), which leaves room for the ring-frequency trim's own error of about 1%. The causes of the drift are given in the transconductor notes, section Edge over supply and temperature.
 
 ## Production test and trim
 
@@ -160,7 +160,7 @@ Every row was met at every crossing. The stretch goal hd3_stretch (-50 dBc) is m
 
 ### Mismatch
 
-Besides the mismatch rows of the results table, these runs used `signoff sim` with the kit's mismatch models and the fixed seeds 1 to 8, on the schematic of every cell (the transconductor too). The comparator figure is from its own bench with seeds 1 to 16.
+Besides the mismatch rows of the results table, these runs used `signoff sim` with the kit's mismatch models and the fixed seeds 1 to 8, on the schematic of every cell (the transconductor too). They were made on the earlier cells (a W=20 L=1 pair at 3 uA a side, W=4 L=4 tails, nine vbn branches) and were not rerun for the present ones. For the present cells only the mismatch rows of the results table (ripple_mismatch and cm_error_mismatch, 8 samples) were run. The comparator figure is from its own bench with seeds 1 to 16.
 
 | Figure (bench) | Corner | Samples | Result |
 |---|---|---|---|

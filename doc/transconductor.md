@@ -60,6 +60,25 @@ The headroom case puts the input common mode 50 mV low with a 0.1 V trough on on
 
 Note that the P unit margin depends on vbc, which the bench makes from its own diode (pfet W=1 L=8 at 0.75 uA, about Vdsat + 150 mV).
 
+## Edge over supply and temperature
+
+The trim code is chosen at 27 C and 1.8 V and then held, so whatever moves Gm over the supply and temperature range moves the edge. Gm = 1/(R (1 + gmb/gm) + 2/gm), and the three terms that move it are these:
+
+- The resistor's own coefficient. The kit gives res_high_po's body +0.514e-3/K, and the body is about 88% of a unit, so R rises about 1.9% from 27 to 70 C. R carries about 85% of 1/Gm, which lowers Gm by about 1.6%.
+- The 2/gm term. The pair is in weak inversion at a fixed current, so gm = I/(n Vt) falls as the absolute temperature rises, by about 14% from 27 to 70 C. With this term about 15% of 1/Gm at 3.75 uA, Gm falls by about another 2%.
+- The supply, through the trim switches. A switch sized at a tenth of its segment has an Ron that follows its gate drive (vdd less the source voltage) and the mobility, so the first cell lost 1.9% of Gm between 1.8 and 1.62 V and a further 1% of drift over temperature. The switches are now three times wider at L=0.15, about a fortieth of their segment.
+
+The trim bench prints the held edge at the crossings and at the middle of each side of the range, which splits the drift into its two parts. The figures below are from `signoff sim signoff/jullowpass.toml trim --samples 0` at each corner (drawn cell, 2026-12-22 22:46 to 22:47 UTC). The first cell's row is from the same bench at slow_cold before the change (19:12 UTC), which had no side points, so its two parts are read at 1.62 V and at 0 C.
+
+| Corner, code | Edge at 27 C, 1.8 V | 0 to 70 C at 1.8 V | 1.62 to 1.98 V at 27 C | Worst held, part half a step off |
+|---|---|---|---|---|
+| first cell, slow_cold, code 4 | 101.32 kHz | -8.2% (1.62 V) | +3.1% (0 C) | 10.1% |
+| typical, code 8 | 100.04 kHz | -5.5% | +0.7% | 6.5% |
+| slow_cold, code 4 | 102.38 kHz | -6.1% | +0.9% | 7.6% |
+| fast_hot, code 13 | 100.91 kHz | -5.4% | +0.4% | 5.8% |
+
+What is left is almost all temperature, from the resistor and the Vt term. A bias current that tracks absolute temperature would cancel the Vt term, and a development run of the cell alone at the ss process with an ideal reference proportional to absolute temperature brought the cell's drift from 0 to 70 C to 2.1%. That needs a reference that the chip does not provide today, so the present cell stays on the 1 uA reference. The larger trim steps at low codes (7.2% below code 4 at slow_cold) set most of the residual at slow_cold.
+
 ## Layout
 
 The cell is drawn by a Magic Tcl script from the kit's device generators, and `make layout` writes it to build/layout/transconductor.gds. It measures 67.4 by 133.0 um (8964 um2). The picture below is made by `make layout-picture`.
