@@ -493,6 +493,49 @@ mode and 80.4 deg in test mode (55 deg is the limit). A 0.2 uA common-mode
 step moved a node by 13.8 to 22.9 mV with at most 11.7% overshoot, and
 the common-mode error with a 400 mVpp 90 kHz input was at most 14.9 mV.
 
+Present cells, fourth run
+-------------------------
+
+After the transconductor moved to 3.75 uA a side with W=4 L=8 tails, a W=40
+L=2 pair and wide trim switches, the count bench and then the trim,
+linearity, noise, ac and idle benches were started at the four crossings
+(``make crossings`` with CROSSINGS_BENCHES set to those benches, from 22:23
+and 22:50 UTC on 2026-12-22, drawn cell extracted in all seven places). Only
+part of it finished:
+
+- The count runs at slow_hot_low, slow_passives_low and fast_passives_high
+  finished their corner's transient and AC, and their typical reference's
+  transient, but the reference's AC lost its operating point, before the
+  comparator and kick source held their off-state nodes. The run at
+  fast_hot_low stopped on a time reversal in the co-simulation, before the
+  count bench retried at a smaller step.
+- The second part was stopped to leave the machine to the clean-clone CI
+  run, after only the trim run at slow_hot_low had finished.
+
+The figures that these runs gave are below. count_ratio is not the bench's
+own figure here: it was computed from each crossing's count and edge against
+the typical reference's count (79) and the typical edge at code 8 from the
+trim bench (100.04 kHz, ``signoff sim signoff/jullowpass.toml trim --corner
+typical --samples 0``, 22:47 UTC), which simulates the same netlist at 27 C
+and 1.8 V.
+
+======================================= ================= ============ ============ ================= ==================
+Figure (bench)                          Limit             slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+======================================= ================= ============ ============ ================= ==================
+Count, code 8 (count)                                     62           not run      104               61
+Edge, code 8, kHz (count)                                 77.87        not run      132.18            76.44
+count_ratio, computed, %                at most 3         0.83         not run      0.37              1.05
+ring_at_window_end (count), mV          at least 60       153.7        not run      142.1             143.0
+Trim code (trim)                                          4            not run      not run           not run
+edge_held_residual (trim), %            at most 10        7.64         not run      not run           not run
+======================================= ================= ============ ============ ================= ==================
+
+The noise, linearity, ac and idle benches, the trim bench at three of the
+crossings and the count bench at fast_hot_low were not run with the present
+cells. The rows that they judge (noise_stretch_held, hd3_stretch_held and
+edge_held_residual among them) are therefore shown at the crossings only for
+the runs in the table above.
+
 Not run
 -------
 

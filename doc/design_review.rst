@@ -208,7 +208,9 @@ them.
      - Row ``edge_held_residual`` (trim bench, every corner, 10%), which
        takes a part half the larger neighbouring step off 100 kHz and holds
        it at the corner's point, the four crossings and the middle of each
-       side of the range. The crossings record runs it at the four crossings.
+       side of the range. The clean-clone CI run of c9adcf6 gave 6.5%, 7.6%
+       and 5.8% at typical, slow_cold and fast_hot, and the crossings record
+       7.6% at slow_hot_low (the other crossings were not run).
    * - D2
      - In the extracted cell each compensation nfet (drain and source on one
        net) carried the whole source net's diffusion, about twice the net's
