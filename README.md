@@ -171,6 +171,7 @@ run and the model records. `bash flow/run.sh` runs the controller's flow alone (
 CI runs `.ci/run`, which calls `make test`. On a fresh clone of c9adcf6 with an empty HOME, the drawn cell's
 configuration ended in SIGNOFF PASS, and the jullowpass configuration's spec check took 40 minutes on 8 cores, 30 of
 them one mismatch sample of the common_mode bench whose operating point ground on until its time limit. That sample
-now stops within seconds on ngspice's 200 us transient operating point, and the two mismatch rows it and one trim
-sample leave unmeasured are open in signoff/pending, so the whole run should end in SIGNOFF OPEN. This was not run
-again on a clean clone.
+now stops within seconds on ngspice's 200 us transient operating point. The whole run took 51 minutes and ended in
+SIGNOFF FAIL on those two rows and on the bridge fault, whose faulted filter lost its operating point at fast_hot.
+All three are open in signoff/pending with their figures, so the run should now end in SIGNOFF OPEN. This was not
+run again on a clean clone.
