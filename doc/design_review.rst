@@ -183,10 +183,10 @@ them.
    * - C5
      - The excess-phase capacitors overshot at slow_cold on the schematic,
        and on the drawn cell the source wiring added about 15 fF per side of
-       lead, so the cell led by up to 1.95 mrad.
+       phase advance, so the cell advanced the phase by up to 1.95 mrad.
      - minor
      - The capacitors were cut from W=4 to W=1 against the extracted cell,
-       which leads by 0.58 to 1.52 mrad. No capacitor size reaches zero on
+       which advances the phase by 0.58 to 1.52 mrad. No capacitor size reaches zero on
        this layout, and less source wiring is left to the layout of the
        whole ladder.
      - The cell bench on the drawn cell at every corner prints the excess
@@ -216,7 +216,7 @@ them.
        net) carried the whole source net's diffusion, about twice the net's
        junction. With the drawn values put back the cell led by 0.68 mrad at
        typical with the capacitors and 0.57 mrad without, so the capacitors
-       added lead instead of cancelling a lag.
+       added phase advance instead of cancelling a lag.
      - moderate
      - The doubling comes from the extraction, and stands as a 'tool:' row in
        the open items. The cell bench also simulates the extracted cell with
@@ -253,8 +253,9 @@ them.
        frames.
    * - D5
      - Figures without their run, a stale device comment, two documents that
-       disagreed with the netlist and the README, this table saying cases
-       were worked by hand, and the start-up check tied to a typed idle
+       disagreed with the netlist and the README, an opening to this table
+       that credited the cases to people instead of saying what was done,
+       and the start-up check tied to a typed idle
        current.
      - minor
      - Each was repaired. Every figure table in the crossings record and the

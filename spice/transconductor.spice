@@ -118,9 +118,9 @@ Xshort1_n bit1_n t1_n bit0_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=
 Xshort0_n bit0_n t0_n middle vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * excess-phase compensation
-* Two anti-parallel nfet capacitors across R, at 0 V and so in depletion. Their lead cancels the lag
+* Two anti-parallel nfet capacitors across R, at 0 V and so in depletion. Their phase advance cancels the lag
 * of the input pair's Cgs and the input cascode sources. W=2 L=3 is set on the drawn cell's excess
-* phase with the drawn junctions, and the long channel keeps the lead nearly even over the corners.
+* phase with the drawn junctions, and the long channel keeps the advance nearly even over the corners.
 Xcompensation_p source_n source_p source_n vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcompensation_n source_p source_n source_p vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

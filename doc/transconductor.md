@@ -135,7 +135,7 @@ Without its capacitors the drawn cell lags by 0.74, 0.33 and 1.32 mrad (typical,
 | W=2 L=2 | 0.37 | -0.07 | 0.97 |
 | W=2 L=3 (chosen) | 0.22 | -0.23 | 0.81 |
 
-The W=4 L=1, W=2 L=2 and W=2 L=3 runs had an empty track on either side of the source runs in the tail and input channels. That moved the uncompensated figure by less than 0.03 mrad, so the tracks were taken out again, and the last row is the signed-off run. The lead of a long capacitor varies less over the corners. At W=2 L=3, slow_cold gets 1.08 times the typical lead and fast_hot 0.98 times, against 1.13 and 0.88 times at W=4 L=1, so W=2 L=3 leaves more margin at both ends. With it the true excess phase is 0.22 mrad at typical, and smaller in magnitude than without the capacitors at every corner. The uncompensated cell's spread over the corners (1 mrad) is larger than any fixed capacitor can follow, and fast_hot keeps a lag of 0.81 mrad.
+The W=4 L=1, W=2 L=2 and W=2 L=3 runs had an empty track on either side of the source runs in the tail and input channels. That moved the uncompensated figure by less than 0.03 mrad, so the tracks were taken out again, and the last row is the signed-off run. The phase advance of a long capacitor varies less over the corners. At W=2 L=3, slow_cold gets 1.08 times the typical advance and fast_hot 0.98 times, against 1.13 and 0.88 times at W=4 L=1, so W=2 L=3 leaves more margin at both ends. With it the true excess phase is 0.22 mrad at typical, and smaller in magnitude than without the capacitors at every corner. The uncompensated cell's spread over the corners (1 mrad) is larger than any fixed capacitor can follow, and fast_hot keeps a lag of 0.81 mrad.
 
 `make compensation` runs the whole filter with the drawn cell in all seven places three times in one deck, at the trimmed code (code 4) at slow_cold: with the capacitors as extracted, with them at their drawn junctions, and without them. The three edges are 104.63, 104.77 and 104.92 kHz, and the ripple is 0.491, 0.490 and 0.488 dB. The largest gain from 50 to 110 kHz is 0.003 dB below DC as extracted, and 0.005 dB and 0.014 dB above it with the drawn junctions and without the capacitors, so none of the responses peaks near the edge. The run finished at 2026-12-22 21:15 UTC, with every other cell as its schematic. doc/compensation.png shows the three responses and their differences from the one without the capacitors.
 
