@@ -214,7 +214,7 @@ them.
    * - D2
      - In the extracted cell each compensation nfet (drain and source on one
        net) carried the whole source net's diffusion, about twice the net's
-       junction. With the drawn values put back the cell led by 0.68 mrad at
+       junction. With the drawn values put back the cell advanced the phase by 0.68 mrad at
        typical with the capacitors and 0.57 mrad without, so the capacitors
        added phase advance instead of cancelling a lag.
      - moderate
