@@ -22,6 +22,12 @@ CODES = range(16)
 CROSSINGS = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
 SIDES = [(1.8, 0.0), (1.8, 70.0), (1.62, 27.0), (1.98, 27.0)]
 
+# When Newton, gmin and source stepping all fail, ngspice finds the operating point by a
+# transient. Its default 10 us did not settle the off kick source and comparator at some
+# trim codes, and a search then lost every later code, so it runs for 200 us. Decks that
+# signoff runs get the same line from the configuration's spice init.
+OPERATING_POINT = "optran 1 1 1 1u 200u 0"
+
 FILTER = "xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp jullowpass"
 
 
@@ -63,11 +69,7 @@ def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
     ]
     simulator = Ngspice(lines)
     simulator.command("set num_threads=1")
-
-    # When Newton, gmin and source stepping all fail, ngspice finds the operating point by a
-    # transient. Its default 10 us did not settle the off kick source and comparator at some
-    # trim codes, and the search then lost every later code, so it runs for 200 us.
-    simulator.command("optran 1 1 1 1u 200u 0")
+    simulator.command(OPERATING_POINT)
     return simulator
 
 

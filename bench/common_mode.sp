@@ -9,7 +9,6 @@ vsig sig 0 0
 
 .control
 set num_threads=1
-optran 1 1 1 1u 200u 0
 op
 let node1_mv = 1000*((v(xdut.n1p)+v(xdut.n1n))/2 - v(vcm))
 let node2_mv = 1000*((v(xdut.n2p)+v(xdut.n2n))/2 - v(vcm))

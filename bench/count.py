@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import ROOT, emit, filter_deck, percent
+from common import OPERATING_POINT, ROOT, emit, filter_deck, percent
 from measure.corners import typical_header
 from measure.count import frames_seen, ring_frequency
 from measure.response import MeasurementError, passband_edge
@@ -25,16 +25,16 @@ def deck(label, header, body, held_input=0.0):
                      + [f"vsig sig 0 dc {held_input:g} ac 1", body, ".end"])
 
 
-AC = """
+AC = f"""
 vtm tm_src 0 0
 vkick kick_src 0 0
 .control
 set num_threads=1
-optran 1 1 1 1u 200u 0
+{OPERATING_POINT}
 save outp outn
 ac dec 50 10 1meg
 let gain = db(v(outp)-v(outn))
-wrdata ac_{label}.txt gain
+wrdata ac_{{label}}.txt gain
 .endc
 """
 
@@ -60,9 +60,9 @@ cvalid sdo_valid 0 5f
 cdone done 0 5f
 .control
 set num_threads=1
-optran 1 1 1 1u 200u 0
+{OPERATING_POINT}
 save clk kick sdo sdo_valid done comp xdut.n2p xdut.n2n
-tran 20n {STOP:g} 0 20n
+tran 20n {STOP:g} 0 {{max_step}}
 wrdata tran_{{label}}.txt v(clk) v(kick) v(sdo) v(sdo_valid) v(done) v(comp) v(xdut.n2p)-v(xdut.n2n)
 .endc
 """
@@ -91,7 +91,7 @@ def transient(label, header, held_input):
     body = TRAN.replace("{label}", label)
     for step in MAX_STEPS:
         try:
-            return run_deck(f"tran_{label}", deck(label, header, body.replace(" 0 20n\n", f" 0 {step}\n"), held_input))
+            return run_deck(f"tran_{label}", deck(label, header, body.replace("{max_step}", step), held_input))
         except MeasurementError as error:
             if "time reversal" not in str(error) or step == MAX_STEPS[-1]:
                 raise
