@@ -22,12 +22,6 @@ CODES = range(16)
 CROSSINGS = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
 SIDES = [(1.8, 0.0), (1.8, 70.0), (1.62, 27.0), (1.98, 27.0)]
 
-# When Newton, gmin and source stepping all fail, ngspice finds the operating point by a
-# transient. Its default 10 us did not settle the off kick source and comparator at some
-# trim codes, and a search then lost every later code, so it runs for 200 us. Decks that
-# signoff runs get the same line from the configuration's spice init.
-OPERATING_POINT = "optran 1 1 1 1u 200u 0"
-
 FILTER = "xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp jullowpass"
 
 
@@ -57,6 +51,103 @@ def filter_deck(title, header=None, code=8, cm_offset=0.0, dut=FILTER):
     ]
 
 
+class Filter:
+    """The filter loaded in ngspice, with every operating point checked to be a DC solution.
+
+    Newton, gmin stepping and source stepping can all miss the whole filter's operating point
+    from a cold start, and ngspice then takes the end of a short transient instead, which is
+    not a DC solution. When that happens we ramp the supply up in a transient of our own, load
+    the circuit again with the end state as a nodeset, and let Newton converge from there. A
+    point that neither finds fails the bench.
+    """
+
+    def __init__(self, lines):
+        self.lines = lines
+        self.params = {}
+        self.temp = None
+        self.simulator = Ngspice(lines)
+        self.simulator.command("set num_threads=1")
+
+    def __getattr__(self, name):
+        return getattr(self.simulator, name)
+
+    def set_conditions(self, vdd, temp, **params):
+        self.params.update(params, vdd=vdd)
+        self.temp = temp
+        self._apply()
+
+    def _apply(self):
+        for name, value in self.params.items():
+            self.simulator.command(f"alterparam {name}={value}")
+        self.simulator.command("reset")
+        if self.temp is not None:
+            self.simulator.command(f"option temp={self.temp}")
+
+    def context(self):
+        words = [f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"]
+        if os.environ.get("SIGNOFF_SEED", "0") not in ("", "0"):
+            words.append(f"sample {os.environ['SIGNOFF_SEED']}")
+        words += [f"{name} {value}" for name, value in self.params.items()]
+        if self.temp is not None:
+            words.append(f"{self.temp} C")
+        return ", ".join(words)
+
+    def command(self, text):
+        if text.split()[0].lower() not in ANALYSES:
+            return self.simulator.command(text)
+        method = operating_point_method(self._attempt(text))
+        if method is None:
+            self._restart()
+            method = operating_point_method(self._attempt(text))
+            if method is None:
+                raise MeasurementError(f"no DC operating point at {self.context()}")
+            method += " from the end of a supply ramp"
+        print(f"operating point by {method} ({self.context()})")
+
+    def _attempt(self, text):
+        try:
+            return self.simulator.command(text)
+        except MeasurementError as error:
+            return [str(error)]
+
+    def _restart(self):
+        """Load the circuit again with the end of a supply ramp as its nodeset."""
+        ramp = dict(self.params, supply_start=0, supply_ramp=RAMP_S)
+        for name, value in ramp.items():
+            self.simulator.command(f"alterparam {name}={value}")
+        self.simulator.command("reset")
+        if self.temp is not None:
+            self.simulator.command(f"option temp={self.temp}")
+        self.simulator.command(f"tran {RAMP_STEP_S:g} {RAMP_STOP_S:g}")
+        nodes = self.simulator.node_voltages(self.simulator.current_plot())
+        if not nodes:
+            raise MeasurementError(f"the supply ramp left no node voltages at {self.context()}")
+        self.simulator.load(self.lines + [f".nodeset v({name})={value:.9g}" for name, value in nodes.items()])
+        self.simulator.command("set num_threads=1")
+        self._apply()
+
+
+# analyses that start from an operating point
+ANALYSES = ("op", "ac", "dc", "tran", "noise")
+
+# the supply ramp that gives the nodeset when ngspice's own methods fail
+RAMP_S = 10e-6
+RAMP_STEP_S = 0.5e-6
+RAMP_STOP_S = 200e-6
+
+
+def operating_point_method(lines):
+    """How ngspice found an analysis's operating point, from what it printed; None for no DC solution."""
+    text = "\n".join(lines).lower()
+    if "transient op" in text or "operating point could not" in text or "ngspice failed" in text:
+        return None
+    if "gmin stepping completed" in text:
+        return "gmin stepping"
+    if "source stepping completed" in text:
+        return "source stepping"
+    return "Newton"
+
+
 def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
     """The filter in its fixture, driven by `signal` (a source line for node sig)."""
     lines = filter_deck("jullowpass command bench", code=code, cm_offset=cm_offset, dut=dut)
@@ -67,17 +158,11 @@ def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
         "vkick kick_src 0 0",
         *signal.splitlines(),
     ]
-    simulator = Ngspice(lines)
-    simulator.command("set num_threads=1")
-    simulator.command(OPERATING_POINT)
-    return simulator
+    return Filter(lines)
 
 
 def set_conditions(simulator, vdd, temp, **params):
-    for name, value in dict(params, vdd=vdd).items():
-        simulator.command(f"alterparam {name}={value}")
-    simulator.command("reset")
-    simulator.command(f"option temp={temp}")
+    simulator.set_conditions(vdd, temp, **params)
 
 
 def response(simulator, start=1.0, stop=20e6, per_decade=50):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import OPERATING_POINT, ROOT, emit, filter_deck, percent
+from common import Filter, ROOT, emit, filter_deck, percent
 from measure.corners import typical_header
 from measure.count import frames_seen, ring_frequency
 from measure.response import MeasurementError, passband_edge
@@ -24,19 +24,6 @@ def deck(label, header, body, held_input=0.0):
     return "\n".join(filter_deck(f"jullowpass count bench, {label}", header)
                      + [f"vsig sig 0 dc {held_input:g} ac 1", body, ".end"])
 
-
-AC = f"""
-vtm tm_src 0 0
-vkick kick_src 0 0
-.control
-set num_threads=1
-{OPERATING_POINT}
-save outp outn
-ac dec 50 10 1meg
-let gain = db(v(outp)-v(outn))
-wrdata ac_{{label}}.txt gain
-.endc
-"""
 
 # The clock and test_mode have 10 ns edges. Every bridge into the RTL has
 # in_low equal to in_high, because an X between them is a second posedge.
@@ -60,7 +47,6 @@ cvalid sdo_valid 0 5f
 cdone done 0 5f
 .control
 set num_threads=1
-{OPERATING_POINT}
 save clk kick sdo sdo_valid done comp xdut.n2p xdut.n2n
 tran 20n {STOP:g} 0 {{max_step}}
 wrdata tran_{{label}}.txt v(clk) v(kick) v(sdo) v(sdo_valid) v(done) v(comp) v(xdut.n2p)-v(xdut.n2n)
@@ -80,26 +66,43 @@ def changes(time, trace, level):
     return np.sort(np.concatenate([crossings(time, trace, level, True), crossings(time, trace, level, False)]))
 
 
-def passband(label, header):
-    run_deck(f"ac_{label}", deck(label, header, AC.replace("{label}", label)))
-    freq, (gain,) = read_wrdata(f"ac_{label}.txt", 1)
-    return passband_edge(freq, gain)
+def operating_point(label, header, held_input):
+    """The passband edge and the tm-low operating point as a nodeset, both on a checked DC solution.
+
+    The co-simulated transient starts from this nodeset, so its own operating point is found
+    by Newton. Its log is checked for ngspice's transient fallback all the same.
+    """
+    lines = filter_deck(f"jullowpass count bench, {label}", header) + [
+        f"vsig sig 0 dc {held_input:g} ac 1", "vtm tm_src 0 0", "vkick kick_src 0 0"]
+    simulator = Filter(lines)
+    simulator.command("op")
+    nodes = simulator.node_voltages(simulator.current_plot())
+    simulator.command("ac dec 50 10 1meg")
+    freq = simulator.vector("frequency").real
+    gain = 20 * np.log10(np.abs(simulator.vector("v(outp)") - simulator.vector("v(outn)")))
+    nodeset = [f".nodeset v({name})={value:.9g}" for name, value in nodes.items()]
+    return passband_edge(freq, gain), nodeset
 
 
-def transient(label, header, held_input):
+def transient(label, header, held_input, nodeset):
     """The test-mode transient, once more at a smaller step if the co-simulation reverses time."""
-    body = TRAN.replace("{label}", label)
+    body = "\n".join(nodeset + [TRAN.replace("{label}", label)])
     for step in MAX_STEPS:
         try:
-            return run_deck(f"tran_{label}", deck(label, header, body.replace("{max_step}", step), held_input))
+            log = run_deck(f"tran_{label}", deck(label, header, body.replace("{max_step}", step), held_input))
         except MeasurementError as error:
             if "time reversal" not in str(error) or step == MAX_STEPS[-1]:
                 raise
             print(f"{label}: time reversal in the co-simulation at a {step} step, run again")
+            continue
+        if "transient op" in log.lower():
+            raise MeasurementError(f"{label}: the transient's operating point is not a DC solution")
+        return log
 
 
 def measure(label, header, held_input=0.0):
-    transient(label, header, held_input)
+    edge, nodeset = operating_point(label, header, held_input)
+    transient(label, header, held_input, nodeset)
     time, (clock, kick, sdo, valid, done, comp, node2) = read_wrdata(f"tran_{label}.txt", 7)
     vdd = clock.max()
     half = vdd / 2
@@ -108,7 +111,7 @@ def measure(label, header, held_input=0.0):
     frames = frames_seen(time, valid, half)
     if held_input and frames != 1:
         print(f"{label}: {frames} frames with the input held")
-        return dict(frames=frames)
+        return dict(frames=frames, edge=edge)
 
     # kick length and frame length count RTL clock edges, so a doubled clock shows here
     kick_rise, kick_fall = crossings(time, kick, half, True), crossings(time, kick, half, False)
@@ -130,7 +133,7 @@ def measure(label, header, held_input=0.0):
     if count < 2 or span == 0:
         print(f"{label}: the ring gave count {count} and span {span}, kick {kick_us:.3f} us, frame {frame_us:.3f} us")
         return dict(frames=frames, count=count, span=span, oscillation=0.0, kick=kick_us, frame=frame_us,
-                    ring_start=0.0, ring_end=0.0)
+                    ring_start=0.0, ring_end=0.0, edge=edge)
 
     # ring amplitude where the window opens and closes
     comp_changes = changes(time, comp, half)
@@ -147,7 +150,7 @@ def measure(label, header, held_input=0.0):
           f"node 2 {amplitude['start']:.1f} mV at window start and {amplitude['end']:.1f} mV at its end, "
           f"kick {kick_us:.3f} us, frame {frame_us:.3f} us")
     return dict(frames=frames, count=count, span=span, oscillation=oscillation, kick=kick_us, frame=frame_us,
-                ring_start=amplitude["start"], ring_end=amplitude["end"])
+                ring_start=amplitude["start"], ring_end=amplitude["end"], edge=edge)
 
 
 def main():
@@ -172,7 +175,6 @@ def main():
         return
     if here["count"] < 2:
         raise MeasurementError(f"the ring gave count {here['count']}")
-    here["edge"] = passband(label, header)
     print(f"{label}: edge {here['edge'] / 1e3:.3f} kHz")
 
     if label == "typical":
@@ -183,7 +185,6 @@ def main():
         reference = measure("reference_typical", typical_path)
         if reference["count"] < 2:
             raise MeasurementError(f"the typical reference gave count {reference['count']}")
-        reference["edge"] = passband("reference_typical", typical_path)
         print(f"reference_typical: edge {reference['edge'] / 1e3:.3f} kHz")
 
     ratio = here["count"] / here["edge"]

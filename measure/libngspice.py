@@ -36,53 +36,81 @@ class VectorInfo(ctypes.Structure):
 
 
 class Ngspice:
-    """A loaded circuit; every command's output is kept in self.log."""
+    """A loaded circuit; every command's output is kept in self.log.
+
+    The library is started once in a process. A later instance loads its circuit into the same
+    library and takes over its output.
+    """
+
+    _library = None
+    _active = None
 
     def __init__(self, deck_lines):
+        self.log = []
+        self.exited = False
+        if Ngspice._library is None:
+            Ngspice._library = self._start()
+        self.lib = Ngspice._library
+        self.load(deck_lines)
+
+    @classmethod
+    def _start(cls):
         path = ctypes.util.find_library("ngspice") or "libngspice.so"
         try:
-            self.lib = ctypes.CDLL(path)
+            lib = ctypes.CDLL(path)
         except OSError as error:
             raise MeasurementError(f"libngspice not found: {error}") from None
-        self.log = []
-        self.errors = []
-        self.exited = False
 
         # keep the callbacks referenced for the library's lifetime
-        self._callbacks = (
-            SEND_CHAR(self._on_text), SEND_STAT(lambda *args: 0), EXIT(self._on_exit),
+        cls._callbacks = (
+            SEND_CHAR(cls._on_text), SEND_STAT(lambda *args: 0), EXIT(cls._on_exit),
             SEND_DATA(lambda *args: 0), SEND_INIT(lambda *args: 0), BG_RUNNING(lambda *args: 0),
         )
-        self.lib.ngSpice_Init(*self._callbacks, None)
-        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        lib.ngSpice_Init(*cls._callbacks, None)
+        lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        return lib
 
+    def load(self, deck_lines):
+        """Load a circuit, which then takes the place of the one before it."""
+        Ngspice._active = self
+        start = len(self.log)
         lines = [line.encode() for line in deck_lines] + [b".end"]
         array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
         self.lib.ngSpice_Circ(array)
-        self.check("loading the circuit")
+        self.check("loading the circuit", start)
 
-    def _on_text(self, text, ident, user):
+    @staticmethod
+    def _on_text(text, ident, user):
         line = text.decode(errors="replace")
         for prefix in ("stdout ", "stderr "):
             if line.startswith(prefix):
                 line = line[len(prefix):]
-        self.log.append(line)
-        if line.lstrip().lower().startswith("error"):
-            self.errors.append(line)
+        if Ngspice._active is not None:
+            Ngspice._active.log.append(line)
         return 0
 
-    def _on_exit(self, status, unload, quit_request, ident, user):
-        self.exited = True
+    @staticmethod
+    def _on_exit(status, unload, quit_request, ident, user):
+        if Ngspice._active is not None:
+            Ngspice._active.exited = True
         return 0
 
-    def check(self, what):
-        if self.errors or self.exited:
-            found = " | ".join(self.errors[:3]) or "ngspice exited"
+    def check(self, what, start=0):
+        errors = [line for line in self.log[start:] if line.lstrip().lower().startswith("error")]
+        if errors or self.exited:
+            found = " | ".join(errors[:3]) or "ngspice exited"
             raise MeasurementError(f"ngspice failed while {what}: {found}")
 
     def command(self, text):
+        """Run one command; return the lines that it printed.
+
+        Only this command's own errors fail it, so a failed analysis leaves the next one free to run.
+        """
+        Ngspice._active = self
+        start = len(self.log)
         self.lib.ngSpice_Command(text.encode())
-        self.check(text)
+        self.check(text, start)
+        return self.log[start:]
 
     @staticmethod
     def _strings(array):
@@ -97,6 +125,21 @@ class Ngspice:
         """Every plot, newest first."""
         self.lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
         return self._strings(self.lib.ngSpice_AllPlots())
+
+    def current_plot(self):
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        return self.lib.ngSpice_CurPlot().decode()
+
+    def node_voltages(self, plot):
+        """The last value of every node voltage in a plot, by node name."""
+        found = {}
+        for name in self.vector_names(plot):
+            info = self.lib.ngGet_Vec_Info(f"{plot}.{name}".encode())
+            # node voltages only: no branch currents, device-internal nodes or the scale
+            if not info or "#" in name or name in ("time", "frequency") or info.contents.type != 3:
+                continue
+            found[name] = self.vector(f"{plot}.{name}")[-1].real
+        return found
 
     def vector_names(self, plot):
         self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
