@@ -72,9 +72,15 @@ class Filter:
         return getattr(self.simulator, name)
 
     def set_conditions(self, vdd, temp, **params):
-        self.params.update(params, vdd=vdd)
+        wanted = dict(self.params, **params, vdd=vdd)
+        changed = {name for name, value in wanted.items() if self.params.get(name) != value}
+        quick = self.temp is not None and changed <= {"code", "vdd"}
+        self.params = wanted
         self.temp = temp
-        self._apply()
+        if quick:
+            self._alter()
+        else:
+            self._apply()
 
     def _apply(self):
         for name, value in self.params.items():
@@ -82,6 +88,20 @@ class Filter:
         self.simulator.command("reset")
         if self.temp is not None:
             self.simulator.command(f"option temp={self.temp}")
+
+    def _alter(self):
+        """Code, supply and temperature set on the sources themselves.
+
+        A reset parses the kit's models again, about 7 s each time, which was most of a trim
+        search. The fixture's sources are all that these parameters reach.
+        """
+        vdd = self.params["vdd"]
+        code = int(self.params.get("code", 8))
+        for bit in range(4):
+            self.simulator.command(f"alter vbit{bit} dc={vdd * (code >> bit & 1):g}")
+        self.simulator.command(f"alter vtm dc={vdd * self.params.get('tm_high', 0):g}")
+        self.simulator.command(f"alter vsupply pwl = [ 0 {vdd:g} {self.params.get('supply_ramp', 1e-6):g} {vdd:g} ]")
+        self.simulator.command(f"option temp={self.temp}")
 
     def context(self):
         words = [f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"]
