@@ -1,9 +1,14 @@
 """Trim search at 27 C and 1.8 V, then the held code over supply and temperature."""
 
+import numpy as np
+
 from common import (
     CROSSINGS, SIDES, TARGET_HZ, corner, emit, load_filter, percent, response, save_curve, set_conditions, trim_search,
 )
-from measure.response import attenuation_db, passband_edge, residual_drift_pct, ripple_db, worst
+from measure.response import attenuation_db, passband_edge, phase_and_delay, residual_drift_pct, ripple_db, worst
+
+# carrier frequencies of the bioimpedance channel, for phase and group delay
+CARRIERS_HZ = (1e3, 10e3, 20e3, 50e3)
 
 simulator = load_filter("vsig sig 0 dc 0 ac 1")
 code, edges = trim_search(simulator)
@@ -22,10 +27,12 @@ for name, (supply, heat) in points.items():
     freq, gain = response(simulator)
     edge = passband_edge(freq, gain)
 
-    # the corner's own point, kept for the datasheet's plot
+    # the corner's own point, kept for the datasheet's plot and the phase at the carriers
     if (supply, heat) == (vdd, temp):
-        save_curve("trim_response.csv", ["frequency_hz", "gain_db", "code"],
-                   ([f"{f:.6g}", f"{g:.6g}", code] for f, g in zip(freq, gain)))
+        phase = np.degrees(np.unwrap(np.angle(simulator.vector("v(outp)") - simulator.vector("v(outn)"))))
+        save_curve("trim_response.csv", ["frequency_hz", "gain_db", "phase_deg", "code"],
+                   ([f"{f:.6g}", f"{g:.6g}", f"{d:.6g}", code] for f, g, d in zip(freq, gain, phase)))
+        carriers = {f: phase_and_delay(freq, phase, f) for f in CARRIERS_HZ}
     drift[name] = abs(percent(edge, TARGET_HZ))
     held[name] = edge
     ripple[name] = ripple_db(freq, gain)
@@ -54,4 +61,6 @@ emit(
     attenuation_db=worst_attenuation[1],
     step_below_pct=below,
     step_above_pct=above,
+    **{f"phase_{f / 1e3:g}k_deg": carriers[f][0] for f in CARRIERS_HZ},
+    **{f"group_delay_{f / 1e3:g}k_us": carriers[f][1] for f in CARRIERS_HZ},
 )
