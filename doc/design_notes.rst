@@ -260,6 +260,38 @@ Negative loop gain on node 2.
    common-mode current of each node with every loop closed (6.4% overshoot at
    most, cmfb bench at typical).
 
+No cold-start operating point for the whole filter.
+   Newton, gmin stepping and source stepping all fail on the whole filter
+   at typical with no mismatch and no shunt, with every tm-low node given a
+   path, and ngspice then takes the end of a 10 us transient, which is not a
+   DC solution. The extracted cell in place of G_12 or G_32 alone is enough
+   to make it fail, while the schematic cell in all seven places converges
+   by gmin stepping. Merging the extracted cell's trim-switch fingers back
+   into single devices also makes it converge, so this is the homotopy's
+   path and not a second state: Newton converges at once from a nearby
+   state, and a DC sweep of the supply from 0 to 1.8 V in 10 mV steps
+   converges at every point with no fold (runs on the slow_cold sample 2
+   and typical common_mode decks). The command benches now check how every
+   analysis found its operating point (bench/common.py). Where ngspice fell
+   back on its transient, the bench ramps the supply up from 0 V in a
+   200 us transient of its own, loads the circuit again with that end state
+   as a nodeset and lets Newton converge from it. Each operating point is
+   printed with its method, and one that neither finds fails the bench
+   with its corner, sample, code and temperature. Reloading keeps the
+   mismatch draw: the two operating points of typical sample 1 agree to
+   12 uV on every node. The ac and common_mode benches became command
+   benches for this, and the idle bench ramps its supply up from 0 V. The
+   idle current from a true DC solution is 72.08 uA at typical, where the
+   transient fallback had given 72.62 uA.
+
+Reset parsing the models again.
+   Each alterparam needs a reset, which parses the kit's models again:
+   about 7 s, against 1.4 s for an operating point and 2 s for a 201-point
+   AC sweep. A trim search at typical took 4.7 core-minutes, most of it in
+   25 resets. Code, supply and temperature now go straight to the sources
+   (alter) and the temperature option, which gave the same edge and vcm to
+   the last digit, and a trim run at typical takes 2.4 minutes.
+
 Transconductor layout
 ---------------------
 
