@@ -115,6 +115,10 @@ class Filter:
     def command(self, text):
         if text.split()[0].lower() not in ANALYSES:
             return self.simulator.command(text)
+
+        # Every plot keeps every node, and a trim search's plots reached gigabytes. Benches copy
+        # what they read before the next analysis, so the earlier plots can go.
+        self.simulator.command("destroy all")
         method = operating_point_method(self._attempt(text))
         if method is None:
             self._restart()
