@@ -42,8 +42,9 @@ def variant_filters():
 
 
 def main():
+    # the search on the filter alone, then the three filters side by side at its code
+    code, _ = trim_search(load_filter("vsig sig 0 dc 0 ac 1"))
     simulator = load_filter("vsig sig 0 dc 0 ac 1", dut=variant_filters())
-    code, _ = trim_search(simulator)
     vdd, temp = corner()
     set_conditions(simulator, vdd, temp, code=code)
     simulator.command("ac dec 100 1 1meg")
