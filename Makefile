@@ -7,7 +7,7 @@ CORNER ?= typical
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps build layout layout-picture compensation datasheet sim bench test pytest signoff crossings clean \
-	model-params model-spectra model-trim
+	model-params model-spectra model-trim montecarlo
 
 all: build
 
@@ -112,6 +112,41 @@ model-spectra:
 
 model-trim:
 	$(PYTHON) tools/model_records.py trim build/model
+
+# Spread over mismatch, outside CI (doc/montecarlo.rst). Each entry of MC_RUNS is one signoff sim
+# with its own folder under MC_OUT, its samples shared over MC_JOBS cores, one ngspice thread each.
+# Each run is limited by its bench's minutes in the configuration. The seed offset 0 draws the
+# seeds 1 to N. A small trial:
+#   make montecarlo MC_RUNS="common_mode:typical" MC_SAMPLES=2 MC_OUT=build/mc-trial MC_DOC=build/mc-trial.rst
+MC_CONFIG := montecarlo/jullowpass.toml
+MC_OUT ?= build/montecarlo
+MC_DOC ?= doc/montecarlo.rst
+MC_SEED := 0
+MC_SAMPLES ?= 64
+MC_COUNT_SAMPLES ?= 16
+MC_JOBS ?= 2
+MC_RUNS ?= trim:typical trim:slow_cold trim:fast_hot common_mode:typical common_mode:slow_cold common_mode:fast_hot \
+	startup:typical linearity:slow_cold count:typical
+
+montecarlo: build layout
+	rm -rf $(MC_OUT)
+	mkdir -p $(MC_OUT)
+	@{ date -u "+started %Y-%m-%d %H:%M UTC"; echo "commit $$(git rev-parse HEAD)"; \
+		if [ -z "$$(git status --porcelain)" ]; then echo "tree clean"; else echo "tree modified"; fi; \
+		echo "config $(MC_CONFIG)"; echo "seed $(MC_SEED)"; echo "jobs $(MC_JOBS)"; } > $(MC_OUT)/run.txt
+
+# signoff sim exits 1 when a sample fails, which the record lists, so only its status is kept here
+	@for run in $(MC_RUNS); do \
+		bench=$${run%%:*}; corner=$${run#*:}; samples=$(MC_SAMPLES); \
+		if [ $$bench = count ]; then samples=$(MC_COUNT_SAMPLES); fi; \
+		echo "run $$bench $$corner $$samples" >> $(MC_OUT)/run.txt; \
+		date -u "+%H:%M UTC $$bench at $$corner, $$samples samples"; \
+		signoff sim $(MC_CONFIG) $$bench --corner $$corner --samples $$samples --seed $(MC_SEED) -j $(MC_JOBS) \
+			--out $(MC_OUT)/$$bench.$$corner > $(MC_OUT)/$$bench.$$corner.log 2>&1; \
+		echo $$? > $(MC_OUT)/$$bench.$$corner.status; \
+	done
+	@date -u "+ended %Y-%m-%d %H:%M UTC" >> $(MC_OUT)/run.txt
+	$(PYTHON) tools/montecarlo_table.py $(MC_OUT) --out $(MC_DOC)
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"

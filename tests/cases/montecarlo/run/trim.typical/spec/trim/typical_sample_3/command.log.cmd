@@ -1,0 +1,1 @@
+cd /work && bash -e -o pipefail -c 'python3 bench/trim.py'

@@ -167,7 +167,9 @@ hours with the earlier cells), and `make compensation` runs the whole filter wit
 plots doc/compensation.png (it installs matplotlib from requirements-plot.txt). `make model-params` remakes the
 model's parameter files from the model bench at the three corners, and `make model-trim` and `make model-spectra` write
 the model records under build/model. `make datasheet` remakes the datasheet's curves and results table from a signoff
-run and the model records. `bash flow/run.sh` runs the controller's flow alone (about 2 minutes).
+run and the model records. `make montecarlo` records the spread over mismatch on fixed seeds in doc/montecarlo.rst
+(outside CI, configuration montecarlo/jullowpass.toml). `bash flow/run.sh` runs the controller's flow alone (about 2
+minutes).
 CI runs `.ci/run`, which calls `make test`. On a fresh clone of c9adcf6 with an empty HOME, the drawn cell's
 configuration ended in SIGNOFF PASS, and the jullowpass configuration's spec check took 40 minutes on 8 cores, 30 of
 them one mismatch sample of the common_mode bench whose operating point ground on until its time limit. That sample

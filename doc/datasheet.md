@@ -177,6 +177,21 @@ Besides the mismatch rows of the results table, these runs used `signoff sim` wi
 
 The eighth count sample did not finish in the time of its run, and the cmfb bench ran 3 of its 8 samples. The noise, trim, idle and startup benches were not run under mismatch, and neither was the count bench at slow_cold or fast_hot.
 
+## Spread over mismatch
+
+The spread of the filter over device mismatch is recorded by `make montecarlo`, outside CI. It runs the whole filter with the kit's mismatch models on fixed seeds (seeds 1 to 64, and 1 to 16 for the long test-mode benches) and writes doc/montecarlo.rst, which gives the mean, standard deviation and worst value of every figure below and lists each sample that failed or missed a limit. Each sample is trimmed by the trim bench's own search, which takes the code whose edge is nearest 100 kHz at 27 C and 1.8 V, so the trim figures are those of a trimmed part. The configuration is montecarlo/jullowpass.toml. Its rows are stretch rows, which gate nothing.
+
+| Figure (bench) | Corners | Samples |
+|---|---|---|
+| Trim code, trimmed edge error, ripple and attenuation (trim) | typical, slow_cold, fast_hot | 64 |
+| Phase and group delay at 1, 10, 20 and 50 kHz, trimmed code (trim) | typical, slow_cold, fast_hot | 64 |
+| Integrator-node common-mode error (common_mode) | typical, slow_cold, fast_hot | 64 |
+| Start-up settling time (startup) | typical | 64 |
+| HD3 at 200 mVpp, 10 kHz (linearity) | slow_cold | 64 |
+| Count, span, ring frequency, ring at window end and count ratio (count) | typical | 16 |
+
+The phase is the differential phase from the inputs to the outputs at each corner's own supply and temperature, unwrapped from 1 Hz, and the group delay is -d phase / d omega. Both are read from the trim bench's response at the trimmed code by measure/phase.py, which fits a parabola in log frequency through the three nearest points.
+
 ## Plots
 
 `make datasheet` remakes every plot below, and the results table, from a sign-off build folder and the model records (`make datasheet DATASHEET_RUN=build/signoff/jullowpass MODEL_RECORDS=build/model`). Each plot names the folder and corners it was made from in its lower right corner.
