@@ -7,7 +7,7 @@ CORNER ?= typical
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps build layout layout-picture compensation datasheet sim bench test pytest signoff crossings clean \
-	model-params model-spectra model-trim montecarlo
+	model-params model-spectra model-trim montecarlo montecarlo-table
 
 all: build
 
@@ -118,6 +118,8 @@ model-trim:
 # Each run is limited by its bench's minutes in the configuration. The seed offset 0 draws the
 # seeds 1 to N. A small trial:
 #   make montecarlo MC_RUNS="common_mode:typical" MC_SAMPLES=2 MC_OUT=build/mc-trial MC_DOC=build/mc-trial.rst
+# The whole record takes about 27 CPU hours, so it can be run in parts, each with its own MC_RUNS and
+# MC_OUT, and put together by make montecarlo-table MC_PARTS="build/montecarlo/1 build/montecarlo/2 ...".
 MC_CONFIG := montecarlo/jullowpass.toml
 MC_OUT ?= build/montecarlo
 MC_DOC ?= doc/montecarlo.rst
@@ -147,6 +149,11 @@ montecarlo: build layout
 	done
 	@date -u "+ended %Y-%m-%d %H:%M UTC" >> $(MC_OUT)/run.txt
 	$(PYTHON) tools/montecarlo_table.py $(MC_OUT) --out $(MC_DOC)
+
+MC_PARTS ?= $(MC_OUT)
+
+montecarlo-table:
+	$(PYTHON) tools/montecarlo_table.py $(MC_PARTS) --out $(MC_DOC)
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"

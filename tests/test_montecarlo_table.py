@@ -20,10 +20,24 @@ def run(tmp_path):
     return folder
 
 
-def generate(folder, tmp_path):
+def generate(folders, tmp_path):
     out = tmp_path / "montecarlo.rst"
-    montecarlo_table.main([str(folder), "--config", str(CASE / "config.toml"), "--out", str(out)])
+    folders = folders if isinstance(folders, list) else [folders]
+    montecarlo_table.main([*map(str, folders), "--config", str(CASE / "config.toml"), "--out", str(out)])
     return out.read_text()
+
+
+def split(run, tmp_path):
+    """The case's two benches as two run folders, as a record run in two parts."""
+    other = tmp_path / "second"
+    other.mkdir()
+    for name in ("trim.typical", "trim.typical.log", "trim.typical.status"):
+        (run / name).rename(other / name)
+    text = (run / "run.txt").read_text()
+    (run / "run.txt").write_text(text.replace("run trim typical 3\n", ""))
+    (other / "run.txt").write_text(text.replace("run common_mode typical 4\n", "").replace("02:46", "04:10")
+                                   .replace("02:48", "04:30"))
+    return other
 
 
 def tables(text):
@@ -93,8 +107,8 @@ def test_record(run, tmp_path):
 
 def test_failed_and_outside_samples_listed(run, tmp_path):
     text = generate(run, tmp_path)
-    assert "- trim at typical, seed 3: trim: the operating point failed at code 1 (trim.typical/spec/trim/" \
-           "typical_sample_3/command.log)" in text
+    assert re.search(r"(?m)^- trim at typical, seed 3: trim: the operating point failed at code 1 "
+                     r"\(\S+/trim\.typical/spec/trim/typical_sample_3/command\.log\)$", text)
     assert "- trim at typical, seed 1: ripple_db is 0.6 dB, outside 0.55 dB" in text
     assert "seed 2: ripple_db" not in text
 
@@ -109,9 +123,30 @@ def test_phase_and_delay_of_each_sample(run, tmp_path):
     assert numbers(delay, "Nominal", "Mean") == pytest.approx([1.5914, 2.3871], rel=5e-3)
 
 
-def fails(folder, tmp_path, message):
+def test_record_in_two_parts(run, tmp_path):
+    other = split(run, tmp_path)
+    text = generate([run, other], tmp_path)
+    first = text.splitlines()[0]
+    assert "run (started 2026-12-23 02:46 UTC, ended 2026-12-23 02:48 UTC) and " in first
+    assert "second (started 2026-12-23 04:10 UTC, ended 2026-12-23 04:30 UTC)" in first
+    assert row(text, Bench="common_mode", Figure="cm_error_mv")["Samples"] == "4 of 4"
+    assert row(text, Bench="trim", Figure="ripple_db")["Samples"] == "2 of 3"
+
+
+def test_parts_from_two_commits_fail(run, tmp_path):
+    other = split(run, tmp_path)
+    text = (other / "run.txt").read_text()
+    (other / "run.txt").write_text(text.replace("7214cae3516d", "0000000000ab"))
+    fails([run, other], tmp_path, "differ in their commit")
+
+
+def test_one_bench_and_corner_twice_fails(run, tmp_path):
+    fails([run, run], tmp_path, "in more than one run folder")
+
+
+def fails(folders, tmp_path, message):
     with pytest.raises(SystemExit, match=message):
-        generate(folder, tmp_path)
+        generate(folders, tmp_path)
 
 
 def test_garbled_run_file_fails(run, tmp_path):

@@ -1,6 +1,6 @@
-"""Write doc/montecarlo.rst from the run folder of `make montecarlo`.
+"""Write doc/montecarlo.rst from the run folders of `make montecarlo`.
 
-Usage: python3 tools/montecarlo_table.py [RUN_FOLDER] [--config CONFIG] [--out FILE]
+Usage: python3 tools/montecarlo_table.py [RUN_FOLDER ...] [--config CONFIG] [--out FILE]
 """
 
 import argparse
@@ -26,6 +26,7 @@ DEFAULT_MINUTES = 30
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 TROUBLE = re.compile(r"(?i)\berror\b|\bfailed\b|too small|not finished|killed|no convergence")
+LOG_ORDER = {"run.log": 0, "command.log": 1, "post.log": 2}
 TREES = {"clean": "", "modified": " with uncommitted changes"}
 GROUP_LINE = re.compile(r"^(\S+) (\S+) mismatch: (?:(\d+) of (\d+) runs failed)?")
 
@@ -56,10 +57,16 @@ class Run:
     bench: str
     corner: str
     samples: int
+    part: dict = None
     folder: Path = None
     nominal: Sample = None
     found: list = field(default_factory=list)
     failed_by_signoff: int = 0
+
+
+def show(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 # configuration
@@ -110,14 +117,14 @@ def read_run_file(folder):
     path = folder / "run.txt"
     if not path.is_file():
         raise InputError(f"{path} is missing")
-    run = {"runs": []}
+    run = {"folder": folder, "runs": []}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         key, _, rest = line.partition(" ")
         if key == "run":
             words = rest.split()
             if len(words) != 3 or not words[2].isdigit() or int(words[2]) < 2:
                 raise InputError(f"{path}:{number}: a run line is 'run BENCH CORNER SAMPLES'")
-            run["runs"].append(Run(words[0], words[1], int(words[2])))
+            run["runs"].append(Run(words[0], words[1], int(words[2]), run))
         elif key in ("started", "ended", "commit", "tree", "config", "seed", "jobs") and rest and key not in run:
             run[key] = rest.strip()
         else:
@@ -136,8 +143,8 @@ def read_run_file(folder):
 
 
 def read_logs(folder):
-    """Figures printed in a run's logs, the logs' text, and the run's seconds from start to last write."""
-    logs = sorted(folder.glob("*.log"))
+    """Figures printed in a run's logs, the logs' text, the logs in the order written, and the run's seconds."""
+    logs = sorted(folder.glob("*.log"), key=lambda log: (LOG_ORDER.get(log.name, len(LOG_ORDER)), log.name))
     if not logs:
         return {}, "", "", 0.0
     values, text = {}, {}
@@ -156,7 +163,7 @@ def read_logs(folder):
     return values, text, logs, seconds
 
 
-def failure_reason(texts, logs, seconds, minutes, base):
+def failure_reason(texts, logs, seconds, minutes):
     """Why a run printed no figure, in one line, from its logs."""
     if seconds >= 0.98 * minutes * 60:
         return f"stopped by the bench's limit of {minutes:g} minutes a run"
@@ -164,25 +171,28 @@ def failure_reason(texts, logs, seconds, minutes, base):
     for log in reversed(logs):
         lines = [line.strip() for line in texts[log].splitlines() if line.strip()]
         if "Traceback" in texts[log] and lines:
-            return f"{lines[-1][:200]} ({log.relative_to(base)})"
+            return f"{lines[-1][:200]} ({show(log)})"
         trouble = [line for line in lines if TROUBLE.search(line)]
         if trouble:
-            return f"{trouble[-1][:200]} ({log.relative_to(base)})"
+            return f"{trouble[-1][:200]} ({show(log)})"
     lines = [line.strip() for line in texts[last_log].splitlines() if line.strip()]
-    return f"no figure; the log ends with {lines[-1][:160]!r} ({last_log.relative_to(base)})" if lines else \
-        f"no figure; {last_log.relative_to(base)} is empty"
+    return f"no figure; the log ends with {lines[-1][:160]!r} ({show(last_log)})" if lines else \
+        f"no figure; {show(last_log)} is empty"
 
 
-def read_sample(folder, seed, figures, minutes, base):
+def read_sample(folder, seed, figures, minutes):
     values, texts, logs, seconds = read_logs(folder)
     sample = Sample(seed, folder, seconds=seconds)
     if not logs:
-        sample.reason = f"no log in {folder.relative_to(base)}"
+        sample.reason = f"no log in {show(folder)}"
         return sample
     sample.values = {figure.name: values[figure.name] for figure in figures
                      if figure.name in values and math.isfinite(values[figure.name])}
-    if len(sample.values) < len(figures):
-        sample.reason = failure_reason(texts, logs, seconds, minutes, base)
+    missing = [figure.name for figure in figures if figure.name not in sample.values]
+    if missing:
+        sample.reason = failure_reason(texts, logs, seconds, minutes)
+        if sample.values:
+            sample.reason = f"no {', '.join(missing)}: {sample.reason}"
     return sample
 
 
@@ -216,7 +226,8 @@ def read_group_line(path, run):
     raise InputError(f"{path} has no line for the {run.bench} samples at {run.corner}")
 
 
-def read_run(base, run, figures, minutes):
+def read_run(run, figures, minutes):
+    base = run.part["folder"]
     run.folder = base / f"{run.bench}.{run.corner}"
     status = base / f"{run.bench}.{run.corner}.status"
     if not status.is_file() or status.read_text().strip() not in ("0", "1"):
@@ -233,13 +244,13 @@ def read_run(base, run, figures, minutes):
         folders[int(seed)] = path
     if len(folders) != run.samples:
         raise InputError(f"{runs} holds {len(folders)} samples at {run.corner}, and run.txt asks for {run.samples}")
-    run.found = [read_sample(folders[seed], seed, figures, minutes, base) for seed in sorted(folders)]
+    run.found = [read_sample(folders[seed], seed, figures, minutes) for seed in sorted(folders)]
     if (runs / run.corner).is_dir():
-        run.nominal = read_sample(runs / run.corner, 0, figures, minutes, base)
+        run.nominal = read_sample(runs / run.corner, 0, figures, minutes)
     return run
 
 
-def phases(run, base):
+def phases(run):
     """{(frequency, 'phase' or 'delay'): {seed: value}}, and the nominal run's values."""
     spread, nominal = {}, {}
     for sample in [*run.found, *([run.nominal] if run.nominal else [])]:
@@ -249,7 +260,7 @@ def phases(run, base):
         try:
             phase, delay = phase_and_delay(*read_phase(path), PHASE_HZ)
         except MeasurementError as error:
-            raise InputError(f"{path.relative_to(base)}: {error}") from None
+            raise InputError(f"{show(path)}: {error}") from None
         for frequency, one_phase, one_delay in zip(PHASE_HZ, phase, delay):
             for kind, value in (("phase", one_phase), ("delay", one_delay)):
                 if sample is run.nominal:
@@ -294,18 +305,20 @@ def simple_table(header, rows):
     return [*lines, rule]
 
 
-def write(out, base, run_file, runs, figures, phase_tables):
-    shown = base.relative_to(ROOT) if base.is_relative_to(ROOT) else base
+def write(out, parts, runs, figures, phase_tables):
+    first = parts[0]
+    named = " and ".join(f"{show(part['folder'])} (started {part['started']}, ended {part['ended']})" for part in parts)
+    changed = " with uncommitted changes" if any(part["tree"] == "modified" for part in parts) else ""
     lines = [
-        f".. generated by tools/montecarlo_table.py from {shown}, the run started {run_file['started']} "
-        f"at commit {run_file['commit']}{TREES[run_file['tree']]}; do not edit",
+        f".. generated by tools/montecarlo_table.py from {named} at commit {first['commit']}{changed}; do not edit",
         "",
         "Spread over mismatch",
         "====================",
         "",
-        f"These figures come from ``make montecarlo`` on {run_file['config']}, which runs each bench below at one "
-        f"corner with the kit's mismatch models (``signoff sim --seed {run_file['seed']}``), and each sample is "
-        f"named below by its seed. The run started at {run_file['started']} and ended at {run_file['ended']}. "
+        f"These figures come from ``make montecarlo`` on {first['config']}, which runs each bench below at one "
+        f"corner with the kit's mismatch models (``signoff sim --seed {first['seed']}``), and each sample is "
+        f"named below by its seed. The run started at {parts[0]['started']} and ended at {parts[-1]['ended']}"
+        + f", in {len(parts)} parts" * (len(parts) > 1) + ". "
         "Each sample is a whole-filter run with the drawn transconductor, extracted, in all seven places. "
         "Sigma is the sample standard deviation, and the worst value is the largest for a figure with an "
         "upper limit and the least for one with a lower limit. The nominal value is the run without mismatch "
@@ -372,14 +385,14 @@ def write(out, base, run_file, runs, figures, phase_tables):
         "---------",
         "",
         "Each run is one ngspice process on one thread, timed from its start to the last write of its logs. "
-        f"The runs of each line shared {run_file['jobs']} cores.",
+        "The runs of each line shared the cores given.",
         "",
     ]
-    header = ["Bench", "Corner", "Runs", "Failed (signoff)", "Mean (s)", "Longest (s)", "Total (min)"]
+    header = ["Bench", "Corner", "Cores", "Runs", "Failed (signoff)", "Mean (s)", "Longest (s)", "Total (min)"]
     rows = []
     for run in runs:
         times = [sample.seconds for sample in [*run.found, *([run.nominal] if run.nominal else [])]]
-        rows.append([run.bench, run.corner, str(len(times)), str(run.failed_by_signoff),
+        rows.append([run.bench, run.corner, run.part["jobs"], str(len(times)), str(run.failed_by_signoff),
                      f"{statistics.fmean(times):.0f}", f"{max(times):.0f}", f"{sum(times) / 60:.1f}"])
     lines += simple_table(header, rows)
     total = sum(sample.seconds for run in runs for sample in [*run.found, *([run.nominal] if run.nominal else [])])
@@ -394,25 +407,37 @@ def write(out, base, run_file, runs, figures, phase_tables):
     out.write_text("\n".join(lines) + "\n")
 
 
+def read_parts(folders):
+    """The run files of one record, which may have been run in parts."""
+    parts = [read_run_file(Path(folder).resolve()) for folder in folders]
+    for key in ("commit", "config", "seed"):
+        if len({part[key] for part in parts}) > 1:
+            raise InputError(f"the run folders differ in their {key}")
+    runs = [run for part in parts for run in part["runs"]]
+    seen = set()
+    for run in runs:
+        if (run.bench, run.corner) in seen:
+            raise InputError(f"{run.bench} at {run.corner} is in more than one run folder")
+        seen.add((run.bench, run.corner))
+    return parts, runs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "montecarlo"))
+    parser.add_argument("runs", nargs="*", default=[str(ROOT / "build" / "montecarlo")], metavar="RUN_FOLDER")
     parser.add_argument("--config", help="the configuration of the run, by default the one that run.txt names")
     parser.add_argument("--out", default=str(ROOT / "doc" / "montecarlo.rst"))
     args = parser.parse_args(argv)
-    base = Path(args.run).resolve()
     try:
-        run_file = read_run_file(base)
-        rows, benches = load_config(args.config or run_file["config"])
+        parts, runs = read_parts(args.runs)
+        rows, benches = load_config(args.config or parts[0]["config"])
         figures = recorded_figures(rows)
-        runs = run_file["runs"]
         for run in runs:
             if run.bench not in figures:
                 raise InputError(f"no row with samples in the configuration records bench {run.bench}")
-            minutes = benches.get(run.bench, {}).get("minutes", DEFAULT_MINUTES)
-            read_run(base, run, figures[run.bench], minutes)
-        phase_tables = [(run, phases(run, base)) for run in runs if run.bench == PHASE_BENCH]
-        write(Path(args.out), base, run_file, runs, figures, phase_tables)
+            read_run(run, figures[run.bench], benches.get(run.bench, {}).get("minutes", DEFAULT_MINUTES))
+        phase_tables = [(run, phases(run)) for run in runs if run.bench == PHASE_BENCH]
+        write(Path(args.out), parts, runs, figures, phase_tables)
     except InputError as error:
         sys.exit(f"montecarlo_table: {error}")
     print(f"wrote {args.out}")
