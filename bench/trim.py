@@ -5,7 +5,8 @@ import numpy as np
 from common import (
     CROSSINGS, SIDES, TARGET_HZ, corner, emit, load_filter, percent, response, save_curve, set_conditions, trim_search,
 )
-from measure.response import attenuation_db, passband_edge, phase_and_delay, residual_drift_pct, ripple_db, worst
+from measure.phase import phase_and_delay
+from measure.response import attenuation_db, passband_edge, residual_drift_pct, ripple_db, worst
 
 # carrier frequencies of the bioimpedance channel, for phase and group delay
 CARRIERS_HZ = (1e3, 10e3, 20e3, 50e3)
@@ -29,10 +30,10 @@ for name, (supply, heat) in points.items():
 
     # the corner's own point, kept for the datasheet's plot and the phase at the carriers
     if (supply, heat) == (vdd, temp):
-        phase = np.degrees(np.unwrap(np.angle(simulator.vector("v(outp)") - simulator.vector("v(outn)"))))
+        phase = np.degrees(np.angle(simulator.vector("v(outp)") - simulator.vector("v(outn)")))
         save_curve("trim_response.csv", ["frequency_hz", "gain_db", "phase_deg", "code"],
                    ([f"{f:.6g}", f"{g:.6g}", f"{d:.6g}", code] for f, g, d in zip(freq, gain, phase)))
-        carriers = {f: phase_and_delay(freq, phase, f) for f in CARRIERS_HZ}
+        carriers = dict(zip(CARRIERS_HZ, zip(*phase_and_delay(freq, phase, CARRIERS_HZ))))
     drift[name] = abs(percent(edge, TARGET_HZ))
     held[name] = edge
     ripple[name] = ripple_db(freq, gain)

@@ -131,19 +131,3 @@ def residual_drift_pct(held, trimmed, step_pct, target=100e3):
             errors[f"{name} {'high' if sign > 0 else 'low'}"] = abs(100 * (part * edge / trimmed - target) / target)
     return worst(errors, "max")
 
-
-def phase_and_delay(freq, phase_deg, at):
-    """Phase in degrees and group delay in us at frequency `at`, from an unwrapped phase curve.
-
-    The group delay is -d(phase)/d(omega), taken on the two points either side of `at`.
-    """
-    freq, phase_deg = checked_response(freq, phase_deg)
-    if not freq[0] <= at <= freq[-1]:
-        raise MeasurementError(f"the curve does not reach {at:g} Hz")
-    phase = np.degrees(np.unwrap(np.radians(phase_deg)))
-    upper = min(max(int(np.searchsorted(freq, at)), 1), freq.size - 1)
-    lower = upper - 1
-    slope = (phase[upper] - phase[lower]) / (freq[upper] - freq[lower])
-    value = phase[lower] + slope * (at - freq[lower])
-    delay_us = -np.radians(slope) / (2 * np.pi) * 1e6
-    return float(value), float(delay_us)

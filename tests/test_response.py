@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from measure.response import (
-    MeasurementError, attenuation_db, dc_gain_db, passband_edge, phase_and_delay, residual_drift_pct, ripple_db,
-    worst,
+    MeasurementError, attenuation_db, dc_gain_db, passband_edge, residual_drift_pct, ripple_db, worst,
 )
 
 # doubly terminated elliptic prototype, 0.5 dB ripple, 40 dB stopband from 3 times the edge
@@ -138,33 +137,3 @@ def test_residual_drift_rejects_bad_input(held, trimmed, step):
     with pytest.raises(MeasurementError):
         residual_drift_pct(held, trimmed, step)
 
-
-def first_order(freq, corner):
-    return -np.degrees(np.arctan(freq / corner))
-
-
-def test_phase_and_delay_of_a_first_order_lowpass():
-    corner = 100e3
-    freq = np.logspace(1, 6, 2001)
-    phase, delay = phase_and_delay(freq, first_order(freq, corner), 20e3)
-    assert phase == pytest.approx(-np.degrees(np.arctan(0.2)), abs=1e-3)
-    # -d(phase)/d(omega) = tau / (1 + (f / fc)^2) with tau = 1 / (2 pi fc)
-    tau_us = 1e6 / (2 * np.pi * corner)
-    assert delay == pytest.approx(tau_us / 1.04, rel=2e-3)
-
-
-def test_phase_and_delay_unwraps_across_minus_180():
-    freq = np.linspace(1e3, 100e3, 100)
-    delay_s = 5e-6
-    wrapped = (-360 * freq * delay_s + 180) % 360 - 180
-    phase, delay = phase_and_delay(freq, wrapped, 50e3)
-    assert phase == pytest.approx(-90.0, abs=1e-6)
-    assert delay == pytest.approx(5.0, rel=1e-6)
-
-
-def test_phase_and_delay_outside_the_curve_fails():
-    freq = np.logspace(1, 5, 100)
-    with pytest.raises(MeasurementError):
-        phase_and_delay(freq, first_order(freq, 1e4), 200e3)
-    with pytest.raises(MeasurementError):
-        phase_and_delay(freq, np.full(99, -10.0), 1e3)
