@@ -61,8 +61,8 @@ class Filter:
     point that neither finds fails the bench.
     """
 
-    def __init__(self, lines):
-        self.lines = lines
+    def __init__(self, lines, nodeset=None):
+        self.lines = lines + nodeset_lines(nodeset or {})
         self.params = {}
         self.temp = None
         self.simulator = Ngspice(lines)
@@ -74,7 +74,7 @@ class Filter:
     def set_conditions(self, vdd, temp, **params):
         wanted = dict(self.params, **params, vdd=vdd)
         changed = {name for name, value in wanted.items() if self.params.get(name) != value}
-        quick = self.temp is not None and changed <= {"code", "vdd"}
+        quick = changed <= {"code", "vdd"}
         self.params = wanted
         self.temp = temp
         if quick:
@@ -101,7 +101,8 @@ class Filter:
             self.simulator.command(f"alter vbit{bit} dc={vdd * (code >> bit & 1):g}")
         self.simulator.command(f"alter vtm dc={vdd * self.params.get('tm_high', 0):g}")
         self.simulator.command(f"alter vsupply pwl = [ 0 {vdd:g} {self.params.get('supply_ramp', 1e-6):g} {vdd:g} ]")
-        self.simulator.command(f"option temp={self.temp}")
+        if self.temp is not None:
+            self.simulator.command(f"option temp={self.temp}")
 
     def context(self):
         words = [f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"]
@@ -136,19 +137,26 @@ class Filter:
 
     def _restart(self):
         """Load the circuit again with the end of a supply ramp as its nodeset."""
-        ramp = dict(self.params, supply_start=0, supply_ramp=RAMP_S)
-        for name, value in ramp.items():
-            self.simulator.command(f"alterparam {name}={value}")
-        self.simulator.command("reset")
-        if self.temp is not None:
-            self.simulator.command(f"option temp={self.temp}")
+        if "vdd" in self.params:
+            self.simulator.command(f"alter vsupply pwl = [ 0 0 {RAMP_S:g} {self.params['vdd']:g} ]")
+        else:
+            self.simulator.command("alterparam supply_start=0")
+            self.simulator.command(f"alterparam supply_ramp={RAMP_S:g}")
+            self.simulator.command("reset")
+            if self.temp is not None:
+                self.simulator.command(f"option temp={self.temp}")
         self.simulator.command(f"tran {RAMP_STEP_S:g} {RAMP_STOP_S:g}")
         nodes = self.simulator.node_voltages(self.simulator.current_plot())
         if not nodes:
             raise MeasurementError(f"the supply ramp left no node voltages at {self.context()}")
-        self.simulator.load(self.lines + [f".nodeset v({name})={value:.9g}" for name, value in nodes.items()])
+        self.simulator.load(self.lines + nodeset_lines(nodes))
         self.simulator.command("set num_threads=1")
-        self._apply()
+
+        # a fresh circuit holds the deck's own values, which the sources take at once
+        if "vdd" in self.params and set(self.params) <= {"code", "vdd"}:
+            self._alter()
+        elif self.params or self.temp is not None:
+            self._apply()
 
 
 # analyses that start from an operating point
@@ -157,7 +165,11 @@ ANALYSES = ("op", "ac", "dc", "tran", "noise")
 # the supply ramp that gives the nodeset when ngspice's own methods fail
 RAMP_S = 10e-6
 RAMP_STEP_S = 0.5e-6
-RAMP_STOP_S = 200e-6
+RAMP_STOP_S = 100e-6
+
+
+def nodeset_lines(nodes):
+    return [f".nodeset v({name})={value:.9g}" for name, value in nodes.items()]
 
 
 def operating_point_method(lines):
@@ -172,7 +184,7 @@ def operating_point_method(lines):
     return "Newton"
 
 
-def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
+def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER, nodeset=None):
     """The filter in its fixture, driven by `signal` (a source line for node sig)."""
     lines = filter_deck("jullowpass command bench", code=code, cm_offset=cm_offset, dut=dut)
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
@@ -182,7 +194,7 @@ def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER):
         "vkick kick_src 0 0",
         *signal.splitlines(),
     ]
-    return Filter(lines)
+    return Filter(lines, nodeset)
 
 
 def set_conditions(simulator, vdd, temp, **params):

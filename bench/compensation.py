@@ -42,10 +42,20 @@ def variant_filters():
 
 
 def main():
-    # the search on the filter alone, then the three filters side by side at its code
-    code, _ = trim_search(load_filter("vsig sig 0 dc 0 ac 1"))
-    simulator = load_filter("vsig sig 0 dc 0 ac 1", dut=variant_filters())
+    # The search runs on the filter alone. The three filters side by side then start from its
+    # operating point at that code, copied to each, since a cold start of the larger circuit took
+    # minutes of gmin and source stepping before the supply ramp.
     vdd, temp = corner()
+    single = load_filter("vsig sig 0 dc 0 ac 1")
+    code, _ = trim_search(single)
+    set_conditions(single, vdd, temp, code=code)
+    single.command("op")
+    nodes = single.node_voltages(single.current_plot())
+    nodeset = dict(nodes)
+    for suffix in ("bare", "true"):
+        nodeset.update({f"x{suffix}.{name[5:]}": value for name, value in nodes.items() if name.startswith("xdut.")})
+        nodeset.update({f"{name}_{suffix}": nodes[name] for name in ("outp", "outn", "vcm", "iref", "comp")})
+    simulator = load_filter("vsig sig 0 dc 0 ac 1", dut=variant_filters(), nodeset=nodeset)
     set_conditions(simulator, vdd, temp, code=code)
     simulator.command("ac dec 100 1 1meg")
     freq = simulator.vector("frequency").real

@@ -70,13 +70,21 @@ class Ngspice:
         lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         return lib
 
+    _loaded = False
+
     def load(self, deck_lines):
-        """Load a circuit, which then takes the place of the one before it."""
+        """Load a circuit, which then takes the place of the one before it.
+
+        The one before is removed first: each holds the kit's models, close to 1 GB.
+        """
         Ngspice._active = self
+        if Ngspice._loaded:
+            self.command("remcirc")
         start = len(self.log)
         lines = [line.encode() for line in deck_lines] + [b".end"]
         array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
         self.lib.ngSpice_Circ(array)
+        Ngspice._loaded = True
         self.check("loading the circuit", start)
 
     @staticmethod
