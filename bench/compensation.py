@@ -14,22 +14,15 @@ NEAR_EDGE = (50e3, 110e3)
 
 
 def variant_filter(cell, suffix):
-    """Another filter whose seven cells are `cell` (transconductor_SUFFIX), on the same input."""
+    """The filter with its seven cells taken from `cell` (transconductor_SUFFIX), placed as xdut."""
     top = (ROOT / "spice" / "jullowpass.spice").read_text()
     top = re.sub(r"\bjullowpass(_core)?\b", rf"jullowpass\1_{suffix}", top)
     top = re.sub(r"\btransconductor$", f"transconductor_{suffix}", top, flags=re.MULTILINE)
-    return [
-        *cell, top,
-        f"x{suffix} vdd 0 iref_{suffix} inp inn outp_{suffix} outn_{suffix} vcm_{suffix} t0 t1 t2 t3 tm kick "
-        f"comp_{suffix} jullowpass_{suffix}",
-        f"iref_{suffix} vdd iref_{suffix} 1u",
-        f"cload_{suffix}_p outp_{suffix} 0 1p",
-        f"cload_{suffix}_n outn_{suffix} 0 1p",
-    ]
+    return "\n".join([*cell, top, FILTER.replace("jullowpass", f"jullowpass_{suffix}")])
 
 
-def variant_filters():
-    """Filters without the capacitors across R, and with them at their drawn junctions.
+def variants():
+    """The filter without the capacitors across R, and with them at their drawn junctions.
 
     Magic gives each capacitor its whole source net's diffusion as its source junction,
     so the filter on the extracted cell carries about twice the source nets' junction.
@@ -38,31 +31,31 @@ def variant_filters():
     bare, _ = without_compensation(cell)
     schematic = subcircuit((ROOT / "spice" / "transconductor.spice").read_text(), "transconductor")
     true, _ = with_junctions(cell, drawn_junctions(schematic), "transconductor_true")
-    return "\n".join([FILTER, *variant_filter(bare, "bare"), *variant_filter(true, "true")])
+    return {"without": variant_filter(bare, "bare"), "true": variant_filter(true, "true")}
+
+
+def gain_db(simulator):
+    simulator.command("ac dec 100 1 1meg")
+    freq = simulator.vector("frequency").real
+    return freq, 20 * np.log10(np.abs(simulator.vector("v(outp)") - simulator.vector("v(outn)")))
 
 
 def main():
-    # The search runs on the filter alone. The three filters side by side then start from its
-    # operating point at that code, copied to each, since a cold start of the larger circuit took
-    # minutes of gmin and source stepping before the supply ramp.
+    # The search runs on the filter as drawn. Each variant then starts from its operating point
+    # at that code: the node names are the same, and a cold start would redo gmin and source
+    # stepping and the supply ramp for each.
     vdd, temp = corner()
-    single = load_filter("vsig sig 0 dc 0 ac 1")
-    code, _ = trim_search(single)
-    set_conditions(single, vdd, temp, code=code)
-    single.command("op")
-    nodes = single.node_voltages(single.current_plot())
-    nodeset = dict(nodes)
-    for suffix in ("bare", "true"):
-        nodeset.update({f"x{suffix}.{name[5:]}": value for name, value in nodes.items() if name.startswith("xdut.")})
-        nodeset.update({f"{name}_{suffix}": nodes[name] for name in ("outp", "outn", "vcm", "iref", "comp")})
-    simulator = load_filter("vsig sig 0 dc 0 ac 1", dut=variant_filters(), nodeset=nodeset)
+    simulator = load_filter("vsig sig 0 dc 0 ac 1")
+    code, _ = trim_search(simulator)
     set_conditions(simulator, vdd, temp, code=code)
-    simulator.command("ac dec 100 1 1meg")
-    freq = simulator.vector("frequency").real
-    gains = {}
-    outputs = {"with": ("outp", "outn"), "without": ("outp_bare", "outn_bare"), "true": ("outp_true", "outn_true")}
-    for name, (p, n) in outputs.items():
-        gains[name] = 20 * np.log10(np.abs(simulator.vector(f"v({p})") - simulator.vector(f"v({n})")))
+    simulator.command("op")
+    nodes = simulator.node_voltages(simulator.current_plot())
+    freq, gain = gain_db(simulator)
+    gains = {"with": gain}
+    for name, dut in variants().items():
+        variant = load_filter("vsig sig 0 dc 0 ac 1", dut=dut, nodeset=nodes)
+        set_conditions(variant, vdd, temp, code=code)
+        gains[name] = gain_db(variant)[1]
 
     near = (freq >= NEAR_EDGE[0]) & (freq <= NEAR_EDGE[1])
     figures = {}
