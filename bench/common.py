@@ -74,7 +74,7 @@ class Filter:
     def set_conditions(self, vdd, temp, **params):
         wanted = dict(self.params, **params, vdd=vdd)
         changed = {name for name, value in wanted.items() if self.params.get(name) != value}
-        quick = changed <= {"code", "vdd"}
+        quick = changed <= QUICK
         self.params = wanted
         self.temp = temp
         if quick:
@@ -90,7 +90,7 @@ class Filter:
             self.simulator.command(f"option temp={self.temp}")
 
     def _alter(self):
-        """Code, supply and temperature set on the sources themselves.
+        """Code, supply, input common mode and temperature set on the sources themselves.
 
         A reset parses the kit's models again, about 7 s each time, which was most of a trim
         search. The fixture's sources are all that these parameters reach.
@@ -100,6 +100,7 @@ class Filter:
         for bit in range(4):
             self.simulator.command(f"alter vbit{bit} dc={vdd * (code >> bit & 1):g}")
         self.simulator.command(f"alter vtm dc={vdd * self.params.get('tm_high', 0):g}")
+        self.simulator.command(f"alter vcm_offset dc={self.params.get('cm_offset', 0):g}")
         self.simulator.command(f"alter vsupply pwl = [ 0 {vdd:g} {self.params.get('supply_ramp', 1e-6):g} {vdd:g} ]")
         if self.temp is not None:
             self.simulator.command(f"option temp={self.temp}")
@@ -153,11 +154,14 @@ class Filter:
         self.simulator.command("set num_threads=1")
 
         # a fresh circuit holds the deck's own values, which the sources take at once
-        if "vdd" in self.params and set(self.params) <= {"code", "vdd"}:
+        if "vdd" in self.params and set(self.params) <= QUICK:
             self._alter()
         elif self.params or self.temp is not None:
             self._apply()
 
+
+# parameters that _alter sets on the sources, with no reset
+QUICK = {"code", "vdd", "cm_offset"}
 
 # analyses that start from an operating point
 ANALYSES = ("op", "ac", "dc", "tran", "noise")

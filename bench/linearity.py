@@ -8,24 +8,24 @@ from measure.spectrum import hd3_dbc
 
 TONE_HZ = 10e3
 OUTPUT_PEAK = 0.1
-SETTLE = 100e-6
+SETTLE = 50e-6
 CYCLES = 4
 
-# the source amplitude is a parameter, set from the measured 10 kHz gain
-simulator = load_filter(f".param amplitude=0.2\nvsig sig 0 dc 0 ac 1 sin(0 {{amplitude}} {TONE_HZ:g})")
+# the source amplitude is set from the measured 10 kHz gain
+simulator = load_filter(f"vsig sig 0 dc 0 ac 1 sin(0 0.2 {TONE_HZ:g})")
 code, _ = trim_search(simulator)
 
 vdd, temp = corner()
 stop = SETTLE + CYCLES / TONE_HZ
 results = {}
 for name, offset in (("cm_at_vcm", 0.0), ("cm_50mv_low", -0.05)):
-    set_conditions(simulator, vdd, temp, code=code, cm_offset=offset, amplitude=0.2)
+    set_conditions(simulator, vdd, temp, code=code, cm_offset=offset)
     simulator.command(f"ac lin 1 {TONE_HZ:g} {TONE_HZ:g}")
     gain = abs(simulator.vector("v(outp)")[0] - simulator.vector("v(outn)")[0])
     amplitude = OUTPUT_PEAK / gain
 
-    set_conditions(simulator, vdd, temp, code=code, cm_offset=offset, amplitude=amplitude)
-    simulator.command(f"tran 20n {stop:g} 0 50n")
+    simulator.command(f"alter vsig sin = [ 0 {amplitude:.6g} {TONE_HZ:g} ]")
+    simulator.command(f"tran 20n {stop:g} 0 100n")
     time = simulator.vector("time")
     output = simulator.vector("v(outp)") - simulator.vector("v(outn)")
     results[name] = hd3_dbc(time, output, TONE_HZ, SETTLE, CYCLES)

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed. Concrete failing cases were
 worked through the plan step by step, by reading and by calculation, and no
 circuit was simulated. A second reading of the plan and the specification
 added two more cases (S1 and S2), a review of the first circuit added C1 to
-C5, and a review of the finished specification added D1 to D5. Each case below is kept with the fix that was made and the run or test that
+C5, a review of the finished specification added D1 to D5, and a review of
+the cell's margins added E1 to E5. Each case below is kept with the fix that was made and the run or test that
 would fail if the fault came back. Figures quoted here name the run that made
 them.
 
@@ -263,3 +264,65 @@ them.
        steady supply current instead of a typed one.
      - ``tests/test_startup.py`` keeps a filter that never starts, which must
        fail.
+   * - E1
+     - Two locked rows that had been met (ripple_mismatch and
+       cm_error_mismatch) and the bridge fault, caught before, were moved to
+       the open items because mismatch sample 2 (trim at typical,
+       common_mode at slow_cold) and the faulted filter at fast_hot lost
+       their operating point.
+     - serious
+     - The operating point was mended in the circuit and in the benches
+       (E2, E3), and the three entries were taken out of the open items. A
+       row once met is never listed there again.
+     - Rows ``ripple_mismatch`` and ``cm_error_mismatch`` and the fault
+       ``bridge_crossed`` in every CI run.
+   * - E2
+     - Nodes held by leakage alone: the comparator's steer node and the kick
+       source's stack midpoints, sink and reference while tm was low, and
+       the island of source, drain and resistor nodes and the load cascode
+       sources in each transconductor turned off by tm. Every bench put
+       10 GOhm from every node to ground, which hid them. Between operating
+       points with that shunt absent, at 1e12 and at 1e11, steer moved from
+       1.095 to 1.075 and 1.032 V (slow_cold sample 2, tm low).
+     - serious
+     - Every node has a path through a conducting device or a closed switch
+       in both tm states (design notes, "Nodes held by leakage"), and the
+       shunt is gone from the configuration and the benches.
+     - Row ``leakage_node_shift`` (leakage bench at typical, tm low and
+       high): no node moves by more than the row's limit when 1e12 Ohm is
+       added from every node to ground.
+   * - E3
+     - An operating point from ngspice's transient fallback was used without
+       a word. It is the end of a short transient, not a DC solution. The
+       idle current from it was 72.62 uA at typical, against 72.08 uA at
+       the true operating point.
+     - moderate
+     - The command benches check how each analysis found its operating
+       point. Where ngspice fell back on its transient, the bench ramps the
+       supply up itself, loads the circuit again with the end state as a
+       nodeset and lets Newton converge from it, and prints the method. A
+       point found by neither fails the bench with its corner, sample, code
+       and temperature. The ac and common_mode benches became command
+       benches, and the idle bench ramps its supply up from 0 V.
+     - Every command bench's log prints "operating point by ..." for each
+       analysis, and signoff's note on the transient fallback no longer
+       appears in the CI log.
+   * - E4
+     - The 'tool:' row on the extracted compensation devices had no row
+       behind its stand-in, so a change that lost the compensation would
+       have passed.
+     - moderate
+     - Row ``excess_phase_true`` holds the cell bench's excess phase with
+       the drawn junctions to 1 mrad at every corner, and the bench prints
+       the uncompensated figure beside it.
+     - ``signoff run signoff/transconductor.toml`` at every corner.
+   * - E5
+     - test_ends_with_input_held had no upper bound, so two frames would
+       have passed. Comments gave 3.47 kOhm for a 3.26 kOhm resistor unit,
+       said L=4 halves the load units' gm/I, and said the kick source had
+       no tm pin.
+     - minor
+     - The row is bounded to exactly one frame, and the comments give the
+       simulated figures.
+     - Row ``test_ends_with_input_held`` (count_input at every corner); read
+       at the next review.
