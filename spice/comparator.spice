@@ -29,15 +29,16 @@ Xout_n out second vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 p
 Xout_p out second vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while tm is low, and L=0.5 cuts its leakage at ff, 70 C from 21 nA to pA
 
 * power-down
-* With vbq at vss every current is off. These pull stage1, second, the mirror
-* and the pair's tail to vdd, so the gain stage is off, out is held low and no
-* node is left floating. Left to leakage, the tail and mirror nodes settled at
-* different levels from one operating point to the next, and the whole filter's
-* operating point was lost at some trim codes.
+* With vbq at vss every current is off. These pull stage1, second, the mirror,
+* the pair's tail and the steering node to vdd, so the gain stage is off, out is
+* held low and every node has a conducting path. Left to leakage, the tail and
+* mirror nodes settled at different levels from one operating point to the next,
+* and the whole filter's operating point was lost at some trim codes.
 Xoff_stage1 stage1 tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_second second tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_drain_ref drain_ref tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_tail tail tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+Xoff_steer steer tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 
 * estimated wire loads
 Cw_tail tail vss 2f
