@@ -23,19 +23,14 @@ Xsource_off mirror kick vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as
 * there. Every tail is on vbk, so nothing conducts while tm is low.
 Xcross_p outp outn cross_tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 94 nA, small gate on node 1
 Xcross_n outn outp cross_tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xcross_p
-Xcross_tail1 cross_tail vbk cross_tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ N units in series, a quarter of 0.75 uA
-Xcross_tail2 cross_tail1 vbk cross_tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcross_tail3 cross_tail2 vbk cross_tail3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcross_tail4 cross_tail3 vbk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcross_tail cross_tail vbk vss vss sky130_fd_pr__nfet_01v8 w=3.25 l=16 ad=0.94 as=0.94 pd=7.08 ps=7.08 $ a quarter of 0.75 uA, the current of four N units in series
 
 Xdamping_p outp outp damping_tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ W/L sets the zero crossing, and W under 0.55 at this length falls in an ss bin with negative pclm
 Xdamping_n outn outn damping_tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ matches Xdamping_p
-Xdamping_tail1 damping_tail vbk damping_tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ N units in series, half of 0.75 uA
-Xdamping_tail2 damping_tail1 vbk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdamping_tail damping_tail vbk vss vss sky130_fd_pr__nfet_01v8 w=3.35 l=8 ad=0.97 as=0.97 pd=7.28 ps=7.28 $ half of 0.75 uA, the current of two N units in series
 
 * pfet supply for both tails, 0.28 uA per side
-Xsupply_sink1 supply_gate vbk supply_sink1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ N units in series, 0.375 uA
-Xsupply_sink2 supply_sink1 vbk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsupply_sink supply_gate vbk vss vss sky130_fd_pr__nfet_01v8 w=3.35 l=8 ad=0.97 as=0.97 pd=7.28 ps=7.28 $ matches Xdamping_tail
 Xsupply_diode1 supply_gate supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in the diode, three on each output
 Xsupply_diode2 supply_gate supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsupply_diode3 supply_gate supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,14 +43,17 @@ Xsupply_n2 outn supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0
 Xsupply_n3 outn supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * off state
-* With tm low every tail is off and its node is held only by leakage. These pull the
-* tail nodes and the supply gate to vdd, so both pairs and the supply pfets are off
-* with no node left floating. Left floating, the tails could settle where the cross
-* pair conducts from node 1, and the filter's operating point moved from one run to
-* the next.
+* With tm low every device on vbk is off. These pull the tail nodes, the supply gate and
+* the reference drain to vdd, so both pairs and the supply pfets are off, and tie the sink
+* drain to outn across its switch. Left to leakage, the tails could settle where the cross
+* pair conducts from node 1, and the filter's operating point moved from one run to the next.
+* The sink drain is tied to outn rather than vdd, so that kick high with tm low, as when tm
+* falls during a kick, still has no path into node 1.
 Xoff_cross cross_tail tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_damping damping_tail tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_supply supply_gate tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+Xoff_reference reference tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+Xoff_sink sink tm outn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, keeps outn's load small
 
 * estimated wire loads
 Cw_kick kick vss 2f
