@@ -216,6 +216,8 @@ set column(source_n) 0.9
 set column(outp) 28
 set column(cascode_p) 29
 set column(middle) 30
+set column(en) -29
+set column(en_upper) -26
 set left_edge -35.2
 set right_edge 32.2
 
@@ -270,6 +272,7 @@ mos pass_tail nfet [slot 7] $edge 0.42 0.5 1 down
 mos pass_cmfb nfet [slot 8] $edge 0.42 0.5 1 down
 mos clamp_cmfb nfet [slot 9] $edge 0.42 0.5 1 down
 mos clamp_cascode nfet [slot 10] $edge 0.42 0.5 1 down
+mos clamp_middle nfet -3.0 $edge 0.42 0.5 1 down
 # Each switch is one to four single-finger devices side by side, because the generator
 # alternates the gate contacts of short multi-finger devices above and below the
 # diffusion, where they would meet the drops. Strip 0 of every finger takes the
@@ -396,7 +399,7 @@ mos compensation_p nfet 2.0 $edge {*}$compensation_size up
 mos input_cascode_n nfet 6.0 $edge 10 0.5 1 up
 mos input_n nfet 12.5 $edge {*}$input_size up
 set cursor [expr {$edge + 10.8}]
-channel input_gates 4
+channel input_gates 5
 tap p -34.0 31.0 $vss_x
 
 # P units and load cascodes in one well
@@ -437,8 +440,10 @@ channel cascode_sd 2
 set edge $cursor
 mos load_cascode_n pfet -6.0 $edge 10 1 2 up
 mos load_cascode_p pfet 6.0 $edge 10 1 2 up
+mos bypass_cascode_n pfet -12.0 $edge 0.42 0.15 1 up
+mos bypass_cascode_p pfet 12.0 $edge 0.42 0.15 1 up
 set cursor [expr {$edge + 5.8}]
-channel cascode_gates 1
+channel cascode_gates 2
 tap n -34.0 31.0 $vdd_x
 rect nwell $left_edge $nwell_bottom $right_edge $cursor
 set top $cursor
@@ -477,8 +482,9 @@ foreach name $inverters track {2 6 5 4 3} {
 foreach bit {0 1 2 3} {
     wire logic_gates 0 "t${bit}_inverter_p,g t${bit}_inverter_n,g"
 }
-wire logic_gates 1 {en_inverter_p,g en_inverter_n,g clamp_load,g pass_load_n,g pass_tail,g pass_cmfb,g}
-wire logic_gates 2 {pass_load_p,g clamp_tail,g clamp_cmfb,g clamp_cascode,g} $riser_x(en)
+wire logic_gates 1 {en_inverter_p,g en_inverter_n,g clamp_load,g pass_load_n,g pass_tail,g pass_cmfb,g} \
+    $column(en)
+wire logic_gates 2 {pass_load_p,g clamp_tail,g clamp_cmfb,g clamp_cascode,g clamp_middle,g} $riser_x(en)
 foreach bit {3 2 1 0} track {3 4 5 6} {
     wire logic_gates $track [concat $switch_gates(short${bit}_p) $switch_gates(short${bit}_n)] $riser_x(t$bit)
 }
@@ -486,7 +492,7 @@ wire logic_gates 7 {follower_bias,g} $column(load_gate)
 wire logic_gates 8 {follower,g} $column(middle)
 
 wire switch_sd 0 {en_inverter_n,s0 t0_inverter_n,s0 t1_inverter_n,s0 t2_inverter_n,s0 t3_inverter_n,s0
-    clamp_tail,s0 clamp_cmfb,s1 clamp_cascode,s1} $vss_x
+    clamp_tail,s0 clamp_cmfb,s1 clamp_cascode,s1 clamp_middle,s0} $vss_x
 strap vss switch_sd 0
 wire switch_sd 1 pass_tail,s1
 wire switch_sd 1 pass_cmfb,s0
@@ -513,7 +519,7 @@ foreach side {p n} first {6 8} {
     wire switch_sd $first [concat $switch_terms(short2_$side,1) $switch_terms(short1_$side,0)] $tap_x(bit1_$side)
     wire switch_sd $second [concat $switch_terms(short1_$side,1) $switch_terms(short0_$side,0)] $tap_x(bit0_$side)
 }
-wire switch_sd 10 [concat $switch_terms(short0_p,1) $switch_terms(short0_n,1)] $column(middle)
+wire switch_sd 10 [concat $switch_terms(short0_p,1) $switch_terms(short0_n,1) clamp_middle,s1] $column(middle)
 
 # resistor chains
 # Unit k (counted from 1 at the source) runs upwards when k is odd, so every trim tap
@@ -604,11 +610,12 @@ strap vdd load_gates 1
 wire load_gates 2 $load_dummy_gates(b) $vdd_x
 strap vdd load_gates 2
 wire load_gates 3 $load_gates(b) $column(load_gate)
-wire cascode_sd 0 load_cascode_n,s1 $column(outn)
-wire cascode_sd 0 load_cascode_p,s1 $column(outp)
-wire cascode_sd 1 {load_cascode_n,s0 load_cascode_n,s2} $column(cascode_n)
-wire cascode_sd 1 {load_cascode_p,s0 load_cascode_p,s2} $column(cascode_p)
+wire cascode_sd 0 {load_cascode_n,s1 bypass_cascode_n,s1} $column(outn)
+wire cascode_sd 0 {load_cascode_p,s1 bypass_cascode_p,s0} $column(outp)
+wire cascode_sd 1 {load_cascode_n,s0 load_cascode_n,s2 bypass_cascode_n,s0} $column(cascode_n)
+wire cascode_sd 1 {load_cascode_p,s0 load_cascode_p,s2 bypass_cascode_p,s1} $column(cascode_p)
 wire cascode_gates 0 {load_cascode_n,g load_cascode_p,g}
+wire cascode_gates 1 {bypass_cascode_n,g bypass_cascode_p,g} $column(en_upper)
 
 # long risers
 riser $column(source_p) {resistor_bottom 2} {*}[lmap channel $tail_sd_channels {list $channel 0}] \
@@ -627,6 +634,11 @@ riser $column(cascode_gate) {logic_sd 2} {switch_sd 5} {input_gates 1}
 riser $column(tail_gate) {switch_sd 3} {*}$gate_spots(tail_gate)
 riser $column(cmfb_gate) {switch_sd 4} {*}$gate_spots(cmfb_gate)
 riser $column(load_gate) {logic_sd 3} {logic_gates 7} {switch_sd 2} {load_gates 0} {load_gates 3}
+# en keeps clear of the resistor array and the source runs, where capacitance to it
+# would advance the phase. It rises outside the array and steps in above the input row.
+riser $column(en) {logic_gates 1} {input_gates 4}
+wire input_gates 4 {} [list $column(en) $column(en_upper)]
+riser $column(en_upper) {input_gates 4} {cascode_gates 1}
 
 # ports
 pin vdd metal3 $vdd_x [expr {$top - 1.0}]
