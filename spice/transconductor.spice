@@ -38,7 +38,8 @@ Xtail_n4 source_n tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1
 Xtail_n5 source_n cmfb_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * loads, five P units and a W=10 L=1 wide-swing cascode per side
-* L=4 halves the units' gm/I against L=2, which lowers their noise.
+* At 0.75 uA and 0.2 V across, L=4 gives the units 0.83 times the gm/I of L=2 (12.2 against 14.8
+* per volt at typical), which lowers their thermal noise, and the larger gate their flicker noise.
 Xload_p1 cascode_p load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xload_p2 cascode_p load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xload_p3 cascode_p load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -53,7 +54,7 @@ Xload_n5 cascode_n load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=
 Xload_cascode_n outn vbc cascode_n vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * degeneration R, source_p half
-* Every piece is one unit (w=0.69 l=5.8, about 3.47 kOhm with its head), so the binary weights hold
+* Every piece is one unit (w=0.69 l=5.8, 3.26 kOhm with its head at typical), so the binary weights hold
 * head resistance included. The fixed eight units sit at the source end, and the trim segments sit
 * towards the midpoint, where the switches see the least signal.
 Xfixed_p1 source_p fixed_p1 vss sky130_fd_pr__res_high_po w=0.69 l=5.8
