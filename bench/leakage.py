@@ -23,6 +23,10 @@ def balanced(level):
     return ".nodeset " + " ".join(f"v({node})={level:.6g}" for node in INTEGRATOR_NODES)
 
 
+def start_from(nodes):
+    return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items())
+
+
 def shunts(nodes):
     return "\n".join(f"rleakage{k} {node} 0 {SHUNT_OHMS:g}" for k, node in enumerate(sorted(nodes)))
 
@@ -50,9 +54,12 @@ if set(low) != set(high):
     raise MeasurementError("the two test-mode states have different node lists")
 print(f"{len(low)} nodes, each shunted by {SHUNT_OHMS:g} Ohm to ground")
 
-# the same with a resistor from every node of the first operating point to ground
-dut = f"{start}\n{FILTER}\n{shunts(low)}"
-shift_low = largest_move("tm low", low, solve(dut, 0))
-shift_high = largest_move("tm high", high, solve(dut, 1))
+# The same with a resistor from every node of the first operating point to ground, each
+# started from its own solution. With the integrator nodes balanced the comparator's input
+# sits inside its hysteresis, where out high and out low are both DC solutions, and a cold
+# start could land on the other one.
+dut = f"{FILTER}\n{shunts(low)}"
+shift_low = largest_move("tm low", low, solve(f"{start_from(low)}\n{dut}", 0))
+shift_high = largest_move("tm high", high, solve(f"{start_from(high)}\n{dut}", 1))
 
 emit(node_shift_low_mv=shift_low, node_shift_high_mv=shift_high, node_shift_mv=max(shift_low, shift_high))
