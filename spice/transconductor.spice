@@ -38,7 +38,8 @@ Xtail_n4 source_n tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1
 Xtail_n5 source_n cmfb_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * loads, five P units and a W=10 L=1 wide-swing cascode per side
-* L=4 halves the units' gm/I against L=2, which lowers their noise.
+* At 0.75 uA and 0.2 V across, L=4 gives the units 0.83 times the gm/I of L=2 (12.2 against 14.8
+* per volt at typical), which lowers their thermal noise, and the larger gate their flicker noise.
 Xload_p1 cascode_p load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xload_p2 cascode_p load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xload_p3 cascode_p load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -53,7 +54,7 @@ Xload_n5 cascode_n load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=
 Xload_cascode_n outn vbc cascode_n vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * degeneration R, source_p half
-* Every piece is one unit (w=0.69 l=5.8, about 3.47 kOhm with its head), so the binary weights hold
+* Every piece is one unit (w=0.69 l=5.8, 3.26 kOhm with its head at typical), so the binary weights hold
 * head resistance included. The fixed eight units sit at the source end, and the trim segments sit
 * towards the midpoint, where the switches see the least signal.
 Xfixed_p1 source_p fixed_p1 vss sky130_fd_pr__res_high_po w=0.69 l=5.8
@@ -126,8 +127,11 @@ Xcompensation_n source_p source_n source_p vss sky130_fd_pr__nfet_01v8 w=2 l=3 a
 
 * enable
 * With en low the local gates go to vss (tails, cascode bias) and vdd (loads), so the cell draws
-* no current and its outputs float. The vbp pass gate is a full transmission gate because vbp
-* sits near mid-supply.
+* no current and its outputs are high impedance. The vbp pass gate is a full transmission gate
+* because vbp sits near mid-supply. The clamp on the midpoint of R holds the sources at vss, and
+* the input devices, on with their gates at the node voltage, hold the input cascode sources.
+* A switch across each load cascode ties its source to the output. Without them these nodes
+* sat between off devices and took whatever level the leakage gave.
 Xen_inverter_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xen_inverter_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xpass_tail vbn en tail_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -138,6 +142,9 @@ Xclamp_cascode cascode_gate en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad
 Xpass_load_n vbp en load_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xpass_load_p vbp en_n load_gate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xclamp_load load_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xclamp_middle middle en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the other clamps, off at 0.3 V when on
+Xbypass_cascode_p cascode_p en outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the least junction on the output
+Xbypass_cascode_n cascode_n en outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches Xbypass_cascode_p
 
 * trim bit inverters
 Xt0_inverter_n t0_n t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
