@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from measure.netlist import element_value  # noqa: E402
 from measure.response import MeasurementError  # noqa: E402
 from measure.spice import read_wrdata  # noqa: E402
-from measure.startup import settle_time  # noqa: E402
+from measure.startup import end_state, settle_time  # noqa: E402
 
 try:
     time, columns = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt", 9)
@@ -17,7 +17,11 @@ try:
     nodes = {"node 1": ends[0:2], "node 2": ends[2:4], "node 3": ends[4:6]}
     reference = element_value((ROOT / "bench" / "filter_fixture.spice").read_text(), "iref")
     settle = settle_time(time, supply, vcm, -current, nodes, reference)
+    drawn, common, differential = end_state(time, vcm, -current, nodes)
 except MeasurementError as error:
     sys.exit(f"startup: {error}")
 
 print(f"settle_us = {settle * 1e6:.3f}")
+print(f"end_current_ua = {drawn * 1e6:.3f}")
+print(f"end_cm_error_mv = {common * 1e3:.3f}")
+print(f"end_differential_mv = {differential * 1e3:.3f}")

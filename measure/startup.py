@@ -81,3 +81,23 @@ def settle_time(time, supply, vcm, current, nodes, reference):
                 settle = max(settle, time[min(outside[-1] + 1, time.size - 1)])
 
     return settle - start
+
+
+def end_state(time, vcm, current, nodes):
+    """Supply current, and the largest common-mode error from vcm and differential of the nodes,
+    averaged over the run's last QUIET_S."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 3 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must be rising")
+    if not nodes:
+        raise MeasurementError("no nodes to judge")
+    tail = time >= time[-1] - QUIET_S
+    vcm_end = np.mean(_trace("vcm", vcm, time.size)[tail])
+    drawn = np.mean(_trace("supply current", current, time.size)[tail])
+    common, differential = 0.0, 0.0
+    for name, (positive, negative) in nodes.items():
+        positive = _trace(f"{name} p", positive, time.size)[tail]
+        negative = _trace(f"{name} n", negative, time.size)[tail]
+        common = max(common, abs(np.mean((positive + negative) / 2) - vcm_end))
+        differential = max(differential, abs(np.mean(positive - negative)))
+    return drawn, common, differential

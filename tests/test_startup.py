@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.response import MeasurementError
-from measure.startup import settle_time
+from measure.startup import end_state, settle_time
 
 TIME = np.arange(0, 400e-6, 0.1e-6)
 RAMP = 10e-6
@@ -120,3 +120,25 @@ def test_missing_or_garbled_input_fails():
         settle_time(TIME, supply, vcm, current[:-5], nodes, REFERENCE)
     with pytest.raises(MeasurementError, match="reference current"):
         settle_time(TIME, supply, vcm, current, nodes, np.nan)
+
+
+def test_end_state_picks_the_largest_offsets_in_both_orders():
+    supply, vcm, current, nodes = good_run()
+    offsets = {"node 1": (0.004, 0.001), "node 2": (-0.007, 0.003), "node 3": (0.002, -0.006)}
+    for order in (list(offsets), list(reversed(offsets))):
+        shifted = {}
+        for name in order:
+            common, differential = offsets[name]
+            p, n = nodes[name]
+            shifted[name] = (p + common + differential / 2, n + common - differential / 2)
+        drawn, common, differential = end_state(TIME, vcm, current, shifted)
+        assert drawn == pytest.approx(DRAWN, rel=1e-9)
+        assert common == pytest.approx(0.007, abs=1e-6)
+        assert differential == pytest.approx(0.006, abs=1e-6)
+
+
+def test_end_state_with_a_short_trace_fails():
+    supply, vcm, current, nodes = good_run()
+    nodes["node 2"] = (nodes["node 2"][0][:-1], nodes["node 2"][1])
+    with pytest.raises(MeasurementError):
+        end_state(TIME, vcm, current, nodes)
