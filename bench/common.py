@@ -2,6 +2,7 @@
 
 import csv
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -65,7 +66,8 @@ class Filter:
         self.lines = lines + nodeset_lines(nodeset or {})
         self.params = {}
         self.temp = None
-        self.simulator = Ngspice(lines)
+        self.alters = {}
+        self.simulator = Ngspice(self.lines)
         self.simulator.command("set num_threads=1")
 
     def __getattr__(self, name):
@@ -88,6 +90,8 @@ class Filter:
         self.simulator.command("reset")
         if self.temp is not None:
             self.simulator.command(f"option temp={self.temp}")
+        for text in self.alters.values():
+            self.simulator.command(text)
 
     def _alter(self):
         """Code, supply, input common mode and temperature set on the sources themselves.
@@ -115,7 +119,14 @@ class Filter:
         return ", ".join(words)
 
     def command(self, text):
-        if text.split()[0].lower() not in ANALYSES:
+        words = text.split()
+        if words[0].lower() == "alter":
+            # kept, so that a reload puts the bench's own source settings back
+            found = re.match(r"alter\s+(\S+)\s+(\w+)\s*=", text, flags=re.IGNORECASE)
+            if not found:
+                raise MeasurementError(f"cannot keep the alter command {text!r}")
+            self.alters[found.group(1, 2)] = text
+        if words[0].lower() not in ANALYSES:
             return self.simulator.command(text)
 
         # Every plot keeps every node, and a trim search's plots reached gigabytes. Benches copy
@@ -158,6 +169,9 @@ class Filter:
             self._alter()
         elif self.params or self.temp is not None:
             self._apply()
+            return
+        for text in self.alters.values():
+            self.simulator.command(text)
 
 
 # parameters that _alter sets on the sources, with no reset

@@ -7,6 +7,9 @@ from measure.response import worst
 
 FREQUENCIES = (1e3, 10e3, 100e3)
 
+# the ladder's differential gain in the passband, against which both rejections are taken
+LADDER_GAIN = 0.5
+
 # Every source carries an AC term, switched on one at a time. The reference current
 # is the fixture's ideal 1 uA source, so PSRR is that of the filter and its bias generator.
 SOURCES = {"differential": "vsig", "supply": "vsupply", "common_mode": "vcm_offset"}
@@ -32,12 +35,14 @@ for name, source in SOURCES.items():
     output = np.abs(simulator.vector("v(outp)") - simulator.vector("v(outn)"))
     gains[name] = np.interp(FREQUENCIES, freq, output)
 
+# At 100 kHz the code-8 edge of a slow part is already passed, so the rejection is taken against
+# the passband gain rather than the gain at that frequency, which is printed beside it.
 rejection = {}
 for name in ("supply", "common_mode"):
     for f, wanted, spurious in zip(FREQUENCIES, gains["differential"], gains[name]):
-        rejection[(name, f)] = 20 * np.log10(wanted / spurious)
+        rejection[(name, f)] = 20 * np.log10(LADDER_GAIN / spurious)
         print(f"{name} rejection at {f / 1e3:g} kHz: {rejection[(name, f)]:.1f} dB "
-              f"(differential gain {20 * np.log10(wanted):.2f} dB)")
+              f"(differential gain {20 * np.log10(wanted):.2f} dB there)")
 
 psrr = worst({f: value for (name, f), value in rejection.items() if name == "supply"}, "min")
 cmrr = worst({f: value for (name, f), value in rejection.items() if name == "common_mode"}, "min")
