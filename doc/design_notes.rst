@@ -230,13 +230,70 @@ Operating point lost in the trim search.
    node 1, and the nodes that moved most were the comparator's tail and
    mirror and the kick source's tails, which float while tm is low. With
    the comparator left out of the netlist every code converged at fast_hot.
-   The comparator now pulls its tail and mirror nodes to vdd while tm is
-   low, as it already did its two gain-stage nodes. The benches also keep
-   10 GOhm from every node to ground (rshunt in the configuration's spice
-   options) and let ngspice's transient operating point run for 200 us
-   (bench/common.py). The kick source's tail nodes still float while tm is
-   low, since the cell has no tm pin; they need a defined level in the cell
-   itself.
+   The comparator then pulled its tail and mirror nodes to vdd while tm is
+   low, as it already did its two gain-stage nodes, and the kick source got
+   a tm pin and pull-ups on its tails. For a while the benches also kept
+   10 GOhm from every node to ground (rshunt) and a 200 us transient
+   operating point. Both are gone, and the nodes that were still held only
+   by leakage are the next entry.
+
+Nodes held only by leakage.
+   Sample 2 of the common_mode deck at slow_cold converged by gmin stepping
+   with rshunt absent, at 1e12 and at 1e11 Ohm, and only the comparator's
+   steer node moved by more than 10 mV between the three (1.0953, 1.0752
+   and 1.0322 V). While tm is low both of its switches and its current
+   source are off, and Xsteer_low only holds it a threshold below stage1
+   in weak inversion. The kick source's stack midpoints (cross_tail1 to 3,
+   damping_tail1, supply_sink1) and its sink and reference nodes sat
+   between devices that are all off, and moved 0.5 to 5 mV. In test mode
+   each of the four off transconductors left an island between off tails,
+   off input cascodes and the input devices (drain_p and drain_n, source_p
+   and source_n, the resistor string and middle), which sat anywhere from
+   -0.27 to 1.62 V depending on the shunt, and its load cascode sources sat
+   between off P units and load cascodes in weak inversion.
+
+   The comparator now pulls steer to vdd on tm like its other nodes. The
+   kick source's stacks became single devices, W=3.25 L=16 for the cross
+   tail and W=3.35 L=8 for the damping tail and the supply sink. At W=4
+   they drew 28% and 24% more than the stacks, since the kit's bins
+   differ, and the narrower ones keep the stacks' currents within 1.5% at
+   every corner (scratch operating points at 0.4 V of drain). Its reference
+   drain is pulled to vdd on tm, and its sink drain is tied to outn across
+   the sink switch, so that kick high with tm low has no path into node 1.
+   With en low the transconductor clamps middle to vss, which holds the
+   resistor string and the sources, and the input devices, then on, hold
+   the input cascode sources. A minimum pfet on en across each load cascode
+   ties its source to the output. The bias generator needed nothing, since
+   the P units and cascodes above its open switches stay on and pull their
+   drains to vdd.
+
+   The leakage bench (bench/leakage.py) solves the whole filter with tm low
+   and with tm high, started from the integrator nodes at vcm, adds 1e12
+   Ohm from every node to ground and solves again. On the cells before the
+   fix, at typical, the largest moves were 7.97 mV with tm low (steer, at
+   1.362 V, then cross_tail1 at 2.94 mV) and 6.37 mV with tm high (the
+   load cascode sources of the off cells, at 1.110 V). A scratch copy with
+   only the transconductor mended still gave 7.97 mV on steer. After the fix they are 1.4 uV and 1.3 uV
+   at typical, and 0.9 and 1.4 uV at slow_cold and 2.0 and 1.2 uV at
+   fast_hot (leakage bench). Leakage is stronger at 27 C than at 0 C, so
+   steer moved less here than the 20 mV of the slow_cold sample, and
+   leakage_node_shift holds 1 mV rather than 10 mV. A first version of the
+   bench solved the shunted circuit from a cold start, and at slow_cold
+   the comparator came out with its output high instead of low. With the
+   integrator nodes balanced its input sits inside the hysteresis, where
+   both are DC solutions, so each shunted solution now starts from its
+   unshunted one. The on-state figures
+   stayed put: gm at code 8 6.689, 6.193 and 7.240 uS at the three
+   corners before and after, the true excess phase within 0.0005 mrad
+   (signoff run of the drawn cell's configuration and the cell bench on
+   the previous drawing), and at typical noise 97.212 against 97.214 uV,
+   HD3 -58.218 dBc both times, and idle current 72.086 against 72.081 uA
+   (noise, linearity and idle benches). The comparator's hysteresis at
+   fast_hot fell from 11.76 to 11.67 mV, and the kick source's conductance
+   there from -0.249 to -0.238 uS (comparator and kick benches). The count
+   bench at typical gives count 79 and 142.3 mV on node 2 at the window's
+   end. The ring runs about 1.5% lower than before, because the off cells'
+   input devices are now held on (test mode notes, In the whole filter).
 
 Time reversal in the co-simulation.
    With the present cells the count bench at typical stopped at 577.5 us
@@ -294,6 +351,15 @@ Common-mode error of 92 mV from split tail fingers.
    2 mV on the schematic). Two W=4 units of one side now share each drain
    strip, which keeps the schematic's finger and still halves the junction
    (0.23 mV at typical, signed-off run).
+
+en across the resistor array.
+   The first riser for the en-low switches ran straight up through the
+   resistor array, over the units next to the sources, and advanced the
+   excess phase by 0.007 mrad in every copy of the cell bench. A scratch
+   copy of the extracted cell with the old wiring capacitance and the new
+   devices gave the old figure, and en's capacitance alone gave the new
+   one. en now rises outside the array and steps in above the input row,
+   which leaves the phase within 0.0005 mrad of the cell before.
 
 Latch-up rule LU.3 on the first P row.
    Magic's DRC found 18 places of the first P row more than 15 um from an

@@ -10,7 +10,7 @@ vbn is made by nine identical branches, each a cascoded P unit on vbp feeding an
 
 vcm is the Vgs of a long, narrow nfet (W=0.6, L=12) in strong inversion, fed from a cascoded P unit, with 0.8 pF of MIM to vss. Its Vgs sits 0.30 to 0.32 V above the input device's Vgs at every corner and rises slightly when hot, as the tails' Vdsat does. We first considered a resistor drop on the reference current, but that falls by 20% from slow_cold to fast_hot (resistor corner and temperature coefficient) and would put the tails in triode at fast_hot. At slow_cold the input device (W=20, L=1, 3 uA, source at 0.3 V) has Vgs = 0.660 V, so the rule asks for vcm = 0.960 V, and the generator gives 0.965 V.
 
-vbk and vbq are plain diode-connected N units fed from cascoded P units through pfet switches. While tm is low an inverter inside the cell opens the switches and clamps both nodes to vss, so neither branch draws current. With tm high they add about 1.5 uA.
+vbk and vbq are plain diode-connected N units fed from cascoded P units through pfet switches. While tm is low an inverter inside the cell opens the switches and clamps both nodes to vss, so neither branch draws current. The cascode drains above the open switches (vbk_drain and vbq_drain) are then pulled to vdd through their P units and cascodes, which stay on, so no node of the generator rests on leakage in either mode. With tm high they add about 1.5 uA.
 
 | Pin | Typical | slow_cold | fast_hot |
 |---|---|---|---|

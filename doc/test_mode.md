@@ -1,6 +1,6 @@
 # Test mode: comparator, kick source and controller
 
-In test mode the first resonator of the ladder oscillates at about 0.78 times the passband edge. The kick source starts the oscillation and holds a small negative conductance on node 1 that keeps it going at a set amplitude, the comparator squares node 2, and test_controller counts the comparator's changes over 512 cycles of the 1 MHz clock and shifts the result out. The count tracks the passband edge because both are set by the same Gm/C ratio.
+In test mode the first resonator of the ladder oscillates at about 0.76 times the passband edge. The kick source starts the oscillation and holds a small negative conductance on node 1 that keeps it going at a set amplitude, the comparator squares node 2, and test_controller counts the comparator's changes over 512 cycles of the 1 MHz clock and shifts the result out. The count tracks the passband edge because both are set by the same Gm/C ratio.
 
 ## Sequence
 
@@ -10,7 +10,7 @@ A tester takes the ring frequency as
 
     f_osc = (count - 1) / (2 x span) x f_clk
 
-which resolves about 0.2%. The count alone resolves about 1.3% at typical (80 changes).
+which resolves about 0.2%. The count alone resolves about 1.3% at typical (79 changes).
 
 If no change arrives within 512 cycles of arming (a dead ring, or a comparator stuck at either level), the controller sends count 0 and span 0, so a tester never hangs. If test_mode falls before the frame is sent, the test is dropped with no frame and no done.
 
@@ -98,19 +98,21 @@ The comparator is a continuous-time two-stage circuit. An nfet_01v8 pair (W=8, L
 
 Hysteresis comes from current steering. A current of about 1/9 of an N unit is drawn from whichever first-stage node holds the present decision, selected by out and its complement. The input must then overcome that current before the output can change. The hysteresis is set by a current ratio and the pair's gm, so it tracks temperature roughly as nVt. The positive feedback through the steering switches also gives clean output edges of 1 to 5 ns from a slow sine.
 
-While tm is low, vbq is at vss, so every bias current is off. Four pfets on tm pull the first-stage output, the gain-stage output, the mirror and the pair's tail to vdd, so the gain stage is off, out is held low and no node floats. The output inverter uses L = 0.5 because its pfet is the one device that sees the full supply while off, and at fast_hot a minimum-length pfet there leaked 21 nA. The inputs are gates only. The input capacitance seen by a differential source is about 17 fF with tm high and 15 fF with tm low, against 10.6 pF on node 2.
+While tm is low, vbq is at vss, so every bias current is off. Five pfets on tm pull the first-stage output, the gain-stage output, the mirror, the pair's tail and the steering node to vdd, so the gain stage is off, out is held low and every node has a conducting path. Before the steering node had its own pull-up, both of its switches were off and its source had no bias, so it sat a threshold below stage1 on leakage alone (design notes, "Nodes held only by leakage"). The output inverter uses L = 0.5 because its pfet is the one device that sees the full supply while off, and at fast_hot a minimum-length pfet there leaked 21 nA. The inputs are gates only. The input capacitance seen by a differential source is about 17 fF with tm high and 15 fF with tm low, against 10.6 pF on node 2.
 
-The comparator bench (bench/comparator.sp) takes vbq from the bias generator on a 1 uA reference, feeds the input about vcm through 10 kOhm per side and loads out with the sky130_fd_sc_hd__buf_2 that follows it in the top. The trip points come from ramps of 0.6 mV/us up and down, and the delay is for a step from -20 mV to +20 mV and back with 10 ns edges, from the input's zero crossing to out at half the supply. Supply currents exclude the vbq reference. The figures below are from `signoff sim signoff/jullowpass.toml comparator` on the schematic at each corner.
+The comparator bench (bench/comparator.sp) takes vbq from the bias generator on a 1 uA reference, feeds the input about vcm through 10 kOhm per side and loads out with the sky130_fd_sc_hd__buf_2 that follows it in the top. The trip points come from ramps of 0.6 mV/us up and down, and the delay is for a step from -20 mV to +20 mV and back with 10 ns edges, from the input's zero crossing to out at half the supply. Supply currents exclude the vbq reference. The figures below are from `signoff sim signoff/jullowpass.toml comparator` on the schematic at each corner, with the steering node's pull-up.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Trip points (mV) | +5.16, -4.70 | +4.42, -3.80 | +6.06, -5.70 |
-| Hysteresis (mV) | 9.86 | 8.22 | 11.76 |
-| Systematic offset (mV) | 0.23 | 0.31 | 0.18 |
-| Delay, rising and falling out (ns) | 139, 173 | 82, 167 | 216, 185 |
-| Current, out high and out low (uA) | 1.57, 2.39 | 1.53, 2.32 | 1.61, 2.44 |
-| Current with tm low (pA) | 57 | 55 | 72 |
-| out with tm low and +20 mV at the input (uV) | 0.04 | 0.02 | 0.07 |
+| Trip points (mV) | +5.16, -4.70 | +4.47, -3.81 | +6.06, -5.61 |
+| Hysteresis (mV) | 9.86 | 8.28 | 11.67 |
+| Systematic offset (mV) | 0.23 | 0.33 | 0.23 |
+| Delay, rising and falling out (ns) | 140, 173 | 83, 168 | 218, 185 |
+| Current, out high and out low (uA) | 1.56, 2.38 | 1.52, 2.31 | 1.61, 2.43 |
+| Current with tm low (pA) | 25 | 21 | 45 |
+| out with tm low and +20 mV at the input (uV) | 0.06 | 0.12 | 0.16 |
+
+The pull-up on the steering node leaks into the steered current at fast_hot, which lowered the hysteresis there from 11.76 to 11.67 mV. At typical and slow_cold it moved by less than 0.02 mV.
 
 The hysteresis is held by the row comparator_hysteresis (at most 15 mV) in signoff/jullowpass.toml. The 60 mV bound on the ring at window end holds three times 15 mV of offsets, which leaves 15 mV for hysteresis. The planted fault tests/faults/comparator_steer_short.patch draws the steering source at L=4 instead of L=9, which is a quarter of an N unit instead of a ninth. With it the bench gave 17.8 mV at typical, 14.5 mV at slow_cold and 22.2 mV at fast_hot, so the row fails at two corners.
 
@@ -120,23 +122,23 @@ At every corner we also drove sines at 60 kHz with 20 mV peak differential and 1
 
 ## kick_source
 
-Two nfet_01v8 copies of two thirds of an N unit (W=2.87, L=4) on vbk make 0.5 uA each. One sinks from outn through an nfet switch on kick. The other feeds a pfet diode (W=2, L=1) that a matching pfet mirrors into outp. The pfet side is switched at its gate, since a series pfet switch sitting near 1 V would have almost no gate drive at 1.62 V and 0 C. With kick low, a pfet pulls the mirror gate to vdd and the reference branch is cut, so the cell draws no current and both outputs see only an off drain. With tm low, vbk is at vss and nothing conducts. Three minimum pfets on tm then pull the two tail nodes and the supply gate to vdd, so both pairs and the supply pfets are off and no node floats. Without them the tails were held only by leakage, and the whole filter's operating point could settle with the cross pair conducting from node 1 (design notes, "Operating point lost in the trim search").
+Two nfet_01v8 copies of two thirds of an N unit (W=2.87, L=4) on vbk make 0.5 uA each. One sinks from outn through an nfet switch on kick. The other feeds a pfet diode (W=2, L=1) that a matching pfet mirrors into outp. The pfet side is switched at its gate, since a series pfet switch sitting near 1 V would have almost no gate drive at 1.62 V and 0 C. With kick low, a pfet pulls the mirror gate to vdd and the reference branch is cut, so the cell draws no current and both outputs see only an off drain. With tm low, vbk is at vss and nothing conducts. Four minimum pfets on tm then pull the two tail nodes, the supply gate and the reference drain to vdd, so both pairs and the supply pfets are off, and a fifth ties the sink drain to outn across its switch. Every node then has a conducting path. The sink drain is tied to outn and not to vdd, so that kick high with tm low, as when tm falls during a kick, still has no path into node 1. Without these the tails were held only by leakage, and the whole filter's operating point could settle with the cross pair conducting from node 1 (design notes, "Operating point lost in the trim search" and "Nodes held only by leakage").
 
-The kick bench (bench/kick.sp, with bench/kick_post.py for the conductance) takes vbk from the bias generator on a 1 uA reference and drives kick through the sky130_fd_sc_hd__buf_2 of the top. Sources hold outp and outn about vcm where node 1's capacitors would be, so their currents are the cell's output currents. The charge is taken over the 4 us kick less the standing current just before it. The figures are from `signoff sim signoff/jullowpass.toml kick` on the schematic.
+The kick bench (bench/kick.sp, with bench/kick_post.py for the conductance) takes vbk from the bias generator on a 1 uA reference and drives kick through the sky130_fd_sc_hd__buf_2 of the top. Sources hold outp and outn about vcm where node 1's capacitors would be, so their currents are the cell's output currents. The charge is taken over the 4 us kick less the standing current just before it. The figures are from `signoff sim signoff/jullowpass.toml kick` on the schematic at each corner. The columns marked stacks are the same bench on the cell before its tails became single devices and its sink and reference drains were held (the tail pull-ups were already in place).
 
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| Differential charge per kick (pC) | 2.05 | 1.94 | 2.15 |
-| Common-mode charge per kick (fC) | -43 | -67 | +8 |
-| Supply current during the kick, negative conductance included (uA) | 1.94 | 1.86 | 2.03 |
-| Supply current in test mode with kick low (uA) | 0.93 | 0.90 | 0.95 |
-| Standing current into each output in test mode (nA) | 8.5 | 4.4 | 12.2 |
-| Small-signal conductance between outp and outn (uS) | -0.31 | -0.35 | -0.26 |
-| Node 1 differential peak where the conductance limits (mV) | 123 | 123 | 124 |
-| Supply current with tm low, the larger of kick high and low (nA) | 0.43 | 0.42 | 0.53 |
-| Output current with tm low and kick high (nA) | 0.08 | 0.08 | 0.10 |
+| Figure | typical | slow_cold | fast_hot | typical, stacks | slow_cold, stacks | fast_hot, stacks |
+|---|---|---|---|---|---|---|
+| Differential charge per kick (pC) | 2.04 | 1.93 | 2.14 | 2.04 | 1.93 | 2.14 |
+| Common-mode charge per kick (fC) | -42 | -66 | +6 | -42 | -66 | +8 |
+| Supply current during the kick, negative conductance included (uA) | 1.94 | 1.86 | 2.02 | 1.94 | 1.85 | 2.02 |
+| Supply current in test mode with kick low (uA) | 0.93 | 0.91 | 0.95 | 0.92 | 0.89 | 0.95 |
+| Standing current into each output in test mode (nA) | 10.3 | 5.8 | 15.1 | 8.5 | 4.4 | 13.2 |
+| Small-signal conductance between outp and outn (uS) | -0.308 | -0.348 | -0.238 | -0.309 | -0.343 | -0.249 |
+| Node 1 differential peak where the conductance limits (mV) | 122.9 | 123.7 | 119.8 | 123.1 | 122.9 | 122.4 |
+| Supply current with tm low, the larger of kick high and low (nA) | 0.026 | 0.022 | 0.040 | 0.23 | 0.22 | 0.30 |
+| Output current with tm low and kick high (nA) | 0.002 | 0.002 | 0.002 | 0.002 | 0.025 | 0.009 |
 
-The two tm-low rows above are from the cell before the pull-ups. With them, `signoff sim signoff/jullowpass.toml kick --corner typical` (2026-12-22, 22:44 UTC) gave 15.6 nA of supply current and 0.93 nA into an output with tm low, which is the cross pair's leakage at zero Vgs from the raised tail. The other corners were not rerun.
+The single tails keep the stacks' currents within 1.5% at every corner, but they follow temperature slightly differently. At fast_hot the cross tail carries 1.5% less than its stack, so the conductance is 4% smaller and the limit 2% lower.
 
 The common-mode charge is 3% or less of the differential charge and is absorbed by the CMFB loop of node 1.
 
@@ -149,20 +151,20 @@ therefore also holds a negative conductance on node 1, with every tail on vbk, s
 
 | Part | Devices | Current | Why |
 |---|---|---|---|
-| Cross-coupled pair | nfet W=2 L=1, two | 0.19 uA tail, four N units in series | Weak inversion, so its negative conductance (about 1.3 uS) saturates within a few nVt. The small gates keep node 1's capacitance low |
-| Diode-connected pair | nfet W=0.7 L=20, two | 0.375 uA tail, two N units in series | Moderate inversion, so it stays linear (about 1.0 uS) well past where the cross pair saturates. Its W/L sets the amplitude |
-| pfet supply | pfet W=1 L=4, four in the diode and three on each output | 0.28 uA per side | Matches the two tails, so node 1's CMFB sees only 4 to 12 nA of imbalance. L=4 keeps its output conductance negligible |
+| Cross-coupled pair | nfet W=2 L=1, two | 0.19 uA tail, one nfet W=3.25 L=16 | Weak inversion, so its negative conductance (about 1.3 uS) saturates within a few nVt. The small gates keep node 1's capacitance low |
+| Diode-connected pair | nfet W=0.7 L=20, two | 0.375 uA tail, one nfet W=3.35 L=8 | Moderate inversion, so it stays linear (about 1.0 uS) well past where the cross pair saturates. Its W/L sets the amplitude |
+| pfet supply | pfet W=1 L=4, four in the diode and three on each output, on a sink like the diode pair's tail | 0.28 uA per side | Matches the two tails, so node 1's CMFB sees only 6 to 15 nA of imbalance. L=4 keeps its output conductance negligible |
 
-For small signals the cross pair outweighs the diode pair by 0.26 to 0.35 uS, which makes 1/Q about -0.03 to -0.04
+For small signals the cross pair outweighs the diode pair by 0.24 to 0.35 uS, which makes 1/Q about -0.03 to -0.04
 before the cells' own loss, so the ring grows by a few percent a cycle. As the swing rises the cross pair saturates
 while the diode pair stays linear, so the net conductance crosses zero near 120 mV peak on node 1 (about 146 mV on
 node 2) and the oscillation settles there. The limit comes from this element and not from the transconductors,
 which stay in their linear range, so the oscillation frequency moves by 0.05% or less while the amplitude grows and
-the count keeps following the passband edge. The element's own current-voltage curve was run at the three corners
-and the six supply and temperature crossings: its small-signal conductance stayed between 0.26 and 0.35 uS and the
-zero crossing between 110 mV (ff, 0 C) and 140 mV (ss, 70 C) on node 1. The kick bench takes the amplitude from
-the fundamental of the element's current for a sine on node 1, which falls to zero at 123 to 124 mV differential
-peak at the three corners (table above). It draws 0.93 uA in test mode at typical.
+the count keeps following the passband edge. With the stacked tails, the element's own current-voltage curve was run
+at the three corners and the six supply and temperature crossings: its small-signal conductance stayed between 0.26
+and 0.35 uS and the zero crossing between 110 mV (ff, 0 C) and 140 mV (ss, 70 C) on node 1. The crossings were not
+rerun with the single tails. The kick bench takes the amplitude from the fundamental of the element's current for a
+sine on node 1, which falls to zero at 120 to 124 mV differential peak at the three corners (table above). It draws 0.93 uA in test mode at typical.
 With tm low it leaks a few pA into the nodes, and the normal-mode benches at typical gave the same figures with and
 without it (edge 99.92 against 99.94 kHz, noise 118.07 against 118.06 uV, idle current 56.21 uA).
 
@@ -198,6 +200,8 @@ figures come from the signoff run that the README's results table names.
 | Kick, frame (us) | 4.00, 20.0 | 4.00, 20.0 | 4.00, 20.0 |
 | Count ratio deviation from typical (%) | 0 | 0.19 | 0.95 |
 | Input held at +0.16 V: count, node 2 at window start and end (mV) | 80, 38, 145 | 66, 86, 146 | 97, 38, 145 |
+
+The table is from the cells before their off-state nodes were held (design notes, "Nodes held only by leakage"). With them, `signoff sim signoff/jullowpass.toml count --corner typical` gave count 79, span 511 and 76.32 kHz against an edge of 99.99 kHz, with node 2 at 130.1 and 142.3 mV at window start and end. The off cells' input devices are now held on with their sources at vss, so G_s and G_23 load nodes 1 and 2 with about 610 fF per side. By our estimate the earlier cells' floating sources drifted up towards cut-off during the count transient, with about 170 fF, and the difference lowers the ring by about 1.5%. The count's ratio to the edge is taken against typical, so count_ratio does not see a shift that every corner shares. The same bench on the earlier cells stopped on a time reversal in the co-simulation at both of its step sizes, so there is no direct comparison, and the other corners and count_input were not rerun.
 
 ## What was not run
 
