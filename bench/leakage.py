@@ -7,7 +7,7 @@ SHUNT_OHMS = 1e12
 SIGNAL = "vsig sig 0 0"
 INTEGRATOR_NODES = ("xdut.n1p", "xdut.n1n", "xdut.n2p", "xdut.n2n", "outp", "outn")
 
-# A node held by a conducting device or a closed switch moves by picovolts under a 1e12 Ohm
+# A node held by a conducting device or a closed switch moves by microvolts or less under a 1e12 Ohm
 # shunt, while one held only by leakage moves by millivolts or more.
 
 
