@@ -286,11 +286,13 @@ them.
        1.095 to 1.075 and 1.032 V (slow_cold sample 2, tm low).
      - serious
      - Every node has a path through a conducting device or a closed switch
-       in both tm states (design notes, "Nodes held by leakage"), and the
-       shunt is gone from the configuration and the benches.
+       in both tm states (design notes, "Nodes held only by leakage"), and
+       the shunt is gone from the configuration and the benches.
      - Row ``leakage_node_shift`` (leakage bench at typical, tm low and
-       high): no node moves by more than the row's limit when 1e12 Ohm is
-       added from every node to ground.
+       high): no node moves by more than 1 mV when 1e12 Ohm is added from
+       every node to ground. The cells before the fix gave 7.97 mV (steer)
+       and 6.37 mV (an off cell's load cascode source), and the present
+       ones 1.4 and 1.3 uV (leakage bench at typical).
    * - E3
      - An operating point from ngspice's transient fallback was used without
        a word. It is the end of a short transient, not a DC solution. The
