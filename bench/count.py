@@ -1,7 +1,9 @@
 """Test-mode count through the RTL, against the passband edge, corner and typical."""
 
+import multiprocessing
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,11 +15,15 @@ from measure.response import MeasurementError, passband_edge
 from measure.spice import read_wrdata, run_deck
 
 CLOCK_HZ = 1e6
-TM_RISE = 20e-6
-STOP = 630e-6
+RESET_RELEASE = 5e-6
+TM_RISE = 10e-6
+STOP = TM_RISE + 600e-6
+MAX_STEP = 100e-9
 KICK_CYCLES = 4
 FRAME_BITS = 20
-MAX_STEPS = ("20n", "13n")
+
+# co-simulation warnings that mean the RTL and the analog time lines parted
+COSIM_TROUBLE = ("time reversal", "behind vtime", "impossible delay", "in the past")
 
 
 def deck(label, header, body, held_input=0.0):
@@ -25,21 +31,25 @@ def deck(label, header, body, held_input=0.0):
                      + [f"vsig sig 0 dc {held_input:g} ac 1", body, ".end"])
 
 
-# The clock and test_mode have 10 ns edges. Every bridge into the RTL has
-# in_low equal to in_high, because an X between them is a second posedge.
-# The step is held to 20 ns because Icarus cannot go back in time: with 100 ns,
-# ngspice rejected a step after the RTL had taken an event and stopped on a time
-# reversal in the co-simulation. It still did once at 20 ns (fast_hot_low), so a
-# run that stops on a time reversal is made again at 13 ns.
+# The clock is a digital source, so its edges set no analog breakpoints.
+# Every bridge into the RTL has in_low equal to in_high, because an X between
+# them is a second edge.
+# d_cosim cuts an analog step back to an RTL output that comes more than its
+# delay before the step's end, and when the shortened step then fails, ngspice
+# retreats behind Icarus, which cannot go back in time. With the delay at the
+# largest step, every output is sent straight away and no step is cut back.
+# ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices; xtrtol puts
+# back the value that every other bench of the filter runs with.
 TRAN = f"""
-vclk clk 0 pulse(0 {{vdd}} 500n 10n 10n 490n 1u)
-vrst rst_src 0 pwl(0 0 5u 0 5.01u {{vdd}})
+aclock [dclk] clock
+.model clock d_source input_file="clock.txt"
+vrst rst_src 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 10e-9:g} {{vdd}})
 vtm tm_src 0 pwl(0 0 {TM_RISE:g} 0 {TM_RISE + 10e-9:g} {{vdd}})
 xbuf_rst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
-abridge [clk rst_n tm comp] [dclk drst_n dtm dcomp] to_logic
+abridge [rst_n tm comp] [drst_n dtm dcomp] to_logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
 acontroller [dclk drst_n dtm dcomp] [dkick dsdo dvalid ddone] controller
-.model controller d_cosim simulation="ivlng" sim_args=["test_controller.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["test_controller.vvp"] delay={MAX_STEP:g}
 aback [dkick dsdo dvalid ddone] [kick_src sdo sdo_valid done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10n t_fall=10n
 csdo sdo 0 5f
@@ -47,11 +57,22 @@ cvalid sdo_valid 0 5f
 cdone done 0 5f
 .control
 set num_threads=1
-save clk kick sdo sdo_valid done comp xdut.n2p xdut.n2n
-tran 20n {STOP:g} 0 {{max_step}}
-wrdata tran_{{label}}.txt v(clk) v(kick) v(sdo) v(sdo_valid) v(done) v(comp) v(xdut.n2p)-v(xdut.n2n)
+set xtrtol=7
+save vdd kick sdo sdo_valid done comp xdut.n2p xdut.n2n
+tran 20n {STOP:g} 0 {MAX_STEP:g}
+wrdata tran_{{label}}.txt v(vdd) v(kick) v(sdo) v(sdo_valid) v(done) v(comp) v(xdut.n2p)-v(xdut.n2n)
 .endc
 """
+
+
+def write_clock(path):
+    """The 1 MHz clock as d_source rows: low from zero, rising at half a period."""
+    period = 1 / CLOCK_HZ
+    rows = ["0 0s"]
+    for cycle in range(int(STOP / period) + 1):
+        rows.append(f"{(cycle + 0.5) * period:.9g} 1s")
+        rows.append(f"{(cycle + 1) * period:.9g} 0s")
+    Path(path).write_text("\n".join(rows) + "\n")
 
 
 def crossings(time, trace, level, rising=True):
@@ -66,8 +87,8 @@ def changes(time, trace, level):
     return np.sort(np.concatenate([crossings(time, trace, level, True), crossings(time, trace, level, False)]))
 
 
-def operating_point(label, header, held_input):
-    """The passband edge and the tm-low operating point as a nodeset, both on a checked DC solution.
+def operating_point(label, header, held_input, edge=True):
+    """The tm-low operating point as a nodeset and, when asked, the passband edge, both on a checked DC solution.
 
     The co-simulated transient starts from this nodeset, so its own operating point is found
     by Newton. Its log is checked for ngspice's transient fallback all the same.
@@ -77,35 +98,30 @@ def operating_point(label, header, held_input):
     simulator = Filter(lines)
     simulator.command("op")
     nodes = simulator.node_voltages(simulator.current_plot())
+    nodeset = [f".nodeset v({name})={value:.9g}" for name, value in nodes.items()]
+    if not edge:
+        return None, nodeset
     simulator.command("ac dec 50 10 1meg")
     freq = simulator.vector("frequency").real
     gain = 20 * np.log10(np.abs(simulator.vector("v(outp)") - simulator.vector("v(outn)")))
-    nodeset = [f".nodeset v({name})={value:.9g}" for name, value in nodes.items()]
     return passband_edge(freq, gain), nodeset
 
 
 def transient(label, header, held_input, nodeset):
-    """The test-mode transient, once more at a smaller step if the co-simulation reverses time."""
     body = "\n".join(nodeset + [TRAN.replace("{label}", label)])
-    for step in MAX_STEPS:
-        try:
-            log = run_deck(f"tran_{label}", deck(label, header, body.replace("{max_step}", step), held_input))
-        except MeasurementError as error:
-            if "time reversal" not in str(error) or step == MAX_STEPS[-1]:
-                raise
-            print(f"{label}: time reversal in the co-simulation at a {step} step, run again")
-            continue
-        if "transient op" in log.lower():
-            raise MeasurementError(f"{label}: the transient's operating point is not a DC solution")
-        return log
+    log = run_deck(f"tran_{label}", deck(label, header, body, held_input), timeout=None)
+    trouble = [line.strip() for line in log.splitlines() if any(word in line.lower() for word in COSIM_TROUBLE)]
+    if trouble:
+        raise MeasurementError(f"{label}: the co-simulation lost step with the analog time: {trouble[0]}")
+    if "transient op" in log.lower():
+        raise MeasurementError(f"{label}: the transient's operating point is not a DC solution")
 
 
 def measure(label, header, held_input=0.0):
-    edge, nodeset = operating_point(label, header, held_input)
+    edge, nodeset = operating_point(label, header, held_input, edge=not held_input)
     transient(label, header, held_input, nodeset)
-    time, (clock, kick, sdo, valid, done, comp, node2) = read_wrdata(f"tran_{label}.txt", 7)
-    vdd = clock.max()
-    half = vdd / 2
+    time, (supply, kick, sdo, valid, done, comp, node2) = read_wrdata(f"tran_{label}.txt", 7)
+    half = supply[-1] / 2
 
     # A held-input run with other than one frame returns that number as its figure instead of failing below.
     frames = frames_seen(time, valid, half)
@@ -123,10 +139,8 @@ def measure(label, header, held_input=0.0):
     if abs(kick_us - KICK_CYCLES) > 0.05 or abs(frame_us - FRAME_BITS) > 0.05:
         raise MeasurementError(f"{label}: kick {kick_us:.3f} us and frame {frame_us:.3f} us do not match the clock")
 
-    # read the frame at falling clock edges while sdo_valid is high
-    samples = [t for t in crossings(time, clock, half, False) if valid_rise[0] < t < valid_fall[0]]
-    if len(samples) != FRAME_BITS:
-        raise MeasurementError(f"{label}: frame holds {len(samples)} bits")
+    # read the frame half a clock period into each bit, at the falling edge
+    samples = valid_rise[0] + (np.arange(FRAME_BITS) + 0.5) / CLOCK_HZ
     bits = [int(np.interp(t, time, sdo) > half) for t in samples]
     count = int("".join(map(str, bits[:10])), 2)
     span = int("".join(map(str, bits[10:])), 2)
@@ -135,9 +149,9 @@ def measure(label, header, held_input=0.0):
         return dict(frames=frames, count=count, span=span, oscillation=0.0, kick=kick_us, frame=frame_us,
                     ring_start=0.0, ring_end=0.0, edge=edge)
 
-    # ring amplitude where the window opens and closes
+    # ring amplitude where the window opens and closes, the kick taken back by the controller's output delay
     comp_changes = changes(time, comp, half)
-    opened = comp_changes[comp_changes > kick_fall[0] + 30e-6][0]
+    opened = comp_changes[comp_changes > kick_fall[0] - MAX_STEP + 30e-6][0]
     closed = opened + 512 / CLOCK_HZ
     oscillation = ring_frequency(count, span, CLOCK_HZ)
     period = 1 / oscillation
@@ -148,7 +162,7 @@ def measure(label, header, held_input=0.0):
 
     print(f"{label}: count {count}, span {span}, ring {oscillation / 1e3:.3f} kHz, "
           f"node 2 {amplitude['start']:.1f} mV at window start and {amplitude['end']:.1f} mV at its end, "
-          f"kick {kick_us:.3f} us, frame {frame_us:.3f} us")
+          f"kick {kick_us:.3f} us, frame {frame_us:.3f} us", flush=True)
     return dict(frames=frames, count=count, span=span, oscillation=oscillation, kick=kick_us, frame=frame_us,
                 ring_start=amplitude["start"], ring_end=amplitude["end"], edge=edge)
 
@@ -163,26 +177,32 @@ def main():
         raise MeasurementError("build/cosim/test_controller.vvp is missing; run make build")
     if not target.exists():
         target.symlink_to(built)
+    write_clock(folder / "clock.txt")
 
     header = Path(os.environ["SIGNOFF_HEADER"])
     label = os.environ.get("SIGNOFF_CORNER", "corner")
-    here = measure(label, header, held_input)
     if held_input:
+        here = measure(label, header, held_input)
         print(f"input held at {held_input:g} V differential when test mode starts")
         emit(frames_seen=here["frames"])
         if here["frames"] == 1:
             emit(count=here["count"], span=here["span"], frame_us=here["frame"])
         return
-    if here["count"] < 2:
-        raise MeasurementError(f"the ring gave count {here['count']}")
-    print(f"{label}: edge {here['edge'] / 1e3:.3f} kHz")
 
+    # The corner and the typical reference run side by side, each in its own process with its own ngspice.
     if label == "typical":
-        reference = here
+        here = reference = measure(label, header)
     else:
         typical_path = folder / "typical_header.spice"
         typical_path.write_text(typical_header(header.read_text()))
-        reference = measure("reference_typical", typical_path)
+        with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
+            corner_run = pool.submit(measure, label, header)
+            reference_run = pool.submit(measure, "reference_typical", typical_path)
+            here, reference = corner_run.result(), reference_run.result()
+    if here["count"] < 2:
+        raise MeasurementError(f"the ring gave count {here['count']}")
+    print(f"{label}: edge {here['edge'] / 1e3:.3f} kHz")
+    if reference is not here:
         if reference["count"] < 2:
             raise MeasurementError(f"the typical reference gave count {reference['count']}")
         print(f"reference_typical: edge {reference['edge'] / 1e3:.3f} kHz")
