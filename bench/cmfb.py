@@ -8,9 +8,13 @@ from measure.response import MeasurementError, worst
 
 NODES = {1: ("n1p", "n1n"), 2: ("n2p", "n2n"), 3: ("outp", "outn")}
 TONE_HZ = 90e3
-STEP_AT = 10e-6
+TONE_STOP = 100e-6
 STEP_AMPS = 0.2e-6
-STEP_STOP = 40e-6
+STEP_SETTLE = 15e-6
+
+# one common-mode step on each node in turn, each once the one before has settled
+STEP_AT = {k: 10e-6 + (k - 1) * STEP_SETTLE for k in NODES}
+STEP_STOP = STEP_AT[3] + STEP_SETTLE
 
 # The core with its CMFB amplifiers outside, a probe in each vcmfb net. With
 # four cells off, test mode has no DC damping between nodes 1 and 2, and an
@@ -24,13 +28,16 @@ DUT = "\n".join(
     + [f"xcmfb{k} vdd 0 {p} {n} vcm vbn cmfb_out{k} cmfb_amplifier\n"
        f"vprobe{k} cmfb_out{k} cmfb_gate{k} dc 0 ac 0\n"
        f"iprobe{k} 0 cmfb_gate{k} dc 0 ac 0\n"
-       f".param step{k}=0\n"
-       f"istep{k}p 0 {p} dc 0 pulse(0 {{step{k}}} {STEP_AT:g} 10n 10n 1 1)\n"
-       f"istep{k}n 0 {n} dc 0 pulse(0 {{step{k}}} {STEP_AT:g} 10n 10n 1 1)" for k, (p, n) in NODES.items()]
+       f"istep{k}p 0 {p} dc 0 pulse(0 {{cm_step}} {STEP_AT[k]:g} 10n 10n 1 1)\n"
+       f"istep{k}n 0 {n} dc 0 pulse(0 {{cm_step}} {STEP_AT[k]:g} 10n 10n 1 1)" for k, (p, n) in NODES.items()]
+    + [".param cm_step=0"]
 )
 
 
 def margins(simulator, label):
+    # An operating point that ngspice misses makes the filter load the circuit again, which
+    # drops the probes' alter, so the point is found before any probe is set.
+    simulator.command("op")
     found = {}
     for k in NODES:
         simulator.command(f"alter vprobe{k} acmag=1")
@@ -51,31 +58,32 @@ def margins(simulator, label):
     return found
 
 
-def step_overshoot(simulator, vdd, temp, k):
-    """Overshoot of node k's common mode after a common-mode current step, every loop closed."""
-    set_conditions(simulator, vdd, temp, tm_high=0, **{f"step{k}": STEP_AMPS})
+def step_overshoots(simulator, vdd, temp):
+    """Overshoot of each node's common mode after a common-mode current step, every loop closed, input quiet."""
+    set_conditions(simulator, vdd, temp, tm_high=0, tone=0, cm_step=STEP_AMPS)
     simulator.command(f"tran 10n {STEP_STOP:g} 0 20n")
     time = simulator.vector("time")
-    p, n = NODES[k]
-    level = (simulator.vector(f"v({p})") + simulator.vector(f"v({n})")) / 2
-    before = np.mean(level[(time > STEP_AT - 2e-6) & (time < STEP_AT)])
-    after = np.mean(level[time > STEP_STOP - 3e-6])
-    if abs(after - before) < 1e-5:
-        raise MeasurementError(f"node {k}: the common-mode step moved the node by less than 10 uV")
-    response = (level[time > STEP_AT] - before) / (after - before)
-    overshoot = max(0.0, response.max() - 1) * 100
-    print(f"node {k}: a {STEP_AMPS * 1e6:g} uA common-mode step moves the node by {(after - before) * 1e3:.2f} mV, "
-          f"overshoot {overshoot:.1f} %")
-    return overshoot
+    found = {}
+    for k, (p, n) in NODES.items():
+        start, stop = STEP_AT[k], STEP_AT[k] + STEP_SETTLE
+        level = (simulator.vector(f"v({p})") + simulator.vector(f"v({n})")) / 2
+        before = np.mean(level[(time > start - 2e-6) & (time < start)])
+        after = np.mean(level[(time > stop - 3e-6) & (time <= stop)])
+        if abs(after - before) < 1e-5:
+            raise MeasurementError(f"node {k}: the common-mode step moved the node by less than 10 uV")
+        response = (level[(time > start) & (time <= stop)] - before) / (after - before)
+        found[f"node{k}"] = max(0.0, response.max() - 1) * 100
+        print(f"node {k}: a {STEP_AMPS * 1e6:g} uA common-mode step moves the node by {(after - before) * 1e3:.2f} mV, "
+              f"overshoot {found[f'node{k}']:.1f} %")
+    return found
 
 
 def common_mode_errors(simulator, tone):
     errors = {}
     if tone:
-        stop = 200e-6
-        simulator.command(f"tran 50n {stop:g} 0 200n")
+        simulator.command(f"tran 50n {TONE_STOP:g} 0 200n")
         time = simulator.vector("time")
-        window = time >= stop - 2 / TONE_HZ
+        window = time >= TONE_STOP - 2 / TONE_HZ
     else:
         simulator.command("op")
     reference = simulator.vector("v(vcm)")
@@ -97,10 +105,10 @@ for k in NODES:
     print(f"node {k}: common-mode error {quiet[f'node{k}']:.2f} mV quiet, "
           f"{loud[f'node{k}']:.2f} mV with a 400 mVpp {TONE_HZ / 1e3:g} kHz input")
 
-overshoot = {f"node{k}": step_overshoot(simulator, vdd, temp, k) for k in NODES}
+overshoot = step_overshoots(simulator, vdd, temp)
 
 # test mode: four cells off, two CMFB units on each node
-set_conditions(simulator, vdd, temp, tm_high=1)
+set_conditions(simulator, vdd, temp, tm_high=1, cm_step=0)
 test = margins(simulator, "test mode")
 
 emit(
