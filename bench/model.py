@@ -31,9 +31,17 @@ Ecommon common 0 vcm 0 1
 Vhigh high 0 {{vdd}}
 Vlow low 0 0
 
-* one copy at every code, inputs from vdiff about vcm, outputs held at vcm
+* one copy, its code set on the bit sources, inputs from vdiff about vcm, outputs held at vcm
 Vdiff diff 0 dc 0 ac 1
-{copies}
+Ep ip common diff 0 0.5
+En in common diff 0 -0.5
+Vop op common 0
+Von on common 0
+Ebit0 bit0 0 high 0 0
+Ebit1 bit1 0 high 0 0
+Ebit2 bit2 0 high 0 0
+Ebit3 bit3 0 high 0 0
+Xcell vdd 0 ip in op on vbn vbn vbp vbc high bit0 bit1 bit2 bit3 transconductor
 
 * output admittance at the middle code, cell on and cell off
 Vop_on op_on common 0 ac 0.5
@@ -45,40 +53,49 @@ Xoff vdd 0 common common op_off on_off vbn vbn vbp vbc low low low low high tran
 
 .control
 set num_threads=1
-op
-
-ac lin 1 1 1
-{k0_lines}
-let g_out = real((i(von_on)-i(vop_on))/2)
-let g_out_off = real((i(von_off)-i(vop_off))/2)
-echo "g_out = $&g_out"
-echo "g_out_off = $&g_out_off"
-
-ac lin 1 {phase_hz:g} {phase_hz:g}
-let excess_phase = -phase((i(vop{code})-i(von{code}))/2)
-let c_in = -imag(i(ep{code}))/(2*pi*{phase_hz:g}*0.5)
-let c_out = imag((i(von_on)-i(vop_on))/2)/(2*pi*{phase_hz:g}*0.5)
-echo "excess_phase = $&excess_phase"
-echo "c_in = $&c_in"
-echo "c_out = $&c_out"
-
-dc vdiff -{peak:g} {peak:g} 0.01
-{curve_lines}
-wrdata gm_curve.txt {curve_names}
+{code_runs}
 .endc
 .end
 """
 
+# every code: transconductance at 1 Hz, then the DC curve
+CODE_AC = """
+alter ebit0 gain={bit0}
+alter ebit1 gain={bit1}
+alter ebit2 gain={bit2}
+alter ebit3 gain={bit3}
+ac lin 1 1 1
+let k0_{code} = real((i(vop)-i(von))/2)
+echo "k0_{code} = $&k0_{code}"
+"""
+CODE_DC = """
+dc vdiff -{peak:g} {peak:g} 0.01
+let curve = (i(vop)-i(von))/2
+wrdata gm_curve_{code}.txt curve
+"""
 
-def copy_lines(code):
-    bits = ["high" if code >> bit & 1 else "low" for bit in range(4)]
-    return "\n".join([
-        f"Ep{code} ip{code} common diff 0 0.5",
-        f"En{code} in{code} common diff 0 -0.5",
-        f"Vop{code} op{code} common 0",
-        f"Von{code} on{code} common 0",
-        f"X{code} vdd 0 ip{code} in{code} op{code} on{code} vbn vbn vbp vbc high {' '.join(bits)} transconductor",
-    ])
+# at the middle code also the output conductance, excess phase and capacitances
+MIDDLE = """
+let g_out = real((i(von_on)-i(vop_on))/2)
+let g_out_off = real((i(von_off)-i(vop_off))/2)
+echo "g_out = $&g_out"
+echo "g_out_off = $&g_out_off"
+ac lin 1 {phase_hz:g} {phase_hz:g}
+let excess_phase = -phase((i(vop)-i(von))/2)
+let c_in = -imag(i(ep))/(2*pi*{phase_hz:g}*0.5)
+let c_out = imag((i(von_on)-i(vop_on))/2)/(2*pi*{phase_hz:g}*0.5)
+echo "excess_phase = $&excess_phase"
+echo "c_in = $&c_in"
+echo "c_out = $&c_out"
+"""
+
+
+def code_run(code):
+    bits = {f"bit{bit}": code >> bit & 1 for bit in range(4)}
+    run = CODE_AC.format(code=code, **bits)
+    if code == CODE:
+        run += MIDDLE.format(phase_hz=PHASE_HZ)
+    return run + CODE_DC.format(code=code, peak=SWEEP_PEAK)
 
 
 def figures(log, names):
@@ -112,22 +129,16 @@ def reused(name):
 
 
 def transconductor():
-    body = TRANSCONDUCTOR.format(
-        copies="\n".join(copy_lines(code) for code in range(16)),
-        k0_lines="\n".join(f"let k0_{code} = real((i(vop{code})-i(von{code}))/2)\necho \"k0_{code} = $&k0_{code}\""
-                           for code in range(16)),
-        curve_lines="\n".join(f"let curve{code} = (i(vop{code})-i(von{code}))/2" for code in range(16)),
-        curve_names=" ".join(f"curve{code}" for code in range(16)),
-        phase_hz=PHASE_HZ, code=CODE, peak=SWEEP_PEAK,
-    )
+    body = TRANSCONDUCTOR.format(code_runs="".join(code_run(code) for code in range(16)))
     log = run_deck("model_transconductor", deck("jullowpass model bench, transconductor", body))
     names = [f"k0_{code}" for code in range(16)] + ["g_out", "g_out_off", "excess_phase", "c_in", "c_out"]
     found = figures(log, names)
     values = {f"k0_code{code}": found[f"k0_{code}"] for code in range(16)}
     values.update({name: found[name] for name in names[16:]})
 
-    voltage, curves = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "gm_curve.txt", 16)
-    for code, current in enumerate(curves):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for code in range(16):
+        voltage, (current,) = read_wrdata(folder / f"gm_curve_{code}.txt", 1)
         linear, cubic = odd_polynomial(voltage, current, FIT_SPAN)
         if abs(linear / values[f"k0_code{code}"] - 1) > 0.02:
             raise MeasurementError(f"code {code}: DC slope {linear:.4g} S against {values[f'k0_code{code}']:.4g} S in AC")
