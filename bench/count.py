@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from common import Filter, ROOT, emit, filter_deck, percent
-from measure.corners import typical_header
+from measure.corners import typical_header, without_mismatch
 from measure.count import frames_seen, ring_frequency
 from measure.response import MeasurementError, passband_edge
 from measure.spice import read_wrdata, run_deck
@@ -190,11 +190,18 @@ def main():
         return
 
     # The corner and the typical reference run side by side, each in its own process with its own ngspice.
-    if label == "typical":
+    # A mismatch sample is held against the nominal typical part, with no mismatch.
+    sample = os.environ.get("SIGNOFF_SEED", "0") not in ("", "0")
+    if label == "typical" and not sample:
         here = reference = measure(label, header)
     else:
+        text = header.read_text()
+        if label != "typical":
+            text = typical_header(text)
+        if sample:
+            text = without_mismatch(text)
         typical_path = folder / "typical_header.spice"
-        typical_path.write_text(typical_header(header.read_text()))
+        typical_path.write_text(text)
         with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
             corner_run = pool.submit(measure, label, header)
             reference_run = pool.submit(measure, "reference_typical", typical_path)

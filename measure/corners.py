@@ -29,3 +29,11 @@ def typical_header(text):
     if rewritten == text:
         raise MeasurementError("the header is already typical")
     return rewritten
+
+
+def without_mismatch(text):
+    """The same header with the kit's mismatch switched off, for a sample's nominal reference."""
+    rewritten, found = re.subn(r"^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", text, flags=re.MULTILINE)
+    if not found:
+        raise MeasurementError("the header has no mismatch switch set to 1")
+    return rewritten

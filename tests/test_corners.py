@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.corners import typical_header
+from measure.corners import typical_header, without_mismatch
 from measure.response import MeasurementError
 
 HEADER = (Path(__file__).parent / "cases" / "header_slow_cold.spice").read_text()
@@ -49,3 +49,16 @@ def test_a_typical_header_fails():
 def test_an_empty_header_fails():
     with pytest.raises(MeasurementError):
         typical_header("")
+
+
+def test_mismatch_is_switched_off_for_a_sample_reference():
+    sample = HEADER.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    rewritten = without_mismatch(sample)
+    assert ".param MC_MM_SWITCH=0" in rewritten.splitlines()
+    assert ".param MC_MM_SWITCH=1" not in rewritten
+    assert rewritten == HEADER
+
+
+def test_a_header_without_mismatch_fails():
+    with pytest.raises(MeasurementError):
+        without_mismatch(HEADER)
