@@ -18,48 +18,41 @@ from measure.spice import read_wrdata, run_deck
 
 CODE = 8
 PHASE_HZ = 100e3
-SWEEP_PEAK = 0.3
 FIT_SPAN = 0.25
 KICK_LENGTH = 4e-6
 
-TRANSCONDUCTOR = """
-* supply, reference and bias, as in the cell bench
+# supply, reference and bias as in the cell bench, one cell's inputs from vdiff about vcm and its outputs held at vcm
+CELL_FIXTURE = """
 Vsupply vdd 0 {{vdd}}
 Iref vdd iref 1u
 Xbias vdd 0 iref low vcm vbn vbp vbc vbk vbq bias_generator
 Ecommon common 0 vcm 0 1
 Vhigh high 0 {{vdd}}
 Vlow low 0 0
-
-* one copy, its code set on the bit sources, inputs from vdiff about vcm, outputs held at vcm
 Vdiff diff 0 dc 0 ac 1
 Ep ip common diff 0 0.5
 En in common diff 0 -0.5
 Vop op common 0
 Von on common 0
+"""
+
+# The cell alone at every code, its code set on the bit sources. ngspice's HSPICE mode solves
+# each point of a DC sweep from scratch, at a cost that grows with the circuit, so the cells
+# for the output admittance are in a deck of their own.
+CODES = CELL_FIXTURE + """
 Ebit0 bit0 0 high 0 0
 Ebit1 bit1 0 high 0 0
 Ebit2 bit2 0 high 0 0
 Ebit3 bit3 0 high 0 0
 Xcell vdd 0 ip in op on vbn vbn vbp vbc high bit0 bit1 bit2 bit3 transconductor
-
-* output admittance at the middle code, cell on and cell off
-Vop_on op_on common 0 ac 0.5
-Von_on on_on common 0 ac -0.5
-Xon vdd 0 common common op_on on_on vbn vbn vbp vbc high low low low high transconductor
-Vop_off op_off common 0 ac 0.5
-Von_off on_off common 0 ac -0.5
-Xoff vdd 0 common common op_off on_off vbn vbn vbp vbc low low low low high transconductor
-
 .control
 set num_threads=1
-{code_runs}
+{runs}
 .endc
 .end
 """
 
-# every code: transconductance at 1 Hz, then the DC curve
-CODE_AC = """
+CODE_RUN = """
 alter ebit0 gain={bit0}
 alter ebit1 gain={bit1}
 alter ebit2 gain={bit2}
@@ -67,15 +60,23 @@ alter ebit3 gain={bit3}
 ac lin 1 1 1
 let k0_{code} = real((i(vop)-i(von))/2)
 echo "k0_{code} = $&k0_{code}"
-"""
-CODE_DC = """
-dc vdiff -{peak:g} {peak:g} 0.01
+dc vdiff -{span:g} {span:g} 0.01
 let curve = (i(vop)-i(von))/2
 wrdata gm_curve_{code}.txt curve
 """
 
-# at the middle code also the output conductance, excess phase and capacitances
-MIDDLE = """
+# the middle code's excess phase and capacitances, and the output admittance with the cell on and off
+MIDDLE = CELL_FIXTURE + """
+Xcell vdd 0 ip in op on vbn vbn vbp vbc high {bits} transconductor
+Vop_on op_on common 0 ac 0.5
+Von_on on_on common 0 ac -0.5
+Xon vdd 0 common common op_on on_on vbn vbn vbp vbc high low low low high transconductor
+Vop_off op_off common 0 ac 0.5
+Von_off on_off common 0 ac -0.5
+Xoff vdd 0 common common op_off on_off vbn vbn vbp vbc low low low low high transconductor
+.control
+set num_threads=1
+ac lin 1 1 1
 let g_out = real((i(von_on)-i(vop_on))/2)
 let g_out_off = real((i(von_off)-i(vop_off))/2)
 echo "g_out = $&g_out"
@@ -87,15 +88,9 @@ let c_out = imag((i(von_on)-i(vop_on))/2)/(2*pi*{phase_hz:g}*0.5)
 echo "excess_phase = $&excess_phase"
 echo "c_in = $&c_in"
 echo "c_out = $&c_out"
+.endc
+.end
 """
-
-
-def code_run(code):
-    bits = {f"bit{bit}": code >> bit & 1 for bit in range(4)}
-    run = CODE_AC.format(code=code, **bits)
-    if code == CODE:
-        run += MIDDLE.format(phase_hz=PHASE_HZ)
-    return run + CODE_DC.format(code=code, peak=SWEEP_PEAK)
 
 
 def figures(log, names):
@@ -129,12 +124,17 @@ def reused(name):
 
 
 def transconductor():
-    body = TRANSCONDUCTOR.format(code_runs="".join(code_run(code) for code in range(16)))
-    log = run_deck("model_transconductor", deck("jullowpass model bench, transconductor", body))
-    names = [f"k0_{code}" for code in range(16)] + ["g_out", "g_out_off", "excess_phase", "c_in", "c_out"]
-    found = figures(log, names)
+    runs = "".join(CODE_RUN.format(code=code, span=FIT_SPAN, **{f"bit{bit}": code >> bit & 1 for bit in range(4)})
+                   for code in range(16))
+    log = run_deck("model_transconductor", deck("jullowpass model bench, transconductor at every code",
+                                                CODES.format(runs=runs)))
+    found = figures(log, [f"k0_{code}" for code in range(16)])
     values = {f"k0_code{code}": found[f"k0_{code}"] for code in range(16)}
-    values.update({name: found[name] for name in names[16:]})
+
+    bits = " ".join("high" if CODE >> bit & 1 else "low" for bit in range(4))
+    log = run_deck("model_transconductor_middle", deck("jullowpass model bench, transconductor at the middle code",
+                                                       MIDDLE.format(bits=bits, phase_hz=PHASE_HZ)))
+    values.update(figures(log, ["g_out", "g_out_off", "excess_phase", "c_in", "c_out"]))
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     for code in range(16):
