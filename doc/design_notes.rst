@@ -246,6 +246,24 @@ Time reversal in the co-simulation.
    with a count of 79 and a ring of 146 mV at the window's end (count
    bench at typical, schematic cell), for about 15% more run time.
 
+   The smaller step only made it rarer. With the drawn cell, the typical
+   reference of ``signoff sim signoff/jullowpass.toml count --corner
+   slow_cold`` (2026-12-23, 02:46 UTC) stopped at 571.5 us at 20 ns and
+   again at 13 ns, as the frame began. ngspice's d_cosim runs Icarus over
+   each step that ngspice has accepted. When the controller changes an
+   output more than d_cosim's delay (1 ns by default) before the end of that
+   step, d_cosim sets a breakpoint just after the change and ngspice redoes
+   the step up to it. If the shorter step then fails to converge or is
+   rejected on truncation error, ngspice falls back behind the time that
+   Icarus has reached. The bench now sets the delay to its largest step of
+   100 ns, so every output goes out directly and no step is ever redone.
+   The clock is a digital source, because the analog clock's edges forced
+   short steps twice a cycle, and ``set xtrtol=7`` undoes ngspice's cut of
+   trtol to 1 in decks with XSPICE devices. The same command at 03:37 UTC
+   gave the same count, span, kick and frame as the 20 ns transients at
+   slow_cold and in the typical reference, with the ring amplitudes within
+   0.04 mV, and each transient took about a quarter of the time.
+
 Tone gain 6 dB low.
    The ac bench divided the output swing by 0.8 V instead of the 0.4 Vpp
    input. Fixed before the first whole run.
