@@ -67,8 +67,15 @@ class Filter:
         self.params = {}
         self.temp = None
         self.alters = {}
+        self.solved = False
         self.simulator = Ngspice(self.lines)
+        self._settings()
+
+    def _settings(self):
         self.simulator.command("set num_threads=1")
+
+        # Newton and gmin stepping, no source stepping, and ngspice's own transient kept short
+        self.simulator.command(f"optran 1 1 0 {FALLBACK_STEP_S:g} {FALLBACK_STOP_S:g} 0")
 
     def __getattr__(self, name):
         return getattr(self.simulator, name)
@@ -132,13 +139,18 @@ class Filter:
         # Every plot keeps every node, and a trim search's plots reached gigabytes. Benches copy
         # what they read before the next analysis, so the earlier plots can go.
         self.simulator.command("destroy all")
-        method = operating_point_method(self._attempt(text))
+
+        # A cold start goes straight to the supply ramp. ngspice's own last resort, a transient from
+        # the full supply, ground on past a run's time limit for one mismatch sample even when cut
+        # to 50 fs, so it is reached only if Newton and gmin stepping then fail from a nodeset.
+        method = operating_point_method(self._attempt(text)) if self.solved else None
         if method is None:
             self._restart()
             method = operating_point_method(self._attempt(text))
             if method is None:
                 raise MeasurementError(f"no DC operating point at {self.context()}")
             method += " from the end of a supply ramp"
+        self.solved = True
         print(f"operating point by {method} ({self.context()})")
 
     def _attempt(self, text):
@@ -162,7 +174,7 @@ class Filter:
         if not nodes:
             raise MeasurementError(f"the supply ramp left no node voltages at {self.context()}")
         self.simulator.load(self.lines + nodeset_lines(nodes))
-        self.simulator.command("set num_threads=1")
+        self._settings()
 
         # a fresh circuit holds the deck's own values, which the sources take at once
         if "vdd" in self.params and set(self.params) <= QUICK:
@@ -179,6 +191,10 @@ QUICK = {"code", "vdd", "cm_offset"}
 
 # analyses that start from an operating point
 ANALYSES = ("op", "ac", "dc", "tran", "noise")
+
+# ngspice's own transient fallback, kept short
+FALLBACK_STOP_S = 5e-14
+FALLBACK_STEP_S = 1e-15
 
 # the supply ramp that gives the nodeset when ngspice's own methods fail
 RAMP_S = 10e-6
