@@ -347,10 +347,11 @@ No cold-start operating point for the whole filter.
    state, and a DC sweep of the supply from 0 to 1.8 V in 10 mV steps
    converges at every point with no fold (runs on the slow_cold sample 2
    and typical common_mode decks). The command benches now check how every
-   analysis found its operating point (bench/common.py). Where ngspice fell
-   back on its transient, the bench ramps the supply up from 0 V in a
-   200 us transient of its own, loads the circuit again with that end state
-   as a nodeset and lets Newton converge from it. Each operating point is
+   analysis found its operating point (bench/common.py). A freshly loaded
+   filter, and any point where ngspice falls back on its transient, gets a
+   supply ramp from 0 V in a 100 us transient of the bench's own; the
+   circuit is then loaded again with that end state as a nodeset and
+   Newton converges from it. Each operating point is
    printed with its method, and one that neither finds fails the bench
    with its corner, sample, code and temperature. Reloading keeps the
    mismatch draw: the two operating points of typical sample 1 agree to
@@ -358,6 +359,17 @@ No cold-start operating point for the whole filter.
    benches for this, and the idle bench ramps its supply up from 0 V. The
    idle current from a true DC solution is 72.08 uA at typical, where the
    transient fallback had given 72.62 uA.
+
+ngspice's transient fallback grinding on.
+   In the first CI run with the checked operating points, typical sample 8
+   of the trim bench passed its 30-minute limit with no output. Alone, its
+   first operating point failed dynamic and true gmin stepping in 12 s and
+   then stayed in ngspice's transient operating point, which starts from
+   the full supply, for minutes, with a final time of 10 ns and of 50 fs
+   alike. A cold start now goes straight to the supply ramp, which gave
+   that sample's operating point by Newton 21 s after loading, and
+   ngspice's own sequence is kept to Newton and gmin stepping from a
+   nodeset, with its transient cut to 50 fs.
 
 Reset parsing the models again.
    Each alterparam needs a reset, which parses the kit's models again:

@@ -179,18 +179,36 @@ The eighth count sample did not finish in the time of its run, and the cmfb benc
 
 ## Spread over mismatch
 
-The spread of the filter over device mismatch is recorded by `make montecarlo`, outside CI. It runs the whole filter with the kit's mismatch models on fixed seeds (seeds 1 to 64, and 1 to 16 for the long test-mode benches) and writes doc/montecarlo.rst, which gives the mean, standard deviation and worst value of every figure below and lists each sample that failed or missed a limit. Each sample is trimmed by the trim bench's own search, which takes the code whose edge is nearest 100 kHz at 27 C and 1.8 V, so the trim figures are those of a trimmed part. The configuration is montecarlo/jullowpass.toml. Its rows are stretch rows, which gate nothing.
+The spread of the filter over device mismatch is recorded by `make montecarlo`, outside CI, in doc/montecarlo.rst. It runs the whole filter with the kit's mismatch models on fixed seeds 1 to 64 (1 to 16 for the count bench), and gives the mean, standard deviation and worst value of every figure and each sample that failed or missed a limit. Each sample is trimmed by the trim bench's own search, so the trim figures are those of a trimmed part. The configuration is montecarlo/jullowpass.toml, whose rows are stretch rows and gate nothing.
 
-| Figure (bench) | Corners | Samples |
-|---|---|---|
-| Trim code, trimmed edge error, ripple and attenuation (trim) | typical, slow_cold, fast_hot | 64 |
-| Phase and group delay at 1, 10, 20 and 50 kHz, trimmed code (trim) | typical, slow_cold, fast_hot | 64 |
-| Integrator-node common-mode error (common_mode) | typical, slow_cold, fast_hot | 64 |
-| Start-up settling time (startup) | typical | 64 |
-| HD3 at 200 mVpp, 10 kHz (linearity) | slow_cold | 64 |
-| Count, span, ring frequency, ring at window end and count ratio (count) | typical | 16 |
+The record at present is the run of commit c7b8aa2, started 2026-12-23 03:58 UTC on 6 cores and stopped at 06:15 UTC so that CI could use the machine. It holds common_mode at the three corners, startup at typical and trim at typical and slow_cold, 64 samples each, with every sample giving a figure. Trim at fast_hot, linearity at slow_cold and count at typical were not run, and are still to be recorded. The main spreads from it are below (mean, standard deviation, worst).
 
-The phase is the differential phase from the inputs to the outputs at each corner's own supply and temperature, unwrapped from 1 Hz, and the group delay is -d phase / d omega. Both are read from the trim bench's response at the trimmed code by measure/phase.py, which fits a parabola in log frequency through the three nearest points.
+| Figure (bench) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Trimmed edge error, % (trim) | 0.31, 0.23, 0.88 | 2.33, 0.41, 3.11 | not run |
+| Ripple, dB (trim) | 0.495, 0.004, 0.504 | 0.491, 0.005, 0.503 | not run |
+| Attenuation, dB (trim) | 40.12, 0.03, 40.05 | 40.05, 0.03, 39.95 | not run |
+| Trim code (trim) | 8 in every sample | 4 in every sample | not run |
+| Integrator common-mode error, mV (common_mode) | 8.6, 4.5, 23.4 | 8.9, 4.6, 24.2 | 8.2, 4.3, 22.9 |
+| CMRR as recorded, dB (common_mode) | 76.6, 4.8, 68.0 | 74.1, 4.9, 65.4 | 78.3, 4.6, 70.3 |
+| PSRR as recorded, dB (common_mode) | 59.1, 4.9, 51.7 | 53.9, 5.2, 47.0 | 62.1, 4.7, 53.9 |
+| Start-up settling, us (startup) | 7.06, 0.23, 7.72 | | |
+| Supply current after start-up, uA (startup) | 71.9, 1.8, 76.5 | | |
+
+In this record PSRR and CMRR were taken against the differential gain at each frequency, as the common_mode bench did at that commit. The rows now take them against the ladder's 6 dB passband gain. The two differ only at 100 kHz, where the code-8 filter at slow_cold is past its edge (-10.3 dB), and the recorded samples then read up to 4.3 dB higher: the worst PSRR over the 64 samples becomes 51.4 dB at slow_cold, 52.2 dB at typical and 54.0 dB at fast_hot, and the worst CMRR 68.5, 69.8 and 70.3 dB, all from the same runs' printed rejections and gains. The 13 slow_cold samples that the record lists under 50 dB are all above it on that basis.
+
+### Phase at the carrier
+
+Bioimpedance demodulates a carrier inside the passband, so the phase and group delay at the trimmed code matter. The trim bench prints them at each corner's own supply and temperature, and the record gives their spread.
+
+| Frequency | Phase, typical | Phase, slow_cold | Group delay, typical | Group delay, slow_cold |
+|---|---|---|---|---|
+| 1 kHz | -1.16 deg (sigma 0.004) | -1.11 deg (0.005) | 3.21 us (0.011) | 3.07 us (0.014) |
+| 10 kHz | -11.52 deg (0.04) | -11.02 deg (0.05) | 3.18 us (0.011) | 3.04 us (0.013) |
+| 20 kHz | -22.81 deg (0.08) | -21.84 deg (0.09) | 3.09 us (0.010) | 2.97 us (0.012) |
+| 50 kHz | -55.04 deg (0.19) | -52.70 deg (0.22) | 2.99 us (0.013) | 2.84 us (0.014) |
+
+These are the means and standard deviations over the 64 samples of the record above. The figures at fast_hot come from the results table's trim run only, since the record did not reach that corner.
 
 ## Plots
 
