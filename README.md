@@ -185,4 +185,4 @@ the model records under build/model. `make datasheet` remakes the datasheet's cu
 run and the model records. `make montecarlo` records the spread over mismatch on fixed seeds in doc/montecarlo.rst
 (outside CI, configuration montecarlo/jullowpass.toml). `bash flow/run.sh` runs the controller's flow alone (about 2
 minutes).
-CI runs `.ci/run`, which calls `make test`. On that clean clone the drawn cell's configuration ended in SIGNOFF PASS, and the jullowpass configuration's spec check took 38 minutes on 8 cores (2269 s), over the 30 minutes aimed at, because the count_input transients were scheduled last. Its faults were still running when this was written, and the whole run's time and CPU time were not read.
+CI runs `.ci/run`, which calls `make test`. On that clean clone the drawn cell's configuration ended in SIGNOFF PASS, and the jullowpass configuration's spec check took 38 minutes on 8 cores (2269 s), over the 30 minutes aimed at, because the count_input transients were scheduled last. Its faults were caught at every corner and both configurations ended in SIGNOFF PASS, in 46 minutes and 257 core-minutes (user time), both over the aim of 30 minutes and 150 core-minutes.
