@@ -4,7 +4,7 @@ import csv
 
 import numpy as np
 
-from .response import MeasurementError
+from .response import MeasurementError, checked_response
 
 
 def phase_and_delay(freq, phase_deg, at):
@@ -14,17 +14,8 @@ def phase_and_delay(freq, phase_deg, at):
     transmission zero further up, where the phase steps by 180 degrees, does not disturb it.
     Each point comes from a parabola in log frequency through the three nearest samples.
     """
-    freq = np.asarray(freq, dtype=float)
-    phase_deg = np.asarray(phase_deg, dtype=float)
+    freq, phase_deg = checked_response(freq, phase_deg)
     at = np.atleast_1d(np.asarray(at, dtype=float))
-    if freq.ndim != 1 or freq.shape != phase_deg.shape:
-        raise MeasurementError("frequency and phase differ in shape")
-    if freq.size < 3:
-        raise MeasurementError("too few points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(phase_deg))):
-        raise MeasurementError("response holds a non-finite value")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasurementError("frequency must be positive and rising")
     if at.size == 0 or not np.all(np.isfinite(at)):
         raise MeasurementError("no frequencies asked for")
     if at.min() < freq[0] or at.max() > freq[-1]:
