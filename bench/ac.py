@@ -7,8 +7,10 @@ from measure.response import passband_edge
 
 TONE_HZ = 10e3
 TONE_PEAK = 0.2
-SETTLE = 300e-6
-STOP = 500e-6
+# the filter's slowest pole decays in about 10 us, so 100 us settles it; two periods are measured
+SETTLE = 100e-6
+STOP = 300e-6
+STEP = 0.2e-6
 
 simulator = load_filter(f"vsig sig 0 dc 0 ac 1 sin(0 {TONE_PEAK:g} {TONE_HZ:g})")
 vdd, temp = corner()
@@ -19,7 +21,7 @@ dc_gain = gain[0]
 edge = passband_edge(freq, gain)
 
 # 10 kHz tone, 400 mVpp differential in
-simulator.command(f"tran 0.1u {STOP:g}")
+simulator.command(f"tran {STEP:g} {STOP:g}")
 time = simulator.vector("time")
 output = simulator.vector("v(outp)") - simulator.vector("v(outn)")
 window = output[time >= SETTLE]

@@ -28,9 +28,8 @@ DUT = "\n".join(
     + [f"xcmfb{k} vdd 0 {p} {n} vcm vbn cmfb_out{k} cmfb_amplifier\n"
        f"vprobe{k} cmfb_out{k} cmfb_gate{k} dc 0 ac 0\n"
        f"iprobe{k} 0 cmfb_gate{k} dc 0 ac 0\n"
-       f"istep{k}p 0 {p} dc 0 pulse(0 {{cm_step}} {STEP_AT[k]:g} 10n 10n 1 1)\n"
-       f"istep{k}n 0 {n} dc 0 pulse(0 {{cm_step}} {STEP_AT[k]:g} 10n 10n 1 1)" for k, (p, n) in NODES.items()]
-    + [".param cm_step=0"]
+       f"istep{k}p 0 {p} dc 0 pulse(0 0 {STEP_AT[k]:g} 10n 10n 1 1)\n"
+       f"istep{k}n 0 {n} dc 0 pulse(0 0 {STEP_AT[k]:g} 10n 10n 1 1)" for k, (p, n) in NODES.items()]
 )
 
 
@@ -58,9 +57,22 @@ def margins(simulator, label):
     return found
 
 
+def set_tone(simulator, peak):
+    simulator.command(f"alter vsig sin = [ 0 {peak:g} {TONE_HZ:g} ]")
+
+
+def set_steps(simulator, amps):
+    # on the sources themselves, since a parameter would need a reset, which parses the kit's models again
+    for k in NODES:
+        for side in "pn":
+            simulator.command(f"alter istep{k}{side} pulse = [ 0 {amps:g} {STEP_AT[k]:g} 10n 10n 1 1 ]")
+
+
 def step_overshoots(simulator, vdd, temp):
     """Overshoot of each node's common mode after a common-mode current step, every loop closed, input quiet."""
-    set_conditions(simulator, vdd, temp, tm_high=0, tone=0, cm_step=STEP_AMPS)
+    set_conditions(simulator, vdd, temp, tm_high=0)
+    set_tone(simulator, 0)
+    set_steps(simulator, STEP_AMPS)
     simulator.command(f"tran 10n {STEP_STOP:g} 0 20n")
     time = simulator.vector("time")
     found = {}
@@ -93,13 +105,13 @@ def common_mode_errors(simulator, tone):
     return errors
 
 
-simulator = load_filter(".param tone=0\nvsig sig 0 dc 0 ac 0 sin(0 {tone} 90k)", dut=DUT)
+simulator = load_filter(f"vsig sig 0 dc 0 ac 0 sin(0 0 {TONE_HZ:g})", dut=DUT)
 vdd, temp = corner()
 
 set_conditions(simulator, vdd, temp, tm_high=0)
 normal = margins(simulator, "normal mode")
 quiet = common_mode_errors(simulator, tone=False)
-set_conditions(simulator, vdd, temp, tone=0.2)
+set_tone(simulator, 0.2)
 loud = common_mode_errors(simulator, tone=True)
 for k in NODES:
     print(f"node {k}: common-mode error {quiet[f'node{k}']:.2f} mV quiet, "
@@ -108,7 +120,8 @@ for k in NODES:
 overshoot = step_overshoots(simulator, vdd, temp)
 
 # test mode: four cells off, two CMFB units on each node
-set_conditions(simulator, vdd, temp, tm_high=1, cm_step=0)
+set_steps(simulator, 0)
+set_conditions(simulator, vdd, temp, tm_high=1)
 test = margins(simulator, "test mode")
 
 emit(

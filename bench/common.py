@@ -55,11 +55,11 @@ def filter_deck(title, header=None, code=8, cm_offset=0.0, dut=FILTER):
 class Filter:
     """The filter loaded in ngspice, with every operating point checked to be a DC solution.
 
-    Newton, gmin stepping and source stepping can all miss the whole filter's operating point
-    from a cold start, and ngspice then takes the end of a short transient instead, which is
-    not a DC solution. When that happens we ramp the supply up in a transient of our own, load
-    the circuit again with the end state as a nodeset, and let Newton converge from there. A
-    point that neither finds fails the bench.
+    Newton and gmin stepping can miss the whole filter's operating point from a cold start or
+    after a large change of supply and temperature, and ngspice's own last resort, the end of a
+    short transient, is not a DC solution. When they miss we ramp the supply up in a transient of
+    our own, load the circuit again with the end state as a nodeset, and let Newton converge from
+    there. A point that neither finds fails the bench.
     """
 
     def __init__(self, lines, nodeset=None):
@@ -67,15 +67,15 @@ class Filter:
         self.params = {}
         self.temp = None
         self.alters = {}
-        self.solved = False
         self.simulator = Ngspice(self.lines)
         self._settings()
 
     def _settings(self):
         self.simulator.command("set num_threads=1")
 
-        # Newton and gmin stepping, no source stepping, and ngspice's own transient kept short
-        self.simulator.command(f"optran 1 1 0 {FALLBACK_STEP_S:g} {FALLBACK_STOP_S:g} 0")
+        # Newton and gmin stepping, no source stepping, and no transient of ngspice's own: a stop
+        # time of zero leaves it out, so a failed point returns within seconds to our supply ramp
+        self.simulator.command("optran 1 1 0 0 0 0")
 
     def __getattr__(self, name):
         return getattr(self.simulator, name)
@@ -101,7 +101,7 @@ class Filter:
             self.simulator.command(text)
 
     def _alter(self):
-        """Code, supply, input common mode and temperature set on the sources themselves.
+        """Code, supply, test mode, input common mode and temperature set on the sources themselves.
 
         A reset parses the kit's models again, about 7 s each time, which was most of a trim
         search. The fixture's sources are all that these parameters reach.
@@ -140,17 +140,17 @@ class Filter:
         # what they read before the next analysis, so the earlier plots can go.
         self.simulator.command("destroy all")
 
-        # A cold start goes straight to the supply ramp. ngspice's own last resort, a transient from
-        # the full supply, ground on past a run's time limit for one mismatch sample even when cut
-        # to 50 fs, so it is reached only if Newton and gmin stepping then fail from a nodeset.
-        method = operating_point_method(self._attempt(text)) if self.solved else None
+        # Newton and gmin stepping first, then our supply ramp. ngspice's own last resort, a transient
+        # from the full supply, ground on past a run's time limit for one mismatch sample even when
+        # cut to 50 fs, and for two minutes from a point where Newton had given NaN, so it is left
+        # out, and a miss costs seconds.
+        method = operating_point_method(self._attempt(text))
         if method is None:
             self._restart()
             method = operating_point_method(self._attempt(text))
             if method is None:
                 raise MeasurementError(f"no DC operating point at {self.context()}")
             method += " from the end of a supply ramp"
-        self.solved = True
         print(f"operating point by {method} ({self.context()})")
 
     def _attempt(self, text):
@@ -187,14 +187,10 @@ class Filter:
 
 
 # parameters that _alter sets on the sources, with no reset
-QUICK = {"code", "vdd", "cm_offset"}
+QUICK = {"code", "vdd", "cm_offset", "tm_high"}
 
 # analyses that start from an operating point
 ANALYSES = ("op", "ac", "dc", "tran", "noise")
-
-# ngspice's own transient fallback, kept short
-FALLBACK_STOP_S = 5e-14
-FALLBACK_STEP_S = 1e-15
 
 # the supply ramp that gives the nodeset when ngspice's own methods fail
 RAMP_S = 10e-6
@@ -243,12 +239,34 @@ def response(simulator, start=1.0, stop=20e6, per_decade=50):
     return freq, 20 * np.log10(np.abs(gain))
 
 
-def trim_search(simulator):
-    """Edge of every code at 27 C and 1.8 V; the code nearest 100 kHz."""
+def trim_edge(simulator, code):
+    set_conditions(simulator, TRIM_VDD, TRIM_TEMP, code=code)
+    return passband_edge(*response(simulator, 10.0, 1e6, 40))
+
+
+def trim_search(simulator, every_code=False):
+    """The code whose edge at 27 C and 1.8 V is nearest 100 kHz, and the edges simulated on the way.
+
+    The edge falls as the code rises. With every_code all sixteen are simulated, for the trim
+    table; otherwise a bisection finds the two codes either side of 100 kHz in five or six
+    analyses in place of sixteen. Edges that do not fall with the code, which a bisection cannot
+    trust, bring in every code.
+    """
     edges = {}
-    for code in CODES:
-        set_conditions(simulator, TRIM_VDD, TRIM_TEMP, code=code)
-        edges[code] = passband_edge(*response(simulator, 10.0, 1e6, 40))
+    low, high = CODES[0], CODES[-1]
+    for code in (low, high):
+        edges[code] = trim_edge(simulator, code)
+    # edges[low] above the target and edges[high] at or below it, unless the span misses it
+    while not every_code and high - low > 1 and edges[low] > TARGET_HZ >= edges[high]:
+        middle = (low + high) // 2
+        edges[middle] = trim_edge(simulator, middle)
+        if edges[middle] > TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    ordered = sorted(edges)
+    if every_code or any(edges[a] <= edges[b] for a, b in zip(ordered, ordered[1:])):
+        edges.update({code: trim_edge(simulator, code) for code in CODES if code not in edges})
     code = min(edges, key=lambda each: abs(edges[each] - TARGET_HZ))
     return code, edges
 
