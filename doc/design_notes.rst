@@ -321,6 +321,15 @@ Time reversal in the co-simulation.
    slow_cold and in the typical reference, with the ring amplitudes within
    0.04 mV, and each transient took about a quarter of the time.
 
+Count transients at the configuration's reltol.
+   The count bench's co-simulated transient at typical took about 300 s,
+   10177 points for 610 us. At ngspice's default reltol of 1e-3 in place of
+   the configuration's 1e-4, with steps of up to 200 ns, it took 104 s over
+   3450 points and gave the same count (79), span (510), kick and frame,
+   with node 2 at 142.3 mV at the window's end both times (count bench at
+   typical). The bench's transients now run so; every other bench keeps
+   1e-4.
+
 Tone gain 6 dB low.
    The ac bench divided the output swing by 0.8 V instead of the 0.4 Vpp
    input. Fixed before the first whole run.
@@ -366,10 +375,23 @@ ngspice's transient fallback grinding on.
    first operating point failed dynamic and true gmin stepping in 12 s and
    then stayed in ngspice's transient operating point, which starts from
    the full supply, for minutes, with a final time of 10 ns and of 50 fs
-   alike. A cold start now goes straight to the supply ramp, which gave
-   that sample's operating point by Newton 21 s after loading, and
-   ngspice's own sequence is kept to Newton and gmin stepping from a
-   nodeset, with its transient cut to 50 fs.
+   alike. A cold start then went straight to the supply ramp, which gave
+   that sample's operating point by Newton 21 s after loading.
+
+   The transient still ran wherever Newton and gmin stepping missed a point
+   later in a run. In the trim bench at typical, the step from 1.8 V and
+   27 C to 1.62 V and 0 C made Newton give NaN on every node, and the
+   transient from that state ran for 128 s before it failed with "timestep
+   too small"; nine of the eleven trim runs of a CI run met such a point.
+   ``optran 1 1 0 0 0 0`` (a stop time of zero) leaves ngspice's transient
+   out: the same point then fails in 1.1 s, and the bench's own ramp finds
+   it by Newton. With a miss this cheap, every analysis, a cold start too,
+   tries Newton and gmin stepping before the ramp. The nominal part's first
+   point then comes by gmin stepping in 1 to 2 s at typical, slow_cold and
+   fast_hot, within 5 uV of the ramp's solution on every node, while
+   slow_cold sample 2 and fast_hot sample 5 of the common_mode bench still
+   needed the ramp (runs of the benches' own code on those decks). The
+   trim bench at typical took 90 s in place of 206 s, with the same figures.
 
 Reset parsing the models again.
    Each alterparam needs a reset, which parses the kit's models again:
