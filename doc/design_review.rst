@@ -300,9 +300,11 @@ them.
        the true operating point.
      - moderate
      - The command benches check how each analysis found its operating
-       point. Where ngspice fell back on its transient, the bench ramps the
-       supply up itself, loads the circuit again with the end state as a
-       nodeset and lets Newton converge from it, and prints the method. A
+       point, and ngspice's transient is left out of its sequence (optran
+       with a stop time of zero). Where Newton and gmin stepping miss, the
+       bench ramps the supply up itself, loads the circuit again with the
+       end state as a nodeset and lets Newton converge from it, and prints
+       the method. A
        point found by neither fails the bench with its corner, sample, code
        and temperature. The ac and common_mode benches became command
        benches, and the idle bench ramps its supply up from 0 V.

@@ -61,7 +61,7 @@ The headroom case puts the input common mode 50 mV low with a 0.1 V trough on on
 | P unit | 153 mV | 153 mV | 152 mV |
 | load cascode | 225 mV | 176 mV | 126 mV |
 
-Note that the P unit margin depends on vbc, which the bench makes from its own diode (pfet W=1 L=8 at 0.75 uA, about Vdsat + 150 mV).
+Note that the P unit margin depends on vbc, which the bias generator makes from its diode (pfet W=1.5 L=8 at 0.75 uA, about Vdsat + 150 mV).
 
 ## Edge over supply and temperature
 
