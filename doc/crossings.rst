@@ -48,7 +48,9 @@ corners are in the test-mode notes and in the bias and CMFB notes.
 Results
 -------
 
-The crossings were run three times. The first run covers every bench listed
+The crossings were run five times, and the fifth run (see "Present cells,
+fifth run" below) is the whole record for the cells as they stand now. The
+first run covers every bench listed
 above on the schematic, with every leaf cell as hand-written SPICE with
 junction areas and estimated wire loads, and with the transconductor as it
 stood before it was drawn (W=4 compensation capacitors). The drawn
@@ -281,6 +283,66 @@ now has an hour a run in signoff/jullowpass.toml. The count figures at the
 crossings are those of the first run above (schematic transconductor, earlier
 CMFB amplifier and bias generator). The noise, ac and idle benches and
 mismatch samples were not run at the crossings.
+
+Present cells, fifth run
+------------------------
+
+This run is the whole record at the crossings for the cells as they stand:
+``make crossings`` at commit 4d865c6, tree clean, started 2026-12-23 08:38 UTC
+and ended 09:04 UTC, with CROSSINGS_JOBS=2 and CROSSINGS_LONG_JOBS=2 beside a
+Monte Carlo run on six cores. It ran every bench of CROSSINGS_BENCHES (trim,
+linearity, noise, ac, idle, count, cmfb, startup, transconductor, bias,
+cmfb_cell, comparator, kick and capacitors) at the four crossings, with the
+drawn transconductor extracted in all seven places and no mismatch samples.
+Every figure below comes from this run's logs, build/crossings/BENCH.CORNER.log,
+and the count_ratio figures are the bench's own, each against its typical
+reference simulated in the same run.
+
+================================================ ============= ============ ============ ================= ==================
+Row or figure (bench)                            Limit         slow_hot_low fast_hot_low slow_passives_low fast_passives_high
+================================================ ============= ============ ============ ================= ==================
+Trim code (trim)                                               4            13           14                4
+edge_trimmed (trim), %                           at most 5     2.31         0.86         0.32              0.33
+edge_held (trim), %                              at most 10    5.38         3.07         3.92              3.88
+edge_held_residual (trim), %                     at most 10    7.63         5.74         5.53              7.54
+ripple (trim), dB                                at most 1     0.491        0.498        0.499             0.492
+attenuation (trim), dB                           at least 30   40.05        40.19        40.20             40.05
+hd3, hd3_stretch_held (linearity), dBc           at most -50   -53.6        -60.9        -61.6             -55.0
+noise, noise_stretch_held (noise), uV            at most 120   87.8         112.4        106.9             90.5
+function_corners (ac), dB                        -7 to -5      -6.134       -6.121       -6.121            -6.126
+Edge at code 8, untrimmed (ac), kHz                            78.05        121.52       132.25            76.50
+supply_current_corners (idle), uA                at most 80    71.47        71.81        70.79             73.50
+count_ratio (count), %                           at most 3     0.80         0.92         1.37              1.04
+ring_at_window_end (count), mV                   at least 60   157.7        137.1        143.4             138.0
+Count, span (count)                                            62, 510      95, 509      103, 507          61, 511
+cmfb_phase_margin (cmfb), deg                    at least 55   67.7         63.5         59.9              70.1
+CMFB margin in test mode (cmfb), deg                           84.3         83.4         82.9              84.9
+startup (startup), us                            at most 200   7.08         6.03         7.83              6.43
+Supply current after start-up (startup), uA                    71.47        71.81        70.79             73.50
+comparator_hysteresis (comparator), mV           at most 15    9.44         11.29        8.28              11.67
+Gm, code 8 (transconductor), uS                  5.5 to 7.9    5.85         7.20         7.84              5.73
+Kick charge (kick), pC                                         2.00         2.06         1.93              2.14
+================================================ ============= ============ ============ ================= ==================
+
+Every row that these benches judge was met at all four crossings, the binding
+stretch rows edge_held_residual (at most 10%), hd3_stretch_held (-50 dBc) and
+noise_stretch_held (120 uV) among them. The least margins are
+edge_held_residual at slow_hot_low (7.63%, where the trim takes code 4 and
+its step is 7.2%), HD3 at slow_hot_low (-53.6 dBc), noise at fast_hot_low
+(112.4 uV, low capacitors) and the CMFB margin at slow_passives_low
+(59.9 deg). The Gm row gm_code8 belongs to signoff/transconductor.toml and is
+shown here from the transconductor bench's figure on the same cell.
+
+signoff sim printed function_typical as missed at each crossing, and so
+exited 1 for the four ac runs, which ``make crossings`` listed as failed.
+That row judges the untrimmed mid code at typical only: at the crossings the
+process and passives move the code-8 edge to 76.5 to 132.3 kHz, which the
+trim takes back (edge_trimmed above). The ac bench's own figures were read
+from the same logs.
+
+This run replaces the partial third and fourth runs above for the present
+cells. The mismatch samples were not run at the crossings; the spread over
+mismatch is recorded in the Monte Carlo record (doc/montecarlo.rst).
 
 Mismatch
 ========

@@ -143,7 +143,7 @@ The Run column names the configuration of each row. `signoff run signoff/jullowp
 
 ### Crossings
 
-Each bench was also run once at four crossings of process with supply and temperature, outside CI, by `make crossings` on the configuration crossings/jullowpass.toml with no mismatch samples. The figures below are from its third run, with the cells as they stand now (drawn transconductor, extracted, in all seven places). Sources are as in the results table (schematic).
+Each bench was also run once at four crossings of process with supply and temperature, outside CI, by `make crossings` on the configuration crossings/jullowpass.toml with no mismatch samples. The figures below are from its fifth run (commit 4d865c6, 2026-12-23 08:38 to 09:04 UTC), with the cells as they stand now (drawn transconductor, extracted, in all seven places); doc/crossings.rst has every figure of that run. Sources are as in the results table (schematic).
 
 | Corner | Process | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|
@@ -155,17 +155,23 @@ Each bench was also run once at four crossings of process with supply and temper
 | Row (bench) | Limit | slow_hot_low | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|
 | Trim code (trim) | | 4 | 13 | 14 | 4 |
-| edge_trimmed (trim), % | <= 5 | 1.32 | 0.86 | 0.38 | 0.57 |
-| edge_held (trim), % | <= 10 | 5.81 | 3.29 | 4.14 | 5.86 |
-| ripple (trim), dB | <= 1 | 0.500 | 0.505 | 0.507 | 0.499 |
-| attenuation (trim), dB | >= 30 | 39.99 | 40.11 | 40.12 | 39.99 |
-| hd3 (linearity), dBc | <= -40 | -48.7 | -54.9 | -55.2 | -49.0 |
-| cmfb_phase_margin (cmfb), deg | >= 55 | 70.7 | 66.6 | 64.9 | 72.2 |
-| startup (startup), us | <= 200 | 2.91 | 1.71 | 2.92 | 1.34 |
-| comparator_hysteresis (comparator), mV | <= 15 | 9.45 | 11.38 | 8.22 | 11.76 |
-| gm_code8 (transconductor), uS | 5.5 to 7.9 | 5.76 | 7.01 | 7.66 | 5.75 |
+| edge_trimmed (trim), % | <= 5 | 2.31 | 0.86 | 0.32 | 0.33 |
+| edge_held (trim), % | <= 10 | 5.38 | 3.07 | 3.92 | 3.88 |
+| edge_held_residual (trim), % | <= 10 | 7.63 | 5.74 | 5.53 | 7.54 |
+| ripple (trim), dB | <= 1 | 0.491 | 0.498 | 0.499 | 0.492 |
+| attenuation (trim), dB | >= 30 | 40.05 | 40.19 | 40.20 | 40.05 |
+| hd3 and hd3_stretch_held (linearity), dBc | <= -50 | -53.6 | -60.9 | -61.6 | -55.0 |
+| noise and noise_stretch_held (noise), uV | <= 120 | 87.8 | 112.4 | 106.9 | 90.5 |
+| function_corners (ac), dB | -7 to -5 | -6.134 | -6.121 | -6.121 | -6.126 |
+| supply_current_corners (idle), uA | <= 80 | 71.47 | 71.81 | 70.79 | 73.50 |
+| count_ratio (count), % | <= 3 | 0.80 | 0.92 | 1.37 | 1.04 |
+| ring_at_window_end (count), mV | >= 60 | 157.7 | 137.1 | 143.4 | 138.0 |
+| cmfb_phase_margin (cmfb), deg | >= 55 | 67.7 | 63.5 | 59.9 | 70.1 |
+| startup (startup), us | <= 200 | 7.08 | 6.03 | 7.83 | 6.43 |
+| comparator_hysteresis (comparator), mV | <= 15 | 9.44 | 11.29 | 8.28 | 11.67 |
+| gm_code8 (transconductor), uS | 5.5 to 7.9 | 5.85 | 7.20 | 7.84 | 5.73 |
 
-Every row was met at every crossing. The stretch goal hd3_stretch (-50 dBc) is missed at slow_hot_low and fast_passives_high, where the resistors are high and the trim goes to code 4. The count runs of this third run passed the time limit of a bench run and were stopped, so count_ratio and ring_at_window_end at the crossings come only from the first run, which still had the schematic transconductor and the earlier CMFB amplifier and bias generator. That run gave count_ratio between 0.18 and 0.81% and ring_at_window_end between 143 and 162 mV. The noise, ac and idle benches were not run at the crossings.
+Every row was met at every crossing, the stretch goals for HD3 (-50 dBc) and noise (120 uV) too. function_typical, the untrimmed mid code at typical, is a row of the typical corner only: at the crossings the code-8 edge lies at 76.5 to 132.3 kHz, which the trim takes back.
 
 ### Mismatch
 
