@@ -177,8 +177,8 @@ make test      # installs the Python packages, builds the RTL object, runs the t
 
 `make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing. `make layout` draws the
 transconductor into build/layout/transconductor.gds, and `make layout-picture` remakes its picture. `make crossings`
-runs every bench at the four crossings of process with supply and temperature (outside CI, about one and a half
-hours with the earlier cells, and not yet run with the present ones), and `make compensation` runs the whole filter with and without the excess-phase capacitors at slow_cold and
+runs every bench at the four crossings of process with supply and temperature (outside CI, 26 minutes on two cores
+with the present cells, doc/crossings.rst), and `make compensation` runs the whole filter with and without the excess-phase capacitors at slow_cold and
 plots doc/compensation.png (it installs matplotlib from requirements-plot.txt). `make model-params` remakes the
 model's parameter files from the model bench at the three corners, and `make model-trim` and `make model-spectra` write
 the model records under build/model. `make datasheet` remakes the datasheet's curves and results table from a signoff
