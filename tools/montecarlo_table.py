@@ -384,7 +384,9 @@ def write(out, parts, runs, figures, phase_tables):
         "Run times",
         "---------",
         "",
-        "Each run is one ngspice process on one thread, timed from its start to the last write of its logs. "
+        "Each run is one bench on one ngspice thread, timed from its start to the last write of its logs; a "
+        "count run away from the nominal typical part simulates its typical reference beside it, in a second "
+        "process, so its time counts one of the two. "
         "The runs of each line shared the cores given.",
         "",
     ]
@@ -396,7 +398,8 @@ def write(out, parts, runs, figures, phase_tables):
                      f"{statistics.fmean(times):.0f}", f"{max(times):.0f}", f"{sum(times) / 60:.1f}"])
     lines += simple_table(header, rows)
     total = sum(sample.seconds for run in runs for sample in [*run.found, *([run.nominal] if run.nominal else [])])
-    lines += ["", f"The runs took {total / 3600:.2f} CPU hours in all."]
+    lines += ["", f"The runs took {total / 3600:.2f} hours of run time in all, each on one core, with the count "
+              "runs' second processes not counted."]
 
     disagree = [run for run in runs if run.failed_by_signoff != sum(1 for sample in run.found if sample.reason)]
     if disagree:
