@@ -118,7 +118,7 @@ model-trim:
 # Each run is limited by its bench's minutes in the configuration. The seed offset 0 draws the
 # seeds 1 to N. A small trial:
 #   make montecarlo MC_RUNS="common_mode:typical" MC_SAMPLES=2 MC_OUT=build/mc-trial MC_DOC=build/mc-trial.rst
-# The whole record takes about 27 CPU hours, so it can be run in parts, each with its own MC_RUNS and
+# The whole record took about 9.3 hours of run time (doc/montecarlo.rst), and it can be run in parts, each with its own MC_RUNS and
 # MC_OUT, and put together by make montecarlo-table MC_PARTS="build/montecarlo/1 build/montecarlo/2 ...".
 MC_CONFIG := montecarlo/jullowpass.toml
 MC_OUT ?= build/montecarlo

@@ -140,7 +140,7 @@ prints how every operating point was found, and a point that no method finds fai
 | edge_held_residual | Passband edge error from 100 kHz over supply and temperature, trim code held, for a part trimmed half a step off | <= 10 % | 6.446 | 7.627 | 5.74 | schematic |
 | hd3_stretch_held | HD3 at 200 mVpp differential output, 10 kHz, trimmed code, held at the stretch goal | <= -50 dBc | -58.22 | -53.74 | -61.4 | schematic |
 | noise_stretch_held | Differential output noise, 1 Hz to 100 kHz, from .noise, trimmed code, held at the stretch goal | <= 120 uV | 97.21 | 81.43 | 113.3 | schematic |
-| ring_at_window_end | Node 2 oscillation amplitude, peak differential, when the count window closes, mid trim code | >= 60 mV | 142.3 | 143 | 139.8 | schematic |
+| ring_at_window_end | Node 2 oscillation amplitude, peak differential, when the count window closes, mid trim code | >= 60 mV | 142.3 | 143 | 139.6 | schematic |
 | cm_error_mismatch | Largest integrator-node common-mode error from vcm across mismatch, operating point, mid trim code | <= 40 mV | 1.664 to 14.45 (8 samples) | 1.606 to 14.84 (8 samples) | 2.368 to 14.3 (8 samples) | schematic |
 | psrr_mismatch | Supply rejection, 6 dB differential gain over supply-to-output gain, worst of 1, 10 and 100 kHz, across mismatch | >= 50 dB | 53.53 to 72.32 (8 samples) | 53.05 to 70.02 (8 samples) | 55.14 to 72.67 (8 samples) | schematic |
 | psrr_aim (stretch) | Supply rejection across mismatch, the design's aim | >= 60 dB | 53.53 to 72.32 (8 samples) | 53.05 to 70.02 (8 samples) | 55.14 to 72.67 (8 samples) | schematic |
@@ -152,10 +152,10 @@ prints how every operating point was found, and a point that no method finds fai
 | gm_code8 | Transconductance at the mid trim code (8), drawn cell with its wiring capacitance | >= 5.5 and <= 7.9 uS | 6.689 | 6.193 | 7.24 | extracted |
 | excess_phase_true | Excess phase at 100 kHz of the drawn cell, compensation devices at their drawn junctions | >= -1 and <= 1 mrad | 0.2195 | -0.2324 | 0.814 | extracted |
 
-Figures from the signoff run that finished at 2026-12-23 06:54 UTC.
+Figures from the signoff run that finished at 2026-12-23 10:13 UTC.
 <!-- end of results -->
 
-These come from the clean-clone CI run of commit 58485f9 (empty HOME, shared/ beside it), whose spec check passed all 31 items and ended at 06:54 UTC. The supply current at typical is 72.08 uA.
+These come from the clean-clone CI run of commit 99511f7 (empty HOME, shared/ beside it), whose spec check passed all 31 items and ended at 10:13 UTC; later commits change only documents. The supply current at typical is 72.08 uA.
 
 ## Tools and set-up
 
@@ -177,12 +177,12 @@ make test      # installs the Python packages, builds the RTL object, runs the t
 
 `make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing. `make layout` draws the
 transconductor into build/layout/transconductor.gds, and `make layout-picture` remakes its picture. `make crossings`
-runs every bench at the four crossings of process with supply and temperature (outside CI, 26 minutes on two cores
-with the present cells, doc/crossings.rst), and `make compensation` runs the whole filter with and without the excess-phase capacitors at slow_cold and
+runs every bench at the four crossings of process with supply and temperature (outside CI, 26 minutes with two runs at a time
+beside a Monte Carlo run, doc/crossings.rst), and `make compensation` runs the whole filter with and without the excess-phase capacitors at slow_cold and
 plots doc/compensation.png (it installs matplotlib from requirements-plot.txt). `make model-params` remakes the
 model's parameter files from the model bench at the three corners, and `make model-trim` and `make model-spectra` write
 the model records under build/model. `make datasheet` remakes the datasheet's curves and results table from a signoff
 run and the model records. `make montecarlo` records the spread over mismatch on fixed seeds in doc/montecarlo.rst
 (outside CI, configuration montecarlo/jullowpass.toml). `bash flow/run.sh` runs the controller's flow alone (about 2
 minutes).
-CI runs `.ci/run`, which calls `make test`. On that clean clone the drawn cell's configuration ended in SIGNOFF PASS, and the jullowpass configuration's spec check took 38 minutes on 8 cores (2269 s), over the 30 minutes aimed at, because the count_input transients were scheduled last. Its faults were caught at every corner and both configurations ended in SIGNOFF PASS, in 46 minutes and 257 core-minutes (user time), both over the aim of 30 minutes and 150 core-minutes.
+CI runs `.ci/run`, which calls `make test`. On the clean clone of 99511f7 the drawn cell's configuration ended in SIGNOFF PASS, the jullowpass configuration's spec check took 556 s on 8 cores and its three faults 215 s, both configurations ended in SIGNOFF PASS, and `time bash .ci/run` gave 13 minutes 39 s wall and 75 core-minutes of user time, within the aim of 30 minutes and 150 core-minutes (75 core-minutes are about 38 minutes on 2 cores; CI was not run on such a machine).

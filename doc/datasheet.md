@@ -126,7 +126,7 @@ The table below holds every row of the specification at the three corners, from 
 | edge_held_residual | Passband edge error from 100 kHz over supply and temperature, trim code held, for a part trimmed half a step off | <= 10 % | 6.446 (schematic) | 7.627 (schematic) | 5.74 (schematic) | signoff/jullowpass.toml |
 | hd3_stretch_held | HD3 at 200 mVpp differential output, 10 kHz, trimmed code, held at the stretch goal | <= -50 dBc | -58.22 (schematic) | -53.74 (schematic) | -61.4 (schematic) | signoff/jullowpass.toml |
 | noise_stretch_held | Differential output noise, 1 Hz to 100 kHz, from .noise, trimmed code, held at the stretch goal | <= 120 uV | 97.21 (schematic) | 81.43 (schematic) | 113.3 (schematic) | signoff/jullowpass.toml |
-| ring_at_window_end | Node 2 oscillation amplitude, peak differential, when the count window closes, mid trim code | >= 60 mV | 142.3 (schematic) | 143 (schematic) | 139.8 (schematic) | signoff/jullowpass.toml |
+| ring_at_window_end | Node 2 oscillation amplitude, peak differential, when the count window closes, mid trim code | >= 60 mV | 142.3 (schematic) | 143 (schematic) | 139.6 (schematic) | signoff/jullowpass.toml |
 | cm_error_mismatch | Largest integrator-node common-mode error from vcm across mismatch, operating point, mid trim code | <= 40 mV | 1.664 to 14.45 (8 samples) (schematic) | 1.606 to 14.84 (8 samples) (schematic) | 2.368 to 14.3 (8 samples) (schematic) | signoff/jullowpass.toml |
 | psrr_mismatch | Supply rejection, 6 dB differential gain over supply-to-output gain, worst of 1, 10 and 100 kHz, across mismatch | >= 50 dB | 53.53 to 72.32 (8 samples) (schematic) | 53.05 to 70.02 (8 samples) (schematic) | 55.14 to 72.67 (8 samples) (schematic) | signoff/jullowpass.toml |
 | psrr_aim (stretch) | Supply rejection across mismatch, the design's aim | >= 60 dB | 53.53 to 72.32 (8 samples) (schematic) | 53.05 to 70.02 (8 samples) (schematic) | 55.14 to 72.67 (8 samples) (schematic) | signoff/jullowpass.toml |
@@ -138,7 +138,7 @@ The table below holds every row of the specification at the three corners, from 
 | gm_code8 | Transconductance at the mid trim code (8), drawn cell with its wiring capacitance | >= 5.5 and <= 7.9 uS | 6.689 (extracted) | 6.193 (extracted) | 7.24 (extracted) | signoff/transconductor.toml |
 | excess_phase_true | Excess phase at 100 kHz of the drawn cell, compensation devices at their drawn junctions | >= -1 and <= 1 mrad | 0.2195 (extracted) | -0.2324 (extracted) | 0.814 (extracted) | signoff/transconductor.toml |
 
-The Run column names the configuration of each row. `signoff run signoff/jullowpass.toml` finished at 2026-12-23 06:54 UTC and `signoff run signoff/transconductor.toml` finished at 2026-12-23 06:16 UTC.
+The Run column names the configuration of each row. `signoff run signoff/jullowpass.toml` finished at 2026-12-23 10:13 UTC and `signoff run signoff/transconductor.toml` finished at 2026-12-23 10:04 UTC.
 <!-- end of results -->
 
 ### Crossings
@@ -175,51 +175,44 @@ Every row was met at every crossing, the stretch goals for HD3 (-50 dBc) and noi
 
 ### Mismatch
 
-Besides the mismatch rows of the results table, these runs used `signoff sim` with the kit's mismatch models and the fixed seeds 1 to 8, on the schematic of every cell (the transconductor too). They were made on the earlier cells (a W=20 L=1 pair at 3 uA a side, W=4 L=4 tails, nine vbn branches) and were not rerun for the present ones. For the present cells only the mismatch rows of the results table (ripple_mismatch and cm_error_mismatch, 8 samples) were run. The comparator figure is from its own bench with seeds 1 to 16.
-
-| Figure (bench) | Corner | Samples | Result |
-|---|---|---|---|
-| Count over edge, from the run without mismatch (count) | typical | 1 to 7 | -0.57 to +0.23% |
-| Ring at window end, least (count) | typical | 1 to 7 | 133.1 mV |
-| Span (count) | typical | 1 to 7 | 506 to 510 cycles |
-| HD3, worst, input common mode at vcm and 50 mV low (linearity) | slow_cold | 1 to 8 | -46.50 dBc, every sample at code 4 |
-| CMFB phase margin, least, normal and test mode (cmfb) | fast_hot | 1 to 3 | 67.5 and 80.4 deg |
-| Comparator offset, mean and standard deviation (comparator) | typical | 1 to 16 | 0.65 and 1.8 mV |
-
-The eighth count sample did not finish in the time of its run, and the cmfb bench ran 3 of its 8 samples. The noise, trim, idle and startup benches were not run under mismatch, and neither was the count bench at slow_cold or fast_hot.
+The mismatch rows of the results table run 8 fixed-seed samples in CI. The wider spread over mismatch, 64 samples a bench and corner (16 for the count bench), is in the next section. The comparator's offset was run on its own bench with seeds 1 to 16 on the earlier cells (mean 0.65 mV, standard deviation 1.8 mV, `signoff sim` of the comparator bench at typical), and was not rerun for the present ones.
 
 ## Spread over mismatch
 
 The spread of the filter over device mismatch is recorded by `make montecarlo`, outside CI, in doc/montecarlo.rst. It runs the whole filter with the kit's mismatch models on fixed seeds 1 to 64 (1 to 16 for the count bench), and gives the mean, standard deviation and worst value of every figure and each sample that failed or missed a limit. Each sample is trimmed by the trim bench's own search, so the trim figures are those of a trimmed part. The configuration is montecarlo/jullowpass.toml, whose rows are stretch rows and gate nothing.
 
-The record at present is the run of commit c7b8aa2, started 2026-12-23 03:58 UTC on 6 cores and stopped at 06:15 UTC so that CI could use the machine. It holds common_mode at the three corners, startup at typical and trim at typical and slow_cold, 64 samples each, with every sample giving a figure. Trim at fast_hot, linearity at slow_cold and count at typical were not run, and are still to be recorded. The main spreads from it are below (mean, standard deviation, worst).
+The record is the run of commit 5a1737b in three parts, from 2026-12-23 08:37 to 10:01 UTC on up to 8 cores: trim and common_mode at the three corners, startup at typical, linearity at slow_cold and count at typical. Every one of its 656 samples gave every figure, each within its limit. The main spreads are below (mean, standard deviation, worst over the samples).
 
 | Figure (bench) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Trimmed edge error, % (trim) | 0.31, 0.23, 0.88 | 2.33, 0.41, 3.11 | not run |
-| Ripple, dB (trim) | 0.495, 0.004, 0.504 | 0.491, 0.005, 0.503 | not run |
-| Attenuation, dB (trim) | 40.12, 0.03, 40.05 | 40.05, 0.03, 39.95 | not run |
-| Trim code (trim) | 8 in every sample | 4 in every sample | not run |
+| Trimmed edge error, % (trim) | 0.31, 0.23, 0.88 | 2.33, 0.41, 3.11 | 0.88, 0.27, 1.41 |
+| Ripple, dB (trim) | 0.495, 0.004, 0.504 | 0.491, 0.005, 0.503 | 0.498, 0.003, 0.506 |
+| Attenuation, dB (trim) | 40.12, 0.03, 40.05 | 40.05, 0.03, 39.95 | 40.19, 0.03, 40.12 |
+| Trim code (trim) | 8 in every sample | 4 in every sample | 13 in every sample |
 | Integrator common-mode error, mV (common_mode) | 8.6, 4.5, 23.4 | 8.9, 4.6, 24.2 | 8.2, 4.3, 22.9 |
-| CMRR as recorded, dB (common_mode) | 76.6, 4.8, 68.0 | 74.1, 4.9, 65.4 | 78.3, 4.6, 70.3 |
-| PSRR as recorded, dB (common_mode) | 59.1, 4.9, 51.7 | 53.9, 5.2, 47.0 | 62.1, 4.7, 53.9 |
+| PSRR, dB (common_mode) | 59.6, 4.8, 52.2 | 58.0, 4.8, 51.4 | 62.1, 4.7, 53.9 |
+| CMRR, dB (common_mode) | 77.0, 4.7, 68.5 | 77.4, 4.7, 69.8 | 78.3, 4.6, 70.4 |
+| HD3, dBc (linearity) | | -53.8, 0.58, -52.7 | |
+| Count-ratio deviation from the nominal part, % (count, 16 samples) | 0.49, 0.49, 1.53 | | |
+| Ring at window end, mV (count, 16 samples) | 141.4, 3.5, 135.6 | | |
 | Start-up settling, us (startup) | 7.06, 0.23, 7.72 | | |
 | Supply current after start-up, uA (startup) | 71.9, 1.8, 76.5 | | |
+| Common-mode error after start-up, mV (startup) | 8.0, 3.9, 18.1 | | |
 
-In this record PSRR and CMRR were taken against the differential gain at each frequency, as the common_mode bench did at that commit. The rows now take them against the ladder's 6 dB passband gain. The two differ only at 100 kHz, where the code-8 filter at slow_cold is past its edge (-10.3 dB), and the recorded samples then read up to 4.3 dB higher: the worst PSRR over the 64 samples becomes 51.4 dB at slow_cold, 52.2 dB at typical and 54.0 dB at fast_hot, and the worst CMRR 68.5, 69.8 and 70.3 dB, all from the same runs' printed rejections and gains. The 13 slow_cold samples that the record lists under 50 dB are all above it on that basis.
+PSRR and CMRR are the ladder's 6 dB passband gain over the differential output per volt of supply ripple or of input common mode, the worst of 1, 10 and 100 kHz, with iref from an ideal 1 uA source, as in the rows psrr_mismatch and cmrr_mismatch. Over the 192 samples PSRR is at least 51.4 dB, which meets the 50 dB row with 1.4 dB to spare and falls short of the design's aim of 60 dB in 105 of the 192 samples. The count bench at typical takes each sample's ratio of count to passband edge against the nominal part's; the count was 78 or 79 and the span 506 to 511 cycles.
 
 ### Phase at the carrier
 
-Bioimpedance demodulates a carrier inside the passband, so the phase and group delay at the trimmed code matter. The trim bench prints them at each corner's own supply and temperature, and the record gives their spread.
+Bioimpedance demodulates a carrier inside the passband, so the phase and group delay at the trimmed code matter. The trim bench prints them at each corner's own supply and temperature, and the record gives their spread: mean, with the standard deviation over the 64 samples in brackets.
 
-| Frequency | Phase, typical | Phase, slow_cold | Group delay, typical | Group delay, slow_cold |
-|---|---|---|---|---|
-| 1 kHz | -1.16 deg (sigma 0.004) | -1.11 deg (0.005) | 3.21 us (0.011) | 3.07 us (0.014) |
-| 10 kHz | -11.52 deg (0.04) | -11.02 deg (0.05) | 3.18 us (0.011) | 3.04 us (0.013) |
-| 20 kHz | -22.81 deg (0.08) | -21.84 deg (0.09) | 3.09 us (0.010) | 2.97 us (0.012) |
-| 50 kHz | -55.04 deg (0.19) | -52.70 deg (0.22) | 2.99 us (0.013) | 2.84 us (0.014) |
+| Frequency | Phase, typical | Phase, slow_cold | Phase, fast_hot | Group delay, typical | Group delay, slow_cold | Group delay, fast_hot |
+|---|---|---|---|---|---|---|
+| 1 kHz | -1.156 deg (0.00411) | -1.105 deg (0.00487) | -1.182 deg (0.00381) | 3.213 us (0.0114) | 3.072 us (0.0135) | 3.283 us (0.0106) |
+| 10 kHz | -11.52 deg (0.0407) | -11.02 deg (0.0482) | -11.77 deg (0.0377) | 3.179 us (0.011) | 3.042 us (0.0131) | 3.247 us (0.0103) |
+| 20 kHz | -22.81 deg (0.0791) | -21.84 deg (0.0937) | -23.3 deg (0.0733) | 3.092 us (0.0103) | 2.965 us (0.0122) | 3.155 us (0.00955) |
+| 50 kHz | -55.04 deg (0.193) | -52.7 deg (0.222) | -56.21 deg (0.18) | 2.987 us (0.0134) | 2.836 us (0.0142) | 3.066 us (0.0128) |
 
-These are the means and standard deviations over the 64 samples of the record above. The figures at fast_hot come from the results table's trim run only, since the record did not reach that corner.
+From doc/montecarlo.rst, the run named above.
 
 ## Plots
 
