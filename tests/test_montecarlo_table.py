@@ -13,10 +13,26 @@ from montecarlo_table import summary  # noqa: E402
 CASE = ROOT / "tests" / "cases" / "montecarlo"
 
 
+def unpack(case, folder):
+    """The run folder that a case file describes, each file after a line '=== PATH'."""
+    path = None
+    files = {}
+    for line in case.read_text().splitlines():
+        if line.startswith("=== "):
+            path = line[4:]
+            files[path] = []
+        elif path is not None:
+            files[path].append(line)
+    for name, lines in files.items():
+        target = folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text("\n".join(lines) + "\n")
+
+
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "run"
-    shutil.copytree(CASE / "run", folder)
+    unpack(CASE / "run_folder.txt", folder)
     return folder
 
 

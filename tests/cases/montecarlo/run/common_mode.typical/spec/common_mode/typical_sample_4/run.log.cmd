@@ -1,1 +1,0 @@
-cd tests/cases/montecarlo/run/common_mode.typical/spec/common_mode/typical_sample_4 && ngspice -b run.sp

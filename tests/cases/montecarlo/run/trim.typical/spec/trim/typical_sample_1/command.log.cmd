@@ -1,1 +1,0 @@
-cd /work && bash -e -o pipefail -c 'python3 bench/trim.py'
