@@ -16,6 +16,11 @@ STEP_SETTLE = 15e-6
 STEP_AT = {k: 10e-6 + (k - 1) * STEP_SETTLE for k in NODES}
 STEP_STOP = STEP_AT[3] + STEP_SETTLE
 
+def step_pulse(k, amps):
+    """The pulse source's values for node k's common-mode step."""
+    return f"0 {amps:g} {STEP_AT[k]:g} 10n 10n 1 1"
+
+
 # The core with its CMFB amplifiers outside, a probe in each vcmfb net. With
 # four cells off, test mode has no DC damping between nodes 1 and 2, and an
 # operating point from a cold start can land in a latched state with the
@@ -28,8 +33,8 @@ DUT = "\n".join(
     + [f"xcmfb{k} vdd 0 {p} {n} vcm vbn cmfb_out{k} cmfb_amplifier\n"
        f"vprobe{k} cmfb_out{k} cmfb_gate{k} dc 0 ac 0\n"
        f"iprobe{k} 0 cmfb_gate{k} dc 0 ac 0\n"
-       f"istep{k}p 0 {p} dc 0 pulse(0 0 {STEP_AT[k]:g} 10n 10n 1 1)\n"
-       f"istep{k}n 0 {n} dc 0 pulse(0 0 {STEP_AT[k]:g} 10n 10n 1 1)" for k, (p, n) in NODES.items()]
+       f"istep{k}p 0 {p} dc 0 pulse({step_pulse(k, 0)})\n"
+       f"istep{k}n 0 {n} dc 0 pulse({step_pulse(k, 0)})" for k, (p, n) in NODES.items()]
 )
 
 
@@ -65,7 +70,7 @@ def set_steps(simulator, amps):
     # on the sources themselves, since a parameter would need a reset, which parses the kit's models again
     for k in NODES:
         for side in "pn":
-            simulator.command(f"alter istep{k}{side} pulse = [ 0 {amps:g} {STEP_AT[k]:g} 10n 10n 1 1 ]")
+            simulator.command(f"alter istep{k}{side} pulse = [ {step_pulse(k, amps)} ]")
 
 
 def step_overshoots(simulator, vdd, temp):

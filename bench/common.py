@@ -26,6 +26,12 @@ SIDES = [(1.8, 0.0), (1.8, 70.0), (1.62, 27.0), (1.98, 27.0)]
 FILTER = "xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp jullowpass"
 
 
+def mismatch_seed():
+    """The mismatch sample's seed that signoff gives the run, or None for the nominal part."""
+    seed = os.environ.get("SIGNOFF_SEED", "0")
+    return None if seed in ("", "0") else seed
+
+
 def corner():
     """The corner's own supply and temperature, from the sign-off environment."""
     try:
@@ -118,8 +124,8 @@ class Filter:
 
     def context(self):
         words = [f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"]
-        if os.environ.get("SIGNOFF_SEED", "0") not in ("", "0"):
-            words.append(f"sample {os.environ['SIGNOFF_SEED']}")
+        if mismatch_seed():
+            words.append(f"sample {mismatch_seed()}")
         words += [f"{name} {value}" for name, value in self.params.items()]
         if self.temp is not None:
             words.append(f"{self.temp} C")

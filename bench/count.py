@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import Filter, ROOT, emit, filter_deck, percent
+from common import Filter, ROOT, emit, filter_deck, mismatch_seed, percent
 from measure.corners import typical_header, without_mismatch
 from measure.count import frames_seen, ring_frequency
 from measure.response import MeasurementError, passband_edge
@@ -196,7 +196,7 @@ def main():
 
     # The corner and the typical reference run side by side, each in its own process with its own ngspice.
     # A mismatch sample is held against the nominal typical part, with no mismatch.
-    sample = os.environ.get("SIGNOFF_SEED", "0") not in ("", "0")
+    sample = mismatch_seed() is not None
     if label == "typical" and not sample:
         here = reference = measure(label, header)
     else:

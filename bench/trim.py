@@ -1,12 +1,10 @@
 """Trim search at 27 C and 1.8 V, then the held code over supply and temperature."""
 
-import os
-
 import numpy as np
 
 from common import (
-    CODES, CROSSINGS, SIDES, TARGET_HZ, corner, emit, load_filter, percent, response, save_curve, set_conditions,
-    trim_edge, trim_search,
+    CODES, CROSSINGS, SIDES, TARGET_HZ, corner, emit, load_filter, mismatch_seed, percent, response, save_curve,
+    set_conditions, trim_edge, trim_search,
 )
 from measure.phase import phase_and_delay
 from measure.response import attenuation_db, passband_edge, residual_drift_pct, ripple_db, worst
@@ -18,8 +16,7 @@ simulator = load_filter("vsig sig 0 dc 0 ac 1")
 
 # The nominal part's sixteen edges make the trim table. A mismatch sample needs only its code and
 # the codes either side of it, for the step.
-sample = os.environ.get("SIGNOFF_SEED", "0") not in ("", "0")
-code, edges = trim_search(simulator, every_code=not sample)
+code, edges = trim_search(simulator, every_code=mismatch_seed() is None)
 for neighbour in (code - 1, code + 1):
     if neighbour in CODES and neighbour not in edges:
         edges[neighbour] = trim_edge(simulator, neighbour)
