@@ -152,10 +152,10 @@ prints how every operating point was found, and a point that no method finds fai
 | gm_code8 | Transconductance at the mid trim code (8), drawn cell with its wiring capacitance | >= 5.5 and <= 7.9 uS | 6.689 | 6.193 | 7.24 | extracted |
 | excess_phase_true | Excess phase at 100 kHz of the drawn cell, compensation devices at their drawn junctions | >= -1 and <= 1 mrad | 0.2195 | -0.2324 | 0.814 | extracted |
 
-Figures from the signoff run that finished at 2026-12-23 10:13 UTC.
+Figures from the signoff run that finished at 2026-12-23 12:07 UTC.
 <!-- end of results -->
 
-These come from the clean-clone CI run of commit 99511f7 (empty HOME, shared/ beside it), whose spec check passed all 31 items and ended at 10:13 UTC; later commits change only documents. The supply current at typical is 72.08 uA.
+These come from the clean-clone CI run of commit 4b1eb6c (empty HOME, shared/ beside it), whose spec check passed all 31 items; later commits change only documents. The supply current at typical is 72.08 uA.
 
 ## Tools and set-up
 
@@ -185,4 +185,4 @@ the model records under build/model. `make datasheet` remakes the datasheet's cu
 run and the model records. `make montecarlo` records the spread over mismatch on fixed seeds in doc/montecarlo.rst
 (outside CI, configuration montecarlo/jullowpass.toml). `bash flow/run.sh` runs the controller's flow alone (about 2
 minutes).
-CI runs `.ci/run`, which calls `make test`. On the clean clone of 99511f7 the drawn cell's configuration ended in SIGNOFF PASS, the jullowpass configuration's spec check took 556 s on 8 cores and its three faults 215 s, both configurations ended in SIGNOFF PASS, and `time bash .ci/run` gave 13 minutes 39 s wall and 75 core-minutes of user time, within the aim of 30 minutes and 150 core-minutes (75 core-minutes are about 38 minutes on 2 cores; CI was not run on such a machine).
+CI runs `.ci/run`, which calls `make test`. On a fresh clone of 4b1eb6c, `time bash .ci/run` exited 0: the drawn cell's configuration and the jullowpass configuration both ended in SIGNOFF PASS, the latter's spec check took 706 s on 8 cores and its three faults 288 s, in 17 minutes 24 s wall and 94 core-minutes of user time, within the aim of 30 minutes and 150 core-minutes. An earlier clean-clone run of 99511f7, with the same figures, took 13 minutes 39 s and 75 core-minutes. 94 core-minutes are about 47 minutes on 2 cores; CI was not run on such a machine.

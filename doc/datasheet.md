@@ -138,7 +138,7 @@ The table below holds every row of the specification at the three corners, from 
 | gm_code8 | Transconductance at the mid trim code (8), drawn cell with its wiring capacitance | >= 5.5 and <= 7.9 uS | 6.689 (extracted) | 6.193 (extracted) | 7.24 (extracted) | signoff/transconductor.toml |
 | excess_phase_true | Excess phase at 100 kHz of the drawn cell, compensation devices at their drawn junctions | >= -1 and <= 1 mrad | 0.2195 (extracted) | -0.2324 (extracted) | 0.814 (extracted) | signoff/transconductor.toml |
 
-The Run column names the configuration of each row. `signoff run signoff/jullowpass.toml` finished at 2026-12-23 10:13 UTC and `signoff run signoff/transconductor.toml` finished at 2026-12-23 10:04 UTC.
+The Run column names the configuration of each row. `signoff run signoff/jullowpass.toml` finished at 2026-12-23 12:07 UTC and `signoff run signoff/transconductor.toml` finished at 2026-12-23 11:56 UTC.
 <!-- end of results -->
 
 ### Crossings

@@ -161,7 +161,7 @@ The grounded MIM is one 22.21 um device (1.00 pF) per output, with its bottom pl
 
 Note that the array was sized for the earlier cell. The present cell's input capacitance is 175 fF per side at typical (cell bench, signed-off run above), against the 50.6 fF in the table, so each node, with two inputs per side, carries about 0.12 pF more differential capacitance than planned (1.2% of node 2's). The whole filter was not rerun with the present cell, apart from `make compensation` (under Excess phase on the drawn cell).
 
-While sizing the array, a development ladder (seven transconductors, this array, ideal common-mode loops on vcmfb) was run in AC at code 8. It gave an edge of 100.2 kHz, DC gain -6.03 dB, ripple 0.50 dB and attenuation 40.0 dB at typical. In the whole filter with its real CMFB amplifiers and bias generator, the ac bench gives 99.97 kHz at code 8, typical, and the trim bench picks code 4 at slow_cold and code 13 at fast_hot (clean-clone CI run of 99511f7, figures in the README). At 27 C and 1.8 V, the ss corner with res and cap high lands between codes 4 (102.1 kHz) and 5 (95.9 kHz), and the ff corner with res and cap low between codes 13 (102.2 kHz) and 14 (98.5 kHz). The Gm step near code 4 is 6.2 to 6.6%, slightly above the planned 6%.
+While sizing the array, a development ladder (seven transconductors, this array, ideal common-mode loops on vcmfb) was run in AC at code 8. It gave an edge of 100.2 kHz, DC gain -6.03 dB, ripple 0.50 dB and attenuation 40.0 dB at typical. In the whole filter with its real CMFB amplifiers and bias generator, the ac bench gives 99.97 kHz at code 8, typical, and the trim bench picks code 4 at slow_cold and code 13 at fast_hot (clean-clone CI runs of 99511f7 and 4b1eb6c, figures in the README). At 27 C and 1.8 V, the ss corner with res and cap high lands between codes 4 (102.1 kHz) and 5 (95.9 kHz), and the ff corner with res and cap low between codes 13 (102.2 kHz) and 14 (98.5 kHz). The Gm step near code 4 is 6.2 to 6.6%, slightly above the planned 6%.
 
 ## Not run
 
