@@ -18,15 +18,23 @@ deps:
 build:
 	bash rtl/build_cosim.sh
 
-# drawn transconductor, written to build/layout/transconductor.gds
-# Magic exits 0 even when the script fails, so the GDS is removed first and must come back.
+# drawn blocks, one Magic script each, written to build/layout/CELL.gds
+# Magic exits 0 even when a script fails, so each GDS is removed first and must come back.
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
 layout:
-	rm -f build/layout/transconductor.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/transconductor.tcl </dev/null
-	test -s build/layout/transconductor.gds
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+		rm -f build/layout/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null > build/layout-$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { echo "layout $$cell failed (build/layout-$$cell.log)"; exit 1; }; \
+		echo "layout $$cell: build/layout/$$cell.gds"; \
+	done
 
 layout-picture: layout
-	$(PYTHON_EXE) tools/layout_png.py build/layout/transconductor.gds doc/transconductor_layout.png
+	for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # the whole filter with and without the excess-phase capacitors at slow_cold, and its plot
 compensation: layout
@@ -55,9 +63,11 @@ bench: build layout
 pytest: deps build
 	$(PYTHON) -m pytest -q
 
-# every configuration in signoff/, the drawn cell first
+# every configuration in signoff/, the drawn blocks first
+BLOCK_CONFIGS := $(filter-out $(CONFIG) signoff/%.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build layout
-	signoff run signoff/transconductor.toml
+	for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
 # Every block's short bench and the whole-filter benches at the crossings of process with supply and

@@ -7,7 +7,7 @@ iref vdd iref 1u
 vtm tm_src 0 {vdd}
 xbuf_tm tm_src 0 0 vdd vdd tm sky130_fd_sc_hd__buf_1
 
-xbias vdd_bias 0 iref tm vcm vbn vbp vbc vbk vbq bias_generator
+xbias vdd_bias 0 iref tm 0 vcm vbn vbp vbc vbk vbq bias_generator
 
 * one transconductor at the signal trough, code 8
 * The p input sits 150 mV below vcm (50 mV of common-mode error and a 0.1 V peak) and outp

@@ -8,7 +8,7 @@ iref vdd iref 1u
 vtm tm_src 0 {vdd*tm_high}
 xbuf_tm tm_src 0 0 vdd vdd tm sky130_fd_sc_hd__buf_1
 xtm_inv tm 0 0 vdd vdd normal sky130_fd_sc_hd__inv_2
-xbias vdd 0 iref tm vcm vbn vbp vbc vbk vbq bias_generator
+xbias vdd 0 iref tm 0 vcm vbn vbp vbc vbk vbq bias_generator
 
 * nodes 1 and 3 held at vcm
 ecommon common 0 vcm 0 1
@@ -22,7 +22,7 @@ xg_12 vdd 0 n1p n1n n2p n2n vbn gate2 vbp vbc vdd 0 0 0 vdd transconductor
 xg_32 vdd 0 n3n n3p n2p n2n vbn gate2 vbp vbc normal 0 0 0 vdd transconductor
 xg_21 vdd 0 n2n n2p n1p n1n vbn vcmfb1 vbp vbc vdd 0 0 0 vdd transconductor
 xg_23 vdd 0 n2p n2n n3p n3n vbn vcmfb3 vbp vbc normal 0 0 0 vdd transconductor
-xcomparator vdd 0 n2p n2n tm vbq comp comparator
+xcomparator vdd 0 n2p n2n tm 0 vbq comp comparator
 xcap n1p n1n n2p n2n n3p n3n 0 capacitor_array
 cw_n2p n2p 0 30f
 cw_n2n n2n 0 30f
@@ -33,7 +33,7 @@ vcmfb1 vcmfb1 vbn 0
 vcmfb3 vcmfb3 vbn 0
 
 * cmfb amplifier with the loop probe in its output net
-xcmfb vdd 0 n2p n2n vcm vbn cmfb_out cmfb_amplifier
+xcmfb vdd 0 n2p n2n vcm vbn cmfb_out 0 0 cmfb_amplifier
 vprobe cmfb_out gate2 dc 0 ac 0
 iprobe 0 gate2 dc 0 ac 0
 

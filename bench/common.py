@@ -23,7 +23,7 @@ CODES = range(16)
 CROSSINGS = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
 SIDES = [(1.8, 0.0), (1.8, 70.0), (1.62, 27.0), (1.98, 27.0)]
 
-FILTER = "xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp jullowpass"
+FILTER = "xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp pd jullowpass"
 
 
 def mismatch_seed():
@@ -228,6 +228,7 @@ def load_filter(signal, code=8, cm_offset=0.0, dut=FILTER, nodeset=None):
         ".param tm_high=0",
         "vtm tm_src 0 {vdd*tm_high}",
         "vkick kick_src 0 0",
+        "vpd pd_src 0 0",
         *signal.splitlines(),
     ]
     return Filter(lines, nodeset)

@@ -7,7 +7,7 @@ vmeter vdd vdd_comparator 0
 iref vdd iref 1u
 vtm tm_src 0 pwl(0 {vdd} 300u {vdd} 300.01u 0)
 xbuf_tm tm_src 0 0 vdd vdd tm sky130_fd_sc_hd__buf_1
-xbias vdd 0 iref tm vcm vbn vbp vbc vbk vbq bias_generator
+xbias vdd 0 iref tm 0 vcm vbn vbp vbc vbk vbq bias_generator
 
 * differential input about vcm through 10 kOhm per side
 * Two slow ramps over +-30 mV find the trip points, then steps of -20 to +20 mV and back
@@ -21,7 +21,7 @@ rsource_p drive_p inp 10k
 rsource_n drive_n inn 10k
 
 * cell and its next stage
-xcomparator vdd_comparator 0 inp inn tm vbq out comparator
+xcomparator vdd_comparator 0 inp inn tm 0 vbq out comparator
 xbuf out 0 0 vdd vdd comp sky130_fd_sc_hd__buf_2
 cload comp 0 5f
 

@@ -49,6 +49,7 @@ aclock [dclk] clock
 .model clock d_source input_file="clock.txt"
 vrst rst_src 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 10e-9:g} {{vdd}})
 vtm tm_src 0 pwl(0 0 {TM_RISE:g} 0 {TM_RISE + 10e-9:g} {{vdd}})
+vpd pd_src 0 0
 xbuf_rst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
 abridge [rst_n tm comp] [drst_n dtm dcomp] to_logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
@@ -99,7 +100,7 @@ def operating_point(label, header, held_input, edge=True):
     by Newton. Its log is checked for ngspice's transient fallback all the same.
     """
     lines = filter_deck(f"jullowpass count bench, {label}", header) + [
-        f"vsig sig 0 dc {held_input:g} ac 1", "vtm tm_src 0 0", "vkick kick_src 0 0"]
+        f"vsig sig 0 dc {held_input:g} ac 1", "vtm tm_src 0 0", "vkick kick_src 0 0", "vpd pd_src 0 0"]
     simulator = Filter(lines)
     simulator.command("op")
     nodes = simulator.node_voltages(simulator.current_plot())

@@ -1,7 +1,7 @@
 * Whole-filter test fixture, included by every filter bench
 *
 * A deck places the filter (xdut), sets code, cm_offset, supply_start and supply_ramp with .param, and
-* drives node sig (the differential input), tm_src and kick_src with its own
+* drives node sig (the differential input), tm_src, kick_src and pd_src with its own
 * sources. The supply starts at supply_start times vdd.
 
 .param bit0 = {code - 2*floor(code/2)}
@@ -33,6 +33,7 @@ xbuf2 bit2_src 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
 xbuf3 bit3_src 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_1
 xbuf_tm tm_src 0 0 vdd vdd tm sky130_fd_sc_hd__buf_1
 xbuf_kick kick_src 0 0 vdd vdd kick sky130_fd_sc_hd__buf_1
+xbuf_pd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
 
 * output load, the ADC driver's input
 cload_p outp 0 1p

@@ -25,7 +25,7 @@ KICK_LENGTH = 4e-6
 CELL_FIXTURE = """
 Vsupply vdd 0 {{vdd}}
 Iref vdd iref 1u
-Xbias vdd 0 iref low vcm vbn vbp vbc vbk vbq bias_generator
+Xbias vdd 0 iref low low vcm vbn vbp vbc vbk vbq bias_generator
 Ecommon common 0 vcm 0 1
 Vhigh high 0 {{vdd}}
 Vlow low 0 0

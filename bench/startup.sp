@@ -2,9 +2,10 @@ jullowpass startup: settling of every integrator node after a supply ramp
 .include spice/jullowpass.spice
 .param code=8 cm_offset=0 supply_start=0 supply_ramp=10u
 .include bench/filter_fixture.spice
-xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp jullowpass
+xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp pd jullowpass
 vtm tm_src 0 0
 vkick kick_src 0 0
+vpd pd_src 0 0
 vsig sig 0 0
 
 .control

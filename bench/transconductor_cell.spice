@@ -7,7 +7,7 @@
 * supply, reference and bias
 Vsupply vdd 0 {vdd}
 Iref vdd iref 1u
-Xbias vdd 0 iref low vcm vbn vbp vbc vbk vbq bias_generator
+Xbias vdd 0 iref low low vcm vbn vbp vbc vbk vbq bias_generator
 
 * Held outputs sink the cells' DC current, so they take vcm through a bench follower.
 Ecommon common 0 vcm 0 1
@@ -64,7 +64,7 @@ Xload vdd 0 ip_load in_load op_load on_load vbn cmfb_load vbp vbc high low low l
 Cload_differential op_load on_load 15.9p
 Cload_p op_load 0 1p
 Cload_n on_load 0 1p
-Xload_cmfb vdd 0 op_load on_load vcm vbn cmfb_load cmfb_amplifier
+Xload_cmfb vdd 0 op_load on_load vcm vbn cmfb_load low low cmfb_amplifier
 Xnext vdd 0 op_load on_load next_p next_n vbn vbn vbp vbc high low low low high transconductor
 Vnext_p next_p common 0
 Vnext_n next_n common 0

@@ -1,25 +1,31 @@
 * jullowpass bias generator
 
-.subckt bias_generator vdd vss iref tm vcm vbn vbp vbc vbk vbq
+.subckt bias_generator vdd vss iref tm pd vcm vbn vbp vbc vbk vbq
+
+* reference input
+* The switch opens in power-down and the pin is pulled to vdd, so a reference
+* sourced from vdd sees no voltage across it and delivers nothing.
+Xreference_switch iref pd_n reference vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 20 mV at 1 uA with 0.9 V of gate drive at 1.62 V
+Xpd_iref iref pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
 
 * reference diode
 * One N unit in parallel with a string of three takes the 1 uA of iref at the
-* N unit's own current density, so every N unit on iref carries close to 0.75 uA.
-Xref_unit iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xref_third1 iref iref ref_third1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xref_third2 ref_third1 iref ref_third2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xref_third3 ref_third2 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* N unit's own current density, so every N unit on the reference carries close to 0.75 uA.
+Xref_unit reference reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xref_third1 reference reference ref_third1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xref_third2 ref_third1 reference ref_third2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xref_third3 ref_third2 reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode bias
 * A single long pfet diode, since two stacked gate drops do not fit at 1.62 V.
 * Its W/L puts every P unit 100 to 120 mV above Vdsat at all three corners.
 Xvbc_diode vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xvbc_sink vbc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvbc_sink vbc reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbp replica, P unit under a fifth-width cascode
 Xvbp_unit vbp_source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xvbp_cascode vbp vbc vbp_source vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvbp_sink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvbp_sink vbp reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbn diodes
 * The P unit and N unit of this branch set the tail-to-load ratio of every
@@ -82,8 +88,21 @@ Xvbq_switch vbq tm_n vbq_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 Xvbq_diode vbq vbq vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xvbq_clamp vbq tm_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* power-down
+* Every bias line is held at the level that turns its devices off, and vcm at vss,
+* so the cells wake up from a known state. vbk and vbq are held by the tm clamps,
+* since the top drives tm low in power-down.
+Xpd_inv_n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpd_inv_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xpd_reference reference pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+Xpd_vbp vbp pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+Xpd_vbc vbc pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+Xpd_vbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+Xpd_vcm vcm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ discharges the vcm decoupling in about 1 us
+
 * estimated wire loads
 Cwire_iref iref vss 3f
+Cwire_reference reference vss 2f
 Cwire_vbn vbn vss 5f
 Cwire_vbp vbp vss 5f
 Cwire_vbc vbc vss 5f
@@ -91,5 +110,6 @@ Cwire_vcm vcm vss 3f
 Cwire_vbk vbk vss 3f
 Cwire_vbq vbq vss 3f
 Cwire_tm_n tm_n vss 2f
+Cwire_pd_n pd_n vss 2f
 
 .ends bias_generator

@@ -1,6 +1,6 @@
 * jullowpass common-mode feedback amplifier
 
-.subckt cmfb_amplifier vdd vss outp outn vcm vbn vcmfb
+.subckt cmfb_amplifier vdd vss outp outn vcm vbn vcmfb pd hold
 
 * pair A, outp against vcm
 * Each 70k half keeps the pair linear for a 0.1 V peak on one output, with
@@ -62,6 +62,14 @@ Xsource2_degen vdd source2_top vss sky130_fd_pr__res_high_po w=0.35 l=150
 * common-mode error.
 Xdiode_replica vcmfb vcm diode_drain vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdiode diode_drain vcmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* power-down
+* With vbn and vcm at vss every branch is off. vcmfb is held at vss so the cells'
+* CMFB shares are off, and hold pulls both outputs to vss. The top keeps hold low
+* on node 2 when tm is high, where the comparator presets the node instead.
+Xpd_vcmfb vcmfb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+Xhold_p outp hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=0.5 keeps its leakage off the node when open
+Xhold_n outn hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches Xhold_p
 
 * estimated wire loads
 Cwire_outp outp vss 2f

@@ -3,44 +3,52 @@
 * Sign convention: a cell whose inputs are taken straight (inp from the p side)
 * adds a positive transconductance; a minus sign is made by crossing its inputs.
 
-.subckt jullowpass vdd vss iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp
-xcore vdd vss iref inp inn n1p n1n n2p n2n outp outn vcm t0 t1 t2 t3 tm kick comp vbn
-+ vcmfb1 vcmfb2 vcmfb3 jullowpass_core
+.subckt jullowpass vdd vss iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp pd
+xcore vdd vss iref inp inn n1p n1n n2p n2n outp outn vcm t0 t1 t2 t3 tm kick comp pd vbn
++ vcmfb1 vcmfb2 vcmfb3 hold2 jullowpass_core
 
 * common-mode loops, one per integrator node
-xcmfb1 vdd vss n1p n1n vcm vbn vcmfb1 cmfb_amplifier
-xcmfb2 vdd vss n2p n2n vcm vbn vcmfb2 cmfb_amplifier
-xcmfb3 vdd vss outp outn vcm vbn vcmfb3 cmfb_amplifier
+xcmfb1 vdd vss n1p n1n vcm vbn vcmfb1 pd pd cmfb_amplifier
+xcmfb2 vdd vss n2p n2n vcm vbn vcmfb2 pd hold2 cmfb_amplifier
+xcmfb3 vdd vss outp outn vcm vbn vcmfb3 pd pd cmfb_amplifier
 .ends jullowpass
 
 * The CMFB amplifiers sit outside the core, so a loop-gain bench can open each
 * loop at its vcmfb net without touching the IP.
 .subckt jullowpass_core vdd vss iref inp inn n1p n1n n2p n2n n3p n3n vcm t0 t1 t2 t3 tm kick
-+ comp vbn vcmfb1 vcmfb2 vcmfb3
-xbias vdd vss iref tm vcm vbn vbp vbc vbk vbq bias_generator
++ comp pd vbn vcmfb1 vcmfb2 vcmfb3 hold2
+xbias vdd vss iref test pd vcm vbn vbp vbc vbk vbq bias_generator
 
-* test-mode enable for the cells that drop out
-xtm_inv tm vss vss vdd vdd normal sky130_fd_sc_hd__inv_2
+* mode decode
+* pd overrides tm. Every cell is off in power-down, and node 2 is held apart
+* (preset) rather than at vss (hold2) when tm is high, so leaving power-down in
+* test mode starts the oscillation.
+xtm_inv tm vss vss vdd vdd tm_n sky130_fd_sc_hd__inv_2
+xpd_inv pd vss vss vdd vdd active sky130_fd_sc_hd__inv_2
+xnormal tm pd vss vss vdd vdd normal sky130_fd_sc_hd__nor2_1
+xtest tm_n pd vss vss vdd vdd test sky130_fd_sc_hd__nor2_1
+xhold2 tm active vss vss vdd vdd hold2 sky130_fd_sc_hd__nor2_1
+xpreset tm_n active vss vss vdd vdd preset sky130_fd_sc_hd__nor2_1
 
 * node 1: input, source termination, feedback from node 2
 xg_in vdd vss inp inn n1p n1n vbn vcmfb1 vbp vbc normal t0 t1 t2 t3 transconductor
 xg_s vdd vss n1n n1p n1p n1n vbn vcmfb1 vbp vbc normal t0 t1 t2 t3 transconductor
-xg_21 vdd vss n2n n2p n1p n1n vbn vcmfb1 vbp vbc vdd t0 t1 t2 t3 transconductor
+xg_21 vdd vss n2n n2p n1p n1n vbn vcmfb1 vbp vbc active t0 t1 t2 t3 transconductor
 
 * node 2: the inductor current
-xg_12 vdd vss n1p n1n n2p n2n vbn vcmfb2 vbp vbc vdd t0 t1 t2 t3 transconductor
+xg_12 vdd vss n1p n1n n2p n2n vbn vcmfb2 vbp vbc active t0 t1 t2 t3 transconductor
 xg_32 vdd vss n3n n3p n2p n2n vbn vcmfb2 vbp vbc normal t0 t1 t2 t3 transconductor
 
 * node 3: output and load termination
 xg_23 vdd vss n2p n2n n3p n3n vbn vcmfb3 vbp vbc normal t0 t1 t2 t3 transconductor
-xg_l vdd vss n3n n3p n3p n3n vbn vcmfb3 vbp vbc vdd t0 t1 t2 t3 transconductor
+xg_l vdd vss n3n n3p n3p n3n vbn vcmfb3 vbp vbc active t0 t1 t2 t3 transconductor
 
 xcap n1p n1n n2p n2n n3p n3n vss capacitor_array
 
 * test mode
 xkick_buf kick vss vss vdd vdd kick_drive sky130_fd_sc_hd__buf_2
-xkick vdd vss vbk kick_drive tm n1p n1n kick_source
-xcomp vdd vss n2p n2n tm vbq comp_raw comparator
+xkick vdd vss vbk kick_drive test n1p n1n kick_source
+xcomp vdd vss n2p n2n test preset vbq comp_raw comparator
 xcomp_buf comp_raw vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
 
 * routing estimates between blocks
