@@ -17,7 +17,9 @@ module model_drive;
   int samples, changes, every, code;
   real amplitude, frequency, stop, record_from;
 
-  jullowpass_model dut (.vin, .trim, .tm, .kick, .vout, .vnode2, .comp);
+  logic pd = 1'b0;
+
+  jullowpass_model dut (.vin, .trim, .tm, .kick, .pd, .vout, .vnode2, .comp);
 
   function automatic real required(input string name);
     real value;

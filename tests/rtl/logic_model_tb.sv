@@ -25,13 +25,14 @@ module logic_model_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       test_mode = 1'b0;
+    logic       pd = 1'b0;
     logic [3:0] trim = 4'd8;
     real        vin = 0.0;
     real        vout, vnode2;
     logic       comp, kick, sdo, sdo_valid, done;
 
     jullowpass_model model (
-        .vin(vin), .trim(trim), .tm(test_mode), .kick(kick),
+        .vin(vin), .trim(trim), .tm(test_mode), .kick(kick), .pd(pd),
         .vout(vout), .vnode2(vnode2), .comp(comp)
     );
 
@@ -201,6 +202,62 @@ module logic_model_tb;
                  span > 0 ? (got_count - 1) / (2.0 * got_span) * 1.0e3 : 0.0);
     endtask
 
+    // A test started in power-down must end by the controller's timeout with count 0. Leaving
+    // power-down with test_mode still high must start the ring, while the controller holds done.
+    task automatic run_powered_down_test(int code);
+        int first_cycle, p, count, span, frame_edge, changes_seen, got_count, bits, done_wrong;
+        int release_cycle, ring_changes;
+        real release_ns;
+
+        case_errors = 0;
+        trim = code[3:0];
+        pd = 1'b1;
+        idle_cycles(100);
+        first_cycle = cycle;
+        test_mode = 1'b1;
+        idle_cycles(TEST_CYCLES);
+
+        p = first_cycle + 1;
+        while (!mode_sample[p] && p < cycle)
+            p++;
+        expect_frame(p, count, span, frame_edge, changes_seen);
+        check(changes_seen == 0, $sformatf("trim %0d: comp changed %0d times in power-down", code, changes_seen));
+
+        got_count = 0;
+        bits = 0;
+        done_wrong = 0;
+        for (int k = frame_edge; k < frame_edge + FRAME_BITS; k++) begin
+            check(valid_history[k], $sformatf("trim %0d: sdo_valid low in the frame at edge %0d", code, k - p));
+            if (bits < 10)
+                got_count = (got_count << 1) | sdo_history[k];
+            bits++;
+        end
+        for (int k = frame_edge + FRAME_BITS; k < cycle - 2; k++)
+            done_wrong += !done_history[k];
+        check(got_count == 0, $sformatf("trim %0d: count %0d in power-down, expected 0", code, got_count));
+        check(done_wrong == 0, $sformatf("trim %0d: done low after the frame in %0d edges", code, done_wrong));
+
+        // power-down ends with test_mode high
+        release_cycle = cycle;
+        release_ns = $realtime;
+        pd = 1'b0;
+        idle_cycles(300);
+        ring_changes = 0;
+        foreach (comp_changes[i])
+            ring_changes += comp_changes[i] > release_ns;
+        done_wrong = 0;
+        for (int k = release_cycle + 1; k < cycle; k++)
+            done_wrong += !done_history[k];
+        check(ring_changes >= 20, $sformatf("trim %0d: %0d comp changes in 300 cycles after power-down",
+                                            code, ring_changes));
+        check(done_wrong == 0, $sformatf("trim %0d: done fell after power-down in %0d edges", code, done_wrong));
+        test_mode = 1'b0;
+        idle_cycles(12);
+
+        $display("%s trim %2d: power-down count %0d, %0d comp changes in 300 cycles after it",
+                 case_errors == 0 ? "PASS" : "FAIL", code, got_count, ring_changes);
+    endtask
+
     initial begin
         string parameters;
         int seed;
@@ -221,6 +278,7 @@ module logic_model_tb;
 
         foreach (trim_codes[i])
             run_test(trim_codes[i], $unsigned($random(seed)) % 500_000, $unsigned($random(seed)) % 30);
+        run_powered_down_test(8);
 
         $display("failures = %0d", failures);
         $finish(0);
