@@ -58,5 +58,10 @@ except MeasurementError as error:
 during = time < RELEASE
 common = {name: np.max(np.abs((overloaded[name][0] + overloaded[name][1]) / 2
                               - (reference[name][0] + reference[name][1]) / 2)[during]) for name in NODES}
+# output during the overload's last period against four times the reference's, in dB
+last = (time >= RELEASE - 1 / TONE_HZ) & during
+swing = np.ptp((overloaded["node 3"][0] - overloaded["node 3"][1])[last])
+nominal = np.ptp((reference["node 3"][0] - reference["node 3"][1])[last])
 emit(recovery_us=recovery * 1e6, node_recovery_us=nodes * 1e6,
-     overload_cm_shift_mv=max(common.values()) * 1e3)
+     overload_cm_shift_mv=max(common.values()) * 1e3,
+     overload_compression_db=20 * np.log10(swing / (OVERLOAD * nominal)))

@@ -401,6 +401,19 @@ Reset parsing the models again.
    (alter) and the temperature option, which gave the same edge and vcm to
    the last digit, and a trim run at typical takes 2.4 minutes.
 
+Power-down
+----------
+
+Node 1 preset to vdd turned the kick source on.
+   The first cut held node 1 apart in power-down with tm high (n1p at vss,
+   n1n at vdd), to start the ring on wake-up. With tm low the kick source
+   pulls its cross pair's tail to vdd, and n1n at vdd turned Xcross_p on
+   from that tail into n1p, so the filter drew 64.1 uA in power-down at
+   typical (power_down bench). Node 2 carries no such pair, and the
+   comparator's input devices have their drain and tail pulled to vdd, so
+   n2n at vdd cannot turn them on. The preset moved to node 2, in the
+   comparator, and the current fell to 2.7 nA.
+
 Transconductor layout
 ---------------------
 

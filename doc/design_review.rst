@@ -5,8 +5,9 @@ The plan was reviewed before any circuit existed. Concrete failing cases were
 worked through the plan step by step, by reading and by calculation, and no
 circuit was simulated. A second reading of the plan and the specification
 added two more cases (S1 and S2), a review of the first circuit added C1 to
-C5, a review of the finished specification added D1 to D5, and a review of
-the cell's margins added E1 to E5. Each case below is kept with the fix that was made and the run or test that
+C5, a review of the finished specification added D1 to D5, a review of
+the cell's margins added E1 to E5, and the cases worked through for the
+power-down mode and the overload added P1 to P4. Each case below is kept with the fix that was made and the run or test that
 would fail if the fault came back. Figures quoted here name the run that made
 them.
 
@@ -330,3 +331,44 @@ them.
        simulated figures.
      - Row ``test_ends_with_input_held`` (count_input at every corner); read
        at the next review.
+   * - P1
+     - A node preset to vdd in power-down with tm high. The kick source pulls
+       its cross pair's tail to vdd while tm is low, so n1n at vdd turned
+       Xcross_p on into n1p and the filter drew 64.1 uA in power-down
+       (power_down bench at typical, first cut).
+     - serious
+     - The preset sits on node 2, in the comparator, whose input devices
+       have drain and tail pulled to vdd while off (design notes,
+       "Node 1 preset to vdd turned the kick source on").
+     - Row ``pd_current``, which takes the larger of the tm-low and tm-high
+       currents in power-down at every corner.
+   * - P2
+     - A test started in power-down spends its kick on a filter that is
+       off. With every node held at vss the circuit is symmetric, so leaving
+       power-down with tm still high would give no ring at all.
+     - moderate
+     - pd overrides tm, and with tm high node 2 is held a supply apart, so
+       the ring starts by itself when pd falls. The controller ends the
+       test in power-down by its arming timeout with count 0.
+     - The logic bench's power-down case at each corner (count 0, done
+       held, at least 20 comparator changes in 300 cycles after pd falls).
+       The power_down bench prints the node 2 ring after wake-up.
+   * - P3
+     - The reference in power-down. A pin clamped to vss would leave the
+       chip's 1 uA reference flowing from vdd, the whole power-down budget.
+     - moderate
+     - The bias generator opens the reference diode's switch and pulls iref
+       to vdd, so a reference sourced from vdd has no voltage across it.
+     - Row ``pd_current``. The bench's ideal 1 uA source from vdd sinks its
+       current back into vdd, so the supply current counts only the filter.
+   * - P4
+     - An input at four times its nominal swing drives G_in out of its
+       linear range. A CMFB loop whose sense pair leaves its range could
+       hold its node at a rail after the overload ends.
+     - moderate
+     - None needed. The common mode moved by 7.1 mV at most during the
+       overload and the output was back within 1% in 18.7 us at slow_cold
+       (overload bench).
+     - Row ``overload_recovery`` at every corner. The bench fails when any
+       integrator node's common mode ends more than 10 mV from a run
+       without the overload.

@@ -1,0 +1,46 @@
+# Power-down and overload recovery
+
+## Power-down
+
+The pin pd turns the whole filter off. With pd high every block draws no bias current, every bias line sits at the level that turns its devices off, and every integrator node and output is held at a known level, so that the filter wakes up from the same state each time. The decode sits in the top as standard cells (two sky130_fd_sc_hd__inv_2 and four sky130_fd_sc_hd__nor2_1) and gives these signals:
+
+| Signal | Logic | Drives |
+|---|---|---|
+| normal | not (tm or pd) | en of G_in, G_s, G_23 and G_32 |
+| active | not pd | en of G_21, G_12 and G_l |
+| test | tm and not pd | tm of the bias generator, comparator and kick source |
+| hold2 | pd and not tm | output clamps of node 2's CMFB amplifier |
+| preset | pd and tm | the comparator's preset of node 2 |
+
+pd overrides tm. In power-down every transconductor has en low, so its tails are off and its loads held off by the cell's own switches. The bias generator opens the switch between iref and its reference diode, pulls the diode node and vbn and vcm to vss and vbp and vbc to vdd. vbk and vbq follow test, which is low. Each CMFB amplifier holds vcmfb at vss and, with its hold input, both of its outputs at vss. Nodes 1 and 3 (the outputs) are therefore at vss in power-down, and so is node 2 when tm is low.
+
+When tm is high in power-down, node 2 is held apart instead: the comparator pulls n2p to vss and n2n to vdd. Leaving power-down with tm still high then starts the resonator from that difference, with no kick. A test started while pd is high sees no comparator change, and the controller ends it after its 512-cycle arming window with count 0 and span 0, then holds done until test_mode falls. The logic bench checks both with the model at each corner: the frame of a test started in power-down, and at least 20 comparator changes within 300 cycles of pd falling with test_mode high (39 to 57 at code 8).
+
+### The reference current in power-down
+
+The chip need not stop its reference. In power-down the bias generator disconnects iref from its diode and pulls the pin to vdd with a minimum-size pfet. A reference sourced from vdd (a pfet mirror output, for example) then has no voltage across it and delivers nothing, and an ideal source, as in the testbenches, sinks its current straight back into vdd at no cost to the supply. Where the chip does stop the reference, the pin simply sits at vdd.
+
+### Figures
+
+| Figure | typical | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| Supply current in power-down, larger of tm low and tm high | 0.0027 uA | 0.0005 uA | 0.19 uA | 1 uA (pd_current) |
+| Wake-up, pd falling to every node within 10 mV of its final value | 13.2 us | 13.3 us | 12.8 us | 20 us (wake_up) |
+| Node 2 ring after leaving power-down with tm high, peak, 140 to 160 us after pd falls | 379 mV | 329 mV | 364 mV | |
+
+These are from the power_down bench (`signoff sim signoff/jullowpass.toml power_down --corner CORNER`, 2026-12-23 12:57 to 13:01 UTC) on the filter with the drawn transconductor and every other block as its schematic. The current was not broken down by block. Wake-up takes longer than start-up from a supply ramp (6 to 8 us), because the nodes start from vss rather than rising with the supply. In test mode the ring starts from a whole supply apart and was still 329 to 379 mV peak 140 to 160 us after pd fell, well above the kick source's limit of about 140 mV, so a tester that leaves power-down in test mode must toggle tm to start a count.
+
+The bench holds pd high for 40 us and takes the current over its last 20 us, once with tm low and once with tm high, and then releases pd. The wake-up time is the start-up row's own measure, counted from pd's 10% point, and it includes the same end-state checks (supply current above ten times the reference, every node at vcm and at zero differential).
+
+## Overload recovery
+
+An electrode that moves can overdrive the input by several times its nominal swing. The overload bench drives 1.6 Vpp differential at 10 kHz, four times the nominal 400 mVpp, for two periods (200 us), then the nominal tone, and compares the filter with a run that had the nominal tone all along. The output has recovered once its differential stays within 1% of its peak and its common mode within 10 mV of that run, to the end of a 500 us run. The bench fails if any integrator node's common mode ends more than 10 mV from the reference run, which would be a CMFB loop that has locked up.
+
+| Figure | typical | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| Recovery of the output | 12.1 us | 18.7 us | 9.7 us | 100 us (overload_recovery) |
+| Recovery of nodes 1 and 2 | 18.3 us | 22.5 us | 11.9 us | |
+| Largest common-mode shift during the overload | 5.8 mV | 7.1 mV | 4.5 mV | |
+| Output swing in the overload's last period against four times nominal | | -2.35 dB | | |
+
+From the overload bench (`signoff sim signoff/jullowpass.toml overload --corner CORNER`, 2026-12-23 13:04 to 13:12 UTC), same cells as above. The overload drives G_in well past its linear range (its degeneration holds a peak of about 0.2 V, against 0.8 V here), so the output is compressed, but every node stays within the CMFB loops' range and the common mode moves by a few millivolts only. Recovery is the settling of the ladder's own poles once the drive is back in range.
