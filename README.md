@@ -32,12 +32,12 @@ MIM capacitor between nodes 1 and 3.
 | Cell | File | Count | Ports |
 |---|---|---|---|
 | transconductor | spice/transconductor.spice | 7 | vdd vss inp inn outp outn vbn vcmfb vbp vbc en t0 t1 t2 t3 |
-| cmfb_amplifier | spice/cmfb_amplifier.spice | 3 | vdd vss outp outn vcm vbn vcmfb |
-| bias_generator | spice/bias_generator.spice | 1 | vdd vss iref tm vcm vbn vbp vbc vbk vbq |
+| cmfb_amplifier | spice/cmfb_amplifier.spice | 3 | vdd vss outp outn vcm vbn vcmfb pd hold |
+| bias_generator | spice/bias_generator.spice | 1 | vdd vss iref tm pd vcm vbn vbp vbc vbk vbq |
 | capacitor_array | spice/capacitor_array.spice | 1 | n1p n1n n2p n2n n3p n3n vss |
-| comparator | spice/comparator.spice | 1 | vdd vss inp inn tm vbq out |
+| comparator | spice/comparator.spice | 1 | vdd vss inp inn tm preset vbq out |
 | kick_source | spice/kick_source.spice | 1 | vdd vss vbk kick tm outp outn |
-| jullowpass (top) | spice/jullowpass.spice | 1 | vdd vss iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp |
+| jullowpass (top) | spice/jullowpass.spice | 1 | vdd vss iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp pd |
 | test_controller | rtl/test_controller.sv | 1 | clk rst_n test_mode comp kick sdo sdo_valid done |
 
 The transconductor is drawn (layout/transconductor.tcl, a Magic Tcl script from the kit's device generators, with
@@ -80,6 +80,7 @@ doc/test_mode.md.
 | vcm | reference for the stage ahead, gates only |
 | t0 to t3 | static trim code, 8 t3 + 4 t2 + 2 t1 + t0 (code 8 is the middle, higher codes lower the edge) |
 | tm | static, high for test mode |
+| pd | high for power-down, overrides tm |
 | kick, comp | to and from test_controller |
 | clk, rst_n | test_controller's 1 MHz clock and active-low reset |
 

@@ -30,12 +30,13 @@ In test mode (tm high) G_in, G_s, G_23 and G_32 are switched off. Nodes 1 and 2 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| iref | in | 1 uA bias reference, sunk into the pin |
+| iref | in | 1 uA bias reference, sunk into the pin; pulled to vdd in power-down |
 | inp, inn | in | differential input |
 | outp, outn | out | differential output, high impedance |
 | vcm | out | output common-mode reference for the stage ahead, drives gates only |
 | t0, t1, t2, t3 | in | static trim code, 8 t3 + 4 t2 + 2 t1 + t0 |
 | tm | in | test mode, high to turn on the oscillator, comparator and kick source |
+| pd | in | power-down, high to turn every block off; overrides tm |
 | kick | in | from test_controller, starts the oscillation |
 | comp | out | to test_controller, comparator output |
 
@@ -66,6 +67,16 @@ In test mode (tm high) G_in, G_s, G_23 and G_32 are switched off. Nodes 1 and 2 
 The passband gain is -6.02 dB, as in the doubly terminated ladder. The outputs must see a static load (the chip's ADC driver buffers them). The trim code must be static in normal operation. Code 8 is the middle of the range and higher codes lower the edge.
 
 The corners used for every result are typical (tt, 1.8 V, 27 C), slow_cold (ss with resistors and capacitors high, 1.62 V, 0 C) and fast_hot (ff with resistors and capacitors low, 1.98 V, 70 C).
+
+## Power-down and overload
+
+With pd high every block is off and the filter draws 2.7 nA at typical and 0.19 uA at fast_hot, tm low or high (row pd_current, at most 1 uA). Every integrator node and both outputs are held at vss, vcm too, and comp is low. The chip need not stop its reference current: in power-down the filter disconnects iref from its diode and pulls the pin to vdd, so a reference sourced from vdd has no voltage across it and delivers nothing. When pd falls, every node is back within 10 mV of its final common mode and differential value in 12.8 to 13.3 us (row wake_up, at most 20 us).
+
+pd overrides tm. A test started while pd is high ends after the controller's 512-cycle arming window with count 0 and span 0, and done stays high until tm falls. With tm high in power-down node 2 is held a supply apart, so the oscillation starts by itself when pd falls. To count it, the tester lowers tm and raises it again.
+
+After an overload of four times the nominal input (1.6 Vpp differential at 10 kHz for 200 us), the output is back within 1% of its undisturbed waveform and its common mode within 10 mV in 9.7 to 18.7 us (row overload_recovery, at most 100 us). The common mode of every node moves by 7.1 mV at most during the overload.
+
+These figures are from the power_down and overload benches at the three corners, 2026-12-23 12:57 to 13:12 UTC, with the drawn transconductor and the other blocks as schematics. doc/power_down.md describes the circuits and the benches.
 
 ## Trim
 
