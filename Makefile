@@ -74,7 +74,7 @@ signoff: build layout
 # temperature, outside CI. Each run has its own folder and one core, and mismatch samples are left out.
 CROSSINGS_CONFIG := crossings/jullowpass.toml
 CROSSINGS_CORNERS ?= slow_hot_low fast_hot_low slow_passives_low fast_passives_high
-CROSSINGS_BENCHES ?= trim linearity noise ac idle count cmfb startup transconductor bias cmfb_cell comparator kick capacitors
+CROSSINGS_BENCHES ?= trim linearity noise ac idle count cmfb startup power_down overload transconductor bias cmfb_cell comparator kick capacitors
 CROSSINGS_JOBS ?= 2
 
 # The count benches run two long transients on the drawn cell, and they once passed their time limit with
