@@ -9,7 +9,7 @@ vtm tm_src 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
 xbuf_tm tm_src 0 0 vdd vdd tm sky130_fd_sc_hd__buf_1
 vkick kick_src 0 pwl(0 0 10u 0 10.01u {vdd} 14u {vdd} 14.01u 0 60u 0 60.01u {vdd} 64u {vdd} 64.01u 0)
 xbuf_kick kick_src 0 0 vdd vdd kick sky130_fd_sc_hd__buf_2
-xbias vdd 0 iref tm vcm vbn vbp vbc vbk vbq bias_generator
+xbias vdd 0 iref tm 0 vcm vbn vbp vbc vbk vbq bias_generator
 
 * node 1 held about vcm, differential voltage from vdiff
 * The holding sources stand where node 1's capacitors would be, so their currents are the
