@@ -467,3 +467,25 @@ Lead from the extraction, not the drawing.
    capacitors' drawn junctions, which is 0.27 to 0.48 mrad more lagging
    than the figure as extracted, and the capacitors (W=2 L=3) are sized on
    that figure.
+
+Comparator and kick source layout
+---------------------------------
+
+Comparator delay of 259 and 339 ns in the first drawing.
+   The first drawing ran both first-stage drain nets across the full
+   width of the input and load rows to risers outside the rows, side by
+   side, and put second next to out in two channels and in the risers.
+   The extraction gave 8.9 fF from drain_ref to stage1 and 5.8 fF from out
+   to second, and the comparator bench on the extracted cell at typical
+   gave delays of 259 and 339 ns, against 140 and 173 ns on the schematic.
+   drain_ref and stage1 now rise over the middle of the rows and second
+   keeps clear of out and stage1 (3.2, 0.7 and 1.8 fF), which brought the
+   delays to 200 and 259 ns. The rest comes from the real wiring on
+   stage1, and the lag cancels in the span.
+
+Kick bench stopped on the bias generator's ports.
+   The bias generator gained its pd port, but bench/kick.sp kept the old
+   instance, so ngspice stopped with "Too few parameters for subcircuit
+   type bias_generator". The model bench builds its kick run from the
+   same deck. The deck now ties pd to ground, as the other block benches
+   do.

@@ -49,14 +49,4 @@ Xpreset_inv_p preset_n preset vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0
 Xpreset_low inp preset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 keeps its leakage off node 2 when open
 Xpreset_high inn preset_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches Xpreset_low
 
-* estimated wire loads
-Cw_preset_n preset_n vss 1f
-Cw_tail tail vss 2f
-Cw_drain_ref drain_ref vss 2f
-Cw_stage1 stage1 vss 2f
-Cw_steer steer vss 1f
-Cw_second second vss 2f
-Cw_out out vss 3f
-Cw_inp inp vss 2f
-Cw_inn inn vss 2f
 .ends comparator

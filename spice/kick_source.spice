@@ -55,14 +55,4 @@ Xoff_supply supply_gate tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12
 Xoff_reference reference tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_sink sink tm outn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, keeps outn's load small
 
-* estimated wire loads
-Cw_kick kick vss 2f
-Cw_sink sink vss 1f
-Cw_reference reference vss 1f
-Cw_mirror mirror vss 2f
-Cw_outp outp vss 4f
-Cw_outn outn vss 4f
-Cw_cross_tail cross_tail vss 2f
-Cw_damping_tail damping_tail vss 2f
-Cw_supply_gate supply_gate vss 3f
 .ends kick_source

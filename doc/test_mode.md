@@ -114,7 +114,7 @@ The comparator bench (bench/comparator.sp) takes vbq from the bias generator on 
 
 The pull-up on the steering node leaks into the steered current at fast_hot, which lowered the hysteresis there from 11.76 to 11.67 mV. At typical and slow_cold it moved by less than 0.02 mV.
 
-The hysteresis is held by the row comparator_hysteresis (at most 15 mV) in signoff/jullowpass.toml. The 60 mV bound on the ring at window end holds three times 15 mV of offsets, which leaves 15 mV for hysteresis. The planted fault tests/faults/comparator_steer_short.patch draws the steering source at L=4 instead of L=9, which is a quarter of an N unit instead of a ninth. With it the bench gave 17.8 mV at typical, 14.5 mV at slow_cold and 22.2 mV at fast_hot, so the row fails at two corners.
+The hysteresis is held by the row comparator_hysteresis (at most 15 mV) in signoff/jullowpass.toml, and on the drawn cell alone by the row of the same name in signoff/comparator.toml. The 60 mV bound on the ring at window end holds three times 15 mV of offsets, which leaves 15 mV for hysteresis. The planted fault tests/faults/comparator_steer_short.patch draws the steering source at L=4 instead of L=9, which is a quarter of an N unit instead of a ninth. On the schematic the bench then gave 17.8 mV at typical, 14.5 mV at slow_cold and 22.2 mV at fast_hot, so the row fails at two corners. The fault now changes the schematic and the layout script alike (see Layout below).
 
 Over 16 mismatch samples at typical (the kit's tt_mm section, seeds 1 to 16), the offset had a mean of 0.65 mV, a standard deviation of 1.8 mV and a largest magnitude of 4.1 mV, and the hysteresis had a standard deviation of 0.25 mV.
 
@@ -203,7 +203,91 @@ figures come from the signoff run that the README's results table names.
 
 The table is from the cells before their off-state nodes were held (design notes, "Nodes held only by leakage"). With them, `signoff sim signoff/jullowpass.toml count --corner typical` gave count 79, span 511 and 76.32 kHz against an edge of 99.99 kHz, with node 2 at 130.1 and 142.3 mV at window start and end. The off cells' input devices are now held on with their sources at vss, so G_s and G_23 load nodes 1 and 2 with about 610 fF per side. By our estimate the earlier cells' floating sources drifted up towards cut-off during the count transient, with about 170 fF, and the difference lowers the ring by about 1.5%. The count's ratio to the edge is taken against typical, so count_ratio does not see a shift that every corner shares. The same bench on the earlier cells stopped on a time reversal in the co-simulation at both of its step sizes, so there is no direct comparison, and the other corners and count_input were not rerun.
 
+## Layout
+
+Both cells are drawn by Magic Tcl scripts from the kit's device generators (layout/comparator.tcl and layout/kick_source.tcl), in the same way as the transconductor. Each row of devices has a channel of metal2 tracks for its sources and drains, two rows share one channel for their gates, and metal3 risers join the channels. The vss strap runs up the left edge and the vdd strap up the right. `make layout` writes build/layout/CELL.gds, and the pictures are made by `make layout-picture`.
+
+### comparator
+
+The cell measures 53.4 by 48.0 um (2563 um2).
+
+![Comparator layout](comparator_layout.png)
+
+The rows, from the bottom, are:
+
+1. the input pair, as four W=4 L=2 units in the order p n n p between two nfet dummies on vss
+2. the two tail units with the gain-stage sink between them, the steering switches, the output nfet and the preset nfets on the left, and the steering source on the right
+3. the mirror load, as four W=4 L=4 units in the order ref out out ref between two pfet dummies on vdd
+4. the gain-stage pfet, the five power-down pull-ups, the output pfet and the preset pfets
+
+Each W=8 device of the schematic is two W=4 units, so both sides of the input pair and of the mirror share one centroid, and LVS merges the units into the schematic's device. The extracted netlist keeps the units, each with its own drain and source (ad = as = 1.16 um2, half of the schematic's 2.32). The units on the left have their drains on the outer strip and those on the right are their mirror images. The gain-stage sink sits between the two tail units, so the N-unit ratio that sets the systematic offset has a common centroid too.
+
+drain_ref and stage1 rise over the middle of the rows, 2 um apart, so their runs are short and mirror each other, and in the input channel each drain run has tail on one side. second rises apart from stage1 and out, because capacitance from the gain stage's output to either of them acts as Miller capacitance. The extraction (signed-off run below) gives 28.8 fF of wiring on drain_ref, 17.5 fF on stage1, 13.2 fF on second and 15.4 fF on out, with 3.2 fF from drain_ref to stage1, 1.8 fF from second to stage1 and 0.7 fF from out to second. The inputs carry 11.0 fF (inp) and 13.8 fF (inn), against 10.6 pF on node 2.
+
+`signoff run signoff/comparator.toml` gives zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match, and the comparator bench on the extracted cell at the three corners:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Trip points (mV) | +5.02, -4.85 | +4.21, -4.12 | +5.96, -5.77 |
+| Hysteresis (mV) | 9.87 | 8.32 | 11.73 |
+| Systematic offset (mV) | 0.09 | 0.04 | 0.09 |
+| Delay, rising and falling out (ns) | 200, 259 | 119, 239 | 319, 260 |
+| Current, out high and out low (uA) | 1.56, 2.38 | 1.52, 2.31 | 1.61, 2.43 |
+| Current with tm low (pA) | 35 | 30 | 62 |
+| out with tm low and +20 mV at the input (uV) | 0.89 | 0.44 | 0.12 |
+
+The hysteresis row (at most 15 mV) is met at every corner. Over 16 mismatch samples at typical (`signoff sim signoff/comparator.toml comparator --corner typical --samples 16`, seeds 1 to 16) the drawn cell's offset had a mean of 0.13 mV, a standard deviation of 1.55 mV and a largest magnitude of 2.74 mV, and the hysteresis a standard deviation of 0.19 mV, so the offset sigma stays under 2 mV. The delay is 40 to 50% longer than on the schematic with its estimated wire loads, mostly because stage1 now carries 17.5 fF of wiring instead of 2 fF. The lag is the same on every edge of a steady ring, so it cancels in the span, as the count bench below confirms. The planted fault, with the steering source at L=4 in both the schematic and the script, is rebuilt by `make layout` and run in the same signoff run. It gave 14.5 mV at slow_cold and 22.2 mV at fast_hot, and the row failed at typical and fast_hot, so the fault is caught.
+
+### kick_source
+
+The cell measures 62.4 by 42.6 um (2661 um2).
+
+![Kick source layout](kick_source_layout.png)
+
+The rows, from the bottom, are:
+
+1. the five devices on vbk (reference, cross tail, damping tail, supply sink and sink)
+2. the cross pair between two nfet dummies on vss, with the reference and sink switches at either end
+3. the damping pair, with its sources on the two inner strips
+4. and 5. the supply pfets, with the tm pull-ups and the sink drain's pfet on the left of row 5 and the kick mirror on its right
+
+The cross pair and the damping pair are each one device a side, mirrored about the cell's axis and side by side, with the outp device on the left. Neither pair can be split into units for a common centroid without moving its fingers into another bin of the kit's model (W=1 for the cross pair, and under 0.55 um for the damping pair, where the ss bin has a negative pclm), and either change would move the conductance and the limit. The damping devices (L=20) get no dummies. The ten supply pfets (W=1 L=4) sit in two rows of slots, dummies on vdd at the ends of the lower row. The lower row holds p n d p n and the upper d n d p d, so the outp units are at slots -2, +1 and +1, the outn units at -1, +2 and -1, and the diode units at 0, -2, 0 and +2. All three groups have a slot sum of zero, and each output has two units in the lower row and one in the upper.
+
+Every outp wire has an outn twin at the mirrored place, and in the cross, damping and damping-gate channels the two drains share one track, each run towards its own side. The extraction gives 35.3 fF of wiring on outp and 32.6 fF on outn, which adds about 0.1% to node 1, and 2.4 fF from kick to outn.
+
+`signoff run signoff/kick_source.toml` gives zero DRC errors in both decks, an LVS match, and the kick bench on the extracted cell at the three corners:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Differential charge per kick (pC) | 2.05 | 1.94 | 2.14 |
+| Common-mode charge per kick (fC) | -71 | -92 | -18 |
+| Supply current during the kick (uA) | 1.94 | 1.86 | 2.02 |
+| Supply current in test mode with kick low (uA) | 0.93 | 0.91 | 0.95 |
+| Standing current into each output in test mode (nA) | 10.3 | 5.8 | 15.1 |
+| Small-signal conductance between outp and outn (uS) | -0.308 | -0.348 | -0.238 |
+| Node 1 differential peak where the conductance limits (mV) | 122.9 | 123.7 | 119.8 |
+| Supply current with tm low, the larger of kick high and low (nA) | 0.026 | 0.022 | 0.20 |
+| Output current with tm low and kick high (nA) | 0.017 | 0.002 | 0.12 |
+
+The configuration's row holds the limit amplitude between 48 and 158 mV. Node 2 swings 1.26 times node 1, so 48 mV on node 1 is the 60 mV that ring_at_window_end needs on node 2, and 158 mV puts node 2 at the 0.2 V peak for which the transconductor's input is sized. The conductance and the limit are those of the schematic, since the curve is a DC sweep. The common-mode charge grew from -42 to -71 fC at typical. The extracted sink and mirror nodes carry 15.6 and 14.7 fF of wiring instead of the estimated 1 and 2 fF, so the sink node takes more charge from outn when its switch closes and the pfet mirror starts later. It is still under 5% of the differential charge at every corner. The off-state currents at fast_hot are averages over the 2 us after kick rises with tm low, and they rose from 0.04 and 0.002 nA on the schematic. We take this to be the larger wiring capacitance of the switched nodes settling through off devices, but we did not run a longer window to confirm it.
+
+### Count bench with the drawn cells
+
+With both cells drawn, `signoff sim signoff/jullowpass.toml count --corner typical -j 1` gave the figures below. The first column is the same bench on the commit before the drawings, with both cells as schematics, and the middle column has only the comparator drawn.
+
+| Figure | schematics | comparator drawn | both drawn |
+|---|---|---|---|
+| Count | 79 | 79 | 79 |
+| Span (cycles) | 510 | 510 | 511 |
+| Oscillation frequency from count and span (kHz) | 76.47 | 76.47 | 76.32 |
+| Passband edge, code 8 (kHz) | 99.99 | 99.95 | 99.92 |
+| Node 2 at window start and end (mV peak) | 130.0, 142.3 | 130.0, 141.9 | 130.1, 142.0 |
+| Kick (us) | 4.00 | 4.00 | 4.00 |
+
+The span moved by one clock cycle, which is the span's own resolution (0.2%), and the count ratio against typical stays at 0.
+
+The trim bench at typical (`signoff sim signoff/jullowpass.toml trim --corner typical -j 1`, with its 8 mismatch samples) checks that the normal mode does not see the drawn cells, which are off there but load nodes 1 and 2 with their wiring. Against the same bench on the commit before the drawings it gave code 8 in both runs, an edge error of 0.086% against 0.012%, an edge drift of 4.04% against 4.00%, a held residual of 6.42% against 6.45%, ripple of 0.495 dB in both and attenuation of 40.12 dB in both.
+
 ## What was not run
 
-The comparator's offset was sampled at typical only, and the count bench has no mismatch samples. None of the runs
-above includes layout parasitics beyond the estimated wire loads in each cell.
+The comparator's offset was sampled at typical only, and the count bench has no mismatch samples. The tables outside the Layout section are from the schematics with their estimated wire loads. With the cells drawn, only the block benches at the three corners, the comparator's mismatch at typical, and the count and trim benches at typical were rerun. The crossings, count_input, the model bench, and the count bench at slow_cold and fast_hot were not, and the kick source's mismatch was not sampled.
