@@ -45,10 +45,18 @@ let c_node2_pf = imag(i(vnode2_n) - i(vnode2_p))/2/omega*1e12
 let c_node3_pf = imag(i(vnode3_n) - i(vnode3_p))/2/omega*1e12
 let c_bridge_pf = imag(i(vbridge_p) - i(vbridge_n))/omega*1e12
 let c_node1_side_pf = -imag(i(vcommon_p))/omega*1e12
+
+* ratios against the undrawn schematic array at typical (16.941, 10.573, 16.446 and 2.153 pF)
+let error_node2 = abs(c_node2_pf/c_node1_pf/0.624107 - 1)*100
+let error_node3 = abs(c_node3_pf/c_node1_pf/0.970781 - 1)*100
+let error_bridge = abs(c_bridge_pf/c_node1_pf/0.127088 - 1)*100
+let worst_pair = (error_node2 + error_node3 + abs(error_node2 - error_node3))/2
+let ratio_error_pct = (worst_pair + error_bridge + abs(worst_pair - error_bridge))/2
 echo "c_node1_pf = $&c_node1_pf"
 echo "c_node2_pf = $&c_node2_pf"
 echo "c_node3_pf = $&c_node3_pf"
 echo "c_bridge_pf = $&c_bridge_pf"
 echo "c_node1_side_pf = $&c_node1_side_pf"
+echo "ratio_error_pct = $&ratio_error_pct"
 .endc
 .end
