@@ -467,3 +467,45 @@ Lead from the extraction, not the drawing.
    capacitors' drawn junctions, which is 0.27 to 0.48 mrad more lagging
    than the figure as extracted, and the capacitors (W=2 L=3) are sized on
    that figure.
+
+Capacitor array layout
+----------------------
+
+MIM spacing to other metal3.
+   The first drawing left 1.0 um between neighbouring plates and put the
+   first channel track 0.9 um below a row. Magic found 14,352 places where
+   a MIM sat less than 1.34 um from unrelated metal3 (capm.11), and
+   KLayout six where a bottom plate sat less than 1.2 um from other metal3
+   (capm.2b_a). The gap between plates is now 1.4 um and every channel
+   keeps 1.5 um from the plates on either side.
+
+Shield tracks on the channel edges.
+   Each channel first had a vss track on both edges as well as between
+   nodes, at 0.6 um pitch. The extracted array then had 0.67 to 0.70 pF
+   from each side of node 1 to vss, against 82 fF of bottom plate in the
+   schematic's estimate, and the node's side capacitance came out at
+   4.08 pF against 3.23 pF. Most of it was met2 fringe along the 270 um
+   tracks. The edge shields went, the pitch went to 1.0 um, and each side
+   of node 1 now has 0.49 pF to vss, of which part replaces grounded MIM.
+
+Plate fringe that the kit's model leaves out.
+   Magic extracts about 10 fF from each unit's top plate to its own
+   bottom plate on top of the MIM device, 4.8% of a 10 um unit, so the
+   first array came out 4.4 to 5.9% above the schematic on every value.
+   The unit side is set on the extracted array (capacitors bench), not on
+   the kit's 2.0 fF/um2.
+
+p and n sides 28 fF apart.
+   With every unit in one orientation and the p tracks always above the
+   n tracks, n1n had 503 fF to vss and n1p 475 fF. The bottom-plate drops
+   of the n nets crossed the p tracks, and the generator's unit is not
+   symmetric about its centre. The right half's units are now flipped, and
+   the rows that put their n tracks on top are chosen so that each node
+   has as many channels one way as the other, give or take one. The two
+   sides of nodes 1 and 3 now lie within 2.5 fF of each other and those of
+   node 2 within 6 fF.
+
+A unit off the grid.
+   A 9.985 um unit puts the plate's half width on 2.5 nm, which Magic
+   rounds, and the drops no longer met their plates: LVS found 307 nets.
+   The unit side must be a multiple of 0.01 um.

@@ -43,7 +43,10 @@ MIM capacitor between nodes 1 and 3.
 The transconductor is drawn (layout/transconductor.tcl, a Magic Tcl script from the kit's device generators, with
 common-centroid tails and loads with dummies, interleaved degeneration halves and mirror-symmetric routing). Its
 configuration signoff/transconductor.toml holds DRC, LVS and a Gm row on the drawn cell, and every whole-filter bench
-simulates its extracted netlist in all seven places. The other blocks are still schematics.
+simulates its extracted netlist in all seven places. The capacitor array is drawn as well (layout/capacitor_array.tcl,
+300 MIM units of one size in common centroid with a dummy ring, doc/capacitor_array.md), with DRC, LVS and a ratio row
+in signoff/capacitor_array.toml, and the whole-filter benches simulate it extracted too. The other blocks are still
+schematics.
 
 ![The drawn transconductor](doc/transconductor_layout.png)
 

@@ -157,7 +157,7 @@ Each node's differential capacitance is c_n Gm / (2 pi 100 kHz) with Gm = 6.60 u
 | 3 | 15.94 pF | 14.83 pF | 2 x 5 of 27.08 um | 136 fF (2 outputs, 2 inputs) | 79.9 fF |
 | bridge | 1.08 pF | 2.15 pF per side | 2 x 2 of 23.05 um | | |
 
-The grounded MIM is one 22.21 um device (1.00 pF) per output, with its bottom plate on vss. The bottom-plate estimate takes each met3 plate 0.2 um larger than its MIM, at Magic's met3-to-substrate figures (12.37 aF/um2 and 40.99 aF/um). The input capacitance of the cmfb amplifiers, the comparator and the kick source is not counted, and will lower the edge slightly.
+The table gives the array as first sized, before it was drawn. The drawn array builds every capacitor from one unit and replaces the estimate with extracted bottom plates and wiring (doc/capacitor_array.md). The grounded MIM is one 22.21 um device (1.00 pF) per output, with its bottom plate on vss. The bottom-plate estimate takes each met3 plate 0.2 um larger than its MIM, at Magic's met3-to-substrate figures (12.37 aF/um2 and 40.99 aF/um). The input capacitance of the cmfb amplifiers, the comparator and the kick source is not counted, and will lower the edge slightly.
 
 Note that the array was sized for the earlier cell. The present cell's input capacitance is 175 fF per side at typical (cell bench, signed-off run above), against the 50.6 fF in the table, so each node, with two inputs per side, carries about 0.12 pF more differential capacitance than planned (1.2% of node 2's). The whole filter was not rerun with the present cell, apart from `make compensation` (under Excess phase on the drawn cell).
 
