@@ -67,4 +67,4 @@ The edge at code 8 is 0.25% lower, within the spread of the array's own figures 
 
 ## Faults
 
-tests/faults/layout_array_shield.patch leaves out the vss track between each node's p track and the next node's. LVS cannot see it, but n1p then runs beside n3p over the whole array, and the bridge's p side gains about 40 fF. The ratio row catches it (1.88% at typical, bench run on a patched copy). tests/faults/bridge_crossed.patch crosses the bridge to unlike-signed outputs in the schematic and in the drawing alike, and it is aimed at spec:model_attenuation in signoff/jullowpass.toml.
+tests/faults/layout_array_shield.patch leaves out the vss track between each node's p track and the next node's. LVS cannot see it, but n1p then runs beside n3p over the whole array, and the bridge's p side gains about 40 fF. The ratio row catches it in the signed-off run, at 1.84 to 1.93% over the three corners. tests/faults/bridge_crossed.patch crosses the bridge to unlike-signed outputs in the schematic and in the drawing alike, and it is aimed at spec:model_attenuation in signoff/jullowpass.toml. The model bench at typical (`signoff sim signoff/jullowpass.toml model --corner typical -j 1 --samples 0`) gives 40.09 dB on a clean copy and 26.40 dB on a patched one, where the trim search moves to code 10 and the ripple to 0.74 dB. Note that bench/kick.sp still places bias_generator without its pd port, so on this commit the model bench stops at its kick run. Both copies had that port tied to 0 in bench/kick.sp, and the fault was not run at the other corners.
