@@ -63,7 +63,7 @@ signoff/jullowpass.toml now simulates the extracted array in every whole-filter 
 | ripple_db | 0.4947 | 0.4912 |
 | attenuation_db | 40.116 | 40.119 |
 
-The edge at code 8 is 0.25% lower, within the spread of the array's own figures against the schematic (up to 0.30%), and every row of the bench stays well inside its limit. The other whole-filter benches were not run with the drawn array.
+The edge at code 8 is 0.25% lower, within the spread of the array's own figures against the schematic (up to 0.30%), and every row of the bench stays well inside its limit. The larger capacitance to vss slows the CMFB loops a little. The cmfb bench at typical with the drawn array (run build/caparray/cmfb) gives a least phase margin of 70.8 degrees, against 66.6 degrees in the README's table for the earlier array, and a common-mode error of 0.22 mV. The other whole-filter benches were not run with the drawn array, and none was run at slow_cold or fast_hot.
 
 ## Faults
 
