@@ -71,15 +71,4 @@ Xpd_vcmfb vcmfb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 Xhold_p outp hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=0.5 keeps its leakage off the node when open
 Xhold_n outn hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches Xhold_p
 
-* estimated wire loads
-Cwire_outp outp vss 2f
-Cwire_outn outn vss 2f
-Cwire_vcm vcm vss 2f
-Cwire_vcmfb vcmfb vss 4f
-Cwire_pref pref vss 2f
-Cwire_source_sa source_sa vss 3f
-Cwire_source_ra source_ra vss 3f
-Cwire_source_sb source_sb vss 3f
-Cwire_source_rb source_rb vss 3f
-
 .ends cmfb_amplifier

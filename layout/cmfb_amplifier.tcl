@@ -1,0 +1,464 @@
+# jullowpass CMFB amplifier from the kit's device generators (make layout)
+
+set output build/layout/cmfb_amplifier.gds
+
+drc off
+snap internal
+cellname rename (UNNAMED) cmfb_amplifier
+
+# geometry helpers, in um
+proc internal {value} { expr {round($value * 200)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# device placement
+# The generator refuses to drop a second copy of a cell on the first, so each device is
+# made somewhere unused and then placed again with its own origin at (x, y).
+proc place {name device x y args} {
+    incr ::placed
+    box values [internal [expr {-300.0 - 20 * $::placed}]] [internal -300.0] \
+        [internal [expr {-300.0 - 20 * $::placed}]] [internal -300.0]
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set def [instance list celldef]
+    delete
+    getcell $def child 0 0 parent [internal $x] [internal $y]
+    identify $name
+    select clear
+}
+
+# MOS with its source and drain towards the channel at y_edge, gates the other way
+# Terminals: terminal(NAME,s0..sN) for the diffusion strips, terminal(NAME,g) for the gate pads.
+proc mos {name type x y_edge w l nf gates} {
+    global terminal
+    set finger [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.29}]
+    if {$type eq "nfet"} {
+        set shift 0.155
+        set pad 0.22
+    } else {
+        set shift 0.18
+        set pad 0.26
+    }
+    if {$gates eq "up"} {
+        set y [expr {$y_edge + $finger / 2 + $shift}]
+        place $name sky130_fd_pr__${type}_01v8 $x $y w $finger l $l nf $nf guard 0 topc 1 botc 0
+        set gate_y [expr {$y_edge + $finger + $pad}]
+        set strip_y [expr {$y_edge + 0.2}]
+    } else {
+        set y [expr {$y_edge - $finger / 2 - $shift}]
+        place $name sky130_fd_pr__${type}_01v8 $x $y w $finger l $l nf $nf guard 0 topc 0 botc 1
+        set gate_y [expr {$y_edge - $finger - $pad}]
+        set strip_y [expr {$y_edge - 0.2}]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set terminal($name,s$k) [list [list [expr {$x + ($k - $nf / 2.0) * $pitch}] $strip_y]]
+    }
+    set terminal($name,g) {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend terminal($name,g) [list [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}] $gate_y]
+    }
+}
+
+# unit resistor, heads at top and bottom
+proc resistor {name x y} {
+    global terminal resistor_l
+    place $name sky130_fd_pr__res_high_po_0p35 $x $y l $resistor_l nx 1 guard 0
+    set head [expr {$resistor_l / 2 + 1.8}]
+    set terminal($name,top) [list [list $x [expr {$y + $head}]]]
+    set terminal($name,bottom) [list [list $x [expr {$y - $head}]]]
+}
+
+# channels of horizontal metal2 tracks between rows
+proc channel {name tracks} {
+    global cursor channel_y
+    set channel_y($name) $cursor
+    set cursor [expr {$cursor + 0.6 * $tracks + 0.4}]
+}
+
+proc track_y {name track} {
+    global channel_y
+    expr {$channel_y($name) + 0.5 + 0.6 * $track}
+}
+
+# one net on one track: a metal1 drop from every terminal, a via, and the metal2 run
+proc wire {channel track terminals {extra {}}} {
+    global terminal
+    set y [track_y $channel $track]
+    set xs $extra
+    foreach term $terminals {
+        foreach point $terminal($term) {
+            lassign $point x y_term
+            if {$y_term > $y} {
+                rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $y_term
+            } else {
+                rect metal1 [expr {$x - 0.13}] $y_term [expr {$x + 0.13}] [expr {$y + 0.16}]
+            }
+            via1 $x $y
+            lappend xs $x
+        }
+    }
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+}
+
+# metal3 riser at x joining tracks given as {channel track} pairs
+proc riser {x args} {
+    set ys {}
+    foreach spot $args {
+        set y [track_y {*}$spot]
+        via2 $x $y
+        lappend ys $y
+    }
+    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# substrate or well tap strip, tied to the strap at one end
+proc tap {type x1 x2 strap_x} {
+    set left [expr {min($x1 + 0.2, $strap_x - 0.2)}]
+    set right [expr {max($x2 - 0.2, $strap_x + 0.2)}]
+    global cursor
+    set y [expr {$cursor + 0.4}]
+    if {$type eq "p"} {
+        rect psubdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        rect psubdiffcont [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
+    } else {
+        rect nsubdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        rect nsubdiffcont [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
+    }
+    rect locali [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.35}] [expr {$y - 0.085}] [expr {$x2 - 0.35}] [expr {$y + 0.085}]
+    rect metal1 $left [expr {$y - 0.145}] $right [expr {$y + 0.145}]
+    rect metal1 [expr {$strap_x - 0.2}] [expr {$y - 0.2}] [expr {$strap_x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$strap_x - 0.25}] [expr {$y - 0.25}] [expr {$strap_x + 0.25}] [expr {$y + 0.25}]
+    rect via1 [expr {$strap_x - 0.13}] [expr {$y - 0.13}] [expr {$strap_x + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$strap_x - 0.14}] [expr {$y - 0.14}] [expr {$strap_x + 0.14}] [expr {$y + 0.14}]
+    set cursor [expr {$cursor + 0.8}]
+    return $y
+}
+
+proc pin {name layer x y} {
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
+        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+proc strap {net channel track} {
+    set x [expr {$net eq "vss" ? $::vss_x : $::vdd_x}]
+    via2 $x [track_y $channel $track]
+}
+
+# columns
+# The A side's nets rise left of the axis and their B twins at mirrored places.
+set vss_x -37.5
+set vdd_x 37.5
+set left_edge -38.2
+set right_edge 38.2
+set column(tail_a) -1.2
+set column(tail_b) 1.2
+set column(source_sa) -4.2
+set column(source_ra) -3.0
+set column(source_rb) 3.0
+set column(source_sb) 4.2
+set column(vbn) -12.0
+set column(pref_sink) 12.0
+set column(vcm) -16.0
+set column(vcmfb) 16.0
+set column(outp) -20.0
+set column(outn) 20.0
+set column(pref) 26.0
+
+set placed 0
+set cursor 0
+tap p -36.5 36.5 $vss_x
+
+# tail strings
+# Each string of two N units in series is one two-finger device, whose middle strip is the
+# string's midpoint and needs no wire. The two rows hold A B P and P B A, so the tails of
+# both pairs and the reference sink share one centroid, with a dummy unit at each row end.
+set string_x {-18.0 0.0 18.0}
+set dummy_x 31.8
+set tail_rows {
+    {tail_a tail_b pref_sink}
+    {pref_sink tail_b tail_a}
+}
+# the drain strip of each string, towards the axis on the left and away from it on the right
+set drain_strip {
+    {s0 s2 s0}
+    {s2 s0 s2}
+}
+
+channel tail_sd_1 4
+foreach row {1 2} gates {up down} {
+    if {$gates eq "up"} {
+        set edge $cursor
+    } else {
+        set edge [expr {$cursor + 4.6}]
+    }
+    mos tail_dummy_${row}l nfet -$dummy_x $edge 4 8 1 $gates
+    mos tail_dummy_${row}r nfet $dummy_x $edge 4 8 1 $gates
+    lappend tail_dummy_gates tail_dummy_${row}l,g tail_dummy_${row}r,g
+    lappend tail_vss($row) tail_dummy_${row}l,s0 tail_dummy_${row}l,s1 tail_dummy_${row}r,s0 tail_dummy_${row}r,s1
+    foreach net [lindex $tail_rows [expr {$row - 1}]] x $string_x drain [lindex $drain_strip [expr {$row - 1}]] {
+        set name string_${row}_$net
+        mos $name nfet $x $edge 8 8 2 $gates
+        lappend tail_net($net,$row) $name,$drain
+        lappend tail_vss($row) $name,[expr {$drain eq "s0" ? "s2" : "s0"}]
+        lappend tail_gates($row) $name,g
+    }
+    if {$gates eq "up"} {
+        set cursor [expr {$edge + 4.6}]
+        channel tail_gates 3
+    } else {
+        set cursor $edge
+        channel tail_sd_2 4
+    }
+}
+tap p -36.5 36.5 $vss_x
+
+# sense and reference pairs
+# One row of W=4 units holds each W=8 device as two halves at mirrored places, in the order
+# sA rA sB rB rB sB rA sA, so each pair and both pairs share one centroid.
+set pair_order {dummy sense_a ref_a sense_b ref_b ref_b sense_b ref_a sense_a dummy}
+channel pair_sd 7
+set edge $cursor
+set k 0
+foreach device $pair_order {
+    set x [expr {($k - 4.5) * 5.6}]
+    set name pair_$k
+    mos $name nfet $x $edge 4 4 1 up
+    if {$device eq "dummy"} {
+        lappend pair_vss $name,s0 $name,s1
+        lappend pair_dummy_gates $name,g
+    } else {
+        # drain strips face away from the axis
+        if {$k < 5} {
+            lappend pair_drain($device) $name,s0
+            lappend pair_source($device) $name,s1
+        } else {
+            lappend pair_drain($device) $name,s1
+            lappend pair_source($device) $name,s0
+        }
+        lappend pair_gate($device) $name,g
+    }
+    incr k
+}
+set cursor [expr {$edge + 4.6}]
+channel pair_gates 4
+tap p -36.5 36.5 $vss_x
+
+# vcmfb diode, reference cascode and power-down switches
+channel misc_sd 5
+set edge $cursor
+mos hold_p nfet -24.0 $edge 0.42 0.5 1 up
+mos pd_vcmfb nfet -18.0 $edge 0.42 0.15 1 up
+mos diode nfet -10.0 $edge 3 6 1 up
+mos diode_replica nfet -2.0 $edge 8 2 1 up
+mos pref_cascode nfet 6.0 $edge 2.5 1 1 up
+mos hold_n nfet 24.0 $edge 0.42 0.5 1 up
+set cursor [expr {$edge + 8.6}]
+channel misc_gates 4
+tap p -36.5 36.5 $vss_x
+
+# resistor row
+# Twenty units of l=37.5 at 1.2 um pitch, with a dummy on vss at each end. The P mirror's
+# three 150k resistors take four units each, two on either side at mirrored places, and
+# the degeneration resistors sit between them as sA rA rA sA and sB rB rB sB.
+set resistor_l 37.5
+set resistor_order {
+    dummy source1 source1 pref pref source2 source2
+    degen_sa degen_ra degen_ra degen_sa degen_sb degen_rb degen_rb degen_sb
+    source2 source2 pref pref source1 source1 dummy
+}
+channel resistor_bottom 4
+set y [expr {$cursor + $resistor_l / 2 + 2.4}]
+set k 0
+foreach device $resistor_order {
+    set name r_$k
+    set resistor_x($k) [expr {($k - 10.5) * 1.2}]
+    resistor $name $resistor_x($k) $y
+    lappend resistor_units($device) $name
+    incr k
+}
+set cursor [expr {$y + $resistor_l / 2 + 2.4}]
+channel resistor_top 8
+
+# P mirror
+# W=20 devices as two W=10 units each, in the order s1 p s2 s2 p s1 between dummies.
+set nwell_bottom $cursor
+set cursor [expr {$cursor + 0.3}]
+tap n -36.5 36.5 $vdd_x
+set load_order {dummy source1 pref_diode source2 source2 pref_diode source1 dummy}
+channel load_sd 6
+set edge $cursor
+set k 0
+foreach device $load_order {
+    set x [expr {($k - 3.5) * 5.6}]
+    set name load_$k
+    mos $name pfet $x $edge 10 4 1 up
+    if {$device eq "dummy"} {
+        lappend load_vdd $name,s0 $name,s1
+        lappend load_dummy_gates $name,g
+    } else {
+        if {$k < 4} {
+            lappend load_drain($device) $name,s0
+            lappend load_source($device) $name,s1
+        } else {
+            lappend load_drain($device) $name,s1
+            lappend load_source($device) $name,s0
+        }
+        lappend load_gates $name,g
+    }
+    incr k
+}
+set cursor [expr {$edge + 10.6}]
+channel load_gates 2
+tap n -36.5 36.5 $vdd_x
+rect nwell $left_edge $nwell_bottom $right_edge [expr {$cursor + 0.3}]
+set top [expr {$cursor + 0.3}]
+
+# power straps
+rect metal3 [expr {$vss_x - 0.5}] 0 [expr {$vss_x + 0.5}] $top
+rect metal3 [expr {$vdd_x - 0.5}] 0 [expr {$vdd_x + 0.5}] $top
+
+# tails
+foreach row {1 2} channel {tail_sd_1 tail_sd_2} {
+    wire $channel 0 $tail_vss($row) $vss_x
+    strap vss $channel 0
+    wire $channel 1 $tail_net(tail_a,$row) $column(tail_a)
+    wire $channel 2 $tail_net(tail_b,$row) $column(tail_b)
+    wire $channel 3 $tail_net(pref_sink,$row) $column(pref_sink)
+}
+wire tail_gates 0 $tail_gates(1) $column(vbn)
+wire tail_gates 1 $tail_dummy_gates $vss_x
+strap vss tail_gates 1
+wire tail_gates 2 $tail_gates(2) $column(vbn)
+riser $column(vbn) {tail_gates 0} {tail_gates 2}
+
+# pairs
+wire pair_sd 0 $pair_vss $vss_x
+strap vss pair_sd 0
+wire pair_sd 1 [concat $pair_drain(sense_a) $pair_drain(sense_b)] $vdd_x
+strap vdd pair_sd 1
+wire pair_sd 2 [concat $pair_drain(ref_a) $pair_drain(ref_b)] $column(vcmfb)
+foreach device {sense_a ref_a sense_b ref_b} net {source_sa source_ra source_sb source_rb} track {3 4 5 6} {
+    wire pair_sd $track $pair_source($device) $column($net)
+}
+wire pair_gates 0 [concat $pair_gate(ref_a) $pair_gate(ref_b)] $column(vcm)
+wire pair_gates 1 $pair_gate(sense_a) $column(outp)
+wire pair_gates 2 $pair_gate(sense_b) $column(outn)
+wire pair_gates 3 $pair_dummy_gates $vss_x
+strap vss pair_gates 3
+
+# diode, cascode and switches
+wire misc_sd 0 {hold_p,s1 pd_vcmfb,s1 diode,s1 hold_n,s0} $vss_x
+strap vss misc_sd 0
+wire misc_sd 1 {pd_vcmfb,s0 diode_replica,s0} $column(vcmfb)
+wire misc_sd 2 {diode,s0 diode_replica,s1}
+wire misc_sd 3 hold_p,s0 $column(outp)
+wire misc_sd 3 pref_cascode,s0 $column(pref_sink)
+wire misc_sd 3 hold_n,s1 $column(outn)
+wire misc_sd 4 pref_cascode,s1 $column(pref)
+wire misc_gates 0 {hold_p,g hold_n,g}
+wire misc_gates 1 pd_vcmfb,g
+wire misc_gates 2 diode,g $column(vcmfb)
+wire misc_gates 3 {diode_replica,g pref_cascode,g} $column(vcm)
+
+# resistors
+# Each P resistor starts at its outer unit's top, crosses the axis on a top link and ends
+# at the top of its outer unit on the right. Each degeneration resistor has both ends below.
+wire resistor_bottom 0 {r_0,bottom r_21,bottom} $vss_x
+strap vss resistor_bottom 0
+wire resistor_top 0 {r_0,top r_21,top} $vss_x
+strap vss resistor_top 0
+foreach device {source1 pref source2} track {1 2 3} {
+    lassign $resistor_units($device) outer_l inner_l inner_r outer_r
+    wire resistor_bottom 1 "$outer_l,bottom $inner_l,bottom"
+    wire resistor_bottom 1 "$inner_r,bottom $outer_r,bottom"
+    wire resistor_top $track "$inner_l,top $inner_r,top"
+    lappend resistor_vdd $outer_l,top
+    set resistor_end($device) $outer_r,top
+}
+wire resistor_top 6 $resistor_vdd $vdd_x
+strap vdd resistor_top 6
+foreach device {degen_sa degen_sb} {
+    lassign $resistor_units($device) first second
+    wire resistor_top 4 "$first,top $second,top"
+}
+foreach device {degen_ra degen_rb} {
+    lassign $resistor_units($device) first second
+    wire resistor_top 5 "$first,top $second,top"
+}
+wire resistor_bottom 2 {r_9,bottom r_10,bottom} $column(tail_a)
+wire resistor_bottom 2 {r_11,bottom r_12,bottom} $column(tail_b)
+foreach unit {r_7 r_8 r_13 r_14} net {source_sa source_ra source_rb source_sb} {
+    wire resistor_bottom 3 $unit,bottom $column($net)
+}
+
+# P mirror
+wire load_sd 0 $load_vdd $vdd_x
+strap vdd load_sd 0
+wire load_sd 1 [concat $load_drain(source1) $load_drain(source2)] $column(vcmfb)
+wire load_sd 2 $load_drain(pref_diode) $column(pref)
+foreach device {source1 pref_diode source2} track {3 4 5} unit {source1 pref source2} {
+    set end_x [lindex $terminal($resistor_end($unit)) 0 0]
+    wire resistor_top 7 $resistor_end($unit)
+    wire load_sd $track $load_source($device) $end_x
+    set source_column($unit) [list $end_x $track]
+}
+wire load_gates 0 $load_gates $column(pref)
+wire load_gates 1 $load_dummy_gates $vdd_x
+strap vdd load_gates 1
+
+# risers
+riser $column(tail_a) {tail_sd_1 1} {tail_sd_2 1} {resistor_bottom 2}
+riser $column(tail_b) {tail_sd_1 2} {tail_sd_2 2} {resistor_bottom 2}
+riser $column(pref_sink) {tail_sd_1 3} {tail_sd_2 3} {misc_sd 3}
+foreach net {source_sa source_ra source_sb source_rb} track {3 4 5 6} {
+    riser $column($net) [list pair_sd $track] {resistor_bottom 3}
+}
+riser $column(vcmfb) {pair_sd 2} {misc_sd 1} {misc_gates 2} {load_sd 1}
+riser $column(vcm) {pair_gates 0} {misc_gates 3}
+riser $column(outp) {pair_gates 1} {misc_sd 3}
+riser $column(outn) {pair_gates 2} {misc_sd 3}
+riser $column(pref) {misc_sd 4} {load_sd 2} {load_gates 0}
+foreach unit {source1 pref source2} {
+    lassign $source_column($unit) x track
+    riser $x {resistor_top 7} [list load_sd $track]
+}
+
+# ports
+pin vdd metal3 $vdd_x [expr {$top - 1.0}]
+pin vss metal3 $vss_x [expr {$top - 1.0}]
+pin outp metal3 $column(outp) [track_y pair_gates 1]
+pin outn metal3 $column(outn) [track_y pair_gates 2]
+pin vcm metal3 $column(vcm) [track_y pair_gates 0]
+pin vcmfb metal3 $column(vcmfb) [track_y misc_sd 1]
+pin vbn metal3 $column(vbn) [track_y tail_gates 0]
+pin pd metal2 [lindex $terminal(pd_vcmfb,g) 0 0] [track_y misc_gates 1]
+pin hold metal2 [lindex $terminal(hold_p,g) 0 0] [track_y misc_gates 0]
+
+select top cell
+file mkdir [file dirname $output]
+gds write $output
+puts "wrote $output, [format %.1f [expr {$right_edge - $left_edge}]] x [format %.1f $top] um"
+quit -noprompt
