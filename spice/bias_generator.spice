@@ -100,16 +100,4 @@ Xpd_vbc vbc pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 Xpd_vbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
 Xpd_vcm vcm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ discharges the vcm decoupling in about 1 us
 
-* estimated wire loads
-Cwire_iref iref vss 3f
-Cwire_reference reference vss 2f
-Cwire_vbn vbn vss 5f
-Cwire_vbp vbp vss 5f
-Cwire_vbc vbc vss 5f
-Cwire_vcm vcm vss 3f
-Cwire_vbk vbk vss 3f
-Cwire_vbq vbq vss 3f
-Cwire_tm_n tm_n vss 2f
-Cwire_pd_n pd_n vss 2f
-
 .ends bias_generator
