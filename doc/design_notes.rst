@@ -149,6 +149,17 @@ Common-mode error of 60 mV under mismatch at slow_cold.
    worst node to 20 to 22 mV (common_mode bench, 8 samples, every corner)
    at a cost of about 8 uA.
 
+Degeneration resistors shorted to the mirror's resistors in the drawn amplifier.
+   The first layout script put the degeneration links on the same top tracks
+   as the long links of the 150k resistors, which span the whole resistor
+   row, and LVS found two nets with six resistor ends each. The degeneration
+   links now have two tracks of their own (signoff extract, LVS match).
+
+MIM top plate left open in the drawn bias generator.
+   The via3 from the vcm riser to the capacitor's metal4 was painted 0.2 um
+   square, which Magic does not take as a contact, so the top plate stood
+   alone in LVS. Magic's via3 is the cut with its border, 0.32 um square.
+
 Test mode
 ---------
 

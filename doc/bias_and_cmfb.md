@@ -111,3 +111,52 @@ Operating points of the bias generator at the three corners and the six crossing
 The supply current row of the bias generator table comes from the whole filter's operating point at the three corners (the generator's pfet currents plus iref).
 
 Not run with the present cells: the bias generator alone at the crossings, and the cmfb bench under mismatch.
+
+## Layout
+
+Both blocks are drawn by Magic Tcl scripts from the kit's device generators (layout/cmfb_amplifier.tcl and layout/bias_generator.tcl), in the transconductor's style: rows of devices, a channel of metal2 tracks on either side of each row, metal1 drops from every terminal, metal3 risers between channels, and the vss and vdd straps on metal3 at the left and right edges. `make layout` writes build/layout/NAME.gds, and `make layout-picture` draws the pictures below.
+
+### CMFB amplifier
+
+The cell measures 76.4 by 115.7 um (8840 um2). From the bottom it holds two rows of tail strings, the sense and reference pairs, a row with the vcmfb diode, its replica, the reference cascode and the three switches, the resistor row, and the P mirror in its own well.
+
+![CMFB amplifier layout](cmfb_amplifier_layout.png)
+
+Each string of two N units in series is one two-finger device whose middle strip is the string's midpoint. The two rows hold the strings in the orders A B P and P B A, so both tails and the mirror's reference sink share one centroid, with an N unit dummy on vss at each row end. Each W=8 pair device is drawn as two W=4 halves at mirrored places in one row (sA rA sB rB rB sB rA sA, dummies at the ends), so each pair and both pairs share one centroid. The W=20 mirror pfets are two W=10 halves each, in the order s1 p s2 s2 p s1 between vdd dummies.
+
+Every resistor is built from units of l=37.5 in one row of 22 at 1.2 um pitch, with a dummy on vss at each end. Each 150k mirror resistor takes four units, two on either side of the row at mirrored places, so the three share one centroid. The four degeneration resistors take two units each in the middle of the row, in the order sA rA rA sA sB rB rB sB. Each degeneration resistor has both ends in the channel below the row, next to the pairs and tails, and each mirror resistor has both ends in the channel above, next to the mirror.
+
+Splitting the pair and mirror devices into halves puts them in other bins of the kit's model than the schematic's single devices. Every device of a matched group is split alike, and the operating point moved by 0.2 mV (cmfb_amplifier bench at typical, schematic against drawn).
+
+### Bias generator
+
+The cell measures 80.0 by 93.4 um (7472 um2). From the bottom it holds the switches, inverters and vcm diode, the reference diode with its sinks, the six vbn diodes under their replicas, the ten P units under their cascodes with the logic pfets in one well, and the 20 by 20 um MIM on vcm at the top.
+
+![Bias generator layout](bias_generator_layout.png)
+
+The reference's string of three is one three-finger device, and the vbc and vbp sinks stand either side of it between dummies. The six vbn diodes share one row at 9.6 um pitch between dummies, all in one orientation, and each replica stands over its diode with its source strip right above the diode's drain. The ten P units on vbp share one row between dummies in the order vbk, three vbn, vbp, vcm, three vbn, vbq, so the six vbn units share the row's centre with the vbp replica. Each cascode stands over its unit in the same way. Every net that leaves its channel rises on its own metal3 column, and the MIM's top plate reaches the vcm column on metal4.
+
+### Results
+
+`signoff run signoff/cmfb_amplifier.toml` and `signoff run signoff/bias_generator.toml` give zero DRC errors in Magic's full rules and the kit's KLayout deck, and LVS matches each schematic. Both benches come from bench/drawn_block.py, which runs a block's short bench on the extracted block with its neighbours as their schematics. Only the dummies, whose terminals are all on one rail, come out of the extraction with the whole rail's diffusion.
+
+| Row (signoff run of each configuration) | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| cmfb_node2_phase_margin (deg) | at least 55 | 67.1 | 68.4 | 65.0 |
+| bias_generator_current (uA) | at most 15 | 8.35 | 8.19 | 8.51 |
+
+The cmfb_amplifier bench also gives node 2's common-mode error as -1.65, -2.18 and -0.80 mV and its loop gain at 1 kHz as 58.6, 57.3 and 59.4 dB. With the schematic at typical (`signoff sim ... --schematic`) it gives -1.44 mV and 68.3 deg.
+
+The whole filter was run at typical with the blocks as drawn, against the configuration of the commit before them, in the same worktree (`signoff sim signoff/jullowpass.toml cmfb --corner typical -j 1` and `signoff sim signoff/jullowpass.toml common_mode --corner typical -j 2 --samples 8`, the transconductor drawn in every run):
+
+| Whole-filter bench at typical | Both blocks as schematics | CMFB amplifier drawn | Both drawn |
+|---|---|---|---|
+| cmfb, phase margin, normal and test mode (deg) | 66.6, 84.2 | 65.9, 83.5 | 65.9, 83.6 |
+| cmfb, common-mode error, quiet and with the tone (mV) | 0.22, 0.59 | 0.03, 0.38 | 0.03, 0.38 |
+| common_mode, 8 samples, worst cm error (mV) | 16.75 | 18.06 | 17.41 |
+| common_mode, 8 samples, worst PSRR (dB) | 52.5 | 52.4 | 54.1 |
+| common_mode, 8 samples, worst CMRR (dB) | 71.5 | 71.5 | 69.9 |
+
+The extracted netlist holds more devices than the schematic, so the same seeds give each device another mismatch draw, and the 8-sample figures differ by about as much as the spread of one sample set.
+
+Note that bench/bias.sp still sizes its tail replicas as W=4 L=4 and its load replicas as W=5 L=2 with four units, while the cells use W=4 L=8 tails and five W=5 L=4 loads. Its unit currents and margins for the tails and loads therefore do not describe the present cells, and the bias generator's row uses the generator's own supply current instead.
