@@ -404,6 +404,14 @@ ngspice's transient fallback grinding on.
    needed the ramp (runs of the benches' own code on those decks). The
    trim bench at typical took 90 s in place of 206 s, with the same figures.
 
+Bias bench replicas of an earlier cell.
+   The bias bench's tail and load replicas kept the sizes of an earlier
+   transconductor (W=4 L=4 tails, four W=5 L=2 loads) after the cell moved
+   to W=4 L=8 tails and five W=5 L=4 loads, so it read a load unit at
+   1.60 uA against a tail unit at 1.30 uA, which the cell never had. With
+   the present sizes it reads 0.756 and 0.761 uA (bias bench at typical,
+   every block drawn).
+
 Reset parsing the models again.
    Each alterparam needs a reset, which parses the kit's models again:
    about 7 s, against 1.4 s for an operating point and 2 s for a 201-point

@@ -40,19 +40,28 @@ MIM capacitor between nodes 1 and 3.
 | jullowpass (top) | spice/jullowpass.spice | 1 | vdd vss iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp pd |
 | test_controller | rtl/test_controller.sv | 1 | clk rst_n test_mode comp kick sdo sdo_valid done |
 
-The transconductor is drawn (layout/transconductor.tcl, a Magic Tcl script from the kit's device generators, with
-common-centroid tails and loads with dummies, interleaved degeneration halves and mirror-symmetric routing). Its
-configuration signoff/transconductor.toml holds DRC, LVS and a Gm row on the drawn cell, and every whole-filter bench
-simulates its extracted netlist in all seven places. The capacitor array is drawn as well (layout/capacitor_array.tcl,
-300 MIM units of one size in common centroid with a dummy ring, doc/capacitor_array.md), with DRC, LVS and a ratio row
-in signoff/capacitor_array.toml, and the whole-filter benches simulate it extracted too. The other blocks are still
-schematics.
+Every analog block is drawn, each as a short Magic Tcl script from the kit's device generators under layout/, which
+`make layout` turns into build/layout/CELL.gds. Each has its own configuration signoff/CELL.toml of kind analog with
+DRC, LVS and one row on that block alone, and every whole-filter bench simulates all six blocks extracted with their
+wiring capacitance. Only the wiring between blocks is still an estimate, in the top netlist.
+
+| Cell | Layout | Matching | Row in its own configuration |
+|---|---|---|---|
+| transconductor | layout/transconductor.tcl | common-centroid tails and loads with dummies, interleaved degeneration halves, mirror-symmetric routing | gm_code8, excess_phase_true |
+| capacitor_array | layout/capacitor_array.tcl | 300 MIM units of one size in common centroid with a dummy ring, p and n sides mirrored | capacitor_ratio_error |
+| cmfb_amplifier | layout/cmfb_amplifier.tcl | pairs and P mirror in common centroid, tails interleaved, resistors side by side, dummies | cmfb_node2_phase_margin |
+| bias_generator | layout/bias_generator.tcl | six vbn branches and ten P units in rows between dummies | bias_generator_current |
+| comparator | layout/comparator.tcl | input pair and mirror load in common centroid with dummies | comparator_hysteresis |
+| kick_source | layout/kick_source.tcl | cross and damping pairs mirrored, supply units with zero slot sums | kick_limit_amplitude |
 
 ![The drawn transconductor](doc/transconductor_layout.png)
 
+The other blocks' pictures are doc/capacitor_array_layout.png, doc/cmfb_amplifier_layout.png,
+doc/bias_generator_layout.png, doc/comparator_layout.png and doc/kick_source_layout.png.
+
 The datasheet for the chip team is doc/datasheet.md: pins, operating conditions, the production test and trim
 procedure, every result by row and corner, and the main curves. The design of each block is described in
-doc/transconductor.md, doc/bias_and_cmfb.md and doc/test_mode.md. The review of the plan and the cases it raised are
+doc/transconductor.md, doc/capacitor_array.md, doc/bias_and_cmfb.md, doc/test_mode.md and doc/power_down.md. The review of the plan and the cases it raised are
 in doc/design_review.rst, and the failures met while designing are in doc/design_notes.rst.
 
 ## Model, controller bench and flow
