@@ -13,7 +13,7 @@ TONE_PEAK = 0.2
 OVERLOAD = 4
 # two whole periods, so the amplitude steps at a zero crossing
 RELEASE = 200e-6
-STOP = 500e-6
+STOP = 400e-6
 STEP = 0.2e-6
 # a node must hold its recovered value for this long before the run ends
 SETTLED_FOR = 100e-6

@@ -2,6 +2,11 @@ jullowpass power-down: supply current held in power-down, wake-up, and wake-up i
 
 .include spice/jullowpass.spice
 .param code=8 cm_offset=0 supply_start=1 supply_ramp=1u
+
+* Trapezoidal integration kept an undamped point-to-point ring of 6 uA in the supply current
+* after the pd edge at slow_cold, at the bench's fixed 0.1 us step, with the nodes still to
+* 30 uV. Gear's method damps it.
+.option method=gear
 .include bench/filter_fixture.spice
 xdut vdd 0 iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp pd jullowpass
 vsig sig 0 0
@@ -15,7 +20,7 @@ vpd pd_src 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
 .control
 set num_threads=1
 save vdd pd vcm vsupply#branch xdut.n1p xdut.n1n xdut.n2p xdut.n2n outp outn
-tran 0.1u 200u
+tran 0.1u 140u
 meas tran pd_avg avg vsupply#branch from=20u to=40u
 let pd_current_na = -pd_avg*1e9
 echo "pd_current_na = $&pd_current_na"
@@ -24,7 +29,7 @@ wrdata wake_up.txt v(vdd)-v(pd) v(vcm) vsupply#branch v(xdut.n1p) v(xdut.n1n) v(
 * tm high through power-down and after it
 alterparam tm_high=1
 reset
-tran 0.1u 200u
+tran 0.1u 80u
 meas tran pd_test_avg avg vsupply#branch from=20u to=40u
 let pd_test_current_na = -pd_test_avg*1e9
 echo "pd_test_current_na = $&pd_test_current_na"
@@ -32,8 +37,8 @@ let first = tran1.pd_current_na
 let pd_current_ua = (first + pd_test_current_na + abs(first - pd_test_current_na))/2e3
 echo "pd_current_ua = $&pd_current_ua"
 let ring = v(xdut.n2p) - v(xdut.n2n)
-meas tran ring_max max ring from=180u to=200u
-meas tran ring_min min ring from=180u to=200u
+meas tran ring_max max ring from=60u to=80u
+meas tran ring_min min ring from=60u to=80u
 let wake_ring_mv = (ring_max - ring_min)/2*1e3
 echo "wake_ring_mv = $&wake_ring_mv"
 .endc

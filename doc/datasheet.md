@@ -76,7 +76,7 @@ pd overrides tm. A test started while pd is high ends after the controller's 512
 
 After an overload of four times the nominal input (1.6 Vpp differential at 10 kHz for 200 us), the output is back within 1% of its undisturbed waveform and its common mode within 10 mV in 9.7 to 18.7 us (row overload_recovery, at most 100 us). The common mode of every node moves by 7.1 mV at most during the overload.
 
-These figures are from the power_down and overload benches at the three corners, 2026-12-23 12:57 to 13:12 UTC, with the drawn transconductor and the other blocks as schematics. doc/power_down.md describes the circuits and the benches.
+These figures are from the power_down and overload benches at the three corners, 2026-12-23 12:57 to 13:12 UTC, with the drawn transconductor and the other blocks as schematics, before the other blocks were drawn. The results table below has the same rows with every block drawn. doc/power_down.md describes the circuits and the benches.
 
 ## Trim
 
@@ -251,6 +251,27 @@ Differential output noise density at the trimmed code (noise bench, .noise on tr
 
 Test-mode count against passband edge over the 16 trim codes at each corner (real-number model, `make model-trim`).
 
+## Layout
+
+Every analog block is drawn from the kit's device generators by a short Magic script (layout/CELL.tcl), is clean in DRC and matches its schematic in LVS, and is simulated extracted with its wiring capacitance in every whole-filter result. The wiring between the blocks is not drawn yet and stays an estimate in the top netlist. The pictures come from `make layout-picture`.
+
+| Block | Count | Size | Picture |
+|---|---|---|---|
+| transconductor | 7 | 67.4 by 134.2 um | transconductor_layout.png |
+| capacitor_array | 1 | 275.2 by 337.2 um | capacitor_array_layout.png |
+| cmfb_amplifier | 3 | 76.4 by 115.7 um | cmfb_amplifier_layout.png |
+| bias_generator | 1 | 80.0 by 93.4 um | bias_generator_layout.png |
+| comparator | 1 | 53.4 by 48.0 um | comparator_layout.png |
+| kick_source | 1 | 62.4 by 42.65 um | kick_source_layout.png |
+
 ![The drawn transconductor](transconductor_layout.png)
 
-The drawn transconductor, 67.4 by 95.3 um, from `make layout-picture`. The other blocks are not drawn yet.
+![The drawn capacitor array](capacitor_array_layout.png)
+
+![The drawn CMFB amplifier](cmfb_amplifier_layout.png)
+
+![The drawn bias generator](bias_generator_layout.png)
+
+![The drawn comparator](comparator_layout.png)
+
+![The drawn kick source](kick_source_layout.png)
