@@ -201,7 +201,7 @@ ANALYSES = ("op", "ac", "dc", "tran", "noise")
 # the supply ramp that gives the nodeset when ngspice's own methods fail
 RAMP_S = 10e-6
 RAMP_STEP_S = 0.5e-6
-RAMP_STOP_S = 100e-6
+RAMP_STOP_S = 50e-6
 
 
 def nodeset_lines(nodes):

@@ -433,6 +433,32 @@ Node 1 preset to vdd turned the kick source on.
    n2n at vdd cannot turn them on. The preset moved to node 2, in the
    comparator, and the current fell to 2.7 nA.
 
+A supply current that never settled.
+   With every block drawn, the power-down bench at slow_cold failed its
+   end-state check (supply current still moving in the last 50 us) in the
+   first CI run. The current alternated between 67.84 and 73.72 uA from one
+   0.1 us step to the next, with the nodes moving by 30 uV, long after the
+   pd edge: trapezoidal integration's undamped point-to-point ring, not the
+   circuit. The deck now uses Gear integration, which gave 13.6 us and a
+   still supply current at slow_cold.
+
+Cold-start operating points lost with the power-down switches.
+   After the power-down switches went in, Newton and gmin stepping no
+   longer found the whole filter's first operating point from a cold start
+   at most corners and samples, so most command benches paid the failed
+   attempt, the supply ramp and a second load of the circuit (about 40 s
+   each, against 1 to 2 s before). In an operating-point deck at typical
+   and code 0 with the blocks as schematics, taking out the bias
+   generator's three nfet clamps (reference, vbn and vcm) together brought
+   gmin stepping back, no single one of them did, and a nodeset of the
+   main nodes did not help on the drawn blocks. Every point is still a checked DC solution, found by
+   Newton from the ramp's end, so only the run time suffers. With the
+   blocks drawn it took CI from 94 to 151 core-minutes. The ramp now stops
+   at 50 us in place of 100 us, since every node has settled within 25 us
+   of the supply (startup and power_down benches), which gave the same ac
+   and common_mode figures at slow_cold and fast_hot. The cold-start
+   convergence itself is still to mend.
+
 Transconductor layout
 ---------------------
 
