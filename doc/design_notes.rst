@@ -456,8 +456,9 @@ Cold-start operating points lost with the power-down switches.
    blocks drawn it took CI from 94 to 151 core-minutes. The ramp now stops
    at 50 us in place of 100 us, since every node has settled within 25 us
    of the supply (startup and power_down benches), which gave the same ac
-   and common_mode figures at slow_cold and fast_hot. The cold-start
-   convergence itself is still to mend.
+   and common_mode figures at slow_cold and fast_hot, but the next CI run
+   still took 152.7 core-minutes. The cold-start convergence itself is
+   still to mend.
 
 Transconductor layout
 ---------------------

@@ -25,22 +25,22 @@ The chip need not stop its reference. In power-down the bias generator disconnec
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | Supply current in power-down, larger of tm low and tm high | 0.0027 uA | 0.0005 uA | 0.19 uA | 1 uA (pd_current) |
-| Wake-up, pd falling to every node within 10 mV of its final value | 13.2 us | 13.3 us | 12.8 us | 20 us (wake_up) |
-| Node 2 ring after leaving power-down with tm high, peak, 140 to 160 us after pd falls | 379 mV | 329 mV | 364 mV | |
+| Wake-up, pd falling to every node within 10 mV of its final value | 13.4 us | 13.6 us | 13.0 us | 20 us (wake_up) |
+| Node 2 ring after leaving power-down with tm high, peak, 20 to 40 us after pd falls | 1063 mV | 879 mV | 1022 mV | |
 
-These are from the power_down bench (`signoff sim signoff/jullowpass.toml power_down --corner CORNER`, 2026-12-23 12:57 to 13:01 UTC) on the filter with the drawn transconductor and every other block as its schematic. The current was not broken down by block. Wake-up takes longer than start-up from a supply ramp (6 to 8 us), because the nodes start from vss rather than rising with the supply. In test mode the ring starts from a whole supply apart and was still 329 to 379 mV peak 140 to 160 us after pd fell, well above the kick source's limit of about 140 mV, so a tester that leaves power-down in test mode must toggle tm to start a count.
+These are from the power_down bench in the CI run of commit 82711d9 on a fresh clone (2026-12-23, `signoff run signoff/jullowpass.toml`), with every block drawn and extracted. The current was not broken down by block. Wake-up takes longer than start-up from a supply ramp (9 to 12 us in the same run), because the nodes start from vss rather than rising with the supply. In test mode the ring starts from a whole supply apart and is still far above the kick source's limit of about 140 mV 40 us after pd falls, so a tester that leaves power-down in test mode must toggle tm to start a count.
 
 The bench holds pd high for 40 us and takes the current over its last 20 us, once with tm low and once with tm high, and then releases pd. The wake-up time is the start-up row's own measure, counted from pd's 10% point, and it includes the same end-state checks (supply current above ten times the reference, every node at vcm and at zero differential).
 
 ## Overload recovery
 
-An electrode that moves can overdrive the input by several times its nominal swing. The overload bench drives 1.6 Vpp differential at 10 kHz, four times the nominal 400 mVpp, for two periods (200 us), then the nominal tone, and compares the filter with a run that had the nominal tone all along. The output has recovered once its differential stays within 1% of its peak and its common mode within 10 mV of that run, to the end of a 500 us run. The bench fails if any integrator node's common mode ends more than 10 mV from the reference run, which would be a CMFB loop that has locked up.
+An electrode that moves can overdrive the input by several times its nominal swing. The overload bench drives 1.6 Vpp differential at 10 kHz, four times the nominal 400 mVpp, for two periods (200 us), then the nominal tone, and compares the filter with a run that had the nominal tone all along. The output has recovered once its differential stays within 1% of its peak and its common mode within 10 mV of that run, to the end of a 400 us run, and it must then have held for 100 us. The bench fails if any integrator node's common mode ends more than 10 mV from the reference run, which would be a CMFB loop that has locked up.
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Recovery of the output | 12.1 us | 18.7 us | 9.7 us | 100 us (overload_recovery) |
-| Recovery of nodes 1 and 2 | 18.3 us | 22.5 us | 11.9 us | |
-| Largest common-mode shift during the overload | 5.8 mV | 7.1 mV | 4.5 mV | |
-| Output swing in the overload's last period against four times nominal | | -2.35 dB | | |
+| Recovery of the output | 12.1 us | 18.9 us | 9.7 us | 100 us (overload_recovery) |
+| Recovery of nodes 1 and 2 | 18.5 us | 22.7 us | 11.9 us | |
+| Largest common-mode shift during the overload | 5.6 mV | 6.9 mV | 4.4 mV | |
+| Output swing in the overload's last period against four times nominal | -2.81 dB | -2.35 dB | -3.32 dB | |
 
-From the overload bench (`signoff sim signoff/jullowpass.toml overload --corner CORNER`, 2026-12-23 13:04 to 13:12 UTC), same cells as above. The overload drives G_in well past its linear range (its degeneration holds a peak of about 0.2 V, against 0.8 V here), so the output is compressed, but every node stays within the CMFB loops' range and the common mode moves by a few millivolts only. Recovery is the settling of the ladder's own poles once the drive is back in range.
+From the overload bench in the same CI run, every block drawn. The overload drives G_in well past its linear range (its degeneration holds a peak of about 0.2 V, against 0.8 V here), so the output is compressed, but every node stays within the CMFB loops' range and the common mode moves by a few millivolts only. Recovery is the settling of the ladder's own poles once the drive is back in range.
