@@ -6,8 +6,10 @@ vmeter vdd vdd_bias 0
 iref vdd iref 1u
 vtm tm_src 0 {vdd}
 xbuf_tm tm_src 0 0 vdd vdd tm sky130_fd_sc_hd__buf_1
+vpd pd_src 0 0
+xbuf_pd pd_src 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
 
-xbias vdd_bias 0 iref tm 0 vcm vbn vbp vbc vbk vbq bias_generator
+xbias vdd_bias 0 iref tm pd vcm vbn vbp vbc vbk vbq bias_generator
 
 * one transconductor at the signal trough, code 8
 * The p input sits 150 mV below vcm (50 mV of common-mode error and a 0.1 V peak) and outp
@@ -59,8 +61,10 @@ ekick kick_drain 0 vcm 0 1
 xkick kick_drain vbk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ecomparator comparator_drain 0 input_source 0 1
 xcomparator comparator_drain vbq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The reference unit's gate is the diode node, behind the reference switch's drop.
 ereference reference_drain 0 vbp 0 1
-xreference reference_drain iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ereference_gate reference_gate 0 xbias.reference 0 1
+xreference reference_drain reference_gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
@@ -112,5 +116,15 @@ echo "tail_margin_mv = $&tail_margin_mv"
 echo "load_margin_mv = $&load_margin_mv"
 echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "vds_margin_mv = $&vds_margin_mv"
+
+* power-down, tm low as the top drives it
+* The reference keeps flowing and returns to vdd through the pin's pull-up inside the
+* generator, so it is added back to the meter's reading.
+let supply = v(vdd)
+alter vpd dc = $&supply
+alter vtm dc = 0
+op
+let idd_pd_ua = (i(vmeter) + 1e-6)*1e6
+echo "idd_pd_ua = $&idd_pd_ua"
 .endc
 .end

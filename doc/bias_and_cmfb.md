@@ -138,7 +138,7 @@ The reference's string of three is one three-finger device, and the vbc and vbp 
 
 ### Results
 
-`signoff run signoff/cmfb_amplifier.toml` and `signoff run signoff/bias_generator.toml` give zero DRC errors in Magic's full rules and the kit's KLayout deck, and LVS matches each schematic. Both benches come from bench/drawn_block.py, which runs a block's short bench on the extracted block with its neighbours as their schematics. Only the dummies, whose terminals are all on one rail, come out of the extraction with the whole rail's diffusion.
+`signoff run signoff/cmfb_amplifier.toml` and `signoff run signoff/bias_generator.toml` give zero DRC errors in Magic's full rules and the kit's KLayout deck, and LVS matches each schematic. Both benches run on the extracted block, with the neighbours that they need (transconductor, bias generator, comparator and capacitor array) included as schematics through each configuration's own spice section. Only the dummies, whose terminals are all on one rail, come out of the extraction with the whole rail's diffusion.
 
 | Row (signoff run of each configuration) | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
