@@ -206,7 +206,7 @@ set edge $cursor
 mos reference_switch nfet -24.0 $edge 1 0.15 1 up
 mos pd_reference nfet -21.0 $edge 0.42 0.15 1 up
 mos pd_inv_n nfet -18.0 $edge 0.42 0.15 1 up
-mos pd_vbn nfet -15.0 $edge 0.42 0.15 1 up
+mos pd_vbp nfet 16.0 $edge 0.42 0.15 1 up
 mos pd_vcm nfet -12.0 $edge 0.42 0.15 1 up
 mos vcm_diode nfet -2.0 $edge 0.6 12 1 up
 mos tm_inv_n nfet 7.0 $edge 0.42 0.15 1 up
@@ -292,7 +292,9 @@ foreach branch $unit_order {
     incr k
 }
 mos vbk_switch pfet [expr {$unit_x(1) + 5.2}] $edge 1 0.15 1 up
+mos pd_vbk_drain pfet [expr {$unit_x(1) - 0.8}] $edge 0.42 0.15 1 up
 mos vbq_switch pfet [expr {$unit_x(10) + 5.2}] $edge 1 0.15 1 up
+mos pd_vbq_drain pfet [expr {$unit_x(10) + 7.4}] $edge 0.42 0.15 1 up
 set cursor [expr {$edge + 2.6}]
 
 # cascode gates below and the logic pfets above, on one channel
@@ -301,7 +303,7 @@ set edge [expr {$cursor + 2.1}]
 mos pd_iref pfet -26.0 $edge 0.42 0.15 1 down
 mos pd_inv_p pfet -8.4 $edge 0.84 0.15 1 down
 mos tm_inv_p pfet -3.0 $edge 0.84 0.15 1 down
-mos pd_vbp pfet 2.8 $edge 0.42 0.15 1 down
+mos pd_vbn pfet 2.8 $edge 0.42 0.15 1 down
 mos pd_vbc pfet 8.4 $edge 0.42 0.15 1 down
 mos vbc_diode pfet 14.0 $edge 1.5 8 1 down
 set cursor $edge
@@ -320,16 +322,16 @@ rect metal3 [expr {$vss_x - 0.5}] 0 [expr {$vss_x + 0.5}] $top
 rect metal3 [expr {$vdd_x - 0.5}] 0 [expr {$vdd_x + 0.5}] $top
 
 # switches, inverters and the vcm diode
-net logic_n_sd vss {pd_reference,s1 pd_inv_n,s1 pd_vbn,s1 pd_vcm,s1 vcm_diode,s1 tm_inv_n,s1 vbk_clamp,s1 vbq_clamp,s1}
+net logic_n_sd vss {pd_reference,s1 pd_inv_n,s1 pd_vcm,s1 vcm_diode,s1 tm_inv_n,s1 vbk_clamp,s1 vbq_clamp,s1 pd_vbp,s1}
 net logic_n_sd iref reference_switch,s0
 net logic_n_sd reference {reference_switch,s1 pd_reference,s0}
 net logic_n_sd pd_n pd_inv_n,s0
-net logic_n_sd vbn pd_vbn,s0
+net logic_n_sd vbp pd_vbp,s0
 net logic_n_sd vcm {pd_vcm,s0 vcm_diode,s0}
 net logic_n_sd tm_n tm_inv_n,s0
 net logic_n_sd vbk vbk_clamp,s0
 net logic_n_sd vbq vbq_clamp,s0
-net logic_n_gates pd {pd_reference,g pd_inv_n,g pd_vbn,g pd_vcm,g}
+net logic_n_gates pd {pd_reference,g pd_inv_n,g pd_vcm,g pd_vbp,g}
 net logic_n_gates pd_n reference_switch,g
 net logic_n_gates vcm vcm_diode,g
 net logic_n_gates tm tm_inv_n,g
@@ -365,12 +367,12 @@ set branches {vbk vbn1 vbn2 vbn3 vbp vcm vbn4 vbn5 vbn6 vbq}
 net unit_gates vbp [unit_strips [lmap branch $branches {string cat ${branch}_unit}] g]
 net unit_gates vdd [unit_strips $unit_dummies g]
 net unit_sd vdd [concat [unit_strips [lmap branch $branches {string cat ${branch}_unit}] s0] \
-    [unit_strips $unit_dummies s0] [unit_strips $unit_dummies s1]]
+    [unit_strips $unit_dummies s0] [unit_strips $unit_dummies s1] pd_vbk_drain,s1 pd_vbq_drain,s1]
 foreach branch $branches {
     wire unit_sd 1 [list ${branch}_unit,s1 ${branch}_cascode,s0]
 }
-wire unit_sd 2 {vbk_cascode,s1 vbk_switch,s0}
-wire unit_sd 2 {vbq_cascode,s1 vbq_switch,s0}
+wire unit_sd 2 {pd_vbk_drain,s0 vbk_cascode,s1 vbk_switch,s0}
+wire unit_sd 2 {vbq_cascode,s1 vbq_switch,s0 pd_vbq_drain,s0}
 set next_track(unit_sd) 3
 net unit_sd vbn [unit_strips {vbn1_cascode vbn2_cascode vbn3_cascode vbn4_cascode vbn5_cascode vbn6_cascode} s1]
 net unit_sd vbp vbp_cascode,s1
@@ -382,14 +384,14 @@ net unit_sd vbq vbq_switch,s1
 # cascode gates, switch gates and the logic pfets' gates
 net cascode_gates vbc [concat [unit_strips [lmap branch $branches {string cat ${branch}_cascode}] g] vbc_diode,g]
 net cascode_gates tm_n {vbk_switch,g vbq_switch,g}
-net cascode_gates pd_n {pd_iref,g pd_vbp,g pd_vbc,g}
+net cascode_gates pd_n {pd_iref,g pd_vbn,g pd_vbc,g pd_vbk_drain,g pd_vbq_drain,g}
 net cascode_gates pd pd_inv_p,g
 net cascode_gates tm tm_inv_p,g
-net logic_p_sd vdd {pd_iref,s1 pd_inv_p,s1 tm_inv_p,s1 pd_vbp,s1 pd_vbc,s1 vbc_diode,s1}
+net logic_p_sd vdd {pd_iref,s1 pd_inv_p,s1 tm_inv_p,s1 pd_vbn,s1 pd_vbc,s1 vbc_diode,s1}
 net logic_p_sd iref pd_iref,s0
 net logic_p_sd pd_n pd_inv_p,s0
 net logic_p_sd tm_n tm_inv_p,s0
-net logic_p_sd vbp pd_vbp,s0
+net logic_p_sd vbn pd_vbn,s0
 net logic_p_sd vbc {pd_vbc,s0 vbc_diode,s0}
 
 foreach channel [array names next_track] {

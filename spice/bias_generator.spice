@@ -89,15 +89,23 @@ Xvbq_diode vbq vbq vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 Xvbq_clamp vbq tm_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * power-down
-* Every bias line is held at the level that turns its devices off, and vcm at vss,
-* so the cells wake up from a known state. vbk and vbq are held by the tm clamps,
-* since the top drives tm low in power-down.
+* Every block is off and its nodes are held. vcm and the reference go to vss.
+* vbp goes to vss and vbc to vdd, so each P unit is fully on and holds its drain at
+* vdd behind its cascode, which is off with no voltage across it. vbn goes to vdd,
+* which turns every N unit of the generator and of the CMFB amplifiers on and ties
+* their stack midpoints, tails and branch nodes to vss. No current flows, since the
+* device above each of them is off. The cells take neither line in power-down. vbk
+* and vbq are held by the tm clamps, since the top drives tm low in power-down.
 Xpd_inv_n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xpd_inv_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xpd_reference reference pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
-Xpd_vbp vbp pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+Xpd_vbp vbp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
 Xpd_vbc vbc pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
-Xpd_vbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+Xpd_vbn vbn pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
 Xpd_vcm vcm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ discharges the vcm decoupling in about 1 us
+
+* kick and comparator bias drains, between an off cascode and an open switch
+Xpd_vbk_drain vbk_drain pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+Xpd_vbq_drain vbq_drain pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
 
 .ends bias_generator
