@@ -186,6 +186,8 @@ set column(vcmfb) 16.0
 set column(outp) -20.0
 set column(outn) 20.0
 set column(pref) 26.0
+set column(pd_n) -26.0
+set column(pd) -28.0
 
 set placed 0
 set cursor 0
@@ -267,9 +269,10 @@ channel pair_gates 4
 tap p -36.5 36.5 $vss_x
 
 # vcmfb diode, reference cascode and power-down switches
-channel misc_sd 5
+channel misc_sd 6
 set edge $cursor
 mos hold_p nfet -24.0 $edge 0.42 0.5 1 up
+mos pd_inv_n nfet -21.0 $edge 0.42 0.15 1 up
 mos pd_vcmfb nfet -18.0 $edge 0.42 0.15 1 up
 mos diode nfet -10.0 $edge 3 6 1 up
 mos diode_replica nfet -2.0 $edge 8 2 1 up
@@ -308,7 +311,7 @@ set nwell_bottom $cursor
 set cursor [expr {$cursor + 0.3}]
 tap n -36.5 36.5 $vdd_x
 set load_order {dummy source1 pref_diode source2 source2 pref_diode source1 dummy}
-channel load_sd 6
+channel load_sd 7
 set edge $cursor
 set k 0
 foreach device $load_order {
@@ -330,8 +333,10 @@ foreach device $load_order {
     }
     incr k
 }
+mos pd_inv_p pfet -24.0 $edge 0.84 0.15 1 up
+mos pd_pref pfet 24.0 $edge 0.42 0.15 1 up
 set cursor [expr {$edge + 10.6}]
-channel load_gates 2
+channel load_gates 4
 tap n -36.5 36.5 $vdd_x
 rect nwell $left_edge $nwell_bottom $right_edge [expr {$cursor + 0.3}]
 set top [expr {$cursor + 0.3}]
@@ -370,7 +375,7 @@ wire pair_gates 3 $pair_dummy_gates $vss_x
 strap vss pair_gates 3
 
 # diode, cascode and switches
-wire misc_sd 0 {hold_p,s1 pd_vcmfb,s1 diode,s1 hold_n,s0} $vss_x
+wire misc_sd 0 {hold_p,s1 pd_inv_n,s1 pd_vcmfb,s1 diode,s1 hold_n,s0} $vss_x
 strap vss misc_sd 0
 wire misc_sd 1 {pd_vcmfb,s0 diode_replica,s0} $column(vcmfb)
 wire misc_sd 2 {diode,s0 diode_replica,s1}
@@ -378,8 +383,9 @@ wire misc_sd 3 hold_p,s0 $column(outp)
 wire misc_sd 3 pref_cascode,s0 $column(pref_sink)
 wire misc_sd 3 hold_n,s1 $column(outn)
 wire misc_sd 4 pref_cascode,s1 $column(pref)
+wire misc_sd 5 pd_inv_n,s0 $column(pd_n)
 wire misc_gates 0 {hold_p,g hold_n,g}
-wire misc_gates 1 pd_vcmfb,g
+wire misc_gates 1 {pd_inv_n,g pd_vcmfb,g} $column(pd)
 wire misc_gates 2 diode,g $column(vcmfb)
 wire misc_gates 3 {diode_replica,g pref_cascode,g} $column(vcm)
 
@@ -415,10 +421,11 @@ foreach unit {r_7 r_8 r_13 r_14} net {source_sa source_ra source_rb source_sb} {
 }
 
 # P mirror
-wire load_sd 0 $load_vdd $vdd_x
+wire load_sd 0 [concat $load_vdd pd_inv_p,s1 pd_pref,s1] $vdd_x
 strap vdd load_sd 0
 wire load_sd 1 [concat $load_drain(source1) $load_drain(source2)] $column(vcmfb)
-wire load_sd 2 $load_drain(pref_diode) $column(pref)
+wire load_sd 2 [concat $load_drain(pref_diode) pd_pref,s0] $column(pref)
+wire load_sd 6 pd_inv_p,s0 $column(pd_n)
 foreach device {source1 pref_diode source2} track {3 4 5} unit {source1 pref source2} {
     set end_x [lindex $terminal($resistor_end($unit)) 0 0]
     wire resistor_top 7 $resistor_end($unit)
@@ -428,6 +435,8 @@ foreach device {source1 pref_diode source2} track {3 4 5} unit {source1 pref sou
 wire load_gates 0 $load_gates $column(pref)
 wire load_gates 1 $load_dummy_gates $vdd_x
 strap vdd load_gates 1
+wire load_gates 2 pd_inv_p,g $column(pd)
+wire load_gates 3 pd_pref,g $column(pd_n)
 
 # risers
 riser $column(tail_a) {tail_sd_1 1} {tail_sd_2 1} {resistor_bottom 2}
@@ -441,6 +450,8 @@ riser $column(vcm) {pair_gates 0} {misc_gates 3}
 riser $column(outp) {pair_gates 1} {misc_sd 3}
 riser $column(outn) {pair_gates 2} {misc_sd 3}
 riser $column(pref) {misc_sd 4} {load_sd 2} {load_gates 0}
+riser $column(pd_n) {misc_sd 5} {load_sd 6} {load_gates 3}
+riser $column(pd) {misc_gates 1} {load_gates 2}
 foreach unit {source1 pref source2} {
     lassign $source_column($unit) x track
     riser $x {resistor_top 7} [list load_sd $track]

@@ -64,9 +64,13 @@ Xdiode_replica vcmfb vcm diode_drain vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32
 Xdiode diode_drain vcmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * power-down
-* With vbn and vcm at vss every branch is off. vcmfb is held at vss so the cells'
-* CMFB shares are off, and hold pulls both outputs to vss. The top keeps hold low
-* on node 2 when tm is high, where the comparator presets the node instead.
+* vbn is at vdd and vcm at vss, so every N unit is on and holds its stack, tail and the
+* pair sources at vss, while the pairs and the reference cascode are off. vcmfb is held at
+* vss so the cells' CMFB shares are off, and hold pulls both outputs to vss. The P mirror's
+* diode would sit between off devices, so pref is held at vdd.
+Xpd_inv_n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpd_inv_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xpd_pref pref pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
 Xpd_vcmfb vcmfb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
 Xhold_p outp hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=0.5 keeps its leakage off the node when open
 Xhold_n outn hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches Xhold_p
