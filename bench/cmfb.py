@@ -29,8 +29,8 @@ def step_pulse(k, amps):
 DUT = "\n".join(
     [".nodeset " + " ".join(f"v({net})=0.93" for pair in NODES.values() for net in pair)]
     + ["xcore vdd 0 iref inp inn n1p n1n n2p n2n outp outn vcm t0 t1 t2 t3 tm kick comp pd vbn"
-     " cmfb_gate1 cmfb_gate2 cmfb_gate3 hold2 jullowpass_core"]
-    + [f"xcmfb{k} vdd 0 {p} {n} vcm vbn cmfb_out{k} pd {'hold2' if k == 2 else 'pd'} cmfb_amplifier\n"
+     " cmfb_gate1 cmfb_gate2 cmfb_gate3 jullowpass_core"]
+    + [f"xcmfb{k} vdd 0 {p} {n} vcm vbn cmfb_out{k} pd pd cmfb_amplifier\n"
        f"vprobe{k} cmfb_out{k} cmfb_gate{k} dc 0 ac 0\n"
        f"iprobe{k} 0 cmfb_gate{k} dc 0 ac 0\n"
        f"istep{k}p 0 {p} dc 0 pulse({step_pulse(k, 0)})\n"

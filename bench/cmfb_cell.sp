@@ -22,7 +22,7 @@ xg_12 vdd 0 n1p n1n n2p n2n vbn gate2 vbp vbc vdd 0 0 0 vdd transconductor
 xg_32 vdd 0 n3n n3p n2p n2n vbn gate2 vbp vbc normal 0 0 0 vdd transconductor
 xg_21 vdd 0 n2n n2p n1p n1n vbn vcmfb1 vbp vbc vdd 0 0 0 vdd transconductor
 xg_23 vdd 0 n2p n2n n3p n3n vbn vcmfb3 vbp vbc normal 0 0 0 vdd transconductor
-xcomparator vdd 0 n2p n2n tm 0 vbq comp comparator
+xcomparator vdd 0 n2p n2n tm vbq comp comparator
 xcap n1p n1n n2p n2n n3p n3n 0 capacitor_array
 cw_n2p n2p 0 30f
 cw_n2n n2n 0 30f

@@ -21,7 +21,7 @@ rsource_p drive_p inp 10k
 rsource_n drive_n inn 10k
 
 * cell and its next stage
-xcomparator vdd_comparator 0 inp inn tm 0 vbq out comparator
+xcomparator vdd_comparator 0 inp inn tm vbq out comparator
 xbuf out 0 0 vdd vdd comp sky130_fd_sc_hd__buf_2
 cload comp 0 5f
 

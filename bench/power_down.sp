@@ -1,4 +1,4 @@
-jullowpass power-down: supply current held in power-down, wake-up, and wake-up in test mode
+jullowpass power-down: supply current held in power-down, wake-up, and node 2 after power-down in test mode
 
 .include spice/jullowpass.spice
 .param code=8 cm_offset=0 supply_start=1 supply_ramp=1u
@@ -36,10 +36,9 @@ echo "pd_test_current_na = $&pd_test_current_na"
 let first = tran1.pd_current_na
 let pd_current_ua = (first + pd_test_current_na + abs(first - pd_test_current_na))/2e3
 echo "pd_current_ua = $&pd_current_ua"
-let ring = v(xdut.n2p) - v(xdut.n2n)
-meas tran ring_max max ring from=60u to=80u
-meas tran ring_min min ring from=60u to=80u
-let wake_ring_mv = (ring_max - ring_min)/2*1e3
+let ring = abs(v(xdut.n2p) - v(xdut.n2n))
+meas tran ring_peak max ring from=40u to=80u
+let wake_ring_mv = ring_peak*1e3
 echo "wake_ring_mv = $&wake_ring_mv"
 .endc
 .end

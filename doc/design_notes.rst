@@ -460,6 +460,21 @@ Cold-start operating points lost with the power-down switches.
    still took 152.7 core-minutes. The cold-start convergence itself is
    still to mend.
 
+A preset ring that the kick source could not hold.
+   The comparator held node 2 a whole supply apart in power-down with tm
+   high, so that the resonator would start by itself when pd fell. It did,
+   but from far outside the kick source's limit: node 2 rang at 1063, 879
+   and 1022 mV peak 20 to 40 us after pd fell (power_down bench at the
+   three corners in the CI run of b65bdb0), against about 140 mV in a
+   normal test, so a test whose tm rose during power-down counted a
+   saturated, slewing resonator in a frame that looked valid. The model
+   preset node 2 only to the kick's limit and so hid it. The preset and
+   its four devices are gone, node 2's CMFB amplifier holds its outputs on
+   pd like the other two, and the model holds node 2 at zero in power-down.
+   Node 2 then peaks at 0.18 mV at typical and 0.21 mV at slow_cold in the
+   40 us after pd falls with tm high (power_down bench at those corners),
+   and the row wake_ring holds it at 160 mV.
+
 Transconductor layout
 ---------------------
 

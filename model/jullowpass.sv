@@ -1,8 +1,7 @@
 // Real-number model of the jullowpass ladder, its test-mode oscillator and the comparator. Voltages and
 // currents are differential, and each node obeys C dv/dt = i with the cells' Gm(v) v currents. The state
 // advances by classical Runge-Kutta on a fixed 10 ns step, with parameters from block runs at one corner.
-// While pd is high every node is held, at zero or with node 2 preset apart when tm is high, and the
-// comparator is off.
+// While pd is high every node is held at zero, whatever tm is, and the comparator is off.
 module jullowpass_model (
     input  real        vin,
     input  logic [3:0] trim,
@@ -27,10 +26,6 @@ module jullowpass_model (
   real c_array1, c_array2, c_array3, c_bridge, c_wire1, c_wire2, c_wire3, c_load;
   real kick_current, kick_conductance, kick_limit;
   real trip_high, trip_low, delay_rise, delay_fall;
-
-  // The transistors hold node 2 a whole supply apart in power-down with tm high. The Gm(v) fit
-  // holds only over the signal range, so the model releases node 2 at the ring's own limit.
-  real preset;
 
   // derived once
   real tau, kick_cubic, c11, c13, c33, c22;
@@ -145,7 +140,6 @@ module jullowpass_model (
 
     tau = excess_phase / (2 * pi * phase_frequency);
     kick_cubic = -4 * kick_conductance / (3 * kick_limit * kick_limit);
-    preset = -kick_limit;
 
     // Grounded capacitance per side counts half towards a node's differential value. The array's
     // node 1 and node 3 values already hold half of the bridge, which joins like-signed sides.
@@ -201,7 +195,7 @@ module jullowpass_model (
     // power-down holds every node
     if (powered_down) begin
       v1 = 0;
-      v2 = (tm === 1'b1) ? preset : 0.0;
+      v2 = 0;
       v3 = 0;
       slope1 = 0;
       slope2 = 0;

@@ -1,5 +1,5 @@
 * comparator: continuous-time, hysteresis by current steering, off while tm is low
-.subckt comparator vdd vss inp inn tm preset vbq out
+.subckt comparator vdd vss inp inn tm vbq out
 
 * input pair
 Xinput_p drain_ref inp tail vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area keeps the offset sigma under 2 mV
@@ -39,14 +39,5 @@ Xoff_second second tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0
 Xoff_drain_ref drain_ref tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_tail tail tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_steer steer tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-
-* preset
-* In power-down with tm high node 2 is held apart, inp at vss and inn at vdd, so
-* the resonator starts by itself when power-down ends. Held at vdd, inn cannot
-* turn Xinput_n on, since its drain and tail are pulled to vdd while tm is low.
-Xpreset_inv_n preset_n preset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xpreset_inv_p preset_n preset vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xpreset_low inp preset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 keeps its leakage off node 2 when open
-Xpreset_high inn preset_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches Xpreset_low
 
 .ends comparator

@@ -5,30 +5,28 @@
 
 .subckt jullowpass vdd vss iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp pd
 xcore vdd vss iref inp inn n1p n1n n2p n2n outp outn vcm t0 t1 t2 t3 tm kick comp pd vbn
-+ vcmfb1 vcmfb2 vcmfb3 hold2 jullowpass_core
++ vcmfb1 vcmfb2 vcmfb3 jullowpass_core
 
 * common-mode loops, one per integrator node
 xcmfb1 vdd vss n1p n1n vcm vbn vcmfb1 pd pd cmfb_amplifier
-xcmfb2 vdd vss n2p n2n vcm vbn vcmfb2 pd hold2 cmfb_amplifier
+xcmfb2 vdd vss n2p n2n vcm vbn vcmfb2 pd pd cmfb_amplifier
 xcmfb3 vdd vss outp outn vcm vbn vcmfb3 pd pd cmfb_amplifier
 .ends jullowpass
 
 * The CMFB amplifiers sit outside the core, so a loop-gain bench can open each
 * loop at its vcmfb net without touching the IP.
 .subckt jullowpass_core vdd vss iref inp inn n1p n1n n2p n2n n3p n3n vcm t0 t1 t2 t3 tm kick
-+ comp pd vbn vcmfb1 vcmfb2 vcmfb3 hold2
++ comp pd vbn vcmfb1 vcmfb2 vcmfb3
 xbias vdd vss iref test pd vcm vbn vbp vbc vbk vbq bias_generator
 
 * mode decode
-* pd overrides tm. Every cell is off in power-down, and node 2 is held apart
-* (preset) rather than at vss (hold2) when tm is high, so leaving power-down in
-* test mode starts the oscillation.
+* pd overrides tm. In power-down every cell is off and every integrator node is
+* held at vss, node 2 too when tm is high, so a test that overlaps power-down
+* starts from rest and never from a large preset ring.
 xtm_inv tm vss vss vdd vdd tm_n sky130_fd_sc_hd__inv_2
 xpd_inv pd vss vss vdd vdd active sky130_fd_sc_hd__inv_2
 xnormal tm pd vss vss vdd vdd normal sky130_fd_sc_hd__nor2_1
 xtest tm_n pd vss vss vdd vdd test sky130_fd_sc_hd__nor2_1
-xhold2 tm active vss vss vdd vdd hold2 sky130_fd_sc_hd__nor2_1
-xpreset tm_n active vss vss vdd vdd preset sky130_fd_sc_hd__nor2_1
 
 * node 1: input, source termination, feedback from node 2
 xg_in vdd vss inp inn n1p n1n vbn vcmfb1 vbp vbc normal t0 t1 t2 t3 transconductor
@@ -48,7 +46,7 @@ xcap n1p n1n n2p n2n n3p n3n vss capacitor_array
 * test mode
 xkick_buf kick vss vss vdd vdd kick_drive sky130_fd_sc_hd__buf_2
 xkick vdd vss vbk kick_drive test n1p n1n kick_source
-xcomp vdd vss n2p n2n test preset vbq comp_raw comparator
+xcomp vdd vss n2p n2n test vbq comp_raw comparator
 xcomp_buf comp_raw vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
 
 * routing estimates between blocks

@@ -16,6 +16,9 @@ module logic_model_tb;
     localparam int ARM_LAST     = ARM_FIRST + WINDOW - 1;
     localparam int TEST_CYCLES  = SYNC_STAGES + ARM_LAST + WINDOW + FRAME_BITS + 20;
 
+    // node 2 peak after power-down in test mode, the whole-filter row wake_ring's bound
+    localparam real WAKE_RING_BOUND_V = 0.16;
+
     // The clock is offset by 0.3 ns so that its edges never share a time
     // step with a model that updates comp on a whole-nanosecond grid.
     localparam real    HALF_PERIOD_NS = 500.0;
@@ -202,12 +205,13 @@ module logic_model_tb;
                  span > 0 ? (got_count - 1) / (2.0 * got_span) * 1.0e3 : 0.0);
     endtask
 
-    // A test started in power-down must end by the controller's timeout with count 0. Leaving
-    // power-down with test_mode still high must start the ring, while the controller holds done.
+    // A test started in power-down must end by the controller's timeout with count 0. Node 2 is
+    // held at zero in power-down whatever test_mode is, so leaving power-down with test_mode still
+    // high starts from rest: node 2 stays within the kick source's limit and done stays high.
     task automatic run_powered_down_test(int code);
         int first_cycle, p, count, span, frame_edge, changes_seen, got_count, bits, done_wrong;
         int release_cycle, ring_changes;
-        real release_ns;
+        real release_ns, node2_peak;
 
         case_errors = 0;
         trim = code[3:0];
@@ -241,21 +245,25 @@ module logic_model_tb;
         release_cycle = cycle;
         release_ns = $realtime;
         pd = 1'b0;
-        idle_cycles(300);
+        node2_peak = 0.0;
+        repeat (300 * 100) begin
+            #10;
+            node2_peak = (vnode2 > node2_peak) ? vnode2 : (-vnode2 > node2_peak) ? -vnode2 : node2_peak;
+        end
         ring_changes = 0;
         foreach (comp_changes[i])
             ring_changes += comp_changes[i] > release_ns;
         done_wrong = 0;
         for (int k = release_cycle + 1; k < cycle; k++)
             done_wrong += !done_history[k];
-        check(ring_changes >= 20, $sformatf("trim %0d: %0d comp changes in 300 cycles after power-down",
-                                            code, ring_changes));
+        check(node2_peak <= WAKE_RING_BOUND_V, $sformatf("trim %0d: node 2 reached %.3f V after power-down",
+                                                         code, node2_peak));
         check(done_wrong == 0, $sformatf("trim %0d: done fell after power-down in %0d edges", code, done_wrong));
         test_mode = 1'b0;
         idle_cycles(12);
 
-        $display("%s trim %2d: power-down count %0d, %0d comp changes in 300 cycles after it",
-                 case_errors == 0 ? "PASS" : "FAIL", code, got_count, ring_changes);
+        $display("%s trim %2d: power-down count %0d, then node 2 peak %.4f V and %0d comp changes in 300 cycles",
+                 case_errors == 0 ? "PASS" : "FAIL", code, got_count, node2_peak, ring_changes);
     endtask
 
     initial begin

@@ -35,7 +35,7 @@ MIM capacitor between nodes 1 and 3.
 | cmfb_amplifier | spice/cmfb_amplifier.spice | 3 | vdd vss outp outn vcm vbn vcmfb pd hold |
 | bias_generator | spice/bias_generator.spice | 1 | vdd vss iref tm pd vcm vbn vbp vbc vbk vbq |
 | capacitor_array | spice/capacitor_array.spice | 1 | n1p n1n n2p n2n n3p n3n vss |
-| comparator | spice/comparator.spice | 1 | vdd vss inp inn tm preset vbq out |
+| comparator | spice/comparator.spice | 1 | vdd vss inp inn tm vbq out |
 | kick_source | spice/kick_source.spice | 1 | vdd vss vbk kick tm outp outn |
 | jullowpass (top) | spice/jullowpass.spice | 1 | vdd vss iref inp inn outp outn vcm t0 t1 t2 t3 tm kick comp pd |
 | test_controller | rtl/test_controller.sv | 1 | clk rst_n test_mode comp kick sdo sdo_valid done |

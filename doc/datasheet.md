@@ -72,7 +72,7 @@ The corners used for every result are typical (tt, 1.8 V, 27 C), slow_cold (ss w
 
 With pd high every block is off and the filter draws 2.7 nA at typical and 0.19 uA at fast_hot, tm low or high (row pd_current, at most 1 uA). Every integrator node and both outputs are held at vss, vcm too, and comp is low. The chip need not stop its reference current: in power-down the filter disconnects iref from its diode and pulls the pin to vdd, so a reference sourced from vdd has no voltage across it and delivers nothing. When pd falls, every node is back within 10 mV of its final common mode and differential value in 13.0 to 13.6 us (row wake_up, at most 20 us).
 
-pd overrides tm. A test started while pd is high ends after the controller's 512-cycle arming window with count 0 and span 0, and done stays high until tm falls. With tm high in power-down node 2 is held a supply apart, so the oscillation starts by itself when pd falls. To count it, the tester lowers tm and raises it again.
+pd overrides tm. A test started while pd is high ends after the controller's 512-cycle arming window with count 0 and span 0, and done stays high until tm falls. Every integrator node is held at vss in power-down, node 2 too when tm is high, so a test that overlaps power-down either ends with that reject or counts a ring that the kick source's own limit holds. To trim, leave power-down first and then raise tm, so that the kick starts the ring.
 
 After an overload of four times the nominal input (1.6 Vpp differential at 10 kHz for 200 us), the output is back within 1% of its undisturbed waveform and its common mode within 10 mV in 9.7 to 18.9 us (row overload_recovery, at most 100 us). The common mode of every node moves by 6.9 mV at most during the overload.
 

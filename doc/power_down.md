@@ -9,12 +9,12 @@ The pin pd turns the whole filter off. With pd high every block draws no bias cu
 | normal | not (tm or pd) | en of G_in, G_s, G_23 and G_32 |
 | active | not pd | en of G_21, G_12 and G_l |
 | test | tm and not pd | tm of the bias generator, comparator and kick source |
-| hold2 | pd and not tm | output clamps of node 2's CMFB amplifier |
-| preset | pd and tm | the comparator's preset of node 2 |
 
-pd overrides tm. In power-down every transconductor has en low, so its tails are off and its loads held off by the cell's own switches. The bias generator opens the switch between iref and its reference diode, pulls the diode node and vbn and vcm to vss and vbp and vbc to vdd. vbk and vbq follow test, which is low. Each CMFB amplifier holds vcmfb at vss and, with its hold input, both of its outputs at vss. Nodes 1 and 3 (the outputs) are therefore at vss in power-down, and so is node 2 when tm is low.
+pd overrides tm. In power-down every transconductor has en low, so its tails are off and its loads held off by the cell's own switches. The bias generator opens the switch between iref and its reference diode, pulls the diode node and vbn and vcm to vss and vbp and vbc to vdd. vbk and vbq follow test, which is low. Each CMFB amplifier holds vcmfb at vss and, with its hold input (pd itself), both of its outputs at vss. Every integrator node and both outputs are therefore at vss in power-down, whatever tm is.
 
-When tm is high in power-down, node 2 is held apart instead: the comparator pulls n2p to vss and n2n to vdd. Leaving power-down with tm still high then starts the resonator from that difference, with no kick. A test started while pd is high sees no comparator change, and the controller ends it after its 512-cycle arming window with count 0 and span 0, then holds done until test_mode falls. The logic bench checks both with the model at each corner: the frame of a test started in power-down, and at least 20 comparator changes within 300 cycles of pd falling with test_mode high (39 to 57 at code 8).
+A test that overlaps power-down therefore starts from rest. Started while pd is high, it sees no comparator change, and the controller ends it after its 512-cycle arming window with count 0 and span 0, then holds done until test_mode falls: a clean reject. If pd falls while tm is still high, the resonator starts from node 2 at zero difference with no kick, so it either stays quiet for the rest of the window or grows from the cells' offsets until the kick source's own limit holds it, the same ring as in a normal test. A tester should leave power-down first and then raise tm, so that the kick starts the ring.
+
+The row wake_ring holds node 2's peak in the 40 us after pd falls with tm high at or below 160 mV at every corner. The kick source's limit is 120 to 124 mV peak on node 1 (kick bench), about 155 mV on node 2, and a normal test ends its window at 139 to 143 mV. An earlier design held node 2 a whole supply apart in power-down with tm high, to start the ring by itself, and node 2 then rang at 880 to 1060 mV peak 20 to 40 us after pd fell, a saturated resonator whose count no longer follows the edge (design review F1). The logic bench checks the same with the model at each corner: the frame of a test started in power-down, and node 2 within 0.16 V with done held for 300 cycles after pd falls with test_mode high.
 
 ### The reference current in power-down
 
@@ -26,7 +26,7 @@ The chip need not stop its reference. In power-down the bias generator disconnec
 |---|---|---|---|---|
 | Supply current in power-down, larger of tm low and tm high | 0.0027 uA | 0.0005 uA | 0.19 uA | 1 uA (pd_current) |
 | Wake-up, pd falling to every node within 10 mV of its final value | 13.4 us | 13.6 us | 13.0 us | 20 us (wake_up) |
-| Node 2 ring after leaving power-down with tm high, peak, 20 to 40 us after pd falls | 1063 mV | 879 mV | 1022 mV | |
+| Node 2 peak in the 40 us after pd falls with tm high | 0.18 mV | 0.21 mV | | 160 mV (wake_ring) |
 
 These are from the power_down bench in the CI run of commit 82711d9 on a fresh clone (2026-12-23, `signoff run signoff/jullowpass.toml`), with every block drawn and extracted. The current was not broken down by block. Wake-up takes longer than start-up from a supply ramp (9 to 12 us in the same run), because the nodes start from vss rather than rising with the supply. In test mode the ring starts from a whole supply apart and is still far above the kick source's limit of about 140 mV 40 us after pd falls, so a tester that leaves power-down in test mode must toggle tm to start a count.
 

@@ -216,25 +216,25 @@ The cell measures 53.4 by 48.0 um (2563 um2).
 The rows, from the bottom, are:
 
 1. the input pair, as four W=4 L=2 units in the order p n n p between two nfet dummies on vss
-2. the two tail units with the gain-stage sink between them, the steering switches, the output nfet and the preset nfets on the left, and the steering source on the right
+2. the two tail units with the gain-stage sink between them, the steering switches and the output nfet on the left, and the steering source on the right
 3. the mirror load, as four W=4 L=4 units in the order ref out out ref between two pfet dummies on vdd
-4. the gain-stage pfet, the five power-down pull-ups, the output pfet and the preset pfets
+4. the gain-stage pfet, the five power-down pull-ups and the output pfet
 
 Each W=8 device of the schematic is two W=4 units, so both sides of the input pair and of the mirror share one centroid, and LVS merges the units into the schematic's device. The extracted netlist keeps the units, each with its own drain and source (ad = as = 1.16 um2, half of the schematic's 2.32). The units on the left have their drains on the outer strip and those on the right are their mirror images. The gain-stage sink sits between the two tail units, so the N-unit ratio that sets the systematic offset has a common centroid too.
 
-drain_ref and stage1 rise over the middle of the rows, 2 um apart, so their runs are short and mirror each other, and in the input channel each drain run has tail on one side. second rises apart from stage1 and out, because capacitance from the gain stage's output to either of them acts as Miller capacitance. The extraction (signed-off run below) gives 28.8 fF of wiring on drain_ref, 17.5 fF on stage1, 13.2 fF on second and 15.4 fF on out, with 3.2 fF from drain_ref to stage1, 1.8 fF from second to stage1 and 0.7 fF from out to second. The inputs carry 11.0 fF (inp) and 13.8 fF (inn), against 10.6 pF on node 2.
+drain_ref and stage1 rise over the middle of the rows, 2 um apart, so their runs are short and mirror each other, and in the input channel each drain run has tail on one side. second rises apart from stage1 and out, because capacitance from the gain stage's output to either of them acts as Miller capacitance. The extraction (signed-off run below) gives 28.8 fF of wiring on drain_ref, 17.5 fF on stage1, 13.2 fF on second and 15.4 fF on out, with 3.2 fF from drain_ref to stage1, 1.8 fF from second to stage1 and 0.7 fF from out to second. The inputs carry 7.5 fF (inp) and 6.5 fF (inn), against 10.6 pF on node 2 (the same run as the table below).
 
-`signoff run signoff/comparator.toml` gives zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match, and the comparator bench on the extracted cell at the three corners:
+The comparator has no preset devices, since node 2 is held at vss in power-down whatever tm is (power-down notes). Without them the hysteresis rose by about 0.5 mV at each corner, from the moved wiring of the two rows that held them. `signoff run signoff/comparator.toml` (2026-12-23, 21:00 UTC, after the preset devices were removed) gives zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match, and the comparator bench on the extracted cell at the three corners:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Trip points (mV) | +5.02, -4.85 | +4.21, -4.12 | +5.96, -5.77 |
-| Hysteresis (mV) | 9.87 | 8.32 | 11.73 |
-| Systematic offset (mV) | 0.09 | 0.04 | 0.09 |
-| Delay, rising and falling out (ns) | 200, 259 | 119, 239 | 319, 260 |
+| Trip points (mV) | +5.29, -5.08 | +4.43, -4.23 | +6.24, -5.99 |
+| Hysteresis (mV) | 10.37 | 8.66 | 12.22 |
+| Systematic offset (mV) | 0.11 | 0.10 | 0.12 |
+| Delay, rising and falling out (ns) | 199, 259 | 119, 239 | 319, 259 |
 | Current, out high and out low (uA) | 1.56, 2.38 | 1.52, 2.31 | 1.61, 2.43 |
-| Current with tm low (pA) | 35 | 30 | 62 |
-| out with tm low and +20 mV at the input (uV) | 0.89 | 0.44 | 0.12 |
+| Current with tm low (pA) | 32 | 28 | 53 |
+| out with tm low and +20 mV at the input (uV) | 1.08 | 0.24 | 0.20 |
 
 The hysteresis row (at most 15 mV) is met at every corner. Over 16 mismatch samples at typical (`signoff sim signoff/comparator.toml comparator --corner typical --samples 16`, seeds 1 to 16) the drawn cell's offset had a mean of 0.13 mV, a standard deviation of 1.55 mV and a largest magnitude of 2.74 mV, and the hysteresis a standard deviation of 0.19 mV, so the offset sigma stays under 2 mV. The delay is 40 to 50% longer than on the schematic with its estimated wire loads, mostly because stage1 now carries 17.5 fF of wiring instead of 2 fF. The lag is the same on every edge of a steady ring, so it cancels in the span, as the count bench below confirms. The planted fault, with the steering source at L=4 in both the schematic and the script, is rebuilt by `make layout` and run in the same signoff run. It gave 14.5 mV at slow_cold and 22.2 mV at fast_hot, and the row failed at typical and fast_hot, so the fault is caught.
 
