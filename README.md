@@ -173,8 +173,6 @@ prints how every operating point was found, and a point that no method finds fai
 Figures from the CI run of commit 1838683 on a fresh clone, which finished at 2026-12-23 17:29 UTC.
 <!-- end of results -->
 
-These come from the clean-clone CI run of commit 4b1eb6c (empty HOME, shared/ beside it), whose spec check passed all 31 items; later commits change only documents. The supply current at typical is 72.08 uA.
-
 ## Tools and set-up
 
 The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice 45 with

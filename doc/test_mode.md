@@ -286,7 +286,7 @@ With both cells drawn, `signoff sim signoff/jullowpass.toml count --corner typic
 
 The span moved by one clock cycle, which is the span's own resolution (0.2%), and the count ratio against typical stays at 0.
 
-The trim bench at typical (`signoff sim signoff/jullowpass.toml trim --corner typical -j 1`, with its 8 mismatch samples) checks that the normal mode does not see the drawn cells, which are off there but load nodes 1 and 2 with their wiring. Against the same bench on the commit before the drawings it gave code 8 in both runs, an edge error of 0.086% against 0.012%, an edge drift of 4.04% against 4.00%, a held residual of 6.42% against 6.45%, ripple of 0.495 dB in both and attenuation of 40.12 dB in both. The power_down and leakage benches at typical, which hold the comparator's preset and every off node, gave the same wake-up time (13.20 us), a power-down current of 2.71 nA against 2.70 nA, a wake-up ring of 382 mV against 379 mV, and the same largest node shift (0.0014 mV) as on the commit before.
+The trim bench at typical (`signoff sim signoff/jullowpass.toml trim --corner typical -j 1`, with its 8 mismatch samples) checks that the normal mode does not see the drawn cells, which are off there but load nodes 1 and 2 with their wiring. Against the same bench on the commit before the drawings it gave code 8 in both runs, an edge error of 0.086% against 0.012%, an edge drift of 4.04% against 4.00%, a held residual of 6.42% against 6.45%, ripple of 0.495 dB in both and attenuation of 40.12 dB in both. The power_down and leakage benches at typical gave the same wake-up time (13.20 us), a power-down current of 2.71 nA against 2.70 nA, and the same largest node shift (0.0014 mV) as on the commit before.
 
 ## What was not run
 
