@@ -7,7 +7,8 @@ circuit was simulated. A second reading of the plan and the specification
 added two more cases (S1 and S2), a review of the first circuit added C1 to
 C5, a review of the finished specification added D1 to D5, a review of
 the cell's margins added E1 to E5, and the cases worked through for the
-power-down mode and the overload added P1 to P4. Each case below is kept with the fix that was made and the run or test that
+power-down mode and the overload added P1 to P4, and a review of power-down,
+the tester's trim and the test-mode capacitance added F1 to F5. Each case below is kept with the fix that was made and the run or test that
 would fail if the fault came back. Figures quoted here name the run that made
 them.
 
@@ -347,12 +348,13 @@ them.
        off. With every node held at vss the circuit is symmetric, so leaving
        power-down with tm still high would give no ring at all.
      - moderate
-     - pd overrides tm, and with tm high node 2 is held a supply apart, so
-       the ring starts by itself when pd falls. The controller ends the
-       test in power-down by its arming timeout with count 0.
+     - pd overrides tm, and the controller ends a test started in
+       power-down by its arming timeout with count 0. The first fix held
+       node 2 a supply apart with tm high so the ring would start by
+       itself, which F1 found far outside the kick's limit. Node 2 is now
+       held at vss, so such a test ends as a clean reject.
      - The logic bench's power-down case at each corner (count 0, done
-       held, at least 20 comparator changes in 300 cycles after pd falls).
-       The power_down bench prints the node 2 ring after wake-up.
+       held). Rows ``wake_ring`` and the logic bench's node 2 bound (F1).
    * - P3
      - The reference in power-down. A pin clamped to vss would leave the
        chip's 1 uA reference flowing from vdd, the whole power-down budget.
@@ -372,3 +374,19 @@ them.
      - Row ``overload_recovery`` at every corner. The bench fails when any
        integrator node's common mode ends more than 10 mV from a run
        without the overload.
+   * - F1
+     - Leaving power-down with tm high started node 2 a whole supply apart
+       (the comparator's preset): 1063, 879 and 1022 mV peak 20 to 40 us
+       after pd fell at the three corners, against the kick source's limit
+       near 140 mV. A test whose tm rose during power-down counted a
+       saturated resonator in a frame that looked valid, and the model's
+       preset at the kick's limit hid it.
+     - serious
+     - No preset. Node 2 is held at vss in power-down whatever tm is, by
+       its CMFB amplifier on pd, and the comparator lost its preset
+       devices. A test that overlaps power-down ends with count 0 or counts
+       a ring that the kick source's limit holds. The model holds node 2 at
+       zero in power-down.
+     - Row ``wake_ring`` (node 2 peak in the 40 us after pd falls with tm
+       high, at most 160 mV, every corner). The logic bench holds the
+       model's node 2 within 0.16 V for 300 cycles after pd falls.
