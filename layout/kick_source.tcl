@@ -6,172 +6,7 @@ drc off
 snap internal
 cellname rename (UNNAMED) kick_source
 
-# geometry helpers, in um
-proc internal {value} { expr {round($value * 200)} }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
-        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# device placement
-# The generator refuses to drop a second copy of a cell on the first, so each device is
-# dropped somewhere unused and then placed again with its origin at (x, y).
-proc place {name device x y args} {
-    incr ::placed
-    box values [internal [expr {-200.0 - 20 * $::placed}]] [internal -200.0] \
-        [internal [expr {-200.0 - 20 * $::placed}]] [internal -200.0]
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set def [instance list celldef]
-    delete
-    getcell $def child 0 0 parent [internal $x] [internal $y]
-    identify $name
-    select clear
-}
-
-# MOS with its source and drain strips towards the channel at y_edge, gates the other way
-# terminal(NAME,s0) and (NAME,s1) are the strips, terminal(NAME,g) the gate pad.
-proc mos {name type x y_edge w l gates} {
-    global terminal
-    set pitch [expr {$l + 0.29}]
-    if {$type eq "nfet"} {
-        set shift 0.155
-        set pad 0.22
-    } else {
-        set shift 0.18
-        set pad 0.26
-    }
-    if {$gates eq "up"} {
-        set y [expr {$y_edge + $w / 2.0 + $shift}]
-        place $name sky130_fd_pr__${type}_01v8 $x $y w $w l $l nf 1 guard 0 topc 1 botc 0
-        set gate_y [expr {$y_edge + $w + $pad}]
-        set strip_y [expr {$y_edge + 0.2}]
-    } else {
-        set y [expr {$y_edge - $w / 2.0 - $shift}]
-        place $name sky130_fd_pr__${type}_01v8 $x $y w $w l $l nf 1 guard 0 topc 0 botc 1
-        set gate_y [expr {$y_edge - $w - $pad}]
-        set strip_y [expr {$y_edge - 0.2}]
-    }
-    set terminal($name,s0) [list [list [expr {$x - $pitch / 2}] $strip_y]]
-    set terminal($name,s1) [list [list [expr {$x + $pitch / 2}] $strip_y]]
-    set terminal($name,g) [list [list $x $gate_y]]
-}
-
-# a row of devices {name w l} left to right from x, 1.5 um apart
-proc row {type x edge gates devices} {
-    foreach device $devices {
-        lassign $device name w l
-        set half [expr {($l + 0.29) / 2}]
-        set x [expr {$x + $half}]
-        mos $name $type $x $edge $w $l $gates
-        set x [expr {$x + $half + 1.5}]
-    }
-}
-
-proc row_width {devices} {
-    set width -1.5
-    foreach device $devices {
-        set width [expr {$width + [lindex $device 2] + 0.29 + 1.5}]
-    }
-    return $width
-}
-
-proc widest {devices} {
-    tcl::mathfunc::max {*}[lmap device $devices {lindex $device 1}]
-}
-
-# channels of horizontal metal2 tracks between rows
-proc channel {name tracks} {
-    global cursor channel_y
-    set channel_y($name) $cursor
-    set cursor [expr {$cursor + 0.6 * $tracks + 0.4}]
-}
-
-proc track_y {name track} {
-    global channel_y
-    expr {$channel_y($name) + 0.5 + 0.6 * $track}
-}
-
-# one net on one track: a metal1 drop from every terminal, a via, and the metal2 run
-proc wire {channel track terminals {extra {}}} {
-    global terminal
-    set y [track_y $channel $track]
-    set xs $extra
-    foreach term $terminals {
-        foreach point $terminal($term) {
-            lassign $point x y_term
-            if {$y_term > $y} {
-                rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $y_term
-            } else {
-                rect metal1 [expr {$x - 0.13}] $y_term [expr {$x + 0.13}] [expr {$y + 0.16}]
-            }
-            via1 $x $y
-            lappend xs $x
-        }
-    }
-    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-    rect metal2 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-}
-
-# metal3 riser at x joining tracks given as {channel track} pairs
-proc riser {x args} {
-    set ys {}
-    foreach spot $args {
-        set y [track_y {*}$spot]
-        via2 $x $y
-        lappend ys $y
-    }
-    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-}
-
-# substrate or well tap strip, tied to the strap at one end
-proc tap {type x1 x2 strap_x} {
-    global cursor
-    set y [expr {$cursor + 0.4}]
-    if {$type eq "p"} {
-        rect psubdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-        rect psubdiffcont [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
-    } else {
-        rect nsubdiff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-        rect nsubdiffcont [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
-    }
-    rect locali [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
-    rect viali [expr {$x1 + 0.35}] [expr {$y - 0.085}] [expr {$x2 - 0.35}] [expr {$y + 0.085}]
-    rect metal1 [expr {min($x1 + 0.2, $strap_x - 0.2)}] [expr {$y - 0.145}] \
-        [expr {max($x2 - 0.2, $strap_x + 0.2)}] [expr {$y + 0.145}]
-    rect metal1 [expr {$strap_x - 0.2}] [expr {$y - 0.2}] [expr {$strap_x + 0.2}] [expr {$y + 0.2}]
-    rect metal2 [expr {$strap_x - 0.25}] [expr {$y - 0.25}] [expr {$strap_x + 0.25}] [expr {$y + 0.25}]
-    rect via1 [expr {$strap_x - 0.13}] [expr {$y - 0.13}] [expr {$strap_x + 0.13}] [expr {$y + 0.13}]
-    rect via2 [expr {$strap_x - 0.14}] [expr {$y - 0.14}] [expr {$strap_x + 0.14}] [expr {$y + 0.14}]
-    set cursor [expr {$cursor + 0.8}]
-}
-
-proc pin {name layer x y} {
-    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
-        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
-    label $name c $layer
-    port make
-}
-
-proc strap {net channel track} {
-    via2 [expr {$net eq "vss" ? $::vss_x : $::vdd_x}] [track_y $channel $track]
-}
+source [file join [file dirname [info script]] lib draw.tcl]
 
 # rows, bottom to top, as {name W L}
 # Each matched pair sits mirrored about x = 0, its p device on the left, so every
@@ -246,7 +81,7 @@ channel supply_sd 4
 set edge $cursor
 foreach kind $supply_lower slot {-3 -2 -1 0 1 2 3} {
     set name supply_lower_[expr {$slot + 3}]
-    mos $name pfet [expr {$slot * $supply_pitch}] $edge 1 4 up
+    mos $name pfet [expr {$slot * $supply_pitch}] $edge 1 4 1 up
     lappend supply_units($kind,lower) $name
 }
 set cursor [expr {$edge + 1 + 0.6}]
@@ -254,7 +89,7 @@ channel upper_gates 5
 set edge [expr {$cursor + 2 + 0.6}]
 foreach kind $supply_upper slot {-2 -1 0 1 2} {
     set name supply_upper_[expr {$slot + 2}]
-    mos $name pfet [expr {$slot * $supply_pitch}] $edge 1 4 down
+    mos $name pfet [expr {$slot * $supply_pitch}] $edge 1 4 1 down
     lappend supply_units($kind,upper) $name
 }
 set supply_half [expr {2 * $supply_pitch + 2.145}]
