@@ -44,33 +44,7 @@ drc off
 snap internal
 cellname rename (UNNAMED) capacitor_array
 
-# geometry helpers, in um
-proc internal {value} { expr {round($value * 200)} }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
-        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc pin {name layer x y} {
-    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] \
-        [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] lib draw.tcl]
 
 # unit outline as the generator draws it
 # The met3 plate reaches 0.2 um past the MIM on three sides and 1.66 um on the right,
@@ -92,7 +66,7 @@ set row_count [llength $rows]
 
 proc unit_x {column} { expr {($column - ($::column_count - 1) / 2.0) * $::pitch_x} }
 proc unit_y {row} { expr {$row * $::pitch_y} }
-proc track_y {row track} {
+proc row_track_y {row track} {
     expr {[unit_y $row] - $::half_height - 1.5 - $::track_pitch * $track}
 }
 
@@ -175,7 +149,7 @@ for {set row 0} {$row < $row_count} {incr row} {
 
         # top plate: met4 down into the channel, via3 and via2 onto its track
         set top_x [expr {$x + $side * ($half_width - 2.0)}]
-        set top_y [track_y $row [expr {[lsearch $order $top] + $shift}]]
+        set top_y [row_track_y $row [expr {[lsearch $order $top] + $shift}]]
         rect metal4 [expr {$top_x - 0.3}] [expr {$y - $top_plate_edge + 1.0}] \
             [expr {$top_x + 0.3}] [expr {$top_y - 0.3}]
         via3 $top_x $top_y
@@ -184,7 +158,7 @@ for {set row 0} {$row < $row_count} {incr row} {
 
         # bottom plate: met3 down, via2 onto its track
         set bottom_x [expr {$x - $side * ($half_width - 1.2)}]
-        set bottom_y [track_y $row [expr {[lsearch $order $bottom] + $shift}]]
+        set bottom_y [row_track_y $row [expr {[lsearch $order $bottom] + $shift}]]
         rect metal3 [expr {$bottom_x - 0.25}] [expr {$y - $half_height + 0.1}] \
             [expr {$bottom_x + 0.25}] [expr {$bottom_y - 0.2}]
         via2 $bottom_x $bottom_y
@@ -195,7 +169,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     # A vss track runs between both vss risers, since it shields the nets beside it.
     for {set track 0} {$track < [llength $order]} {incr track} {
         set net [lindex $order $track]
-        set y [track_y $row [expr {$track + $shift}]]
+        set y [row_track_y $row [expr {$track + $shift}]]
         if {$net eq "vss"} {
             set xs [list $riser_x(vss,left) $riser_x(vss,right)]
             via2 $riser_x(vss,left) $y
@@ -210,7 +184,7 @@ for {set row 0} {$row < $row_count} {incr row} {
 }
 
 # risers
-set riser_bottom [expr {[track_y 0 $track_count] - 2.0}]
+set riser_bottom [expr {[row_track_y 0 $track_count] - 2.0}]
 set riser_top [expr {[unit_y [expr {$row_count - 1}]] + $half_height}]
 foreach name [array names riser_x] {
     rect metal3 [expr {$riser_x($name) - 0.3}] $riser_bottom [expr {$riser_x($name) + 0.3}] $riser_top
