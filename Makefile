@@ -19,6 +19,7 @@ build:
 	bash rtl/build_cosim.sh
 
 # drawn blocks, one Magic script each, written to build/layout/CELL.gds
+# The scripts share the drawing procedures in layout/lib, which the cell loop leaves out.
 # Magic exits 0 even when a script fails, so each GDS is removed first and must come back.
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
