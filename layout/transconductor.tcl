@@ -216,6 +216,8 @@ set column(source_n) 0.9
 set column(outp) 28
 set column(cascode_p) 29
 set column(middle) 30
+set column(drain_p) -24.5
+set column(drain_n) 24.5
 set column(en) -29
 set column(en_upper) -26
 set left_edge -35.2
@@ -241,6 +243,7 @@ foreach bit {0 1 2 3} {
 }
 mos clamp_load pfet [slot 5] $edge 0.84 0.5 1 up
 mos pass_load_p pfet [slot 6] $edge 0.84 0.5 1 up
+mos clamp_middle pfet [slot 8] $edge 0.42 0.15 1 up
 mos follower_bias pfet 1.0 $edge 5 8 1 up
 mos follower pfet 9.0 $edge 5 2 1 up
 set cursor [expr {$edge + 5.9}]
@@ -272,7 +275,6 @@ mos pass_tail nfet [slot 7] $edge 0.42 0.5 1 down
 mos pass_cmfb nfet [slot 8] $edge 0.42 0.5 1 down
 mos clamp_cmfb nfet [slot 9] $edge 0.42 0.5 1 down
 mos clamp_cascode nfet [slot 10] $edge 0.42 0.5 1 down
-mos clamp_middle nfet -3.0 $edge 0.42 0.5 1 down
 # Each switch is one to four single-finger devices side by side, because the generator
 # alternates the gate contacts of short multi-finger devices above and below the
 # diffusion, where they would meet the drops. Strip 0 of every finger takes the
@@ -410,7 +412,7 @@ tap n -34.0 31.0 $vdd_x
 set pitch 5.4
 foreach row $load_rows orientation {up down} part {a b} {
     if {$orientation eq "up"} {
-        channel load_sd_$part 3
+        channel load_sd_$part 4
         set edge $cursor
     } else {
         set edge [expr {$cursor + 5.7}]
@@ -427,9 +429,13 @@ foreach row $load_rows orientation {up down} part {a b} {
             lappend load_gates($part) $name,g
         }
     }
+    if {$part eq "a"} {
+        mos clamp_drain_p pfet -25.0 $edge 0.42 0.15 1 up
+        mos clamp_drain_n pfet 25.0 $edge 0.42 0.15 1 up
+    }
     if {$orientation eq "up"} {
         set cursor [expr {$edge + 5.8}]
-        channel load_gates 4
+        channel load_gates 5
     } else {
         set cursor $edge
         channel load_sd_$part 3
@@ -459,7 +465,7 @@ proc strap {net channel track} {
 
 # logic rows
 wire logic_sd 0 {en_inverter_p,s0 t0_inverter_p,s0 t1_inverter_p,s0 t2_inverter_p,s0 t3_inverter_p,s0
-    clamp_load,s0 follower_bias,s1} $vdd_x
+    clamp_load,s0 clamp_middle,s0 follower_bias,s1} $vdd_x
 strap vdd logic_sd 0
 wire logic_sd 1 {follower,s1} $vss_x
 strap vss logic_sd 1
@@ -473,6 +479,7 @@ foreach name $inverters k {0 1 2 3 4} {
 }
 set riser_x(vbp) [expr {[slot 5] + 0.8}]
 wire logic_sd 4 pass_load_p,s1 $riser_x(vbp)
+wire logic_sd 4 clamp_middle,s1 $column(middle)
 wire switch_sd 1 pass_load_n,s1 $riser_x(vbp)
 riser $riser_x(vbp) {logic_sd 4} {switch_sd 1}
 foreach name $inverters track {2 6 5 4 3} {
@@ -482,9 +489,9 @@ foreach name $inverters track {2 6 5 4 3} {
 foreach bit {0 1 2 3} {
     wire logic_gates 0 "t${bit}_inverter_p,g t${bit}_inverter_n,g"
 }
-wire logic_gates 1 {en_inverter_p,g en_inverter_n,g clamp_load,g pass_load_n,g pass_tail,g pass_cmfb,g} \
-    $column(en)
-wire logic_gates 2 {pass_load_p,g clamp_tail,g clamp_cmfb,g clamp_cascode,g clamp_middle,g} $riser_x(en)
+wire logic_gates 1 {en_inverter_p,g en_inverter_n,g clamp_load,g pass_load_n,g pass_tail,g pass_cmfb,g \
+    clamp_middle,g} $column(en)
+wire logic_gates 2 {pass_load_p,g clamp_tail,g clamp_cmfb,g clamp_cascode,g} $riser_x(en)
 foreach bit {3 2 1 0} track {3 4 5 6} {
     wire logic_gates $track [concat $switch_gates(short${bit}_p) $switch_gates(short${bit}_n)] $riser_x(t$bit)
 }
@@ -492,7 +499,7 @@ wire logic_gates 7 {follower_bias,g} $column(load_gate)
 wire logic_gates 8 {follower,g} $column(middle)
 
 wire switch_sd 0 {en_inverter_n,s0 t0_inverter_n,s0 t1_inverter_n,s0 t2_inverter_n,s0 t3_inverter_n,s0
-    clamp_tail,s0 clamp_cmfb,s1 clamp_cascode,s1 clamp_middle,s0} $vss_x
+    clamp_tail,s0 clamp_cmfb,s1 clamp_cascode,s1} $vss_x
 strap vss switch_sd 0
 wire switch_sd 1 pass_tail,s1
 wire switch_sd 1 pass_cmfb,s0
@@ -519,7 +526,7 @@ foreach side {p n} first {6 8} {
     wire switch_sd $first [concat $switch_terms(short2_$side,1) $switch_terms(short1_$side,0)] $tap_x(bit1_$side)
     wire switch_sd $second [concat $switch_terms(short1_$side,1) $switch_terms(short0_$side,0)] $tap_x(bit0_$side)
 }
-wire switch_sd 10 [concat $switch_terms(short0_p,1) $switch_terms(short0_n,1) clamp_middle,s1] $column(middle)
+wire switch_sd 10 [concat $switch_terms(short0_p,1) $switch_terms(short0_n,1)] $column(middle)
 
 # resistor chains
 # Unit k (counted from 1 at the source) runs upwards when k is odd, so every trim tap
@@ -547,7 +554,7 @@ foreach {net bottom_track track} {
 } {
     riser $tap_x($net) [list resistor_bottom $bottom_track] [list switch_sd $track]
 }
-riser $column(middle) {logic_gates 8} {switch_sd 10} {resistor_top 1}
+riser $column(middle) {logic_sd 4} {logic_gates 8} {switch_sd 10} {resistor_top 1}
 
 # tails
 foreach channel {tail_sd_dummy tail_sd_top} pair {{dummy_t0 dummy_t1} {dummy_t2 dummy_t3}} {
@@ -587,8 +594,8 @@ foreach key [array names tail_gates] {
 # images on one track and only the capacitor gates cross the axis.
 wire input_sd 0 {input_p,s1 input_p,s3 compensation_n,s0 compensation_n,s1} $column(source_p)
 wire input_sd 0 {compensation_p,s0 compensation_p,s1 input_n,s1 input_n,s3} $column(source_n)
-wire input_sd 1 {input_p,s0 input_p,s2 input_p,s4 input_cascode_p,s1}
-wire input_sd 1 {input_n,s0 input_n,s2 input_n,s4 input_cascode_n,s0}
+wire input_sd 1 {input_p,s0 input_p,s2 input_p,s4 input_cascode_p,s1} $column(drain_p)
+wire input_sd 1 {input_n,s0 input_n,s2 input_n,s4 input_cascode_n,s0} $column(drain_n)
 wire input_sd 2 input_cascode_p,s0 $column(outn)
 wire input_sd 2 input_cascode_n,s1 $column(outp)
 wire input_gates 0 input_p,g
@@ -610,6 +617,10 @@ strap vdd load_gates 1
 wire load_gates 2 $load_dummy_gates(b) $vdd_x
 strap vdd load_gates 2
 wire load_gates 3 $load_gates(b) $column(load_gate)
+wire load_gates 4 {clamp_drain_p,g clamp_drain_n,g} $column(en_upper)
+wire load_sd_a 0 {clamp_drain_p,s1 clamp_drain_n,s1} $vdd_x
+wire load_sd_a 3 clamp_drain_p,s0 $column(drain_p)
+wire load_sd_a 3 clamp_drain_n,s0 $column(drain_n)
 wire cascode_sd 0 {load_cascode_n,s1 bypass_cascode_n,s1} $column(outn)
 wire cascode_sd 0 {load_cascode_p,s1 bypass_cascode_p,s0} $column(outp)
 wire cascode_sd 1 {load_cascode_n,s0 load_cascode_n,s2 bypass_cascode_n,s0} $column(cascode_n)
@@ -638,7 +649,9 @@ riser $column(load_gate) {logic_sd 3} {logic_gates 7} {switch_sd 2} {load_gates 
 # would advance the phase. It rises outside the array and steps in above the input row.
 riser $column(en) {logic_gates 1} {input_gates 4}
 wire input_gates 4 {} [list $column(en) $column(en_upper)]
-riser $column(en_upper) {input_gates 4} {cascode_gates 1}
+riser $column(en_upper) {input_gates 4} {load_gates 4} {cascode_gates 1}
+riser $column(drain_p) {input_sd 1} {load_sd_a 3}
+riser $column(drain_n) {input_sd 1} {load_sd_a 3}
 
 # ports
 pin vdd metal3 $vdd_x [expr {$top - 1.0}]

@@ -128,10 +128,11 @@ Xcompensation_n source_p source_n source_p vss sky130_fd_pr__nfet_01v8 w=2 l=3 a
 * enable
 * With en low the local gates go to vss (tails, cascode bias) and vdd (loads), so the cell draws
 * no current and its outputs are high impedance. The vbp pass gate is a full transmission gate
-* because vbp sits near mid-supply. The clamp on the midpoint of R holds the sources at vss, and
-* the input devices, on with their gates at the node voltage, hold the input cascode sources.
-* A switch across each load cascode ties its source to the output. Without them these nodes
-* sat between off devices and took whatever level the leakage gave.
+* because vbp sits near mid-supply. The midpoint of R and both input cascode sources are held
+* at vdd, so the input devices are off whatever the node voltage. Held at vss, the input devices
+* of an off cell were on in test mode and put 610 fF of gate on each side of nodes 1 and 2 at
+* slow_cold, and in power-down, with the nodes at vss, the cascode sources sat between off
+* devices. A switch across each load cascode ties its source to the output.
 Xen_inverter_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xen_inverter_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xpass_tail vbn en tail_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -142,7 +143,9 @@ Xclamp_cascode cascode_gate en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad
 Xpass_load_n vbp en load_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xpass_load_p vbp en_n load_gate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xclamp_load load_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xclamp_middle middle en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the other clamps, off at 0.3 V when on
+Xclamp_middle middle en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+Xclamp_drain_p drain_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the least junction on the cascode source
+Xclamp_drain_n drain_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches Xclamp_drain_p
 Xbypass_cascode_p cascode_p en outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the least junction on the output
 Xbypass_cascode_n cascode_n en outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches Xbypass_cascode_p
 
