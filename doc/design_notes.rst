@@ -475,6 +475,103 @@ A preset ring that the kick source could not hold.
    40 us after pd falls with tm high (power_down bench at those corners),
    and the row wake_ring holds it at 160 mV.
 
+The power-down clamps were not what lost the cold starts.
+   An operating-point deck of the whole filter with the blocks as drawn
+   (extractions of the leakage bench, code 0 and 8 at each corner, Newton
+   and gmin stepping only) missed its cold start at typical code 0,
+   slow_cold codes 0 and 8 and fast_hot code 0, and found it by gmin
+   stepping in the other two. With the generator's three nfet clamps
+   (reference, vbn, vcm) taken out of the drawn generator, typical came
+   back at both codes but slow_cold and fast_hot code 0 still missed. At
+   typical code 0 the clamps with their gates tied to vss missed as well,
+   and so did the deck without them but with one more off minimum nfet on
+   vbp. The clamps carry 6.5e-15 A on the way (rshunt of 25 kOhm), so
+   they only tip a path that is marginal anyway. With the blocks as
+   schematics all six points converge by gmin stepping, and at slow_cold
+   code 8 the drawn blocks with the transconductor alone as its schematic
+   converge, while each of the other five blocks as its schematic does
+   not. This is the extracted cell in G_12 or G_32 that the entry above
+   names.
+
+   We followed the path by hand: rshunt from 100 Ohm upwards in steps of
+   a tenth of a decade, each point solved by Newton from the one before
+   (typical, code 0, drawn blocks). Up to about 1 MOhm every node rises
+   together while the bias lines lag behind, and vbp stays low, so loads
+   and tails are both strong. Near 1 MOhm the integrator nodes start to
+   fall as vbn comes up, and whichever node falls first starves the cells
+   that read it (sources at 0.075 V), whose outputs then rise: node 2
+   low with nodes 1 and 3 high, or the other way round. Without the
+   clamps the path took node 2 high (1.64 V, nodes 1 and 3 at 0.79 and
+   0.84 V) and reached the solution at 1 GOhm. With them it took node 2
+   low (0.59 V against 1.50 and 1.56 V), and that branch ends at
+   16 MOhm, where Newton and gmin stepping from the last point both fail.
+   So the homotopy meets a common-mode latch between node 2 and nodes 1
+   and 3 while the CMFB amplifiers are still weak (vcmfb below 0.25 V),
+   and which way it goes depends on differences as small as one off
+   device. The latch does not exist in the finished circuit (the supply
+   sweep of the entry above has no fold). It is not mended here: the
+   benches keep the supply ramp, and after the power-down changes below
+   the leakage bench's first point at typical code 8 needed the ramp,
+   where it had been found by gmin stepping.
+
+Islands in power-down.
+   With pd high and tm low or high, 85 of 997 nodes moved by more than
+   1 mV under the leakage bench's 1e12 Ohm shunts (typical, drawn blocks,
+   both tm states alike): the generator's ten P unit drains (598.5 mV,
+   from 1.8 V), vbk_drain and vbq_drain (398 mV), the P mirror's diode of
+   each CMFB amplifier (38.7 mV, at 1.35 V), and the CMFB tails, pair
+   sources, resistor taps and stack midpoints (1.1 to 2.8 mV, near vss).
+   Other islands rest at vss, where a shunt to ground cannot move them:
+   the generator's vbn branch midpoints and the cells' input cascode
+   sources, whose input devices and cascodes are both off once the nodes
+   sit at vss. The generator now holds vbp at vss and vbn at vdd in
+   power-down, in place of vdd and vss. Each P unit is then fully on and
+   holds its drain at vdd, behind a cascode that is off with no voltage
+   across it, and every N unit of the generator and of the CMFB
+   amplifiers is on and ties its stack, tail and branch node to vss while
+   the device above it stays off. The cells take neither line with en
+   low. A minimum pfet on pd_n holds vbk_drain and vbq_drain at vdd, and
+   each CMFB amplifier has its own pd inverter and a minimum pfet that
+   holds pref at vdd. The cells hold the midpoint of R and both input
+   cascode sources at vdd (next entry). The leakage bench then gives
+   5.68 mV with pd high, on the kick source's sink, which its off-state
+   pfet to outn cannot pull below a threshold once node 1 sits at vss,
+   and 0.84 mV on the cells' load cascode sources, for the same reason
+   at their bypass pfets (leakage bench at typical). The reference
+   string's two midpoints and the vcmfb diode's drain still rest between
+   off devices at vss. The power_down bench gives 4.7 nA in power-down
+   and 11.4 us of wake-up at typical and 0.29 uA and 10.3 us at fast_hot,
+   against 2.7 nA, 13.4 us, 0.19 uA and 13.0 us in the CI run of 82711d9,
+   and wake_ring 0.42 and 0.57 mV. The bias generator's own share at
+   fast_hot rose from 21 to 80 nA (bias bench). The vbp and vcm cascodes
+   and the six vbn replicas now stand off across the whole supply, but
+   the current was not broken down by device.
+
+Off cells' input devices on in test mode.
+   With en low the cell held the midpoint of R at vss, and in test mode
+   the four off cells' input devices, with their gates at the node
+   voltage, were on in triode and put 610 fF of gate on each side of
+   nodes 1 and 2 at slow_cold, which raised count_ratio there from 0.19%
+   to 1.55%. We chose to hold the midpoint and both input cascode sources
+   at vdd with minimum pfets on en instead of adding nfet clamps on the
+   cascode sources at vss. The input devices are then off in test mode
+   and in power-down alike. In scratch runs on the schematic cell at the
+   power-down levels the pfets add 0.18 nA per cell to the supply at
+   fast_hot (20.86 to 21.04 nA, most of it the cell's five inverters),
+   about 1.3 nA for the seven cells against the 1 uA of pd_current, and
+   0.07 nA per cell at typical. The input capacitance of an off cell at
+   0.93 V fell from 610 to 130 fF per side at slow_cold (AC at 100 kHz),
+   while nfet clamps at vss left it at 611 fF. count_ratio was not rerun.
+
+Bias bench replica on the pin.
+   The bias bench's reference replica took its gate from iref, which sits
+   behind the reference switch, about 20 mV above the diode node. It now
+   follows the diode node and reads 0.760 uA at typical, and the bench
+   also reads the generator's supply current with pd high (0.27 nA at
+   typical before the changes above). bias_generator_current has a lower
+   bound of 7 uA, for a clamp on the reference, vbp or vbc left on, and
+   bias_generator_pd_current holds the power-down current to 0.2 uA.
+
 Transconductor layout
 ---------------------
 

@@ -10,7 +10,7 @@ vbn is made by nine identical branches, each a cascoded P unit on vbp feeding an
 
 vcm is the Vgs of a long, narrow nfet (W=0.6, L=12) in strong inversion, fed from a cascoded P unit, with 0.8 pF of MIM to vss. Its Vgs sits 0.30 to 0.32 V above the input device's Vgs at every corner and rises slightly when hot, as the tails' Vdsat does. We first considered a resistor drop on the reference current, but that falls by 20% from slow_cold to fast_hot (resistor corner and temperature coefficient) and would put the tails in triode at fast_hot. At slow_cold the input device (W=20, L=1, 3 uA, source at 0.3 V) has Vgs = 0.660 V, so the rule asks for vcm = 0.960 V, and the generator gives 0.965 V.
 
-vbk and vbq are plain diode-connected N units fed from cascoded P units through pfet switches. While tm is low an inverter inside the cell opens the switches and clamps both nodes to vss, so neither branch draws current. The cascode drains above the open switches (vbk_drain and vbq_drain) are then pulled to vdd through their P units and cascodes, which stay on, so no node of the generator rests on leakage in either mode. With tm high they add about 1.5 uA.
+vbk and vbq are plain diode-connected N units fed from cascoded P units through pfet switches. While tm is low an inverter inside the cell opens the switches and clamps both nodes to vss, so neither branch draws current. The cascode drains above the open switches (vbk_drain and vbq_drain) are then pulled to vdd through their P units and cascodes, which stay on, so no node of the generator rests on leakage in either mode. In power-down a minimum pfet holds each of them at vdd. With tm high they add about 1.5 uA.
 
 | Pin | Typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -103,6 +103,24 @@ The CMFB pairs see the node error plus the signal. A purely differential swing c
 We set the limit at 40 mV at the operating point, across 8 samples at every corner. That keeps every node, with its growth under a full-scale signal, inside the 50 mV case, leaves the input cascodes at least 70 mV above Vdsat at slow_cold, and keeps the pairs inside the range where their gain holds for the signal. The row is cm_error_mismatch (common_mode bench), and it stands at 21.6 mV. Three standard deviations of node 1 at slow_cold (36 mV, on a systematic error of -1.8 mV) also fit.
 
 Larger steps are left. By our estimate a stiffer loop (G doubled again) would take the margin at fast_hot below 60 deg unless the vcmfb pole moves up, which needs CMFB units with less gate area in the transconductor. More vbn branches give little now that the terms are of similar size.
+
+## Power-down
+
+With pd high every branch of both blocks is off, and each node sits next to a device that is on, so that it has a DC path without a current flowing. The generator opens its reference switch and pulls iref to vdd, and holds its lines at these levels:
+
+| Line | Level with pd high | Held by | What it does |
+|---|---|---|---|
+| reference | vss | nfet on pd | turns the sinks on vbc and vbp off |
+| vbp | vss | nfet on pd | turns every P unit fully on, so each holds its drain at vdd |
+| vbc | vdd | pfet on pd_n | turns every cascode off, with no voltage across those on vbn |
+| vbn | vdd | pfet on pd_n | turns every N unit on, so its stack, tail or branch node sits at vss |
+| vcm | vss | nfet on pd | turns the vbn replicas, the CMFB pairs and the reference cascode off |
+| vbk_drain, vbq_drain | vdd | pfet on pd_n | the drains between an off cascode and an open switch |
+| vbk, vbq | vss | the tm clamps | the top drives tm low in power-down |
+
+The cells take neither vbp nor vbn with en low, since their pass devices are off and their own clamps hold the local gates. Each CMFB amplifier holds vcmfb and both outputs at vss on pd and hold, and has its own pd inverter, so that a minimum pfet can hold the P mirror's diode (pref) at vdd, where it would otherwise sit between its off cascode and its own source resistor. With vbp and vbc at vdd and vbn at vss, as first drawn, every branch was off as well, but 85 nodes of the whole filter rested on leakage (design notes, "Islands in power-down").
+
+The generator draws 0.04 nA, 0.92 nA and 80 nA with pd high at slow_cold, typical and fast_hot (bias bench, reference returning through the pin), and the whole filter 4.7 nA at typical and 0.29 uA at fast_hot (power_down bench). Wake-up takes 11.4 us at typical and 10.3 us at fast_hot.
 
 ## What was run
 
