@@ -219,7 +219,7 @@ tap p -38.5 38.5 $vss_x
 # reference diode and its sinks
 # The string of three is one three-finger device whose inner strips are the string's
 # midpoints. The two sinks sit either side of the reference, with a dummy at each end.
-channel mirror_sd 6
+channel mirror_sd 8
 set edge $cursor
 mos mirror_dummy_l nfet -26.2 $edge 4 4 1 up
 mos vbk_diode nfet -20.6 $edge 4 4 1 up
@@ -229,8 +229,10 @@ mos ref_unit nfet 5.0 $edge 4 4 1 up
 mos vbp_sink nfet 10.6 $edge 4 4 1 up
 mos vbq_diode nfet 16.2 $edge 4 4 1 up
 mos mirror_dummy_r nfet 21.8 $edge 4 4 1 up
+mos pd_ref_third1 nfet 28.0 $edge 0.42 0.15 1 up
+mos pd_ref_third2 nfet 31.0 $edge 0.42 0.15 1 up
 set cursor [expr {$edge + 4.6}]
-channel mirror_gates 4
+channel mirror_gates 5
 tap p -38.5 38.5 $vss_x
 
 # vbn diodes and their replicas
@@ -339,7 +341,7 @@ net logic_n_gates tm_n {vbk_clamp,g vbq_clamp,g}
 
 # reference and sinks
 net mirror_sd vss {mirror_dummy_l,s0 mirror_dummy_l,s1 vbk_diode,s1 vbc_sink,s1 ref_string,s3
-    ref_unit,s1 vbp_sink,s1 vbq_diode,s1 mirror_dummy_r,s0 mirror_dummy_r,s1}
+    ref_unit,s1 vbp_sink,s1 vbq_diode,s1 mirror_dummy_r,s0 mirror_dummy_r,s1 pd_ref_third1,s1 pd_ref_third2,s1}
 net mirror_sd reference {ref_string,s0 ref_unit,s0}
 net mirror_sd vbk vbk_diode,s0
 net mirror_sd vbc vbc_sink,s0
@@ -349,6 +351,9 @@ net mirror_gates reference {vbc_sink,g ref_string,g ref_unit,g vbp_sink,g}
 net mirror_gates vbk vbk_diode,g
 net mirror_gates vbq vbq_diode,g
 net mirror_gates vss {mirror_dummy_l,g mirror_dummy_r,g}
+net mirror_gates pd {pd_ref_third1,g pd_ref_third2,g}
+net mirror_sd ref_third1 {ref_string,s1 pd_ref_third1,s0}
+net mirror_sd ref_third2 {ref_string,s2 pd_ref_third2,s0}
 
 # vbn branches
 net vbn_gates vss [unit_strips $vbn_dummies g]

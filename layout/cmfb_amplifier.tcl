@@ -277,6 +277,7 @@ mos pd_vcmfb nfet -18.0 $edge 0.42 0.15 1 up
 mos diode nfet -10.0 $edge 3 6 1 up
 mos diode_replica nfet -2.0 $edge 8 2 1 up
 mos pref_cascode nfet 6.0 $edge 2.5 1 1 up
+mos pd_diode nfet 2.5 $edge 0.42 0.15 1 up
 mos hold_n nfet 24.0 $edge 0.42 0.5 1 up
 set cursor [expr {$edge + 8.6}]
 channel misc_gates 4
@@ -375,17 +376,17 @@ wire pair_gates 3 $pair_dummy_gates $vss_x
 strap vss pair_gates 3
 
 # diode, cascode and switches
-wire misc_sd 0 {hold_p,s1 pd_inv_n,s1 pd_vcmfb,s1 diode,s1 hold_n,s0} $vss_x
+wire misc_sd 0 {hold_p,s1 pd_inv_n,s1 pd_vcmfb,s1 diode,s1 pd_diode,s1 hold_n,s0} $vss_x
 strap vss misc_sd 0
 wire misc_sd 1 {pd_vcmfb,s0 diode_replica,s0} $column(vcmfb)
-wire misc_sd 2 {diode,s0 diode_replica,s1}
+wire misc_sd 2 {diode,s0 diode_replica,s1 pd_diode,s0}
 wire misc_sd 3 hold_p,s0 $column(outp)
 wire misc_sd 3 pref_cascode,s0 $column(pref_sink)
 wire misc_sd 3 hold_n,s1 $column(outn)
 wire misc_sd 4 pref_cascode,s1 $column(pref)
 wire misc_sd 5 pd_inv_n,s0 $column(pd_n)
 wire misc_gates 0 {hold_p,g hold_n,g}
-wire misc_gates 1 {pd_inv_n,g pd_vcmfb,g} $column(pd)
+wire misc_gates 1 {pd_inv_n,g pd_vcmfb,g pd_diode,g} $column(pd)
 wire misc_gates 2 diode,g $column(vcmfb)
 wire misc_gates 3 {diode_replica,g pref_cascode,g} $column(vcm)
 
