@@ -537,9 +537,9 @@ Islands in power-down.
    5.68 mV with pd high, on the kick source's sink, which its off-state
    pfet to outn cannot pull below a threshold once node 1 sits at vss,
    and 0.84 mV on the cells' load cascode sources, for the same reason
-   at their bypass pfets (leakage bench at typical). The reference
-   string's two midpoints and the vcmfb diode's drain still rest between
-   off devices at vss. The power_down bench gives 4.7 nA in power-down
+   at their bypass pfets (leakage bench at typical). Minimum nfets on pd
+   hold the reference string's two midpoints and the vcmfb diode's drain,
+   which rested between off devices at vss. The power_down bench gives 4.7 nA in power-down
    and 11.4 us of wake-up at typical and 0.29 uA and 10.3 us at fast_hot,
    against 2.7 nA, 13.4 us, 0.19 uA and 13.0 us in the CI run of 82711d9,
    and wake_ring 0.42 and 0.57 mV. The bias generator's own share at

@@ -116,9 +116,10 @@ With pd high every branch of both blocks is off, and each node sits next to a de
 | vbn | vdd | pfet on pd_n | turns every N unit on, so its stack, tail or branch node sits at vss |
 | vcm | vss | nfet on pd | turns the vbn replicas, the CMFB pairs and the reference cascode off |
 | vbk_drain, vbq_drain | vdd | pfet on pd_n | the drains between an off cascode and an open switch |
+| ref_third1, ref_third2 | vss | nfet on pd | the reference string's midpoints, whose gates sit at vss |
 | vbk, vbq | vss | the tm clamps | the top drives tm low in power-down |
 
-The cells take neither vbp nor vbn with en low, since their pass devices are off and their own clamps hold the local gates. Each CMFB amplifier holds vcmfb and both outputs at vss on pd and hold, and has its own pd inverter, so that a minimum pfet can hold the P mirror's diode (pref) at vdd, where it would otherwise sit between its off cascode and its own source resistor. With vbp and vbc at vdd and vbn at vss, as first drawn, every branch was off as well, but 85 nodes of the whole filter rested on leakage (design notes, "Islands in power-down").
+The cells take neither vbp nor vbn with en low, since their pass devices are off and their own clamps hold the local gates. Each CMFB amplifier holds vcmfb and both outputs at vss on pd and hold, and has its own pd inverter, so that a minimum pfet can hold the P mirror's diode (pref) at vdd, where it would otherwise sit between its off cascode and its own source resistor. A minimum nfet on pd holds the vcmfb diode's drain, between the off replica and the off diode, at vss. With vbp and vbc at vdd and vbn at vss, as first drawn, every branch was off as well, but 85 nodes of the whole filter rested on leakage (design notes, "Islands in power-down").
 
 The generator draws 0.04 nA, 0.92 nA and 80 nA with pd high at slow_cold, typical and fast_hot (bias bench, reference returning through the pin), and the whole filter 4.7 nA at typical and 0.29 uA at fast_hot (power_down bench). Wake-up takes 11.4 us at typical and 10.3 us at fast_hot.
 
@@ -136,7 +137,7 @@ Both blocks are drawn by Magic Tcl scripts from the kit's device generators (lay
 
 ### CMFB amplifier
 
-The cell measures 76.4 by 115.7 um (8840 um2). From the bottom it holds two rows of tail strings, the sense and reference pairs, a row with the vcmfb diode, its replica, the reference cascode and the three switches, the resistor row, and the P mirror in its own well.
+The cell measures 76.4 by 118.1 um (9023 um2). From the bottom it holds two rows of tail strings, the sense and reference pairs, a row with the vcmfb diode, its replica, the reference cascode, the four switches and the pd inverter's nfet, the resistor row, and the P mirror in its own well with the inverter's pfet and the pref clamp beyond its dummies.
 
 ![CMFB amplifier layout](cmfb_amplifier_layout.png)
 
@@ -148,7 +149,7 @@ Splitting the pair and mirror devices into halves puts them in other bins of the
 
 ### Bias generator
 
-The cell measures 80.0 by 93.4 um (7472 um2). From the bottom it holds the switches, inverters and vcm diode, the reference diode with its sinks, the six vbn diodes under their replicas, the ten P units under their cascodes with the logic pfets in one well, and the 20 by 20 um MIM on vcm at the top.
+The cell measures 80.0 by 95.2 um (7616 um2). From the bottom it holds the switches, inverters and vcm diode, the reference diode with its sinks and the two clamps on its string beyond the dummies, the six vbn diodes under their replicas, the ten P units under their cascodes with the logic pfets in one well, and the 20 by 20 um MIM on vcm at the top.
 
 ![Bias generator layout](bias_generator_layout.png)
 
@@ -160,10 +161,11 @@ The reference's string of three is one three-finger device, and the vbc and vbp 
 
 | Row (signoff run of each configuration) | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| cmfb_node2_phase_margin (deg) | at least 55 | 67.1 | 68.4 | 65.0 |
-| bias_generator_current (uA) | at most 15 | 8.35 | 8.19 | 8.51 |
+| cmfb_node2_phase_margin (deg) | at least 55 | 66.8 | 68.3 | 64.5 |
+| bias_generator_current (uA) | at least 7, at most 15 | 8.35 | 8.19 | 8.52 |
+| bias_generator_pd_current (uA) | at most 0.2 | 0.0009 | 0.00004 | 0.080 |
 
-The cmfb_amplifier bench also gives node 2's common-mode error as -1.65, -2.18 and -0.80 mV and its loop gain at 1 kHz as 58.6, 57.3 and 59.4 dB. With the schematic at typical (`signoff sim ... --schematic`) it gives -1.44 mV and 68.3 deg.
+These are from the signoff runs of 2026-12-23 at 22:08 UTC, with the power-down devices drawn. The cmfb_amplifier bench also gives node 2's common-mode error as -1.64, -2.18 and -0.25 mV and its loop gain at 1 kHz as 58.7, 57.4 and 59.6 dB. Before the power-down changes, and before the comparator lost its preset, it gave 67.1, 68.4 and 65.0 deg and -1.65, -2.18 and -0.80 mV. With the schematic at typical (`signoff sim ... --schematic`) it gives -1.44 mV and 68.3 deg.
 
 The whole filter was run at typical with the blocks as drawn, against the configuration of the commit before them, in the same worktree (`signoff sim signoff/jullowpass.toml cmfb --corner typical -j 1` and `signoff sim signoff/jullowpass.toml common_mode --corner typical -j 2 --samples 8`, the transconductor drawn in every run):
 
