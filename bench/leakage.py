@@ -20,6 +20,7 @@ STATES = (
 
 
 def solve(dut, vdd, temp, tm_high, pd_high):
+    print(f"solving with tm {'high' if tm_high else 'low'} and pd {'high' if pd_high else 'low'}")
     simulator = load_filter(SIGNAL, dut=dut)
     set_conditions(simulator, vdd, temp, tm_high=tm_high)
     simulator.command(f"alter vpd dc={vdd * pd_high:g}")
