@@ -509,10 +509,12 @@ The power-down clamps were not what lost the cold starts.
    and 3 while the CMFB amplifiers are still weak (vcmfb below 0.25 V),
    and which way it goes depends on differences as small as one off
    device. The latch does not exist in the finished circuit (the supply
-   sweep of the entry above has no fold). It is not mended here: the
-   benches keep the supply ramp, and after the power-down changes below
-   the leakage bench's first point at typical code 8 needed the ramp,
-   where it had been found by gmin stepping.
+   sweep of the entry above has no fold). It is not mended here, and the
+   benches keep the supply ramp. With the power-down changes below, the
+   same deck on the new extractions misses at typical code 0 and
+   slow_cold codes 0 and 8 and converges by gmin stepping at typical
+   code 8 and fast_hot codes 0 and 8, while the leakage bench's first
+   point and the ac bench's at typical code 8 needed the ramp.
 
 Islands in power-down.
    With pd high and tm low or high, 85 of 997 nodes moved by more than
@@ -540,7 +542,7 @@ Islands in power-down.
    at their bypass pfets (leakage bench at typical). Minimum nfets on pd
    hold the reference string's two midpoints and the vcmfb diode's drain,
    which rested between off devices at vss. The power_down bench gives 4.7 nA in power-down
-   and 11.4 us of wake-up at typical and 0.29 uA and 10.3 us at fast_hot,
+   and 11.4 us of wake-up at typical and 0.29 uA and 10.2 us at fast_hot,
    against 2.7 nA, 13.4 us, 0.19 uA and 13.0 us in the CI run of 82711d9,
    and wake_ring 0.42 and 0.57 mV. The bias generator's own share at
    fast_hot rose from 21 to 80 nA (bias bench). The vbp and vcm cascodes
