@@ -26,8 +26,8 @@ FRAME_BITS = 20
 COSIM_TROUBLE = ("time reversal", "behind vtime", "impossible delay", "in the past")
 
 
-def deck(label, header, body, held_input=0.0):
-    return "\n".join(filter_deck(f"jullowpass count bench, {label}", header)
+def deck(label, header, body, held_input=0.0, code=8):
+    return "\n".join(filter_deck(f"jullowpass count bench, {label}", header, code=code)
                      + [f"vsig sig 0 dc {held_input:g} ac 1", body, ".end"])
 
 
@@ -93,13 +93,13 @@ def changes(time, trace, level):
     return np.sort(np.concatenate([crossings(time, trace, level, True), crossings(time, trace, level, False)]))
 
 
-def operating_point(label, header, held_input, edge=True):
+def operating_point(label, header, held_input, edge=True, code=8):
     """The tm-low operating point as a nodeset and, when asked, the passband edge, both on a checked DC solution.
 
     The co-simulated transient starts from this nodeset, so its own operating point is found
     by Newton. Its log is checked for ngspice's transient fallback all the same.
     """
-    lines = filter_deck(f"jullowpass count bench, {label}", header) + [
+    lines = filter_deck(f"jullowpass count bench, {label}", header, code=code) + [
         f"vsig sig 0 dc {held_input:g} ac 1", "vtm tm_src 0 0", "vkick kick_src 0 0", "vpd pd_src 0 0"]
     simulator = Filter(lines)
     simulator.command("op")
@@ -113,9 +113,9 @@ def operating_point(label, header, held_input, edge=True):
     return passband_edge(freq, gain), nodeset
 
 
-def transient(label, header, held_input, nodeset):
+def transient(label, header, held_input, nodeset, code=8):
     body = "\n".join(nodeset + [TRAN.replace("{label}", label)])
-    log = run_deck(f"tran_{label}", deck(label, header, body, held_input), timeout=None)
+    log = run_deck(f"tran_{label}", deck(label, header, body, held_input, code), timeout=None)
     trouble = [line.strip() for line in log.splitlines() if any(word in line.lower() for word in COSIM_TROUBLE)]
     if trouble:
         raise MeasurementError(f"{label}: the co-simulation lost step with the analog time: {trouble[0]}")
@@ -123,9 +123,9 @@ def transient(label, header, held_input, nodeset):
         raise MeasurementError(f"{label}: the transient's operating point is not a DC solution")
 
 
-def measure(label, header, held_input=0.0):
-    edge, nodeset = operating_point(label, header, held_input, edge=not held_input)
-    transient(label, header, held_input, nodeset)
+def measure(label, header, held_input=0.0, code=8):
+    edge, nodeset = operating_point(label, header, held_input, edge=not held_input, code=code)
+    transient(label, header, held_input, nodeset, code)
     time, (supply, kick, sdo, valid, done, comp, node2) = read_wrdata(f"tran_{label}.txt", 7)
     half = supply[-1] / 2
 
@@ -173,8 +173,8 @@ def measure(label, header, held_input=0.0):
                 ring_start=amplitude["start"], ring_end=amplitude["end"], edge=edge)
 
 
-def main():
-    held_input = float(sys.argv[sys.argv.index("--input") + 1]) if "--input" in sys.argv else 0.0
+def prepare():
+    """The run folder with the controller's object and the clock file, made the working folder."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     os.chdir(folder)
     target = folder / "test_controller.vvp"
@@ -184,6 +184,12 @@ def main():
     if not target.exists():
         target.symlink_to(built)
     write_clock(folder / "clock.txt")
+    return folder
+
+
+def main():
+    held_input = float(sys.argv[sys.argv.index("--input") + 1]) if "--input" in sys.argv else 0.0
+    folder = prepare()
 
     header = Path(os.environ["SIGNOFF_HEADER"])
     label = os.environ.get("SIGNOFF_CORNER", "corner")

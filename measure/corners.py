@@ -37,3 +37,13 @@ def without_mismatch(text):
     if not found:
         raise MeasurementError("the header has no mismatch switch set to 1")
     return rewritten
+
+
+def at_point(text, vdd, temp):
+    """The same process and passives at another supply and temperature, such as the trim's 1.8 V and 27 C."""
+    rewritten = text
+    for pattern, replacement in ((r"^\.temp .*$", f".temp {temp:g}"), (r"^\.param vdd=.*$", f".param vdd={vdd:g}")):
+        rewritten, found = re.subn(pattern, replacement, rewritten, flags=re.MULTILINE)
+        if found != 1:
+            raise MeasurementError(f"the header has {found} lines matching {pattern}")
+    return rewritten

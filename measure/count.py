@@ -62,3 +62,51 @@ def frames_seen(time, valid, level):
 
     high = valid > level
     return int(np.count_nonzero(high[1:] & ~high[:-1]))
+
+
+def frame_fields(time, sdo, start, supply, clock_hz=1e6, bits=20):
+    """Count and span from sdo, each bit read half a clock period into it, at the falling edge.
+
+    start is the rise of sdo_valid. A bit that sits between a fifth and four fifths of the supply
+    at its sampling point is not a clean level, so the frame is taken as garbled.
+    """
+    time = np.asarray(time, dtype=float)
+    sdo = np.asarray(sdo, dtype=float)
+    if time.ndim != 1 or time.size < 2 or sdo.shape != time.shape:
+        raise MeasurementError("sdo and time differ in shape or hold no points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(sdo))):
+        raise MeasurementError("the run holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    if not (np.isfinite(supply) and supply > 0):
+        raise MeasurementError(f"supply {supply!r} V is not a positive level")
+    samples = start + (np.arange(bits) + 0.5) / clock_hz
+    if samples[0] < time[0] or samples[-1] > time[-1]:
+        raise MeasurementError("the record does not hold the whole frame")
+    levels = np.interp(samples, time, sdo) / supply
+    unclear = np.nonzero((levels > 0.2) & (levels < 0.8))[0]
+    if unclear.size:
+        raise MeasurementError(f"frame bit {unclear[0] + 1} reads {levels[unclear[0]]:.2f} of the supply")
+    word = "".join("1" if level >= 0.8 else "0" for level in levels)
+    half = bits // 2
+    return int(word[:half], 2), int(word[half:], 2)
+
+
+def checked_frame(count, span, cycles=512):
+    """count and span, when they can come from one steady ring in the controller's window.
+
+    The window counts changes sampled on cycles clock edges, so the span is below cycles and the
+    count at most one more than the span. A steady ring keeps changing until the window closes,
+    so the last counted change lies within one half period, plus a cycle, of the window's end.
+    """
+    if count == 0 and span == 0:
+        raise MeasurementError("the frame is the controller's timeout (count 0, span 0): no ring")
+    if count < 2 or span < 1:
+        raise MeasurementError(f"count {count} and span {span} give no frequency")
+    if span > cycles - 1 or count > span + 1:
+        raise MeasurementError(f"count {count} and span {span} cannot come from a {cycles}-cycle window")
+    half_period = span / (count - 1)
+    if cycles - 1 - span > half_period + 1:
+        raise MeasurementError(f"count {count} and span {span} leave {cycles - 1 - span} cycles after the last "
+                               f"change, against a half period of {half_period:.1f}")
+    return count, span
