@@ -203,6 +203,28 @@ figures come from the signoff run that the README's results table names.
 
 The table is from the cells before their off-state nodes were held (design notes, "Nodes held only by leakage"). With them, `signoff sim signoff/jullowpass.toml count --corner typical` gave count 79, span 511 and 76.32 kHz against an edge of 99.99 kHz, with node 2 at 130.1 and 142.3 mV at window start and end. The off cells' input devices are now held on with their sources at vss, so G_s and G_23 load nodes 1 and 2 with about 610 fF per side. By our estimate the earlier cells' floating sources drifted up towards cut-off during the count transient, with about 170 fF, and the difference lowers the ring by about 1.5%. The count's ratio to the edge is taken against typical, so count_ratio does not see a shift that every corner shares. The same bench on the earlier cells stopped on a time reversal in the co-simulation at both of its step sizes, so there is no direct comparison, and the other corners and count_input were not rerun.
 
+## The tester's trim
+
+The tester bench (bench/tester.py, row edge_tester_trimmed) follows the datasheet's procedure (section Production test and trim) on the whole filter at 27 C and 1.8 V on each corner's process, as the trim bench does. It first runs the trim bench's search on AC, which gives the code that edge_trimmed picks and the edges that the procedure needs. A step is 5 to 7% of the edge, and the ratio of ring to edge moves by about 1% over all sixteen codes, so only the two codes either side of the tester's constant are in doubt. The bench runs the count bench's co-simulated transient at those two codes, side by side, and reads their frames. Every other code that the successive approximation tries takes its decision from its AC edge and the ratio of the nearest counted code. Where that estimate lies within 2% of the constant, or where the last two codes of the procedure were not counted, the bench counts those codes too, so a wrong guess costs a transient and never a wrong decision. The kept code's AC edge error from 100 kHz is the row's figure (at most 5%, and the design aims at 3%), and the bench prints the AC choice beside it.
+
+A frame must be one clean frame of a steady ring, or the bench fails. The count bench already fails on a missing frame, more than one, or a kick or frame of the wrong length. The tester bench reads each frame a second time with every bit required to sit below a fifth or above four fifths of the supply at its sampling point, and rejects the controller's timeout frame, a span of 512 cycles or more, a count above the span plus one, and a span that ends more than a half period and a cycle before the window closes (a ring that died, or a lost top bit).
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Codes tried | 8, 4, 6, 7 | 8, 4, 6, 5 | 8, 12, 14, 13 |
+| Codes counted | 7, 8 | 4, 5 | 13, 14 |
+| Count, span at the first counted code | 83, 511 | 80, 507 | 80, 511 |
+| Count, span at the second counted code | 78, 505 | 75, 506 | 77, 510 |
+| Ring from count and span (kHz) | 80.24, 76.24 | 77.91, 73.12 | 77.30, 74.51 |
+| Ratio of ring to AC edge | 0.7661, 0.7654 | 0.7666, 0.7669 | 0.7662, 0.7700 |
+| Code kept (AC edge, kHz) | 8 (99.60) | 4 (101.64) | 13 (100.89) |
+| edge_tester_trimmed (%) | 0.40 | 1.63 | 0.89 |
+| Code the AC edge picks (edge_trimmed, %) | 8 (0.40) | 4 (1.63) | 13 (0.89) |
+| User and system time (s) | 459 | 409 | 376 |
+| Wall time, one job (min:s) | 5:11 | 4:24 | 3:48 |
+
+Each column is one `signoff sim signoff/jullowpass.toml tester --corner CORNER -j 1` under `/usr/bin/time -v` on 2026-12-23, typical from 20:51 to 20:56 UTC with the constant at 77.5 kHz (the value then in the datasheet) and the other two from 21:01 to 21:05 and 21:09 to 21:13 UTC at 76.5 kHz. The constant does not change which codes are counted, and at typical 76.5 kHz keeps the same code, since code 8 lies 0.3% below it and code 7 4.9% above. The three runs take 20.7 core-minutes, almost all of it the six transients. The tester keeps the code that the AC edge picks at every corner, so edge_tester_trimmed equals edge_trimmed. With the old constant of 77.5 kHz the rings above give the same codes: typical keeps code 8 (1.6% below it against 3.5% above) and slow_cold code 4 (0.5% above it). At fast_hot code 13 (77.30 kHz) falls just below 77.5 kHz, so the procedure ends on code 12 and then keeps code 13 all the same.
+
 ## Layout
 
 Both cells are drawn by Magic Tcl scripts from the kit's device generators (layout/comparator.tcl and layout/kick_source.tcl), in the same way as the transconductor. Each row of devices has a channel of metal2 tracks for its sources and drains, two rows share one channel for their gates, and metal3 risers join the channels. The vss strap runs up the left edge and the vdd strap up the right. `make layout` writes build/layout/CELL.gds, and the pictures are made by `make layout-picture`.
