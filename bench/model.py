@@ -65,7 +65,9 @@ let curve = (i(vop)-i(von))/2
 wrdata gm_curve_{code}.txt curve
 """
 
-# the middle code's excess phase and capacitances, and the output admittance with the cell on and off
+# The middle code's excess phase and capacitances, and the output admittance with the cell on and off.
+# Test mode switches four cells off (en low) on nodes that keep their common mode, so the off cell's
+# capacitances are taken the same way, one copy for its inputs and one for its outputs.
 MIDDLE = CELL_FIXTURE + """
 Xcell vdd 0 ip in op on vbn vbn vbp vbc high {bits} transconductor
 Vop_on op_on common 0 ac 0.5
@@ -74,6 +76,9 @@ Xon vdd 0 common common op_on on_on vbn vbn vbp vbc high low low low high transc
 Vop_off op_off common 0 ac 0.5
 Von_off on_off common 0 ac -0.5
 Xoff vdd 0 common common op_off on_off vbn vbn vbp vbc low low low low high transconductor
+Ep_off ip_off common diff 0 0.5
+En_off in_off common diff 0 -0.5
+Xoff_input vdd 0 ip_off in_off common common vbn vbn vbp vbc low low low low high transconductor
 .control
 set num_threads=1
 ac lin 1 1 1
@@ -85,9 +90,13 @@ ac lin 1 {phase_hz:g} {phase_hz:g}
 let excess_phase = -phase((i(vop)-i(von))/2)
 let c_in = -imag(i(ep))/(2*pi*{phase_hz:g}*0.5)
 let c_out = imag((i(von_on)-i(vop_on))/2)/(2*pi*{phase_hz:g}*0.5)
+let c_in_off = -imag(i(ep_off))/(2*pi*{phase_hz:g}*0.5)
+let c_out_off = imag((i(von_off)-i(vop_off))/2)/(2*pi*{phase_hz:g}*0.5)
 echo "excess_phase = $&excess_phase"
 echo "c_in = $&c_in"
 echo "c_out = $&c_out"
+echo "c_in_off = $&c_in_off"
+echo "c_out_off = $&c_out_off"
 .endc
 .end
 """
@@ -134,7 +143,7 @@ def transconductor():
     bits = " ".join("high" if CODE >> bit & 1 else "low" for bit in range(4))
     log = run_deck("model_transconductor_middle", deck("jullowpass model bench, transconductor at the middle code",
                                                        MIDDLE.format(bits=bits, phase_hz=PHASE_HZ)))
-    values.update(figures(log, ["g_out", "g_out_off", "excess_phase", "c_in", "c_out"]))
+    values.update(figures(log, ["g_out", "g_out_off", "excess_phase", "c_in", "c_out", "c_in_off", "c_out_off"]))
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     for code in range(16):

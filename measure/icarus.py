@@ -16,7 +16,7 @@ IMPULSE_STOP = 200e-6
 # every parameter the model reads, in the order they are written
 NAMES = (
     [f"k0_code{code}" for code in range(16)] + [f"k2_code{code}" for code in range(16)]
-    + ["g_out", "g_out_off", "excess_phase", "c_in", "c_out",
+    + ["g_out", "g_out_off", "excess_phase", "c_in", "c_out", "c_in_off", "c_out_off",
        "c_array1", "c_array2", "c_array3", "c_bridge", "c_wire1", "c_wire2", "c_wire3", "c_load",
        "kick_current", "kick_conductance", "kick_limit",
        "trip_high", "trip_low", "delay_rise", "delay_fall"]

@@ -23,7 +23,7 @@ module jullowpass_model (
   // block parameters
   real k0 [0:15];
   real k2 [0:15];
-  real g_on, g_off, excess_phase, c_in, c_out;
+  real g_on, g_off, excess_phase, c_in, c_out, c_in_off, c_out_off;
   real c_array1, c_array2, c_array3, c_bridge, c_wire1, c_wire2, c_wire3, c_load;
   real kick_current, kick_conductance, kick_limit;
   real trip_high, trip_low, delay_rise, delay_fall;
@@ -32,8 +32,8 @@ module jullowpass_model (
   // holds only over the signal range, so the model releases node 2 at the ring's own limit.
   real preset;
 
-  // derived once
-  real tau, kick_cubic, c11, c13, c33, c22;
+  // derived once, the node capacitances for normal and test mode
+  real tau, kick_cubic, c11, c13, c33, c22, c11_test, c22_test, c33_test;
 
   // state
   real v1, v2, v3;
@@ -82,7 +82,7 @@ module jullowpass_model (
       input int code, input bit test, input bit kicking, input real input_voltage, input real input_slope,
       input real x1, input real x2, input real x3,
       output real d1, output real d2, output real d3);
-    real i1, i2, i3, det;
+    real i1, i2, i3, det, k11, k22, k33;
 
     // node 1: G_in, G_s, G_21
     i1 = - transconductor(code, x2, slope2) - (test ? 2 * g_off + g_on : 3 * g_on) * x1;
@@ -98,10 +98,13 @@ module jullowpass_model (
     if (!test) i3 += transconductor(code, x2, slope2);
 
     // nodes 1 and 3 share the bridging capacitor
-    det = c11 * c33 - c13 * c13;
-    d1 = (c33 * i1 - c13 * i3) / det;
-    d3 = (c11 * i3 - c13 * i1) / det;
-    d2 = i2 / c22;
+    k11 = test ? c11_test : c11;
+    k22 = test ? c22_test : c22;
+    k33 = test ? c33_test : c33;
+    det = k11 * k33 - c13 * c13;
+    d1 = (k33 * i1 - c13 * i3) / det;
+    d3 = (k11 * i3 - c13 * i1) / det;
+    d2 = i2 / k22;
   endtask
 
   // Each new decision or a fall of tm cancels any change still waiting for its delay.
@@ -127,6 +130,8 @@ module jullowpass_model (
     excess_phase = parameter_value("excess_phase", file);
     c_in = parameter_value("c_in", file);
     c_out = parameter_value("c_out", file);
+    c_in_off = parameter_value("c_in_off", file);
+    c_out_off = parameter_value("c_out_off", file);
     c_array1 = parameter_value("c_array1", file);
     c_array2 = parameter_value("c_array2", file);
     c_array3 = parameter_value("c_array3", file);
@@ -153,6 +158,13 @@ module jullowpass_model (
     c22 = c_array2 + (2 * c_out + 2 * c_in + c_wire2) / 2;
     c33 = c_array3 + (2 * c_out + 2 * c_in + c_wire3 + c_load) / 2;
     c13 = -c_bridge / 2;
+
+    // Test mode turns off G_in, G_s, G_23 and G_32, whose terminals then carry the off cell's
+    // capacitance: G_s's input and the outputs of G_in and G_s on node 1, G_23's input and
+    // G_32's output on node 2, and the other two terminals of G_23 and G_32 on node 3.
+    c11_test = c_array1 + (c_out + 2 * c_out_off + c_in + c_in_off + c_wire1) / 2;
+    c22_test = c_array2 + (c_out + c_out_off + c_in + c_in_off + c_wire2) / 2;
+    c33_test = c_array3 + (c_out + c_out_off + c_in + c_in_off + c_wire3 + c_load) / 2;
 
     v1 = 0;
     v2 = 0;

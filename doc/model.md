@@ -45,7 +45,25 @@ The state advances by classical fourth-order Runge-Kutta with vin held over each
 
 ## Test mode
 
-With tm high, G_in, G_s, G_23 and G_32 are off. They carry no current and load their output nodes with g_out_off instead of g_out. Node 1 then also sees the kick source
+With tm high, G_in, G_s, G_23 and G_32 are off. They carry no current and load their output nodes with g_out_off instead of g_out. Their terminals also carry an off cell's capacitance (c_in_off and c_out_off) in place of an on cell's, so the three nodes take these values in test mode:
+
+| Term | Test-mode value | Off cells' terminals on the node |
+|---|---|---|
+| C11 | c_array1 + (c_out + 2 c_out_off + c_in + c_in_off + c_wire1) / 2 | outputs of G_in and G_s, input of G_s |
+| C22 | c_array2 + (c_out + c_out_off + c_in + c_in_off + c_wire2) / 2 | output of G_32, input of G_23 |
+| C33 | c_array3 + (c_out + c_out_off + c_in + c_in_off + c_wire3 + c_load) / 2 | output of G_23, input of G_32 |
+
+The off cell's input devices are held on with their sources at vss (transconductor notes), so its input is a gate over a channel in strong inversion. At code 8 the model bench's block run gives c_in_off of 620, 623 and 615 fF per side at typical, slow_cold and fast_hot, against c_in of 175 fF at typical, and c_out_off of 65, 70 and 63 fF against c_out of 19 fF. In test mode node 1 then carries 269 fF more than in normal mode and node 2 246 fF more at typical, or 1.6% and 2.3%. Node 3 takes no part in the ring, but it reaches node 1 through the bridge, so its value changes by the same rule.
+
+The ring's ratio to the edge at code 8, from the model's test-mode run and its own edge at each corner's parameters, before and after the model carried these capacitances, and on transistors:
+
+| Ratio of ring to edge, code 8 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Model without the off cells' capacitance (count, ring) | 0.7828 (80, 78.22 kHz) | 0.7841 (66, 64.36 kHz) | 0.7783 (98, 95.47 kHz) |
+| Model with it (count, ring) | 0.7669 (79, 76.62 kHz) | 0.7690 (65, 63.12 kHz) | 0.7638 (96, 93.69 kHz) |
+| Transistors, count bench (count, ring) | 0.7652 (78, 76.24 kHz) | 0.7704 (65, 62.99 kHz) | |
+
+The model runs are the test-mode runs of the model records' trim sweep (tools/model_records.py) at codes 4, 8 and 13 only, on the parameter files before and after `make model-params` added c_in_off and c_out_off (2026-12-23, 21:20 to 21:31 UTC), whose other values did not change beyond their sixth digit. The transistor figures are from `signoff sim signoff/jullowpass.toml count --corner slow_cold -j 1` (21:16 to 21:19 UTC), whose typical reference is the typical column. The model's ring came down by 2.0%, 1.9% and 1.9%, and it now lies within 0.25% of the transistors' at both corners run, where it lay 2.3% and 1.8% above them. Node 1 then also sees the kick source
 
     i = -(g_kick + g3 v1^2) v1,    g3 = -4 g_kick / (3 A^2)
 
@@ -64,6 +82,7 @@ The model bench (bench/model.py) writes the parameters into its run folder as pa
 | g_out, g_out_off | S | differential output conductance at code 8, cell on and off (en low), AC at 1 Hz |
 | excess_phase | rad | phase lag of the short-circuit transadmittance at 100 kHz, code 8. Negative is a lead |
 | c_in, c_out | F | input and output capacitance per side at 100 kHz, code 8 |
+| c_in_off, c_out_off | F | the same with the cell off (en low), inputs and outputs at vcm, code 8 |
 | c_array1 to c_array3, c_bridge | F | capacitor array, AC run at 100 kHz (the deck of bench/capacitors.sp). c_bridge is per side |
 | c_wire1 to c_wire3 | F | routing estimate per side, read from the top netlist (cw_n1p and friends) |
 | c_load | F | output load per side, read from the test fixture (cload_p) |
@@ -88,6 +107,8 @@ The bench makes its own block runs, writes the parameters, runs the model's impu
 
 These come from `make model-params`, which ran `signoff sim signoff/jullowpass.toml model --corner CORNER -j 1` at each corner. The model's edge sits about 0.5% above the transistors' at every corner. The model leaves out the input capacitance of the three CMFB amplifiers, the comparator and the kick source on the nodes, which lowers the transistors' edge by a few tenths of a percent.
 
+With the off cells' capacitances added to the block runs (`make model-params`, 2026-12-23, 21:20 to 21:31 UTC), the bench gave edge_error_pct of 0.252, 0.159 and 0.312% at typical, slow_cold and fast_hot, as in the sign-off run of 1838683, because the capacitances enter in test mode only.
+
 The table's attenuation comes from the bench as it was then, at code 8. With the trim search, `signoff sim signoff/jullowpass.toml model --corner typical -j 1` chose code 8 and gave the same 40.02 dB. The slow_cold and fast_hot corners have not been run with the trim search.
 
 The row model_attenuation holds the specification's 30 dB on the model's own attenuation at the trimmed code, which is the code a part is used at. The planted fault tests/faults/bridge_crossed.patch joins the bridging capacitor to unlike-signed outputs. With it the bench at typical gave an edge error of 0.47%, so the model still agrees with the circuit, and a model attenuation of 24.49 dB at code 8 against 24.58 dB on transistors. The fault raises the transistors' edge at code 8 to 108.6 kHz, so the trim search chose code 10, where the model's attenuation was 26.27 dB and the row catches the fault.
@@ -96,7 +117,7 @@ The row model_attenuation holds the specification's 30 dB on the model's own att
 
 - The common mode and the CMFB loops. Every node is a differential voltage only.
 - Noise and mismatch.
-- The input capacitance of the CMFB amplifiers, the comparator and the kick source, and the change of a cell's capacitance when it is off.
+- The input capacitance of the CMFB amplifiers, the comparator and the kick source.
 - Gm terms above the cubic, the output conductance's dependence on swing, and any frequency dependence of k2.
 - Supply and temperature within a corner. A parameter file holds one corner's supply, temperature and process.
 - The comparator's delay as a function of overdrive, and its offset beyond the measured trip points.
