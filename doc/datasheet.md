@@ -101,7 +101,7 @@ A test takes about 0.6 ms from tm rising to the end of the frame. The span resol
 
 The tester compares f_osc with 76.5 kHz, which is the ring frequency of a filter whose edge is exactly 100 kHz (ratio 0.765 at typical). For example, a frame reading count 78 and span 505 gives f_osc = 77 / 1010 MHz = 76.24 kHz, so the edge is about 76.24 / 0.765 = 99.7 kHz. That frame is the one the tester bench read at typical code 8, whose edge on AC was 99.60 kHz. The constant and the example come from `signoff sim signoff/jullowpass.toml tester --corner typical -j 1`, run on 2026-12-23 from 20:51 to 20:56 UTC, which counted codes 7 and 8 at 27 C and 1.8 V and found ratios of 0.7661 and 0.7654, or 0.7655 at an edge of 100 kHz.
 
-The ratio changes a little with the corner and the code. The table gives it at the two codes either side of 100 kHz, at 27 C and 1.8 V on each corner's process (tester bench, typical run as above, slow_cold from 21:01 to 21:05 UTC and fast_hot from 21:09 to 21:13 UTC, both with the constant at 76.5 kHz). The row count_ratio holds the count over edge at code 8 and the corner's own supply and temperature within 3% of its typical value.
+The ratio changes a little with the corner and the code. The table gives it at the two codes either side of 100 kHz, at 27 C and 1.8 V on each corner's process (tester bench with the constant at 76.5 kHz on 2026-12-23, typical from 21:33 to 21:38 UTC, which read the same frames as the run above, slow_cold from 21:01 to 21:05 UTC and fast_hot from 21:09 to 21:13 UTC). The row count_ratio holds the count over edge at code 8 and the corner's own supply and temperature within 3% of its typical value.
 
 | Corner | Code, edge, ratio | Code, edge, ratio |
 |---|---|---|

@@ -55,21 +55,23 @@ With tm high, G_in, G_s, G_23 and G_32 are off. They carry no current and load t
 
 The off cell's input devices are held on with their sources at vss (transconductor notes), so its input is a gate over a channel in strong inversion. At code 8 the model bench's block run gives c_in_off of 620, 623 and 615 fF per side at typical, slow_cold and fast_hot, against c_in of 175 fF at typical, and c_out_off of 65, 70 and 63 fF against c_out of 19 fF. In test mode node 1 then carries 269 fF more than in normal mode and node 2 246 fF more at typical, or 1.6% and 2.3%. Node 3 takes no part in the ring, but it reaches node 1 through the bridge, so its value changes by the same rule.
 
-The ring's ratio to the edge at code 8, from the model's test-mode run and its own edge at each corner's parameters, before and after the model carried these capacitances, and on transistors:
-
-| Ratio of ring to edge, code 8 | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| Model without the off cells' capacitance (count, ring) | 0.7828 (80, 78.22 kHz) | 0.7841 (66, 64.36 kHz) | 0.7783 (98, 95.47 kHz) |
-| Model with it (count, ring) | 0.7669 (79, 76.62 kHz) | 0.7690 (65, 63.12 kHz) | 0.7638 (96, 93.69 kHz) |
-| Transistors, count bench (count, ring) | 0.7652 (78, 76.24 kHz) | 0.7704 (65, 62.99 kHz) | |
-
-The model runs are the test-mode runs of the model records' trim sweep (tools/model_records.py) at codes 4, 8 and 13 only, on the parameter files before and after `make model-params` added c_in_off and c_out_off (2026-12-23, 21:20 to 21:31 UTC), whose other values did not change beyond their sixth digit. The transistor figures are from `signoff sim signoff/jullowpass.toml count --corner slow_cold -j 1` (21:16 to 21:19 UTC), whose typical reference is the typical column. The model's ring came down by 2.0%, 1.9% and 1.9%, and it now lies within 0.25% of the transistors' at both corners run, where it lay 2.3% and 1.8% above them. Node 1 then also sees the kick source
+Node 1 also sees the kick source
 
     i = -(g_kick + g3 v1^2) v1,    g3 = -4 g_kick / (3 A^2)
 
 where g_kick is the small-signal conductance (negative) and A is the amplitude at which its describing function crosses zero, so the ring on node 1 settles at a peak of A. While kick is high the kick current is added into node 1.
 
 The comparator compares v2 with its trip points. Its decision rises when v2 exceeds trip_high and falls when v2 drops below trip_low, and comp follows the decision after delay_rise or delay_fall. The crossing is interpolated within the step, so comp is not quantised to the 10 ns grid. With tm low the comparator is off and comp is low, and a change still waiting for its delay when tm falls is dropped.
+
+The ring's ratio to the edge at code 8, from the model's test-mode run and its own edge at each corner's parameters, before and after the model carried these capacitances, and on transistors:
+
+| Ratio of ring to edge, code 8 | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Model without the off cells' capacitance (count, ring) | 0.7828 (80, 78.22 kHz) | 0.7841 (66, 64.36 kHz) | 0.7783 (98, 95.47 kHz) |
+| Model with it (count, ring) | 0.7669 (79, 76.62 kHz) | 0.7690 (65, 63.12 kHz) | 0.7638 (96, 93.69 kHz) |
+| Transistors, count bench (count, ring) | 0.7652 (78, 76.24 kHz) | 0.7704 (65, 62.99 kHz) | 0.7617 (96, 92.96 kHz) |
+
+The model figures come from the row function of the model records' trim sweep (tools/model_records.py), called at codes 4, 8 and 13 only, on the parameter files before and after `make model-params` added c_in_off and c_out_off (2026-12-23, 21:20 to 21:31 UTC), whose other values did not change beyond their sixth digit. The transistor figures are from `signoff sim signoff/jullowpass.toml count --corner CORNER -j 1` at slow_cold (21:13 to 21:16 UTC) and fast_hot (21:39 to 21:42 UTC), whose typical reference gave the typical column both times. The model's ring came down by 2.0%, 1.9% and 1.9%, and its ratio now lies within 0.3% of the transistors' at every corner, where it lay 1.8 to 2.3% above them.
 
 ## Parameters
 

@@ -51,7 +51,7 @@ The reset test (tests/rtl/logic_reset_tb.sv, in the same bench) asserts and rele
 
 The planted fault tests/faults/logic_comp_one_stage.patch drops the first flop of the comp synchroniser, so every change is acted on one edge early and the frame moves one cycle.
 
-With the generated parameter files (model/params), `signoff sim signoff/jullowpass.toml logic -j 1` printed `failures = 0` and `unknown_outputs = 0` in 83 s. The counts at codes 0, 4, 8, 13 and 15 were 132, 100, 81, 65 and 60 with the typical file, 110, 83, 67, 54 and 50 with slow_cold and 155, 120, 98, 79 and 74 with fast_hot, each span between 506 and 511 cycles. With the fault applied to a scratch copy and a draft of the model, every one of the 15 tests failed (`failures = 62`).
+With the generated parameter files (model/params), which now carry the off cells' capacitance in test mode (model notes, Test mode), `signoff sim signoff/jullowpass.toml logic -j 1` printed `failures = 0` and `unknown_outputs = 0` in 143 s (2026-12-23, 21:35 UTC). The counts at codes 0, 4, 8, 13 and 15 were 133, 99, 79, 63 and 58 with the typical file, 111, 82, 65, 52 and 48 with slow_cold and 158, 120, 96, 77 and 72 with fast_hot, each span between 504 and 511 cycles. With the fault applied to a scratch copy and a draft of the model, every one of the 15 tests failed (`failures = 62`).
 
 ## Place and route
 
@@ -201,7 +201,20 @@ figures come from the signoff run that the README's results table names.
 | Count ratio deviation from typical (%) | 0 | 0.19 | 0.95 |
 | Input held at +0.16 V: count, node 2 at window start and end (mV) | 80, 38, 145 | 66, 86, 146 | 97, 38, 145 |
 
-The table is from the cells before their off-state nodes were held (design notes, "Nodes held only by leakage"). With them, `signoff sim signoff/jullowpass.toml count --corner typical` gave count 79, span 511 and 76.32 kHz against an edge of 99.99 kHz, with node 2 at 130.1 and 142.3 mV at window start and end. The off cells' input devices are now held on with their sources at vss, so G_s and G_23 load nodes 1 and 2 with about 610 fF per side. By our estimate the earlier cells' floating sources drifted up towards cut-off during the count transient, with about 170 fF, and the difference lowers the ring by about 1.5%. The count's ratio to the edge is taken against typical, so count_ratio does not see a shift that every corner shares. The same bench on the earlier cells stopped on a time reversal in the co-simulation at both of its step sizes, so there is no direct comparison, and the other corners and count_input were not rerun.
+The table is from the cells before their off-state nodes were held (design notes, "Nodes held only by leakage"). With them, `signoff sim signoff/jullowpass.toml count --corner typical` gave count 79, span 511 and 76.32 kHz against an edge of 99.99 kHz, with node 2 at 130.1 and 142.3 mV at window start and end. The off cells' input devices are now held on with their sources at vss, so G_s and G_23 load nodes 1 and 2 with about 610 fF per side. By our estimate the earlier cells' floating sources drifted up towards cut-off during the count transient, with about 170 fF. The model, with and without the off cells' capacitance from its block run, puts the shift at 2.0% at typical and 1.9% at slow_cold and fast_hot (model notes, Test mode). The count's ratio to the edge is taken against typical, so count_ratio does not see a shift that every corner shares. The same bench on the earlier cells stopped on a time reversal in the co-simulation at both of its step sizes, so there is no direct comparison.
+
+The count bench at the other two corners (`signoff sim signoff/jullowpass.toml count --corner CORNER -j 1`, 2026-12-23, slow_cold from 21:13 to 21:16 UTC and fast_hot from 21:39 to 21:42 UTC) gave the figures below. Its typical reference gave count 78, span 505 and 76.24 kHz against an edge of 99.63 kHz both times. count_ratio at slow_cold is mostly the count's own step of 1.5%, and the ratio from count and span moves by less than half as much (design notes, "count_ratio of 1.55% at slow_cold").
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| Passband edge, code 8 (kHz) | 81.76 | 122.03 |
+| Count, span (cycles) | 65, 508 | 96, 511 |
+| Oscillation frequency from count and span (kHz) | 62.99 | 92.96 |
+| Node 2 amplitude at window start, end (mV peak) | 117.7, 142.7 | 137.7, 139.1 |
+| count_ratio, count over edge against typical (%) | 1.55 | 0.49 |
+| The same from count and span (%) | +0.68 | -0.45 |
+
+The user time was 301 s at slow_cold and 296 s at fast_hot, with the corner's transient and the typical reference side by side. count_input was not rerun.
 
 ## The tester's trim
 
@@ -220,10 +233,10 @@ A frame must be one clean frame of a steady ring, or the bench fails. The count 
 | Code kept (AC edge, kHz) | 8 (99.60) | 4 (101.64) | 13 (100.89) |
 | edge_tester_trimmed (%) | 0.40 | 1.63 | 0.89 |
 | Code the AC edge picks (edge_trimmed, %) | 8 (0.40) | 4 (1.63) | 13 (0.89) |
-| User and system time (s) | 459 | 409 | 376 |
-| Wall time, one job (min:s) | 5:11 | 4:24 | 3:48 |
+| User and system time (s) | 471 | 409 | 376 |
+| Wall time, one job (min:s) | 4:50 | 4:24 | 3:48 |
 
-Each column is one `signoff sim signoff/jullowpass.toml tester --corner CORNER -j 1` under `/usr/bin/time -v` on 2026-12-23, typical from 20:51 to 20:56 UTC with the constant at 77.5 kHz (the value then in the datasheet) and the other two from 21:01 to 21:05 and 21:09 to 21:13 UTC at 76.5 kHz. The constant does not change which codes are counted, and at typical 76.5 kHz keeps the same code, since code 8 lies 0.3% below it and code 7 4.9% above. The three runs take 20.7 core-minutes, almost all of it the six transients. The tester keeps the code that the AC edge picks at every corner, so edge_tester_trimmed equals edge_trimmed. With the old constant of 77.5 kHz the rings above give the same codes: typical keeps code 8 (1.6% below it against 3.5% above) and slow_cold code 4 (0.5% above it). At fast_hot code 13 (77.30 kHz) falls just below 77.5 kHz, so the procedure ends on code 12 and then keeps code 13 all the same.
+Each column is one `signoff sim signoff/jullowpass.toml tester --corner CORNER -j 1` under `/usr/bin/time -v` on 2026-12-23 with the constant at 76.5 kHz, typical from 21:33 to 21:38 UTC, slow_cold from 21:01 to 21:05 UTC and fast_hot from 21:09 to 21:13 UTC. An earlier run at typical with the constant at 77.5 kHz, the value then in the datasheet (20:51 to 20:56 UTC), counted the same two codes, read the same frames and kept the same code, and the constant comes from it (datasheet, section Production test and trim). At 76.5 kHz code 8 lies 0.3% below the constant and code 7 4.9% above. The three runs take 20.9 core-minutes, almost all of it the six transients, which is what the bench adds to CI. The tester keeps the code that the AC edge picks at every corner, so edge_tester_trimmed equals edge_trimmed. With the old constant of 77.5 kHz the rings above give the same codes: typical keeps code 8 (1.6% below it against 3.5% above) and slow_cold code 4 (0.5% above it). At fast_hot code 13 (77.30 kHz) falls just below 77.5 kHz, so the procedure ends on code 12 and then keeps code 13 all the same.
 
 ## Layout
 
@@ -312,4 +325,4 @@ The trim bench at typical (`signoff sim signoff/jullowpass.toml trim --corner ty
 
 ## What was not run
 
-The comparator's offset was sampled at typical only, and the count bench has no mismatch samples. The tables outside the Layout section are from the schematics with their estimated wire loads. With the cells drawn, only the block benches at the three corners, the comparator's mismatch at typical, and the count, trim, power_down and leakage benches at typical were rerun. The crossings, count_input, the model bench, and the count bench at slow_cold and fast_hot were not, and the kick source's mismatch was not sampled.
+The comparator's offset was sampled at typical only, and the count bench has no mismatch samples. The tables outside the Layout section are from the schematics with their estimated wire loads. With the cells drawn, only the block benches at the three corners, the comparator's mismatch at typical, the count, trim, power_down and leakage benches at typical, and the count, tester and model benches at the three corners were rerun. The crossings and count_input were not, the tester bench has no mismatch samples, and the kick source's mismatch was not sampled.
