@@ -187,43 +187,42 @@ Bridges with a threshold band.
 
 Tester's constant from before the off cells were held.
    The datasheet told a tester to compare the ring with 77.5 kHz (ratio
-   0.775), a figure of the cells whose off-state nodes floated. With the
-   off cells' input devices held on, the ring runs at 0.765 to 0.770 of
-   the edge at the codes either side of 100 kHz, so the procedure as
-   written aimed every trim about 1.3% high. The tester bench at typical
-   with 77.5 kHz (``signoff sim signoff/jullowpass.toml tester --corner
-   typical -j 1``, 2026-12-23, 20:51 to 20:56 UTC) counted codes 7 and 8
-   at ratios 0.7661 and 0.7654. It still kept code 8, which lay 1.6% below
-   the constant against 3.5% above for code 7, but a part with its edge
-   just above 100 kHz would have been trimmed a code low. The constant is
-   now 76.5 kHz, and the tester bench keeps the AC edge's code at all
-   three corners with it.
+   0.775), a figure of the cells whose off-state nodes floated. With the off
+   cells' input devices held on, the ring runs at 0.765 to 0.770 of the edge
+   at the codes either side of 100 kHz, so the procedure as written aimed
+   every trim about 1.3% high. The tester bench at typical with 77.5 kHz
+   (``signoff sim signoff/jullowpass.toml tester --corner typical -j 1``,
+   2026-12-23, 20:51 to 20:56 UTC) counted codes 7 and 8 at ratios 0.7661 and
+   0.7654. It still kept code 8, which lay 1.6% below the constant against
+   3.5% above for code 7. Where 100 kHz lies near the middle of a step,
+   though, the old constant keeps the code above 100 kHz when the one below is
+   nearer, which costs up to 1.3% of edge error. The constant is now 76.5 kHz,
+   and the tester bench keeps the AC edge's code at all three corners with it.
 
 count_ratio of 1.55% at slow_cold.
-   count_ratio rose from 0.19% to 1.55% at slow_cold when the off cells'
-   input devices were held on. The row compares whole counts over the
-   edge, and a count steps by 1.3% at typical (78) and 1.5% at slow_cold
-   (65). The count bench at slow_cold (``signoff sim
-   signoff/jullowpass.toml count --corner slow_cold -j 1``, 2026-12-23,
-   21:13 to 21:16 UTC) gave 65 changes and 62.99 kHz from count and span
-   over an edge of 81.76 kHz, against 78, 76.24 kHz and 99.63 kHz for its
-   typical reference. The count ratio deviates by 1.55%, but the ring from
-   count and span, which the tester uses, by 0.68%. On the earlier cells
-   (test mode notes, In the whole filter) the two were -0.19% and +0.33%.
-   At fast_hot (count bench, 21:39 to 21:42 UTC) they are 0.49% and
-   -0.45%, with a count of 96 and 92.96 kHz over 122.03 kHz.
+   count_ratio rose from 0.19% to 1.55% at slow_cold when the off cells' input
+   devices were held on. The row compares whole counts over the edge, and a
+   count steps by 1.3% at typical (78) and 1.5% at slow_cold (65). The count
+   bench at slow_cold (``signoff sim signoff/jullowpass.toml count --corner
+   slow_cold -j 1``, 2026-12-23, 21:13 to 21:16 UTC) gave 65 changes and 62.99
+   kHz from count and span over an edge of 81.76 kHz, against 78, 76.24 kHz
+   and 99.63 kHz for its typical reference. The count ratio deviates by 1.55%,
+   but the ring from count and span, which the tester uses, by 0.68%. On the
+   earlier cells (test mode notes, In the whole filter) the two were -0.19%
+   and +0.33%. At fast_hot (count bench, 21:39 to 21:42 UTC) they are 0.49%
+   and -0.45%, with a count of 96 and 92.96 kHz over 122.03 kHz.
 
-   The held-on inputs themselves shift both corners alike. The model
-   without and with the off cells' capacitance gives rings 2.04% lower at
-   typical and 1.93% lower at slow_cold at code 8 (model notes, Test
-   mode), which moves the slow_cold ratio against typical by 0.1%. The
-   rise of count_ratio comes from the counts. Between the two runs
-   typical lost two counts (80 to 78, -2.5%) for a ring 1.6% lower, and
-   slow_cold one (66 to 65, -1.5%) for a ring 1.9% lower. The quantisation
-   added 1.4% to the deviation, and the edges another 0.7% (slow_cold's at
-   1.62 V and 0 C fell by 1.0% between the two runs, typical's by 0.3%),
-   while the rings alone took 0.4% off. No fix is needed for the row, which is met
-   with room. The tester bench judges the trim on count and span.
+   The held-on inputs themselves shift both corners alike. The model without
+   and with the off cells' capacitance gives rings 2.04% lower at typical and
+   1.93% lower at slow_cold at code 8 (model notes, Test mode), which moves
+   the slow_cold ratio against typical by 0.1%. The rise of count_ratio comes
+   from the counts. Between the two runs typical lost two counts (80 to 78,
+   -2.5%) for a ring 1.6% lower, and slow_cold one (66 to 65, -1.5%) for a
+   ring 1.9% lower. The quantisation added 1.4% to the deviation, and the
+   edges another 0.7% (slow_cold's at 1.62 V and 0 C fell by 1.0% between the
+   two runs, typical's by 0.3%), while the rings alone took 0.4% off. No fix
+   is needed for the row, which is met with room. The tester bench judges the
+   trim on count and span.
 
 Controller flow and benches
 ---------------------------
@@ -270,19 +269,18 @@ Agreement with the transistors.
    and the kick source, which the model leaves out.
 
 Test-mode ring 2.3% fast in the model.
-   The model took an on cell's capacitance for the four cells that test
-   mode turns off. With their input devices held on, an off cell's input
-   is 620 fF per side against 175 fF on, and its output 65 fF against
-   19 fF (model bench's block run at typical), so nodes 1 and 2 carry 269
-   and 246 fF more in test mode. The model's ratio of ring to edge at code
-   8 was 0.7828 at typical and 0.7841 at slow_cold, against 0.7652 and
-   0.7704 on transistors (count bench at slow_cold with its typical
-   reference, 2026-12-23, 21:13 to 21:16 UTC). The model bench now measures an off cell's input and output
+   The model took an on cell's capacitance for the four cells that test mode
+   turns off. With their input devices held on, an off cell's input is 620 fF
+   per side against 175 fF on, and its output 65 fF against 19 fF (model
+   bench's block run at typical), so nodes 1 and 2 carry 269 and 246 fF more
+   in test mode. The model's ratio of ring to edge at code 8 was 0.7828 at
+   typical and 0.7841 at slow_cold, against 0.7652 and 0.7704 on transistors
+   (count bench at slow_cold with its typical reference, 2026-12-23, 21:13 to
+   21:16 UTC). The model bench now measures an off cell's input and output
    capacitance (c_in_off, c_out_off) and the model puts them on the three
-   nodes in test mode only. It gives 0.7669 and 0.7690 (model test-mode
-   runs on the parameters of ``make model-params``, 2026-12-23, 21:20 to
-   21:31 UTC), and model_agreement, a normal-mode row, stays at 0.252% at
-   typical.
+   nodes in test mode only. It gives 0.7669 and 0.7690 (model test-mode runs
+   on the parameters of ``make model-params``, 2026-12-23, 21:20 to 21:31
+   UTC), and model_agreement, a normal-mode row, stays at 0.252% at typical.
 
 Benches
 -------
