@@ -23,7 +23,7 @@ The ladder is a doubly terminated prototype (shunt C1, series L2 bridged by C2, 
   one CMFB amplifier on each node; bias_generator from the 1 uA reference into iref
 ```
 
-In test mode (tm high) G_in, G_s, G_23 and G_32 are switched off. Nodes 1 and 2 then form a resonator that rings at about 0.775 times the passband edge. The kick source starts it and holds a small negative conductance on node 1 that keeps the ring near 140 mV peak on node 2, and the comparator squares node 2 for the controller.
+In test mode (tm high) G_in, G_s, G_23 and G_32 are switched off. Nodes 1 and 2 then form a resonator that rings at about 0.765 times the passband edge (tester bench at the three corners, datasheet section Production test and trim). The kick source starts it and holds a small negative conductance on node 1 that keeps the ring near 140 mV peak on node 2, and the comparator squares node 2 for the controller.
 
 ## Pins
 
