@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -142,3 +147,76 @@ def test_end_state_with_a_short_trace_fails():
     nodes["node 2"] = (nodes["node 2"][0][:-1], nodes["node 2"][1])
     with pytest.raises(MeasurementError):
         end_state(TIME, vcm, current, nodes)
+
+
+# post script on a data file
+POST = Path(__file__).resolve().parents[1] / "bench" / "startup_post.py"
+
+
+def write_wrdata(path, supply, vcm, current, nodes):
+    """Columns as the startup deck writes them, each vector after its own time column.
+    The supply's branch current is negative while it delivers current."""
+    vectors = [supply, vcm, -current]
+    for name in ("node 1", "node 2", "node 3"):
+        vectors.extend(nodes[name])
+    rows = np.column_stack([column for vector in vectors for column in (TIME, vector)])
+    np.savetxt(path, rows, fmt="%.9e")
+
+
+def run_post(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(
+        [sys.executable, str(POST), *arguments], env=environment, capture_output=True, text=True, timeout=60
+    )
+
+
+def figures(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+
+
+@pytest.mark.parametrize("name, figure", [("startup.txt", "settle_us"), ("wake_up.txt", "wake_up_us")])
+def test_post_prints_the_settle_time_under_the_given_name(tmp_path, name, figure):
+    write_wrdata(tmp_path / name, *good_run())
+    result = run_post(tmp_path, name, figure)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert set(printed) == {figure, "end_current_ua", "end_cm_error_mv", "end_differential_mv"}
+    assert printed[figure] == pytest.approx((RAMP + 20e-6 * np.log(5) - 9e-6) * 1e6, abs=0.15)
+    assert printed["end_current_ua"] == pytest.approx(DRAWN * 1e6, abs=0.01)
+    assert abs(printed["end_cm_error_mv"]) < 0.01
+    assert abs(printed["end_differential_mv"]) < 0.01
+
+
+def test_post_without_its_data_file_fails(tmp_path):
+    result = run_post(tmp_path, "startup.txt", "settle_us")
+    assert result.returncode != 0
+    assert "settle_us" not in result.stdout
+    assert "was not written" in result.stderr
+
+
+def test_post_with_a_garbled_data_file_fails(tmp_path):
+    data = tmp_path / "startup.txt"
+    write_wrdata(data, *good_run())
+    lines = data.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "x", 3)
+    data.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path, "startup.txt", "settle_us")
+    assert result.returncode != 0
+    assert "not numeric" in result.stderr
+
+
+def test_post_with_a_missing_vector_fails(tmp_path):
+    data = tmp_path / "startup.txt"
+    write_wrdata(data, *good_run())
+    data.write_text("\n".join(" ".join(line.split()[:-2]) for line in data.read_text().splitlines()) + "\n")
+    result = run_post(tmp_path, "startup.txt", "settle_us")
+    assert result.returncode != 0
+    assert "9 vectors" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [(), ("startup.txt",), ("startup.txt", "settle_us", "extra")])
+def test_post_with_the_wrong_arguments_fails(tmp_path, arguments):
+    write_wrdata(tmp_path / "startup.txt", *good_run())
+    result = run_post(tmp_path, *arguments)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
