@@ -192,7 +192,9 @@ make test      # installs the Python packages, builds the RTL object, runs the t
 ```
 
 `make bench BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing. `make layout` draws every
-block of layout/ into build/layout/CELL.gds, and `make layout-picture` remakes their pictures. `make crossings`
+block of layout/ into build/layout/CELL.gds, and `make layout-picture` remakes their pictures. The scripts source
+their common drawing procedures (rectangles, vias, device placement, tracks, risers and taps) from layout/lib/draw.tcl.
+`make crossings`
 runs every bench at the four crossings of process with supply and temperature (outside CI, 26 minutes with two runs at a time
 beside a Monte Carlo run, doc/crossings.rst), and `make compensation` runs the whole filter with and without the excess-phase capacitors at slow_cold and
 plots doc/compensation.png (it installs matplotlib from requirements-plot.txt). `make model-params` remakes the
