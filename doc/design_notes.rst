@@ -606,8 +606,9 @@ Off cells' input devices on in test mode.
    With en low the cell held the midpoint of R at vss, and in test mode
    the four off cells' input devices, with their gates at the node
    voltage, were on in triode and put 610 fF of gate on each side of
-   nodes 1 and 2 at slow_cold, which raised count_ratio there from 0.19%
-   to 1.55%. We chose to hold the midpoint and both input cascode sources
+   nodes 1 and 2 at slow_cold, which lowered the ring by about 2% at
+   typical and slow_cold alike (entry "count_ratio of 1.55% at
+   slow_cold"). We chose to hold the midpoint and both input cascode sources
    at vdd with minimum pfets on en instead of adding nfet clamps on the
    cascode sources at vss. The input devices are then off in test mode
    and in power-down alike. In scratch runs on the schematic cell at the
@@ -616,7 +617,11 @@ Off cells' input devices on in test mode.
    about 1.3 nA for the seven cells against the 1 uA of pd_current, and
    0.07 nA per cell at typical. The input capacitance of an off cell at
    0.93 V fell from 610 to 130 fF per side at slow_cold (AC at 100 kHz),
-   while nfet clamps at vss left it at 611 fF. count_ratio was not rerun.
+   while nfet clamps at vss left it at 611 fF. The ring therefore moves
+   back up by about 2%, towards the 0.775 of the edge that the cells had
+   before the off-state nodes were held, so the tester's constant of
+   76.5 kHz, the model's off-cell capacitance and the count and tester
+   benches all follow this change. None of them was rerun here.
 
 Bias bench replica on the pin.
    The bias bench's reference replica took its gate from iref, which sits
