@@ -617,11 +617,11 @@ Off cells' input devices on in test mode.
    about 1.3 nA for the seven cells against the 1 uA of pd_current, and
    0.07 nA per cell at typical. The input capacitance of an off cell at
    0.93 V fell from 610 to 130 fF per side at slow_cold (AC at 100 kHz),
-   while nfet clamps at vss left it at 611 fF. The ring therefore moves
-   back up by about 2%, towards the 0.775 of the edge that the cells had
-   before the off-state nodes were held, so the tester's constant of
-   76.5 kHz, the model's off-cell capacitance and the count and tester
-   benches all follow this change. None of them was rerun here.
+   while nfet clamps at vss left it at 611 fF. We expect the ring to move
+   back up by about 2%, so the tester's constant of 76.5 kHz and the
+   model's off-cell capacitance, both set with the inputs on, must follow
+   this change through the count and tester benches and the model's block
+   run. None of them was rerun here.
 
 Bias bench replica on the pin.
    The bias bench's reference replica took its gate from iref, which sits
