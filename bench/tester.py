@@ -15,7 +15,7 @@ from measure.spice import read_wrdata
 from measure.trim import successive_approximation
 
 # the tester's constant, datasheet section Production test and trim
-CONSTANT_HZ = 76.5e3
+CONSTANT_HZ = 77.9e3
 
 # A code whose ring, estimated from its AC edge and a counted code's ratio, lies within this share
 # of the constant is counted as well. The ratio moves by about 1% over all sixteen codes.
