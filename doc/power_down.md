@@ -10,7 +10,7 @@ The pin pd turns the whole filter off. With pd high every block draws no bias cu
 | active | not pd | en of G_21, G_12 and G_l |
 | test | tm and not pd | tm of the bias generator, comparator and kick source |
 
-pd overrides tm. In power-down every transconductor has en low, so its tails are off and its loads held off by the cell's own switches. The bias generator opens the switch between iref and its reference diode, pulls the diode node and vbn and vcm to vss and vbp and vbc to vdd. vbk and vbq follow test, which is low. Each CMFB amplifier holds vcmfb at vss and, with its hold input (pd itself), both of its outputs at vss. Every integrator node and both outputs are therefore at vss in power-down, whatever tm is.
+pd overrides tm. In power-down every transconductor has en low, so its tails are off and its loads held off by the cell's own switches. The bias generator opens the switch between iref and its reference diode and pulls the diode node and vcm to vss and vbc to vdd. vbp goes to vss and vbn to vdd, the opposite of the levels that turn their devices off: each P unit is then fully on and holds its own drain at vdd behind a cascode that is off, and each N unit of the generator and of the CMFB amplifiers is on and holds its stack, tail or branch node at vss below a device that is off. No current flows, and no node is left between two off devices, where only leakage would set its level. The transconductors take neither line while en is low, and each one holds the midpoint of its resistor and both input cascode sources at vdd, so its input devices are off. vbk and vbq follow test, which is low. Each CMFB amplifier holds vcmfb at vss and, with its hold input (pd itself), both of its outputs at vss. Every integrator node and both outputs are therefore at vss in power-down, whatever tm is.
 
 A test that overlaps power-down therefore starts from rest. Started while pd is high, it sees no comparator change, and the controller ends it after its 512-cycle arming window with count 0 and span 0, then holds done until test_mode falls: a clean reject. If pd falls while tm is still high, the resonator starts from node 2 at zero difference with no kick, so it either stays quiet for the rest of the window or grows from the cells' offsets until the kick source's own limit holds it, the same ring as in a normal test. A tester should leave power-down first and then raise tm, so that the kick starts the ring.
 
