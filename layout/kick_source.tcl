@@ -20,7 +20,7 @@ set off_row {
     {off_cross 0.42 0.15} {off_damping 0.42 0.15} {off_supply 0.42 0.15} {off_reference 0.42 0.15}
     {off_sink 0.42 0.15}
 }
-set pfet_source_row {{source_off 0.42 0.15} {mirror 2 1} {source 2 1}}
+set pfet_source_row {{source_off 0.42 0.15} {mirror 2 1} {source 2 1} {tm_inverter_pfet 0.42 0.15}}
 
 # supply pfets in two rows of W=1 L=4 slots: p and n for the outputs, d for the diode, x for a dummy
 # Three units a side cannot share a centroid in one row. The slot sums of p (-2 +1 and +1)
@@ -39,6 +39,8 @@ set column(outn) 25.0
 set column(sink) 26.0
 set column(mirror) 27.0
 set column(kick) 28.0
+set column(tm) 24.0
+set column(tm_inverse) 23.0
 set vss_x -30.5
 set vdd_x 30.5
 set left_edge -31.2
@@ -53,16 +55,18 @@ channel tail_sd 6
 set edge $cursor
 row nfet [expr {-[row_width $tail_row] / 2}] $edge up $tail_row
 set cursor [expr {$edge + [widest $tail_row] + 0.6}]
-channel middle_gates 5
+channel middle_gates 7
 
 # switches and cross pair, gates down
 set cross_left [expr {-[row_width $cross_row] / 2}]
 set edge [expr {$cursor + [widest $cross_row] + 0.6}]
 row nfet [expr {$cross_left - 0.44 - 1.5}] $edge down {{reference_switch 0.42 0.15}}
 row nfet $cross_left $edge down $cross_row
-row nfet [expr {-$cross_left + 1.5}] $edge down {{sink_switch 0.42 0.15}}
+row nfet [expr {-$cross_left + 1.5}] $edge down {
+    {sink_switch 0.42 0.15} {off_sink_nfet 0.42 0.15} {tm_inverter_nfet 0.42 0.15}
+}
 set cursor $edge
-channel cross_sd 6
+channel cross_sd 7
 tap p -30.0 30.0 $vss_x
 
 # damping pair, gates up
@@ -96,7 +100,7 @@ set supply_half [expr {2 * $supply_pitch + 2.145}]
 row pfet [expr {-$supply_half - 1.5 - [row_width $off_row]}] $edge down $off_row
 row pfet [expr {$supply_half + 1.5}] $edge down $pfet_source_row
 set cursor $edge
-channel upper_sd 9
+channel upper_sd 10
 tap n -30.0 30.0 $vdd_x
 rect nwell $left_edge $nwell_bottom $right_edge $cursor
 set top $cursor
@@ -124,17 +128,22 @@ strap vss middle_gates 1
 wire middle_gates 2 {reference_switch,g sink_switch,g} $column(kick)
 wire middle_gates 3 {cross_p,g} $column(outn)
 wire middle_gates 4 {cross_n,g} $column(outp)
+wire middle_gates 5 {off_sink_nfet,g} $column(tm_inverse)
+wire middle_gates 6 {tm_inverter_nfet,g} $column(tm)
 
 # cross row
 # The two drains come out on one track, each towards its own side.
-wire cross_sd 0 {dummy_cross_0,s0 dummy_cross_0,s1 dummy_cross_1,s0 dummy_cross_1,s1} $vss_x
+wire cross_sd 0 {
+    dummy_cross_0,s0 dummy_cross_0,s1 dummy_cross_1,s0 dummy_cross_1,s1 tm_inverter_nfet,s0
+} $vss_x
 strap vss cross_sd 0
 wire cross_sd 1 {cross_p,s1 cross_n,s0} $column(cross_tail)
 wire cross_sd 2 {cross_p,s0} $column(outp)
-wire cross_sd 2 {cross_n,s1 sink_switch,s1} $column(outn)
-wire cross_sd 3 {sink_switch,s0} $column(sink)
+wire cross_sd 2 {cross_n,s1 sink_switch,s1 off_sink_nfet,s1} $column(outn)
+wire cross_sd 3 {sink_switch,s0 off_sink_nfet,s0} $column(sink)
 wire cross_sd 4 {reference_switch,s1} $column(mirror)
 wire cross_sd 5 {reference_switch,s0} $column(reference)
+wire cross_sd 6 {tm_inverter_nfet,s1} $column(tm_inverse)
 
 # damping pair, sources on the inner strips
 wire damping_sd 0 {damping_p,s0} $column(outp)
@@ -158,12 +167,12 @@ wire upper_gates 0 [strips $supply_units(x,lower) g] $vdd_x
 strap vdd upper_gates 0
 set lower_real [concat $supply_units(p,lower) $supply_units(n,lower) $supply_units(d,lower)]
 wire upper_gates 1 [concat [strips $lower_real g] [strips $upper_all g]] $column(supply_gate)
-wire upper_gates 2 {off_cross,g off_damping,g off_supply,g off_reference,g off_sink,g}
+wire upper_gates 2 {off_cross,g off_damping,g off_supply,g off_reference,g off_sink,g tm_inverter_pfet,g} $column(tm)
 wire upper_gates 3 {source_off,g} $column(kick)
 wire upper_gates 4 {mirror,g source,g} $column(mirror)
 
 wire upper_sd 0 [concat [strips $upper_all s0] {off_cross,s0 off_damping,s0 off_supply,s0 off_reference,s0
-    source_off,s0 mirror,s0 source,s0}] $vdd_x
+    source_off,s0 mirror,s0 source,s0 tm_inverter_pfet,s0}] $vdd_x
 strap vdd upper_sd 0
 wire upper_sd 1 [concat [strips $supply_units(p,upper) s1] {source,s1}] $column(outp)
 wire upper_sd 2 [concat [strips $supply_units(n,upper) s1] {off_sink,s0}] $column(outn)
@@ -173,6 +182,7 @@ wire upper_sd 5 {off_damping,s1} $column(damping_tail)
 wire upper_sd 6 {off_reference,s1} $column(reference)
 wire upper_sd 7 {off_sink,s1} $column(sink)
 wire upper_sd 8 {source_off,s1 mirror,s1} $column(mirror)
+wire upper_sd 9 {tm_inverter_pfet,s1} $column(tm_inverse)
 
 # risers
 riser $column(outp) {middle_gates 4} {cross_sd 2} {damping_sd 0} {damping_gates 0} {supply_sd 1} {upper_sd 1}
@@ -184,6 +194,8 @@ riser $column(reference) {tail_sd 1} {cross_sd 5} {upper_sd 6}
 riser $column(sink) {tail_sd 5} {cross_sd 3} {upper_sd 7}
 riser $column(mirror) {cross_sd 4} {upper_gates 4} {upper_sd 8}
 riser $column(kick) {middle_gates 2} {upper_gates 3}
+riser $column(tm) {middle_gates 6} {upper_gates 2}
+riser $column(tm_inverse) {middle_gates 5} {cross_sd 6} {upper_sd 9}
 
 # ports
 pin vdd metal3 $vdd_x [expr {$top - 1.0}]

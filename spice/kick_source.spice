@@ -48,11 +48,17 @@ Xsupply_n3 outn supply_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0
 * drain to outn across its switch. Left to leakage, the tails could settle where the cross
 * pair conducts from node 1, and the filter's operating point moved from one run to the next.
 * The sink drain is tied to outn rather than vdd, so that kick high with tm low, as when tm
-* falls during a kick, still has no path into node 1.
+* falls during a kick, still has no path into node 1. The tie is a transmission gate, because
+* the pfet alone stops a threshold above outn when outn is near vss, as in power-down.
 Xoff_cross cross_tail tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_damping damping_tail tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_supply supply_gate tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_reference reference tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 Xoff_sink sink tm outn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, keeps outn's load small
+Xoff_sink_nfet sink tm_inverse outn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, keeps outn's load small
+
+* tm inverse for the sink tie
+Xtm_inverter_pfet tm_inverse tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+Xtm_inverter_nfet tm_inverse tm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 .ends kick_source
