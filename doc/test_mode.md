@@ -122,7 +122,7 @@ At every corner we also drove sines at 60 kHz with 20 mV peak differential and 1
 
 ## kick_source
 
-Two nfet_01v8 copies of two thirds of an N unit (W=2.87, L=4) on vbk make 0.5 uA each. One sinks from outn through an nfet switch on kick. The other feeds a pfet diode (W=2, L=1) that a matching pfet mirrors into outp. The pfet side is switched at its gate, since a series pfet switch sitting near 1 V would have almost no gate drive at 1.62 V and 0 C. With kick low, a pfet pulls the mirror gate to vdd and the reference branch is cut, so the cell draws no current and both outputs see only an off drain. With tm low, vbk is at vss and nothing conducts. Four minimum pfets on tm then pull the two tail nodes, the supply gate and the reference drain to vdd, so both pairs and the supply pfets are off, and a fifth ties the sink drain to outn across its switch. Every node then has a conducting path. The sink drain is tied to outn and not to vdd, so that kick high with tm low, as when tm falls during a kick, still has no path into node 1. Without these the tails were held only by leakage, and the whole filter's operating point could settle with the cross pair conducting from node 1 (design notes, "Operating point lost in the trim search" and "Nodes held only by leakage").
+Two nfet_01v8 copies of two thirds of an N unit (W=2.87, L=4) on vbk make 0.5 uA each. One sinks from outn through an nfet switch on kick. The other feeds a pfet diode (W=2, L=1) that a matching pfet mirrors into outp. The pfet side is switched at its gate, since a series pfet switch sitting near 1 V would have almost no gate drive at 1.62 V and 0 C. With kick low, a pfet pulls the mirror gate to vdd and the reference branch is cut, so the cell draws no current and both outputs see only an off drain. With tm low, vbk is at vss and nothing conducts. Four minimum pfets on tm then pull the two tail nodes, the supply gate and the reference drain to vdd, so both pairs and the supply pfets are off. A fifth pfet and a minimum nfet on tm's inverse, from a minimum inverter in the cell, tie the sink drain to outn across its switch as a transmission gate. The pfet alone cannot pull the sink drain below a threshold above outn, which left it to leakage in power-down with node 1 at vss. Every node then has a conducting path. The sink drain is tied to outn and not to vdd, so that kick high with tm low, as when tm falls during a kick, still has no path into node 1. Without these the tails were held only by leakage, and the whole filter's operating point could settle with the cross pair conducting from node 1 (design notes, "Operating point lost in the trim search" and "Nodes held only by leakage").
 
 The kick bench (bench/kick.sp, with bench/kick_post.py for the conductance) takes vbk from the bias generator on a 1 uA reference and drives kick through the sky130_fd_sc_hd__buf_2 of the top. Sources hold outp and outn about vcm where node 1's capacitors would be, so their currents are the cell's output currents. The charge is taken over the 4 us kick less the standing current just before it. The figures are from `signoff sim signoff/jullowpass.toml kick` on the schematic at each corner. The columns marked stacks are the same bench on the cell before its tails became single devices and its sink and reference drains were held (the tail pull-ups were already in place).
 
@@ -275,36 +275,36 @@ The hysteresis row (at most 15 mV) is met at every corner. Over 16 mismatch samp
 
 ### kick_source
 
-The cell measures 62.4 by 42.6 um (2661 um2).
+The cell measures 62.4 by 45.0 um (2811 um2).
 
 ![Kick source layout](kick_source_layout.png)
 
 The rows, from the bottom, are:
 
 1. the five devices on vbk (reference, cross tail, damping tail, supply sink and sink)
-2. the cross pair between two nfet dummies on vss, with the reference and sink switches at either end
+2. the cross pair between two nfet dummies on vss, with the reference switch at its left end and the sink switch, the sink tie's nfet and the tm inverter's nfet at its right
 3. the damping pair, with its sources on the two inner strips
-4. and 5. the supply pfets, with the tm pull-ups and the sink drain's pfet on the left of row 5 and the kick mirror on its right
+4. and 5. the supply pfets, with the tm pull-ups and the sink tie's pfet on the left of row 5 and the kick mirror and the tm inverter's pfet on its right
 
 The cross pair and the damping pair are each one device a side, mirrored about the cell's axis and side by side, with the outp device on the left. Neither pair can be split into units for a common centroid without moving its fingers into another bin of the kit's model (W=1 for the cross pair, and under 0.55 um for the damping pair, where the ss bin has a negative pclm), and either change would move the conductance and the limit. The damping devices (L=20) get no dummies. The ten supply pfets (W=1 L=4) sit in two rows of slots, dummies on vdd at the ends of the lower row. The lower row holds p n d p n and the upper d n d p d, so the outp units are at slots -2, +1 and +1, the outn units at -1, +2 and -1, and the diode units at 0, -2, 0 and +2. All three groups have a slot sum of zero, and each output has two units in the lower row and one in the upper.
 
-Every outp wire has an outn twin at the mirrored place, and in the cross, damping and damping-gate channels the two drains share one track, each run towards its own side. The extraction gives 35.3 fF of wiring on outp and 32.6 fF on outn, which adds about 0.1% to node 1, and 2.4 fF from kick to outn.
+Every outp wire has an outn twin at the mirrored place, and in the cross, damping and damping-gate channels the two drains share one track, each run towards its own side. The sink switch and the sink tie's nfet put two drains on outn that have no twin on outp. The extraction gives 35.6 fF of wiring on outp and 35.8 fF on outn, which adds about 0.1% to node 1, 2.4 fF from kick to outn, and 2.0 and 1.7 fF from tm and its inverse to outn. The last two move in opposite directions, so a tm edge puts well under 1 fC on node 1.
 
 `signoff run signoff/kick_source.toml` gives zero DRC errors in both decks, an LVS match, and the kick bench on the extracted cell at the three corners:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Differential charge per kick (pC) | 2.05 | 1.94 | 2.14 |
-| Common-mode charge per kick (fC) | -71 | -92 | -18 |
+| Differential charge per kick (pC) | 2.05 | 1.93 | 2.15 |
+| Common-mode charge per kick (fC) | -73 | -93 | -18 |
 | Supply current during the kick (uA) | 1.94 | 1.86 | 2.02 |
 | Supply current in test mode with kick low (uA) | 0.93 | 0.91 | 0.95 |
 | Standing current into each output in test mode (nA) | 10.3 | 5.8 | 15.1 |
-| Small-signal conductance between outp and outn (uS) | -0.308 | -0.348 | -0.238 |
-| Node 1 differential peak where the conductance limits (mV) | 122.9 | 123.7 | 119.8 |
-| Supply current with tm low, the larger of kick high and low (nA) | 0.026 | 0.022 | 0.20 |
-| Output current with tm low and kick high (nA) | 0.017 | 0.002 | 0.12 |
+| Small-signal conductance between outp and outn (uS) | -0.308 | -0.348 | -0.239 |
+| Node 1 differential peak where the conductance limits (mV) | 123.0 | 123.7 | 120.1 |
+| Supply current with tm low, the larger of kick high and low (nA) | 0.028 | 0.024 | 0.17 |
+| Output current with tm low and kick high (nA) | 0.016 | 0.004 | 0.12 |
 
-The configuration's row holds the limit amplitude between 48 and 158 mV. Node 2 swings 1.26 times node 1, so 48 mV on node 1 is the 60 mV that ring_at_window_end needs on node 2, and 158 mV puts node 2 at the 0.2 V peak for which the transconductor's input is sized. The conductance and the limit are those of the schematic, since the curve is a DC sweep. The common-mode charge grew from -42 to -71 fC at typical. The extracted sink and mirror nodes carry 15.6 and 14.7 fF of wiring instead of the estimated 1 and 2 fF, so the sink node takes more charge from outn when its switch closes and the pfet mirror starts later. It is still under 5% of the differential charge at every corner. The off-state currents at fast_hot are averages over the 2 us after kick rises with tm low, and they rose from 0.04 and 0.002 nA on the schematic. We take this to be the larger wiring capacitance of the switched nodes settling through off devices, but we did not run a longer window to confirm it.
+The configuration's row holds the limit amplitude between 48 and 158 mV. Node 2 swings 1.26 times node 1, so 48 mV on node 1 is the 60 mV that ring_at_window_end needs on node 2, and 158 mV puts node 2 at the 0.2 V peak for which the transconductor's input is sized. The conductance and the limit are those of the schematic, since the curve is a DC sweep. The common-mode charge grew from -42 to -73 fC at typical. The extracted sink and mirror nodes carry 16.7 and 15.2 fF of wiring instead of the estimated 1 and 2 fF, so the sink node takes more charge from outn when its switch closes and the pfet mirror starts later. It is still under 5% of the differential charge at every corner. The off-state currents at fast_hot are averages over the 2 us after kick rises with tm low, and they rose from 0.04 and 0.002 nA on the schematic. We take this to be the larger wiring capacitance of the switched nodes settling through off devices, but we did not run a longer window to confirm it.
 
 ### Count bench with the drawn cells
 
