@@ -632,6 +632,25 @@ Bias bench replica on the pin.
    bound of 7 uA, for a clamp on the reference, vbp or vbc left on, and
    bias_generator_pd_current holds the power-down current to 0.2 uA.
 
+The kick source's sink drain held by leakage in power-down.
+   In power-down the kick source sees tm low, and node 1 sits at vss.
+   The sink drain's only tie was then the pfet on tm to outn, which stops
+   a threshold above outn, while the sink device (vbk at vss) and the sink
+   switch are off, so the leakage bench gave 5.68 mV on it with pd high
+   (entry "Islands in power-down"). A minimum nfet on tm's inverse now
+   sits beside that pfet as a transmission gate, driven by a minimum
+   inverter inside the cell. With kick high and tm low the sink drain is
+   still joined only to outn, so there is no path into node 1. The
+   leakage bench at typical now gives 0.0025 mV with tm low, 0.0047 mV
+   with tm high and 0.834 mV with pd high in either tm state, the last on
+   the cells' load cascode sources, and the sink drain is no longer among
+   the five largest moves. The power_down bench at typical gives 4.73 nA
+   in power-down, 11.4 us of wake-up and a wake ring of 0.49 mV, against
+   4.7 nA, 11.4 us and 0.42 mV in the entry above. The redrawn cell is
+   2.4 um taller and passes its own sign-off run (no DRC errors, LVS
+   match, limit amplitude 123.0, 123.7 and 120.1 mV at the three
+   corners). The whole filter was not run at slow_cold or fast_hot.
+
 Transconductor layout
 ---------------------
 
