@@ -649,7 +649,11 @@ The kick source's sink drain held by leakage in power-down.
    4.7 nA, 11.4 us and 0.42 mV in the entry above. The redrawn cell is
    2.4 um taller and passes its own sign-off run (no DRC errors, LVS
    match, limit amplitude 123.0, 123.7 and 120.1 mV at the three
-   corners). The whole filter was not run at slow_cold or fast_hot.
+   corners). The leakage bench at the other corners gives 0.247 mV with
+   pd high at fast_hot, and 1.52 mV at slow_cold, which misses the 1 mV
+   row. At slow_cold the 14 nodes over 1 mV are all the cells' load
+   cascode sources (0.416 V without the shunts), and the sink drain is
+   not among them. The power_down bench was run at typical only.
 
 Transconductor layout
 ---------------------
