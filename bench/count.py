@@ -123,8 +123,12 @@ def transient(label, header, held_input, nodeset, code=8):
         raise MeasurementError(f"{label}: the transient's operating point is not a DC solution")
 
 
-def measure(label, header, held_input=0.0, code=8):
-    edge, nodeset = operating_point(label, header, held_input, edge=not held_input, code=code)
+def measure(label, header, held_input=0.0, code=8, nodeset=None):
+    """The frame of one test-mode transient; a caller that has the operating point gives it as nodeset lines."""
+    if nodeset is None:
+        edge, nodeset = operating_point(label, header, held_input, edge=not held_input, code=code)
+    else:
+        edge = None
     transient(label, header, held_input, nodeset, code)
     time, (supply, kick, sdo, valid, done, comp, node2) = read_wrdata(f"tran_{label}.txt", 7)
     half = supply[-1] / 2

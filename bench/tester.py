@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from common import TARGET_HZ, TRIM_TEMP, TRIM_VDD, emit, load_filter, percent, trim_edge, trim_search
+from common import TARGET_HZ, TRIM_TEMP, TRIM_VDD, emit, load_filter, percent, set_conditions, trim_edge, trim_search
 from count import CLOCK_HZ, crossings, measure, prepare
 from measure.corners import at_point
 from measure.count import checked_frame, frame_fields, ring_frequency
@@ -30,11 +30,26 @@ class Uncounted(Exception):
         self.code = code
 
 
-def count_codes(codes, header, label):
+def operating_points(simulator, codes):
+    """Each code's operating point at the trim point, as nodeset lines, from the circuit already loaded.
+
+    A fresh load for each code cost about 20 s, and a cold start there often needed the supply ramp.
+    """
+    nodesets = {}
+    for code in codes:
+        set_conditions(simulator, TRIM_VDD, TRIM_TEMP, code=code)
+        simulator.command("op")
+        nodes = simulator.node_voltages(simulator.current_plot())
+        nodesets[code] = [f".nodeset v({name})={value:.9g}" for name, value in nodes.items()]
+    return nodesets
+
+
+def count_codes(codes, simulator, header, label):
     """Count transients at the codes, two side by side, with each frame read again and checked."""
     labels = {code: f"{label}_code{code}" for code in codes}
+    nodesets = operating_points(simulator, codes)
     with ProcessPoolExecutor(min(2, len(codes)), mp_context=multiprocessing.get_context("spawn")) as pool:
-        runs = {code: pool.submit(measure, labels[code], header, code=code) for code in codes}
+        runs = {code: pool.submit(measure, labels[code], header, code=code, nodeset=nodesets[code]) for code in codes}
         results = {code: run.result() for code, run in runs.items()}
 
     counted = {}
@@ -72,7 +87,7 @@ def main():
     first = [code for code in (upper, upper + 1) if code < 16]
     for code in first:
         edge(code)
-    counted = count_codes(first, header, label)
+    counted = count_codes(first, simulator, header, label)
 
     def ring(code):
         if code in counted:
@@ -89,13 +104,13 @@ def main():
             tried, last, kept = successive_approximation(ring, CONSTANT_HZ)
         except Uncounted as doubt:
             print(f"code {doubt.code}: too near the constant to decide from its AC edge, counted as well")
-            counted.update(count_codes([doubt.code], header, label))
+            counted.update(count_codes([doubt.code], simulator, header, label))
             continue
         missing = [code for code in (last, last + 1) if code < 16 and code not in counted]
         if not missing:
             break
         print(f"codes {' '.join(map(str, missing))}: the last two codes, counted as well")
-        counted.update(count_codes(missing, header, label))
+        counted.update(count_codes(missing, simulator, header, label))
 
     print(f"tester's constant {CONSTANT_HZ / 1e3:.2f} kHz, trim at {TRIM_VDD:g} V and {TRIM_TEMP:g} C")
     for code in tried:

@@ -390,3 +390,61 @@ them.
      - Row ``wake_ring`` (node 2 peak in the 40 us after pd falls with tm
        high, at most 160 mV, every corner). The logic bench holds the
        model's node 2 within 0.16 V for 300 cycles after pd falls.
+   * - F2
+     - Nodes held only by leakage with pd high: with 1e12 Ohm added from
+       every node to ground, 85 of 996 nodes moved by more than 1 mV, the
+       bias generator's P unit and cascode midpoints by 598 mV at typical
+       (leakage bench with pd high, both tm states). The cells' input
+       cascode sources, the CMFB amplifiers' tails and islands and the kick
+       source's sink sat between off devices too. leakage_node_shift solved
+       pd low only.
+     - serious
+     - In power-down the generator holds vbp at vss and vbn at vdd, so each
+       P unit holds its own drain and each N unit its stack, below or above
+       a device that is off. Minimum switches hold the rest: the reference
+       string's midpoints, the kick and comparator bias drains, each CMFB
+       amplifier's P mirror diode and vcmfb diode drain, the midpoint of R
+       and the input cascode sources of an off cell (at vdd), the kick
+       source's sink (a transmission gate to outn) and each cell's load
+       cascode sources (a transmission gate to the output). Design notes,
+       section Power-down.
+     - Row ``leakage_node_shift`` over four states (pd low and high, tm low
+       and high) at typical.
+   * - F3
+     - The datasheet's tester constant, 77.5 kHz, predated the off cells'
+       held sources: the count bench gave a ratio of 0.765 at typical code
+       8, so a tester following the datasheet biased every trim by 1.3%, and
+       no bench simulated the tester's decision.
+     - serious
+     - The tester bench decides the code as the datasheet's procedure does,
+       with count transients through the controller at the codes either
+       side of the constant (27 C, 1.8 V, each corner's process), and the
+       constant in the datasheet comes from its run.
+     - Row ``edge_tester_trimmed`` (at most 5%, every corner), with the AC
+       edge's code printed beside it.
+   * - F4
+     - count_ratio at slow_cold rose from 0.19% to 1.55% when the off cells'
+       input devices were held on, which put about 610 fF of triode gate on
+       each side of nodes 1 and 2 in test mode only. The model left it out
+       and rang 2% fast.
+     - moderate
+     - The off cell holds the midpoint of R and its input cascode sources at
+       vdd, so its input devices are off in test mode (130 fF a side at
+       slow_cold). Most of the 1.55% was the count's own quantisation (design
+       notes, count_ratio of 1.55% at slow_cold). The model bench measures an
+       off cell's input and output capacitance and the model adds them in
+       test mode.
+     - Row ``count_ratio`` at every corner. Model parameters c_in_off and
+       c_out_off from the model bench's block run.
+   * - F5
+     - bias_generator_current had only a maximum, while its comment said that
+       it caught a power-down switch left conducting, and the bias bench's
+       reference replica took its gate from the pin, about 20 mV above the
+       diode behind the reference switch.
+     - moderate
+     - A lower bound of 7 uA (a clamp left on the reference, vbp or vbc
+       starves the generator) and a row on the generator's current with pd
+       high. The replica takes its gate from the diode node.
+     - Rows ``bias_generator_current`` (7 to 15 uA) and
+       ``bias_generator_pd_current`` (at most 0.2 uA) in the generator's
+       configuration at every corner.
