@@ -107,9 +107,10 @@ Figures come from `signoff run` of every configuration in signoff/. In the jullo
 whole-filter bench simulates all six drawn blocks extracted with their wiring capacitance, the kit's standard cells
 from their SPICE netlists and the wiring between blocks as estimates in the top. signoff marks such a figure as
 schematic, because the standard cells and the top are netlists. gm_code8 and the other blocks' own rows are one drawn
-block alone, extracted. pd_current, wake_up and overload_recovery come from the power_down and overload benches
-(doc/power_down.md). The crossings were last run before the power-down mode and the other layouts
-(doc/crossings.rst). Corners are typical (tt, 1.8 V, 27 C),
+block alone, extracted. pd_current, wake_up, wake_ring and overload_recovery come from the power_down and overload benches
+(doc/power_down.md). edge_tester_trimmed is the edge of the code that the datasheet's production trim keeps, decided
+on counted rings through the controller (tester bench). The crossings were last run before the power-down mode and
+the other layouts (doc/crossings.rst). Corners are typical (tt, 1.8 V, 27 C),
 slow_cold (ss with resistors and capacitors high, 1.62 V, 0 C) and fast_hot (ff with both low, 1.98 V, 70 C). The
 trim bench also holds the chosen code at the four crossings of 1.62 and 1.98 V with 0 and 70 C and at the middle of
 each side of that range, and reports the worst. edge_held_residual takes a part that the trim leaves half a step from
@@ -118,8 +119,8 @@ stretch goals and the supply budget as binding rows. The model rows compare the 
 transistors, the logic rows come from the controller's testbench in Icarus, and the flow rows from the routed
 controller. psrr_mismatch and cmrr_mismatch take the ladder's 6 dB passband gain over the differential output per volt
 of supply ripple or of input common mode, the worst of 1, 10 and 100 kHz, on 8 mismatch samples at each corner, with
-iref from an ideal 1 uA source. leakage_node_shift shows that every node of the filter has a DC path in both tm states:
-no node moves by more than 1 mV when 1e12 Ohm is added from every node to ground.
+iref from an ideal 1 uA source. leakage_node_shift shows that every node of the filter has a DC path with pd low and high, each
+in both tm states: no node moves by more than 1 mV when 1e12 Ohm is added from every node to ground.
 
 Every operating point is a DC solution. The command benches let ngspice try Newton and gmin stepping and leave out
 its last resort, the end of a short transient, which is not a DC solution. Where both miss (a mismatch sample's cold
