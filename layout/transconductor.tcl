@@ -65,6 +65,8 @@ set column(drain_p) -24.5
 set column(drain_n) 24.5
 set column(en) -29
 set column(en_upper) -26
+set column(en_n_left) -27
+set column(en_n_right) 27
 set left_edge -35.2
 set right_edge 32.2
 
@@ -297,6 +299,16 @@ set cursor [expr {$edge + 5.8}]
 channel cascode_gates 2
 tap n -34.0 31.0 $vdd_x
 rect nwell $left_edge $nwell_bottom $right_edge $cursor
+
+# bypass nfets above the well, next to the output and cascode risers
+set cursor [expr {$cursor + 0.4}]
+tap p -34.0 31.0 $vss_x
+channel bypass_sd 2
+set edge $cursor
+mos bypass_nfet_n nfet -24.0 $edge 0.42 0.15 1 up
+mos bypass_nfet_p nfet 24.0 $edge 0.42 0.15 1 up
+set cursor [expr {$edge + 1.4}]
+channel bypass_gates 1
 set top $cursor
 
 # power straps
@@ -336,7 +348,8 @@ foreach bit {0 1 2 3} {
 }
 wire logic_gates 1 {en_inverter_p,g en_inverter_n,g clamp_load,g pass_load_n,g pass_tail,g pass_cmfb,g \
     clamp_middle,g} $column(en)
-wire logic_gates 2 {pass_load_p,g clamp_tail,g clamp_cmfb,g clamp_cascode,g} $riser_x(en)
+wire logic_gates 2 {pass_load_p,g clamp_tail,g clamp_cmfb,g clamp_cascode,g} \
+    [list $riser_x(en) $column(en_n_left) $column(en_n_right)]
 foreach bit {3 2 1 0} track {3 4 5 6} {
     wire logic_gates $track [concat $switch_gates(short${bit}_p) $switch_gates(short${bit}_n)] $riser_x(t$bit)
 }
@@ -472,6 +485,12 @@ wire cascode_sd 1 {load_cascode_n,s0 load_cascode_n,s2 bypass_cascode_n,s0} $col
 wire cascode_sd 1 {load_cascode_p,s0 load_cascode_p,s2 bypass_cascode_p,s1} $column(cascode_p)
 wire cascode_gates 0 {load_cascode_n,g load_cascode_p,g}
 wire cascode_gates 1 {bypass_cascode_n,g bypass_cascode_p,g} $column(en_upper)
+wire bypass_sd 0 bypass_nfet_n,s1 $column(outn)
+wire bypass_sd 0 bypass_nfet_p,s0 $column(outp)
+wire bypass_sd 1 bypass_nfet_n,s0 $column(cascode_n)
+wire bypass_sd 1 bypass_nfet_p,s1 $column(cascode_p)
+wire bypass_gates 0 bypass_nfet_n,g $column(en_n_left)
+wire bypass_gates 0 bypass_nfet_p,g $column(en_n_right)
 
 # long risers
 riser $column(source_p) {resistor_bottom 2} {*}[lmap channel $tail_sd_channels {list $channel 0}] \
@@ -482,10 +501,10 @@ riser $column(shield) {resistor_bottom 0} {resistor_top 0} {tail_sd_dummy 0} \
     {*}[lmap channel $tail_sd_channels {list $channel 1}] {tail_sd_top 0}
 rect metal3 [expr {$column(shield) - 0.2}] [track_y tail_sd_top 0] \
     [expr {$column(shield) + 0.2}] [expr {[track_y input_gates 3] + 0.2}]
-riser $column(outn) {input_sd 2} {cascode_sd 0}
-riser $column(outp) {input_sd 2} {cascode_sd 0}
-riser $column(cascode_n) {load_sd_a 1} {load_sd_b 1} {cascode_sd 1}
-riser $column(cascode_p) {load_sd_a 2} {load_sd_b 2} {cascode_sd 1}
+riser $column(outn) {input_sd 2} {cascode_sd 0} {bypass_sd 0}
+riser $column(outp) {input_sd 2} {cascode_sd 0} {bypass_sd 0}
+riser $column(cascode_n) {load_sd_a 1} {load_sd_b 1} {cascode_sd 1} {bypass_sd 1}
+riser $column(cascode_p) {load_sd_a 2} {load_sd_b 2} {cascode_sd 1} {bypass_sd 1}
 riser $column(cascode_gate) {logic_sd 2} {switch_sd 5} {input_gates 1}
 riser $column(tail_gate) {switch_sd 3} {*}$gate_spots(tail_gate)
 riser $column(cmfb_gate) {switch_sd 4} {*}$gate_spots(cmfb_gate)
@@ -497,6 +516,9 @@ wire input_gates 4 {} [list $column(en) $column(en_upper)]
 riser $column(en_upper) {input_gates 4} {load_gates 4} {cascode_gates 1}
 riser $column(drain_p) {input_sd 1} {load_sd_a 3}
 riser $column(drain_n) {input_sd 1} {load_sd_a 3}
+# en_n rises on both sides, so each output riser has the same neighbour as its twin.
+riser $column(en_n_left) {logic_gates 2} {bypass_gates 0}
+riser $column(en_n_right) {logic_gates 2} {bypass_gates 0}
 
 # ports
 pin vdd metal3 $vdd_x [expr {$top - 1.0}]

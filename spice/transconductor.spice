@@ -132,7 +132,7 @@ Xcompensation_n source_p source_n source_p vss sky130_fd_pr__nfet_01v8 w=2 l=3 a
 * at vdd, so the input devices are off whatever the node voltage. Held at vss, the input devices
 * of an off cell were on in test mode and put 610 fF of gate on each side of nodes 1 and 2 at
 * slow_cold, and in power-down, with the nodes at vss, the cascode sources sat between off
-* devices. A switch across each load cascode ties its source to the output.
+* devices. A transmission gate across each load cascode ties its source to the output.
 Xen_inverter_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xen_inverter_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xpass_tail vbn en tail_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -148,6 +148,10 @@ Xclamp_drain_p drain_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 
 Xclamp_drain_n drain_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches Xclamp_drain_p
 Xbypass_cascode_p cascode_p en outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the least junction on the output
 Xbypass_cascode_n cascode_n en outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches Xbypass_cascode_p
+* The bypass pfets alone cannot pull a cascode source below a threshold, and in power-down the
+* outputs sit at vss, so an nfet on en_n beside each makes a transmission gate.
+Xbypass_nfet_p cascode_p en_n outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the least junction on the output
+Xbypass_nfet_n cascode_n en_n outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches Xbypass_nfet_p
 
 * trim bit inverters
 Xt0_inverter_n t0_n t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
