@@ -12,7 +12,7 @@ R at code 8 is about 100 kOhm rather than 126 kOhm. The input pair's body effect
 
 Two anti-parallel nfet_01v8 capacitors (W=2 L=3) across R provide the excess-phase compensation. They sit at 0 V, in depletion. The lag in this cell comes from the input devices' Cgs and from the input cascode sources (drain_p, drain_n), and the capacitors' zero, which advances the phase, cancels it. Capacitance from the sources to ground advances the phase as well, so the capacitors are sized on the extracted cell rather than from a pole estimate (see Excess phase below).
 
-With en low, the local tail gates and the cascode gate go to vss and the load gates to vdd. vbn and vcmfb reach the cell through nfet pass devices, and vbp through a transmission gate because it sits near mid-supply. No switch is in the signal path. Three minimum pfets on en hold the midpoint of R and both input cascode sources (drain_p and drain_n) at vdd, and the resistor string holds both sources there too, so the input devices are off whatever the node voltage. A minimum pfet on en across each load cascode ties its source to the output. Without these the off cell's inner nodes sat between off devices and took whatever level the leakage gave (design notes, "Nodes held only by leakage" and "Islands in power-down"). The off cell carries no current and its outputs stay high impedance. Its input capacitance at a node voltage of 0.93 V is 130 fF per side at slow_cold (scratch AC run on the schematic cell, 100 kHz). When the midpoint was held at vss instead, the input devices were on in strong inversion and gave 610 fF, which moved the test-mode count at slow_cold (design notes, "Off cells' input devices on in test mode").
+With en low, the local tail gates and the cascode gate go to vss and the load gates to vdd. vbn and vcmfb reach the cell through nfet pass devices, and vbp through a transmission gate because it sits near mid-supply. No switch is in the signal path. Three minimum pfets on en hold the midpoint of R and both input cascode sources (drain_p and drain_n) at vdd, and the resistor string holds both sources there too, so the input devices are off whatever the node voltage. A transmission gate across each load cascode (a minimum pfet on en and a minimum nfet on en_n) ties its source to the output at every output level. With the pfet alone the source could not follow the output below a threshold, and in power-down, with the outputs at vss, it was held only in weak inversion. Without these the off cell's inner nodes sat between off devices and took whatever level the leakage gave (design notes, "Nodes held only by leakage" and "Islands in power-down"). The off cell carries no current and its outputs stay high impedance. Its input capacitance at a node voltage of 0.93 V is 130 fF per side at slow_cold (scratch AC run on the schematic cell, 100 kHz). When the midpoint was held at vss instead, the input devices were on in strong inversion and gave 610 fF, which moved the test-mode count at slow_cold (design notes, "Off cells' input devices on in test mode").
 
 ## Cell results
 
@@ -26,7 +26,7 @@ The cell bench (bench/transconductor.py with bench/transconductor_cell.spice) bi
 
 The capacitors are drawn as single fingers, so their schematic junction terms are their drawn ones. The bench stops if an extracted capacitor's W or L differs from the schematic's. On the schematic the first two copies are the same netlist. The reason for the second copy is under Extraction of the compensation capacitors below.
 
-The figures below come from `signoff run signoff/transconductor.toml` (SIGNOFF PASS, finished at 2026-12-23 21:55 UTC, with the en-low clamps on vdd), which runs the bench on the extracted cell (wiring capacitance included) at the specification's three corners.
+The figures below come from `signoff run signoff/transconductor.toml` (SIGNOFF PASS, finished at 2026-12-23 22:40 UTC, with the bypass nfets), which runs the bench on the extracted cell (wiring capacitance included) at the specification's three corners.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -36,20 +36,20 @@ The figures below come from `signoff run signoff/transconductor.toml` (SIGNOFF P
 | rout_mohm (differential) | 690 | 559 | 654 |
 | dc_gain | 4610 | 3460 | 4740 |
 | excess_phase_true_mrad | 0.24 | -0.22 | 0.83 |
-| excess_phase_mrad (as extracted) | -0.14 | -0.69 | 0.56 |
+| excess_phase_mrad (as extracted) | -0.13 | -0.69 | 0.56 |
 | excess_phase_uncomp_mrad | 0.76 | 0.35 | 1.34 |
 | idd_ua | 7.93 | 7.78 | 8.10 |
 | gm_off_us | 8e-10 | 8e-10 | 8e-10 |
-| rout_off_mohm (differential) | 1.7e5 | 1.7e5 | 1.7e5 |
-| iout_off_na | 0.009 | 0.006 | 0.013 |
+| rout_off_mohm (differential) | 1.4e5 | 1.4e5 | 1.4e5 |
+| iout_off_na | 0.007 | 0.004 | 0.011 |
 | idd_off_na | 0.39 | 0.13 | 21 |
 | cin_ff (per side) | 175.1 | 170.1 | 183.4 |
-| cout_ff (per side) | 18.3 | 19.2 | 17.4 |
+| cout_ff (per side) | 22.0 | 23.0 | 21.1 |
 | vout_cm_offset_mv (loaded copy) | 0.24 | -0.13 | 1.46 |
 | vds_tail_mv (least, headroom cases) | 207 | 201 | 224 |
 | vds_input_cascode_mv (least) | 148 | 166 | 139 |
 
-The en-low clamp and switches left the on-state cell as it was. Against the previous drawing (the same bench at the three corners), gm at every code is unchanged to four digits, the true excess phase moved by 0.0005 mrad at most, the output resistance fell by 0.04% at most, and each output gained 0.8 fF, from the switch's junction and from en's riser. The off cell's differential output resistance fell from 3.0e5 to 6.3e5 MOhm to 1.3e5 to 1.7e5 MOhm, because the input cascodes now see zero Vgs instead of a negative one. That is still a hundred times the on cell's own. Moving the clamp on the midpoint to vdd and adding the two on the input cascode sources left gm at every code unchanged to four digits and moved the true excess phase by 0.016 to 0.017 mrad (0.219, -0.233 and 0.814 mrad before), from the clamps' junctions and the risers on drain_p and drain_n. The loaded copy's output common-mode offset at fast_hot rose from 0.91 to 1.46 mV.
+The en-low clamp and switches left the on-state cell as it was. Against the previous drawing (the same bench at the three corners), gm at every code is unchanged to four digits, the true excess phase moved by 0.0005 mrad at most, the output resistance fell by 0.04% at most, and each output gained 0.8 fF, from the switch's junction and from en's riser. The off cell's differential output resistance fell from 3.0e5 to 6.3e5 MOhm to 1.3e5 to 1.7e5 MOhm, because the input cascodes now see zero Vgs instead of a negative one. That is still a hundred times the on cell's own. Moving the clamp on the midpoint to vdd and adding the two on the input cascode sources left gm at every code unchanged to four digits and moved the true excess phase by 0.016 to 0.017 mrad (0.219, -0.233 and 0.814 mrad before), from the clamps' junctions and the risers on drain_p and drain_n. The loaded copy's output common-mode offset at fast_hot rose from 0.91 to 1.46 mV. The bypass nfets left gm, the output resistance, the supply current, the loaded copy's offset and the true excess phase as they were to the digits in the table. Each output gained 3.7 to 3.8 fF, from the nfet's junction and the en_n riser beside the output riser (not separated), the off cell's output resistance fell from 1.7e5 to 1.4e5 MOhm and its output leakage from 0.009 to 0.007 nA at typical.
 
 The headroom case puts the input common mode 50 mV low with a 0.1 V trough on one side (and 50 mV high with a 0.1 V peak), and holds the outputs at vcm +- 0.1 V. The margins below are Vds - Vdsat at slow_cold, read from the devices in a development copy of the bench on the earlier cell (W=20 L=1 pair, W=4 L=4 tails, W=5 L=2 P units). They were not rerun for the present sizes, and the least Vds of each group in the table above is the current check. The committed bench prints the least Vds of each group because device names are not stable under sign-off.
 
@@ -84,7 +84,7 @@ What is left is almost all temperature, from the resistor and the Vt term. A bia
 
 ## Layout
 
-The cell is drawn by a Magic Tcl script from the kit's device generators, and `make layout` writes it to build/layout/transconductor.gds. It measures 67.4 by 134.2 um (9045 um2). The picture below is made by `make layout-picture`.
+The cell is drawn by a Magic Tcl script from the kit's device generators, and `make layout` writes it to build/layout/transconductor.gds. It measures 67.4 by 140.6 um (9476 um2). The picture below is made by `make layout-picture`.
 
 ![Transconductor layout](transconductor_layout.png)
 
@@ -98,9 +98,10 @@ The devices sit in these rows, from the bottom:
 4. the tail array, five rows in two columns
 5. the input pair, the input cascodes and the two compensation capacitors
 6. two rows of P units, with the clamps on the input cascode sources at either end of the first
-7. the load cascodes and the en-low switches across them, in one nwell with the P units
+7. the load cascodes and the bypass pfets across them, in one nwell with the P units
+8. the two bypass nfets, above the well at either end, next to the output and cascode risers
 
-Each row has a wiring channel on either side, one for the gates and one for the sources and drains. A channel is a set of horizontal metal2 tracks, and each terminal drops to its track on metal1. Channels are joined by metal3 risers. The nets of the p side rise on the left, their n-side twins at mirrored places on the right, and the vss and vdd straps run up the left and right edges. Substrate tap strips lie between the channels of neighbouring rows, where no drop crosses them. The well of the P units has a tap strip below its first row as well as above, because the first row would otherwise sit more than 15 um from a tap (LU.3). The follower's well is tied to its source (cascode_gate), as in the schematic, and is kept 1.8 um from the well of row 1. en reaches the switches in row 7 by a riser outside the resistor array on the left, which steps in on a track above the input row. A first riser through the array put 0.1 fF from en on the sources and more on the resistors next to them, and advanced the excess phase by 0.007 mrad in all three copies of the cell bench.
+Each row has a wiring channel on either side, one for the gates and one for the sources and drains. A channel is a set of horizontal metal2 tracks, and each terminal drops to its track on metal1. Channels are joined by metal3 risers. The nets of the p side rise on the left, their n-side twins at mirrored places on the right, and the vss and vdd straps run up the left and right edges. Substrate tap strips lie between the channels of neighbouring rows, where no drop crosses them. The well of the P units has a tap strip below its first row as well as above, because the first row would otherwise sit more than 15 um from a tap (LU.3). The follower's well is tied to its source (cascode_gate), as in the schematic, and is kept 1.8 um from the well of row 1. en reaches the switches in row 7 by a riser outside the resistor array on the left, which steps in on a track above the input row. en_n reaches the bypass nfets in row 8 by two risers at x = -27 and 27 um, each beside its own output's riser, so the outputs keep the same neighbours. A first riser through the array put 0.1 fF from en on the sources and more on the resistors next to them, and advanced the excess phase by 0.007 mrad in all three copies of the cell bench.
 
 Each trim switch is drawn as one to four single-finger devices side by side (one W=3 for t3, one W=6 for t2, two for t1 and four for t0), which LVS merges into the schematic's device. The kit's generator puts the gate contacts of a multi-finger device at L=0.15 alternately above and below the diffusion, where they would meet the source and drain drops.
 
@@ -126,7 +127,7 @@ A two-device test layout outside the project separates drawing from extraction. 
 
 The cell bench's second copy restores the drawn terms, and excess_phase_true_mrad is the figure the design is held to. The extra junction advances the phase by 0.37, 0.48 and 0.27 mrad at typical, slow_cold and fast_hot (excess_phase_mrad against excess_phase_true_mrad, signed-off run). Every whole-filter bench in signoff/jullowpass.toml simulates the extracted netlist as it comes, so the seven cells there carry the extra junction.
 
-The en-low clamps and the two switches have no terminal shared with another of their own, so they come out with their drawn junctions (ad = as = 0.12 um2, pd = ps = 1.42 um). The clamps on drain_p and drain_n stand outside the first row of P units, at either end, and their nets rise on their own columns from the input row's drain runs, mirrored about the axis. Compared device by device with the previous extraction, every other device kept its terms, apart from one tail dummy with all its terminals on vss, which took the clamp's vss strip as well.
+The en-low clamps and the four bypass devices have no terminal shared with another of their own, so they come out with their drawn junctions (ad = as = 0.12 um2, pd = ps = 1.42 um). The clamps on drain_p and drain_n stand outside the first row of P units, at either end, and their nets rise on their own columns from the input row's drain runs, mirrored about the axis. Compared device by device with the previous extraction, every other device kept its terms, apart from one tail dummy with all its terminals on vss, which took the clamp's vss strip as well.
 
 ### Excess phase on the drawn cell
 
