@@ -655,6 +655,30 @@ The kick source's sink drain held by leakage in power-down.
    cascode sources (0.416 V without the shunts), and the sink drain is
    not among them. The power_down bench was run at typical only.
 
+The cells' load cascode sources held by leakage in power-down.
+   With en low the P units and the load cascode are off, and each load
+   cascode source was tied to its output only by a minimum pfet on en.
+   In power-down the outputs sit at vss, where that pfet cannot pull the
+   source below a threshold, so the node rested near 0.42 V in weak
+   inversion and moved 0.834 mV at typical and 1.52 mV at slow_cold under
+   the leakage bench's shunts (entry above). A minimum nfet on en_n now
+   sits beside each bypass pfet as a transmission gate. The leakage bench
+   then gives, with tm low, tm high, pd high and tm low, and pd high and
+   tm high, 0.0019, 0.0050, 0.0050 and 0.0050 mV at slow_cold and 0.0025,
+   0.0047, 0.0047 and 0.0047 mV at typical. The largest move with tm low
+   is on the CMFB amplifiers' pref, and in the other three states on the
+   cells' source nets, which sit at vdd. No cascode source is among the
+   five largest in any state. The power_down bench at typical gives
+   4.77 nA in power-down, 11.5 us of wake-up and a wake ring of 0.51 mV,
+   against 4.73 nA, 11.4 us and 0.49 mV in the entry above, and was not
+   run at the other corners. The redrawn cell
+   is 6.4 um taller, with the two nfets in a row of their own above the
+   P units' well, and passes its own sign-off run (no DRC errors, LVS
+   match, gm at code 8 of 6.69, 6.19 and 7.24 uS and true excess phase of
+   0.24, -0.22 and 0.83 mrad at typical, slow_cold and fast_hot). Each
+   output carries 3.7 to 3.8 fF more. The leakage bench was not run at
+   fast_hot.
+
 Transconductor layout
 ---------------------
 
