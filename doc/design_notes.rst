@@ -671,13 +671,12 @@ The cells' load cascode sources held by leakage in power-down.
    five largest in any state. The power_down bench at typical gives
    4.77 nA in power-down, 11.5 us of wake-up and a wake ring of 0.51 mV,
    against 4.73 nA, 11.4 us and 0.49 mV in the entry above, and was not
-   run at the other corners. The redrawn cell
-   is 6.4 um taller, with the two nfets in a row of their own above the
-   P units' well, and passes its own sign-off run (no DRC errors, LVS
-   match, gm at code 8 of 6.69, 6.19 and 7.24 uS and true excess phase of
-   0.24, -0.22 and 0.83 mrad at typical, slow_cold and fast_hot). Each
-   output carries 3.7 to 3.8 fF more. The leakage bench was not run at
-   fast_hot.
+   run at the other corners. The redrawn cell is 6.4 um taller, with the
+   two nfets in a row of their own above the P units' well, and passes
+   its own sign-off run (no DRC errors, LVS match, gm at code 8 of 6.69,
+   6.19 and 7.24 uS and true excess phase of 0.24, -0.22 and 0.83 mrad at
+   typical, slow_cold and fast_hot). Each output carries 3.7 to 3.8 fF
+   more. The leakage bench was not run at fast_hot.
 
 Transconductor layout
 ---------------------
