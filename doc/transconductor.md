@@ -26,7 +26,7 @@ The cell bench (bench/transconductor.py with bench/transconductor_cell.spice) bi
 
 The capacitors are drawn as single fingers, so their schematic junction terms are their drawn ones. The bench stops if an extracted capacitor's W or L differs from the schematic's. On the schematic the first two copies are the same netlist. The reason for the second copy is under Extraction of the compensation capacitors below.
 
-The figures below come from `signoff run signoff/transconductor.toml` (SIGNOFF PASS, finished at 2026-12-23 22:40 UTC, with the bypass nfets), which runs the bench on the extracted cell (wiring capacitance included) at the specification's three corners.
+The figures below come from `signoff run signoff/transconductor.toml` (SIGNOFF PASS, finished at 2026-12-23 22:55 UTC, with the bypass nfets), which runs the bench on the extracted cell (wiring capacitance included) at the specification's three corners.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
