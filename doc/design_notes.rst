@@ -196,8 +196,16 @@ Tester's constant from before the off cells were held.
    0.7654. It still kept code 8, which lay 1.6% below the constant against
    3.5% above for code 7. Where 100 kHz lies near the middle of a step,
    though, the old constant keeps the code above 100 kHz when the one below is
-   nearer, which costs up to 1.3% of edge error. The constant is now 76.5 kHz,
-   and the tester bench keeps the AC edge's code at all three corners with it.
+   nearer, which costs up to 1.3% of edge error. The constant became 76.5 kHz,
+   and the tester bench kept the AC edge's code at all three corners with it.
+
+   Once the off cells held their input devices off (Power-down, "Off cells'
+   input devices on in test mode") the ring rose by about 2% again. At 76.5
+   kHz the tester bench at typical (22:25 to 22:33 UTC) read code 8 at 0.7788
+   of its edge, above the constant, and counted code 9 as well. The constant
+   is now 77.9 kHz (ratio 0.779), and the tester bench at typical (22:41 to
+   22:45 UTC) counted codes 7 and 8 at 0.7797 and 0.7788 and kept code 8
+   (0.36%), the AC edge's code, with two transients.
 
 count_ratio of 1.55% at slow_cold.
    count_ratio rose from 0.19% to 1.55% at slow_cold when the off cells' input
@@ -617,11 +625,12 @@ Off cells' input devices on in test mode.
    about 1.3 nA for the seven cells against the 1 uA of pd_current, and
    0.07 nA per cell at typical. The input capacitance of an off cell at
    0.93 V fell from 610 to 130 fF per side at slow_cold (AC at 100 kHz),
-   while nfet clamps at vss left it at 611 fF. We expect the ring to move
-   back up by about 2%, so the tester's constant of 76.5 kHz and the
-   model's off-cell capacitance, both set with the inputs on, must follow
-   this change through the count and tester benches and the model's block
-   run. None of them was rerun here.
+   while nfet clamps at vss left it at 611 fF. The ring then rose by about
+   2%, and the tester's constant and the model's off-cell capacitance
+   followed (next entry but one, and ``make model-params``, which now gives
+   c_in_off of 138 fF at typical). count_ratio at slow_cold came back from
+   1.55% to 0.54% (``signoff sim signoff/jullowpass.toml count --corner
+   slow_cold -j 1``, 2026-12-23, 22:48 to 22:52 UTC).
 
 Bias bench replica on the pin.
    The bias bench's reference replica took its gate from iref, which sits
