@@ -630,7 +630,7 @@ Off cells' input devices on in test mode.
    followed (next entry but one, and ``make model-params``, which now gives
    c_in_off of 138 fF at typical). count_ratio at slow_cold came back from
    1.55% to 0.54% (``signoff sim signoff/jullowpass.toml count --corner
-   slow_cold -j 1``, 2026-12-23, 22:48 to 22:52 UTC).
+   slow_cold -j 1``, 2026-12-23, 22:46 to 22:49 UTC).
 
 Bias bench replica on the pin.
    The bias bench's reference replica took its gate from iref, which sits
