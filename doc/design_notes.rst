@@ -554,7 +554,7 @@ The power-down clamps were not what lost the cold starts.
    not. This is the extracted cell in G_12 or G_32 that the entry above
    names.
 
-   We followed the path by hand: rshunt from 100 Ohm upwards in steps of
+   We followed the path step by step: rshunt from 100 Ohm upwards in steps of
    a tenth of a decade, each point solved by Newton from the one before
    (typical, code 0, drawn blocks). Up to about 1 MOhm every node rises
    together while the bias lines lag behind, and vbp stays low, so loads
