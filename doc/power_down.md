@@ -24,11 +24,11 @@ The chip need not stop its reference. In power-down the bias generator disconnec
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Supply current in power-down, larger of tm low and tm high | 0.0027 uA | 0.0005 uA | 0.19 uA | 1 uA (pd_current) |
-| Wake-up, pd falling to every node within 10 mV of its final value | 13.4 us | 13.6 us | 13.0 us | 20 us (wake_up) |
-| Node 2 peak in the 40 us after pd falls with tm high | 0.18 mV | 0.21 mV | | 160 mV (wake_ring) |
+| Supply current in power-down, larger of tm low and tm high | 0.0048 uA | 0.0013 uA | 0.29 uA | 1 uA (pd_current) |
+| Wake-up, pd falling to every node within 10 mV of its final value | 11.5 us | 12.8 us | 10.3 us | 20 us (wake_up) |
+| Node 2 peak in the 40 us after pd falls with tm high | 0.51 mV | 0.41 mV | 0.60 mV | 160 mV (wake_ring) |
 
-These are from the power_down bench in the CI run of commit 82711d9 on a fresh clone (2026-12-23, `signoff run signoff/jullowpass.toml`), with every block drawn and extracted. The current was not broken down by block. Wake-up takes longer than start-up from a supply ramp (9 to 12 us in the same run), because the nodes start from vss rather than rising with the supply. In test mode the ring starts from a whole supply apart and is still far above the kick source's limit of about 140 mV 40 us after pd falls, so a tester that leaves power-down in test mode must toggle tm to start a count.
+These are from the power_down bench in the CI run of commit 6ab4fd5 on a fresh clone (2026-12-23, 23:31 to 23:56 UTC, `signoff run signoff/jullowpass.toml`), with every block drawn and extracted. The current was not broken down by block in the whole filter. The bias generator alone draws 0.9 nA, 0.04 nA and 80 nA in power-down at the three corners (row bias_generator_pd_current in its own configuration, same run), most of the rest at fast_hot is the leakage of the seven cells' off devices. Wake-up takes about as long as start-up from a supply ramp (9 to 12 us in the same run), and about 2 us less than with the earlier power-down levels (13.0 to 13.6 us in the CI run of 1838683); what shortened it was not measured. With every node held at vss, node 2 stays within a millivolt of zero for the 40 us after pd falls with tm high.
 
 The bench holds pd high for 40 us and takes the current over its last 20 us, once with tm low and once with tm high, and then releases pd. The wake-up time is the start-up row's own measure, counted from pd's 10% point, and it includes the same end-state checks (supply current above ten times the reference, every node at vcm and at zero differential).
 
@@ -43,4 +43,4 @@ An electrode that moves can overdrive the input by several times its nominal swi
 | Largest common-mode shift during the overload | 5.6 mV | 6.9 mV | 4.4 mV | |
 | Output swing in the overload's last period against four times nominal | -2.81 dB | -2.35 dB | -3.32 dB | |
 
-From the overload bench in the same CI run, every block drawn. The overload drives G_in well past its linear range (its degeneration holds a peak of about 0.2 V, against 0.8 V here), so the output is compressed, but every node stays within the CMFB loops' range and the common mode moves by a few millivolts only. Recovery is the settling of the ladder's own poles once the drive is back in range.
+From the overload bench in the same CI run, every block drawn, which gave the same figures as the run before the power-down changes. The overload drives G_in well past its linear range (its degeneration holds a peak of about 0.2 V, against 0.8 V here), so the output is compressed, but every node stays within the CMFB loops' range and the common mode moves by a few millivolts only. Recovery is the settling of the ladder's own poles once the drive is back in range.
