@@ -23,7 +23,7 @@ The ladder is a doubly terminated prototype (shunt C1, series L2 bridged by C2, 
   one CMFB amplifier on each node; bias_generator from the 1 uA reference into iref
 ```
 
-In test mode (tm high) G_in, G_s, G_23 and G_32 are switched off. Nodes 1 and 2 then form a resonator that rings at about 0.765 times the passband edge (tester bench at the three corners, datasheet section Production test and trim). The kick source starts it and holds a small negative conductance on node 1 that keeps the ring near 140 mV peak on node 2, and the comparator squares node 2 for the controller.
+In test mode (tm high) G_in, G_s, G_23 and G_32 are switched off. Nodes 1 and 2 then form a resonator that rings at about 0.78 times the passband edge (tester bench at the three corners, section Production test and trim). The kick source starts it and holds a small negative conductance on node 1 that keeps the ring near 140 mV peak on node 2, and the comparator squares node 2 for the controller.
 
 ## Pins
 
@@ -70,7 +70,7 @@ The corners used for every result are typical (tt, 1.8 V, 27 C), slow_cold (ss w
 
 ## Power-down and overload
 
-With pd high every block is off and the filter draws 2.7 nA at typical and 0.19 uA at fast_hot, tm low or high (row pd_current, at most 1 uA). Every integrator node and both outputs are held at vss, vcm too, and comp is low. The chip need not stop its reference current: in power-down the filter disconnects iref from its diode and pulls the pin to vdd, so a reference sourced from vdd has no voltage across it and delivers nothing. When pd falls, every node is back within 10 mV of its final common mode and differential value in 13.0 to 13.6 us (row wake_up, at most 20 us).
+With pd high every block is off and the filter draws 4.8 nA at typical and 0.29 uA at fast_hot, tm low or high (row pd_current, at most 1 uA). Every integrator node and both outputs are held at vss, vcm too, and comp is low. The chip need not stop its reference current: in power-down the filter disconnects iref from its diode and pulls the pin to vdd, so a reference sourced from vdd has no voltage across it and delivers nothing. When pd falls, every node is back within 10 mV of its final common mode and differential value in 10.3 to 12.8 us (row wake_up, at most 20 us). These figures are from the CI run of commit 6ab4fd5 (Results).
 
 pd overrides tm. A test started while pd is high ends after the controller's 512-cycle arming window with count 0 and span 0, and done stays high until tm falls. Every integrator node is held at vss in power-down, node 2 too when tm is high, so a test that overlaps power-down either ends with that reject or counts a ring that the kick source's own limit holds. To trim, leave power-down first and then raise tm, so that the kick starts the ring.
 
@@ -99,17 +99,17 @@ The tester trims by counting the test-mode oscillation. The count tracks the edg
 
 A test takes about 0.6 ms from tm rising to the end of the frame. The span resolves the frequency to about 0.2%, where the count alone resolves about 1.3%. A frame with count 0 and span 0 means that the comparator did not change within 512 cycles of the window being armed (no ring, or a comparator stuck at one level), and the part must be rejected. The controller never hangs in that case.
 
-The tester compares f_osc with 76.5 kHz, which is the ring frequency of a filter whose edge is exactly 100 kHz (ratio 0.765 at typical). For example, a frame reading count 78 and span 505 gives f_osc = 77 / 1010 MHz = 76.24 kHz, so the edge is about 76.24 / 0.765 = 99.7 kHz. That frame is the one the tester bench read at typical code 8, whose edge on AC was 99.60 kHz. The constant and the example come from `signoff sim signoff/jullowpass.toml tester --corner typical -j 1`, run on 2026-12-23 from 20:51 to 20:56 UTC, which counted codes 7 and 8 at 27 C and 1.8 V and found ratios of 0.7661 and 0.7654, or 0.7655 at an edge of 100 kHz.
+The tester compares f_osc with 77.9 kHz, which is the ring frequency of a filter whose edge is exactly 100 kHz (ratio 0.779 at typical). For example, a frame reading count 80 and span 509 gives f_osc = 79 / 1018 MHz = 77.60 kHz, so the edge is about 77.60 / 0.779 = 99.6 kHz. That frame is the one the tester bench read at typical code 8, whose edge on AC was 99.60 kHz. The constant comes from `signoff sim signoff/jullowpass.toml tester --corner typical -j 1` on 2026-12-23 from 22:25 to 22:33 UTC, which counted codes 8 and 9 at ratios of 0.7788 and 0.7794, and it was checked by the same bench with 77.9 kHz (22:41 to 22:45 UTC), which counted codes 7 and 8 at 0.7797 and 0.7788.
 
-The ratio changes a little with the corner and the code. The table gives it at the two codes either side of 100 kHz, at 27 C and 1.8 V on each corner's process (tester bench with the constant at 76.5 kHz on 2026-12-23, typical from 21:33 to 21:38 UTC, which read the same frames as the run above, slow_cold from 21:01 to 21:05 UTC and fast_hot from 21:09 to 21:13 UTC). The row count_ratio holds the count over edge at code 8 and the corner's own supply and temperature within 3% of its typical value.
+The ratio changes a little with the corner and the code. The table gives it at the two codes either side of 100 kHz, at 27 C and 1.8 V on each corner's process, from the tester bench in the CI run of commit 6ab4fd5 on a fresh clone (2026-12-23, 23:31 to 23:56 UTC). The row count_ratio holds the count over edge at code 8 and the corner's own supply and temperature within 3% of its typical value.
 
 | Corner | Code, edge, ratio | Code, edge, ratio |
 |---|---|---|
-| typical | 7, 104.73 kHz, 0.7661 | 8, 99.60 kHz, 0.7654 |
-| slow_cold | 4, 101.64 kHz, 0.7666 | 5, 95.35 kHz, 0.7669 |
-| fast_hot | 13, 100.89 kHz, 0.7662 | 14, 96.76 kHz, 0.7700 |
+| typical | 7, 104.73 kHz, 0.7800 | 8, 99.60 kHz, 0.7792 |
+| slow_cold | 4, 101.63 kHz, 0.7798 | 5, 95.35 kHz, 0.7799 |
+| fast_hot | 13, 100.89 kHz, 0.7836 | 14, 96.76 kHz, 0.7848 |
 
-Because a higher code always gives a lower edge, four tests set the code by successive approximation from t3 down to t0. Start with code 8. If f_osc is at or above 76.5 kHz the bit under test stays high, otherwise it goes low, and the next bit down is set high for the next test. This finds the highest code whose edge is still at or above 100 kHz. Then test the code one above it, if that one has not been tested yet, and keep whichever of the two gives f_osc nearer to 76.5 kHz. If code 15 is still at or above 76.5 kHz it is kept. If every test goes low, code 0 is tested too, and the nearer of codes 0 and 1 is kept. At typical, for example, the sequence tries codes 8 (76.24 kHz, low), 4 and 6 (both high) and 7 (80.24 kHz, high). It ends on code 7 (edge 104.73 kHz), whose neighbour code 8 was already tested, and keeps code 8 (99.60 kHz), which lies 0.26 kHz from the constant against 3.74 kHz. At slow_cold the sequence is 8, 4, 6, 5 and keeps code 4 (101.64 kHz), and at fast_hot it is 8, 12, 14, 13 and keeps code 13 (100.89 kHz). At every corner this is the code that the AC edge picks for the row edge_trimmed. The row edge_tester_trimmed holds the edge of the tester's code within 5% of 100 kHz. The trim must be done at 27 C and 1.8 V, the conditions under which both rows are judged.
+Because a higher code always gives a lower edge, four tests set the code by successive approximation from t3 down to t0. Start with code 8. If f_osc is at or above 77.9 kHz the bit under test stays high, otherwise it goes low, and the next bit down is set high for the next test. This finds the highest code whose edge is still at or above 100 kHz. Then test the code one above it, if that one has not been tested yet, and keep whichever of the two gives f_osc nearer to 77.9 kHz. If code 15 is still at or above 77.9 kHz it is kept. If every test goes low, code 0 is tested too, and the nearer of codes 0 and 1 is kept. At typical, for example, the sequence tries codes 8 (77.60 kHz, low), 4 and 6 (both high) and 7 (81.69 kHz, high). It ends on code 7 (edge 104.73 kHz), whose neighbour code 8 was already tested, and keeps code 8 (99.60 kHz), which lies 0.30 kHz from the constant against 3.79 kHz. At slow_cold the sequence is 8, 4, 6, 5 and keeps code 4 (101.63 kHz), and at fast_hot it is 8, 12, 14, 13 and keeps code 13 (100.89 kHz). At every corner this is the code that the AC edge picks for the row edge_trimmed. The row edge_tester_trimmed holds the edge of the tester's code within 5% of 100 kHz. The trim must be done at 27 C and 1.8 V, the conditions under which both rows are judged.
 
 The model's full trim sweep (`make model-trim`, all 16 codes at each corner's parameters, which are taken at the corner's own supply and temperature) shows how well this works over the whole range. It was made before the model carried the off cells' capacitance in test mode, with a constant taken from the model's own typical code 8. The ratio of ring frequency to edge moves by 0.8 to 1.2% over the codes at one corner, and by 0.3% at code 8 between corners. A trim by ring frequency picks the same code as a trim by edge at typical and fast_hot. At slow_cold codes 4 and 5 lie 3.1% either side of 100 kHz, and it picks code 5 (96.9 kHz). A trim by count alone, without the span, resolves only 1/80 and picks code 12 (102.4 kHz) instead of 13 (98.5 kHz) at fast_hot, so the tester should use the span.
 
