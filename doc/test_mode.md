@@ -216,6 +216,16 @@ The count bench at the other two corners (`signoff sim signoff/jullowpass.toml c
 
 The user time was 301 s at slow_cold and 296 s at fast_hot, with the corner's transient and the typical reference side by side. count_input was not rerun.
 
+The off cells now hold their input devices off (power-down notes), which takes that capacitance off nodes 1 and 2, and the ring rose by about 2%. The count bench in the CI run of commit 6ab4fd5 on a fresh clone (2026-12-23, 23:31 to 23:56 UTC) gave these figures, with count_ratio back under 1% at every corner:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Passband edge, code 8 (kHz) | 99.63 | 81.76 | 122.05 |
+| Count, span (cycles) | 80, 509 | 66, 509 | 98, 511 |
+| Oscillation frequency from count and span (kHz) | 77.60 | 63.85 | 94.91 |
+| Node 2 amplitude at window start, end (mV peak) | 131.9, 144.7 | 121.0, 144.7 | 140.2, 143.8 |
+| count_ratio, count over edge against typical (%) | 0 | 0.53 | 0.01 |
+
 ## The tester's trim
 
 The tester bench (bench/tester.py, row edge_tester_trimmed) follows the datasheet's procedure (section Production test and trim) on the whole filter at 27 C and 1.8 V on each corner's process, as the trim bench does. It first runs the trim bench's search on AC, which gives the code that edge_trimmed picks and the edges that the procedure needs. A step is 5 to 7% of the edge, and the ratio of ring to edge moves by about 1% over all sixteen codes, so only the two codes either side of the tester's constant are in doubt. The bench runs the count bench's co-simulated transient at those two codes, side by side, and reads their frames. Every other code that the successive approximation tries takes its decision from its AC edge and the ratio of the nearest counted code. Where that estimate lies within 2% of the constant, or where the last two codes of the procedure were not counted, the bench counts those codes too, so a wrong guess costs a transient and never a wrong decision. The kept code's AC edge error from 100 kHz is the row's figure (at most 5%, and the design aims at 3%), and the bench prints the AC choice beside it.
@@ -226,17 +236,15 @@ A frame must be one clean frame of a steady ring, or the bench fails. The count 
 |---|---|---|---|
 | Codes tried | 8, 4, 6, 7 | 8, 4, 6, 5 | 8, 12, 14, 13 |
 | Codes counted | 7, 8 | 4, 5 | 13, 14 |
-| Count, span at the first counted code | 83, 511 | 80, 507 | 80, 511 |
-| Count, span at the second counted code | 78, 505 | 75, 506 | 77, 510 |
-| Ring from count and span (kHz) | 80.24, 76.24 | 77.91, 73.12 | 77.30, 74.51 |
-| Ratio of ring to AC edge | 0.7661, 0.7654 | 0.7666, 0.7669 | 0.7662, 0.7700 |
-| Code kept (AC edge, kHz) | 8 (99.60) | 4 (101.64) | 13 (100.89) |
+| Count, span at the first counted code | 84, 508 | 82, 511 | 81, 506 |
+| Count, span at the second counted code | 80, 509 | 77, 511 | 78, 507 |
+| Ring from count and span (kHz) | 81.69, 77.60 | 79.26, 74.36 | 79.05, 75.94 |
+| Ratio of ring to AC edge | 0.7800, 0.7792 | 0.7798, 0.7799 | 0.7836, 0.7848 |
+| Code kept (AC edge, kHz) | 8 (99.60) | 4 (101.63) | 13 (100.89) |
 | edge_tester_trimmed (%) | 0.40 | 1.63 | 0.89 |
 | Code the AC edge picks (edge_trimmed, %) | 8 (0.40) | 4 (1.63) | 13 (0.89) |
-| User and system time (s) | 471 | 409 | 376 |
-| Wall time, one job (min:s) | 4:50 | 4:24 | 3:48 |
 
-Each column is one `signoff sim signoff/jullowpass.toml tester --corner CORNER -j 1` under `/usr/bin/time -v` on 2026-12-23 with the constant at 76.5 kHz, typical from 21:33 to 21:38 UTC, slow_cold from 21:01 to 21:05 UTC and fast_hot from 21:09 to 21:13 UTC. An earlier run at typical with the constant at 77.5 kHz, the value then in the datasheet (20:51 to 20:56 UTC), counted the same two codes, read the same frames and kept the same code, and the constant comes from it (datasheet, section Production test and trim). At 76.5 kHz code 8 lies 0.3% below the constant and code 7 4.9% above. The three runs take 20.9 core-minutes, almost all of it the six transients, which is what the bench adds to CI. The tester keeps the code that the AC edge picks at every corner, so edge_tester_trimmed equals edge_trimmed. With the old constant of 77.5 kHz the rings above give the same codes: typical keeps code 8 (1.6% below it against 3.5% above) and slow_cold code 4 (0.5% above it). At fast_hot code 13 (77.30 kHz) falls just below 77.5 kHz, so the procedure ends on code 12 and then keeps code 13 all the same.
+These are from the tester bench in the CI run of commit 6ab4fd5 on a fresh clone (2026-12-23, 23:31 to 23:56 UTC), with the constant at 77.9 kHz and the off cells' input devices held off. The tester keeps the code that the AC edge picks at every corner, so edge_tester_trimmed equals edge_trimmed, and it needs two transients at each corner. The bench takes each code's operating point from the circuit that its trim search has already loaded, rather than loading the filter again for each code. Alone at typical (`signoff sim signoff/jullowpass.toml tester --corner typical -j 1` under `/usr/bin/time -v`, 22:41 to 22:45 UTC) it took 338 s of user time and 3 min 36 s of wall time. The earlier runs with the off cells' input devices held on, whose ratios were 0.765 to 0.770 and whose constant was 76.5 kHz, are in the design notes (Test mode, "Tester's constant from before the off cells were held").
 
 ## Layout
 
