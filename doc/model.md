@@ -70,8 +70,10 @@ The ring's ratio to the edge at code 8, from the model's test-mode run and its o
 | Model without the off cells' capacitance (count, ring) | 0.7828 (80, 78.22 kHz) | 0.7841 (66, 64.36 kHz) | 0.7783 (98, 95.47 kHz) |
 | Model with it (count, ring) | 0.7669 (79, 76.62 kHz) | 0.7690 (65, 63.12 kHz) | 0.7638 (96, 93.69 kHz) |
 | Transistors, count bench (count, ring) | 0.7652 (78, 76.24 kHz) | 0.7704 (65, 62.99 kHz) | 0.7617 (96, 92.96 kHz) |
+| Model, off cells' input devices held off (count, ring) | 0.7814 (80, 78.06 kHz) | 0.7827 (66, 64.23 kHz) | 0.7783 (98, 95.47 kHz) |
+| Transistors, off cells' input devices held off (count, ring) | 0.7789 (80, 77.60 kHz) | 0.7810 (66, 63.85 kHz) | 0.7776 (98, 94.91 kHz) |
 
-The model figures come from the row function of the model records' trim sweep (tools/model_records.py), called at codes 4, 8 and 13 only, on the parameter files before and after `make model-params` added c_in_off and c_out_off (2026-12-23, 21:20 to 21:31 UTC), whose other values did not change beyond their sixth digit. The transistor figures are from `signoff sim signoff/jullowpass.toml count --corner CORNER -j 1` at slow_cold (21:13 to 21:16 UTC) and fast_hot (21:39 to 21:42 UTC), whose typical reference gave the typical column both times. The model's ring came down by 2.0%, 1.9% and 1.9%, and its ratio now lies within 0.3% of the transistors' at every corner, where it lay 1.8 to 2.3% above them.
+The model figures come from the row function of the model records' trim sweep (tools/model_records.py), called at codes 4, 8 and 13 only, on the parameter files before and after `make model-params` added c_in_off and c_out_off (2026-12-23, 21:20 to 21:31 UTC), whose other values did not change beyond their sixth digit. The transistor figures are from `signoff sim signoff/jullowpass.toml count --corner CORNER -j 1` at slow_cold (21:13 to 21:16 UTC) and fast_hot (21:39 to 21:42 UTC), whose typical reference gave the typical column both times. The model's ring came down by 2.0%, 1.9% and 1.9%, and its ratio now lies within 0.3% of the transistors' at every corner, where it lay 1.8 to 2.3% above them. The off cells now hold their input devices off, with 138 fF of input per side in place of 620 fF at typical. The last two rows are from that circuit: the model's ring from the logic bench's code-8 case on the parameters of `make model-params` (2026-12-23, 22:55 to 22:59 UTC) over the model bench's own edge at the corner, and the transistors' from the count bench in the CI run of commit 6ab4fd5. The model lies within 0.3% of the transistors at every corner.
 
 ## Parameters
 
