@@ -10,7 +10,7 @@ import numpy as np
 
 from common import Filter, ROOT, emit, filter_deck, mismatch_seed, percent
 from measure.corners import typical_header, without_mismatch
-from measure.count import frames_seen, ring_frequency
+from measure.count import frame_fields, frames_seen, ring_frequency
 from measure.response import MeasurementError, passband_edge
 from measure.spice import read_wrdata, run_deck
 
@@ -150,10 +150,7 @@ def measure(label, header, held_input=0.0, code=8, nodeset=None):
         raise MeasurementError(f"{label}: kick {kick_us:.3f} us and frame {frame_us:.3f} us do not match the clock")
 
     # read the frame half a clock period into each bit, at the falling edge
-    samples = valid_rise[0] + (np.arange(FRAME_BITS) + 0.5) / CLOCK_HZ
-    bits = [int(np.interp(t, time, sdo) > half) for t in samples]
-    count = int("".join(map(str, bits[:10])), 2)
-    span = int("".join(map(str, bits[10:])), 2)
+    count, span = frame_fields(time, sdo, valid_rise[0], supply[-1], CLOCK_HZ, FRAME_BITS)
     if count < 2 or span == 0:
         print(f"{label}: the ring gave count {count} and span {span}, kick {kick_us:.3f} us, frame {frame_us:.3f} us")
         return dict(frames=frames, count=count, span=span, oscillation=0.0, kick=kick_us, frame=frame_us,

@@ -7,11 +7,10 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from common import TARGET_HZ, TRIM_TEMP, TRIM_VDD, emit, load_filter, percent, set_conditions, trim_edge, trim_search
-from count import CLOCK_HZ, crossings, measure, prepare
+from count import CLOCK_HZ, measure, prepare
 from measure.corners import at_point
-from measure.count import checked_frame, frame_fields, ring_frequency
+from measure.count import checked_frame, ring_frequency
 from measure.response import MeasurementError
-from measure.spice import read_wrdata
 from measure.trim import successive_approximation
 
 # the tester's constant, datasheet section Production test and trim
@@ -45,7 +44,7 @@ def operating_points(simulator, codes):
 
 
 def count_codes(codes, simulator, header, label):
-    """Count transients at the codes, two side by side, with each frame read again and checked."""
+    """Count transients at the codes, two side by side, each frame checked for a steady ring."""
     labels = {code: f"{label}_code{code}" for code in codes}
     nodesets = operating_points(simulator, codes)
     with ProcessPoolExecutor(min(2, len(codes)), mp_context=multiprocessing.get_context("spawn")) as pool:
@@ -55,12 +54,6 @@ def count_codes(codes, simulator, header, label):
     counted = {}
     for code, result in results.items():
         count, span = checked_frame(result["count"], result["span"])
-        time, (supply, _, sdo, valid, *_) = read_wrdata(f"tran_{labels[code]}.txt", 7)
-        rises = crossings(time, valid, supply[-1] / 2, True)
-        if rises.size != 1:
-            raise MeasurementError(f"code {code}: {rises.size} frames in the record")
-        if frame_fields(time, sdo, rises[0], supply[-1], CLOCK_HZ) != (count, span):
-            raise MeasurementError(f"code {code}: the frame reads differently on a second pass")
         counted[code] = dict(result, ring=ring_frequency(count, span, CLOCK_HZ))
     return counted
 

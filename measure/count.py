@@ -45,18 +45,24 @@ def ring_frequency(count, span, clock_hz=1e6):
     return (count - 1) / (2 * span) * clock_hz
 
 
-def frames_seen(time, valid, level):
-    """Frames the controller sent in a run: rises of sdo_valid through level."""
+def checked_trace(time, trace, name):
+    """time and one trace as arrays, when the run holds finite points in time order."""
     time = np.asarray(time, dtype=float)
-    valid = np.asarray(valid, dtype=float)
+    trace = np.asarray(trace, dtype=float)
     if time.ndim != 1 or time.size < 2:
         raise MeasurementError("the run holds no time points")
-    if valid.shape != time.shape:
-        raise MeasurementError(f"sdo_valid holds {valid.size} points against {time.size} time points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(valid))):
+    if trace.shape != time.shape:
+        raise MeasurementError(f"{name} holds {trace.size} points against {time.size} time points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(trace))):
         raise MeasurementError("the run holds a non-finite value")
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time runs backwards")
+    return time, trace
+
+
+def frames_seen(time, valid, level):
+    """Frames the controller sent in a run: rises of sdo_valid through level."""
+    time, valid = checked_trace(time, valid, "sdo_valid")
     if not (np.isfinite(level) and level > 0):
         raise MeasurementError(f"threshold {level!r} V is not a positive level")
 
@@ -70,14 +76,7 @@ def frame_fields(time, sdo, start, supply, clock_hz=1e6, bits=20):
     start is the rise of sdo_valid. A bit that sits between a fifth and four fifths of the supply
     at its sampling point is not a clean level, so the frame is taken as garbled.
     """
-    time = np.asarray(time, dtype=float)
-    sdo = np.asarray(sdo, dtype=float)
-    if time.ndim != 1 or time.size < 2 or sdo.shape != time.shape:
-        raise MeasurementError("sdo and time differ in shape or hold no points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(sdo))):
-        raise MeasurementError("the run holds a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time runs backwards")
+    time, sdo = checked_trace(time, sdo, "sdo")
     if not (np.isfinite(supply) and supply > 0):
         raise MeasurementError(f"supply {supply!r} V is not a positive level")
     samples = start + (np.arange(bits) + 0.5) / clock_hz
