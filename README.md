@@ -206,4 +206,4 @@ the model records under build/model. `make datasheet` remakes the datasheet's cu
 run and the model records. `make montecarlo` records the spread over mismatch on fixed seeds in doc/montecarlo.rst
 (outside CI, configuration montecarlo/jullowpass.toml). `bash flow/run.sh` runs the controller's flow alone (about 2
 minutes).
-CI runs `.ci/run`, which calls `make test`. On a fresh clone of 6ab4fd5 with an empty HOME (2026-12-23, 23:31 to 23:56 UTC), `time bash .ci/run` exited 0: pytest passed 233 tests, each block's configuration and the jullowpass configuration ended in SIGNOFF PASS, the latter's spec check (36 of 36 items) took 1100 s on 8 cores and its two faults 192 s, in 24 minutes 45 s wall and 145.2 core-minutes of user time (2.5 of system time), within the aims of 30 minutes and 150 core-minutes. Of the 475 operating points of the whole-filter benches, 36 needed the bench's supply ramp (design notes, "The power-down clamps were not what lost the cold starts"). 145 core-minutes are about 73 minutes on 2 cores; CI was not run on such a machine.
+CI runs `.ci/run`, which calls `make test`. On a fresh clone of d819993 with an empty HOME (2026-12-24, 00:04 to 00:28 UTC), `time bash .ci/run` exited 0: pytest passed 233 tests, each block's configuration and the jullowpass configuration ended in SIGNOFF PASS, the latter's spec check (36 of 36 items) took 1042 s on 8 cores and its two faults 193 s, in 23 minutes 37 s wall and 138.5 core-minutes of user time (2.7 of system time), within the aims of 30 minutes and 150 core-minutes. Its values.csv is identical to that of the run of 6ab4fd5 that the results table names. Of the 475 operating points of the whole-filter benches in that run, 36 needed the bench's supply ramp (design notes, "The power-down clamps were not what lost the cold starts"). 139 core-minutes are about 70 minutes on 2 cores; CI was not run on such a machine.
