@@ -107,8 +107,8 @@ Figures come from `signoff run` of every configuration in signoff/. In the jullo
 whole-filter bench simulates all six drawn blocks extracted with their wiring capacitance, the kit's standard cells
 from their SPICE netlists and the wiring between blocks as estimates in the top. signoff marks such a figure as
 schematic, because the standard cells and the top are netlists. gm_code8 and the other blocks' own rows are one drawn
-block alone, extracted. pd_current, wake_up, wake_ring and overload_recovery come from the power_down and overload benches
-(doc/power_down.md). edge_tester_trimmed is the edge of the code that the datasheet's production trim keeps, decided
+block alone, extracted. pd_current, wake_up, wake_ring and overload_recovery come from the power_down and overload benches,
+which set the mid trim code 8 at every corner (doc/power_down.md). edge_tester_trimmed is the edge of the code that the datasheet's production trim keeps, decided
 on counted rings through the controller (tester bench). The crossings were last run before the power-down mode and
 the other layouts (doc/crossings.rst). Corners are typical (tt, 1.8 V, 27 C),
 slow_cold (ss with resistors and capacitors high, 1.62 V, 0 C) and fast_hot (ff with both low, 1.98 V, 70 C). The
@@ -165,10 +165,10 @@ prints how every operating point was found, and a point that no method finds fai
 | comparator_hysteresis | Comparator hysteresis, input ramped slowly up and down through the trip points, tm high | <= 15 mV | 10.46 | 8.72 | 12.36 | schematic |
 | leakage_node_shift | Largest node move when 1e12 Ohm is added from every node to ground, tm low and high with pd low and high, mid trim code | <= 1 mV | 0.00469 |  |  | schematic |
 | model_attenuation | Attenuation from 300 kHz of the real-number model, parameters from block runs at the corner, at the code that the transistors' trim search picks | >= 30 dB | 40.1 | 40.03 | 40.18 | model |
-| pd_current | Supply current from vdd with pd high, the larger of tm low and tm high, reference sunk back into vdd | <= 1 uA | 0.004767 | 0.001291 | 0.2904 | schematic |
+| pd_current | Supply current from vdd with pd high at the mid trim code (8), the larger of tm low and tm high, reference sunk back into vdd | <= 1 uA | 0.004767 | 0.001291 | 0.2904 | schematic |
 | wake_up | Time from pd falling until every integrator node is within 10 mV of its final common mode and differential value, tm low | <= 20 us | 11.46 | 12.81 | 10.31 | schematic |
 | wake_ring | Node 2 differential peak in the 40 us after pd falls with tm high throughout | <= 160 mV | 0.511 | 0.4117 | 0.6045 | schematic |
-| overload_recovery | Time from the end of a 4x input overload until the output's differential stays within 1% of its peak and its common mode within 10 mV of a run without the overload | <= 100 us | 12.1 | 18.9 | 9.7 | schematic |
+| overload_recovery | Time from the end of a 4x input overload at the mid trim code (8) until the output's differential stays within 1% of its peak and its common mode within 10 mV of a run without the overload | <= 100 us | 12.1 | 18.9 | 9.7 | schematic |
 | edge_tester_trimmed | Passband edge error from 100 kHz at 27 C and 1.8 V, trim code chosen by the tester's count procedure at the process corner | <= 5 % | 0.4026 | 1.632 | 0.8882 | schematic |
 | gm_code8 | Transconductance at the mid trim code (8), drawn cell with its wiring capacitance | >= 5.5 and <= 7.9 uS | 6.689 | 6.193 | 7.241 | extracted |
 | excess_phase_true | Excess phase at 100 kHz of the drawn cell, compensation devices at their drawn junctions | >= -1 and <= 1 mrad | 0.237 | -0.2153 | 0.8309 | extracted |

@@ -70,11 +70,11 @@ The corners used for every result are typical (tt, 1.8 V, 27 C), slow_cold (ss w
 
 ## Power-down and overload
 
-With pd high every block is off and the filter draws 4.8 nA at typical and 0.29 uA at fast_hot, tm low or high (row pd_current, at most 1 uA). Every integrator node and both outputs are held at vss, vcm too, and comp is low. The chip need not stop its reference current: in power-down the filter disconnects iref from its diode and pulls the pin to vdd, so a reference sourced from vdd has no voltage across it and delivers nothing. When pd falls, every node is back within 10 mV of its final common mode and differential value in 10.3 to 12.8 us (row wake_up, at most 20 us). These figures are from the CI run of commit 6ab4fd5 (Results).
+With pd high every block is off and the filter draws 4.8 nA at typical and 0.29 uA at fast_hot with code 8, tm low or high (row pd_current, at most 1 uA). The trim pins keep their levels in power-down and each set bit adds leakage, so at fast_hot a code with more bits set, such as the trimmed code 13, draws more than 0.29 uA. Every integrator node and both outputs are held at vss, vcm too, and comp is low. The chip need not stop its reference current: in power-down the filter disconnects iref from its diode and pulls the pin to vdd, so a reference sourced from vdd has no voltage across it and delivers nothing. When pd falls, every node is back within 10 mV of its final common mode and differential value in 10.3 to 12.8 us (row wake_up, at most 20 us). These figures are from the CI run of commit 6ab4fd5 (Results).
 
 pd overrides tm. A test started while pd is high ends after the controller's 512-cycle arming window with count 0 and span 0, and done stays high until tm falls. Every integrator node is held at vss in power-down, node 2 too when tm is high, so a test that overlaps power-down either ends with that reject or counts a ring that the kick source's own limit holds. To trim, leave power-down first and then raise tm, so that the kick starts the ring.
 
-After an overload of four times the nominal input (1.6 Vpp differential at 10 kHz for 200 us), the output is back within 1% of its undisturbed waveform and its common mode within 10 mV in 9.7 to 18.9 us (row overload_recovery, at most 100 us). The common mode of every node moves by 6.9 mV at most during the overload.
+After an overload of four times the nominal input (1.6 Vpp differential at 10 kHz for 200 us), the output is back within 1% of its undisturbed waveform and its common mode within 10 mV in 9.7 to 18.9 us at code 8 (row overload_recovery, at most 100 us). At code 8 the common mode of every node moves by 6.9 mV at most during the overload. At fast_hot with code 13 it moves by more than 6.9 mV on node 1 and at the outputs.
 
 These figures are from the power_down and overload benches at the three corners in the CI run of commit 82711d9 on a fresh clone, with every block drawn and extracted. doc/power_down.md describes the circuits and the benches.
 
@@ -154,10 +154,10 @@ The table below holds every row of the specification at the three corners, from 
 | comparator_hysteresis | Comparator hysteresis, input ramped slowly up and down through the trip points, tm high | <= 15 mV | 10.46 (schematic) | 8.72 (schematic) | 12.36 (schematic) | signoff/jullowpass.toml |
 | leakage_node_shift | Largest node move when 1e12 Ohm is added from every node to ground, tm low and high with pd low and high, mid trim code | <= 1 mV | 0.00469 (schematic) |  |  | signoff/jullowpass.toml |
 | model_attenuation | Attenuation from 300 kHz of the real-number model, parameters from block runs at the corner, at the code that the transistors' trim search picks | >= 30 dB | 40.1 (model) | 40.03 (model) | 40.18 (model) | signoff/jullowpass.toml |
-| pd_current | Supply current from vdd with pd high, the larger of tm low and tm high, reference sunk back into vdd | <= 1 uA | 0.004767 (schematic) | 0.001291 (schematic) | 0.2904 (schematic) | signoff/jullowpass.toml |
+| pd_current | Supply current from vdd with pd high at the mid trim code (8), the larger of tm low and tm high, reference sunk back into vdd | <= 1 uA | 0.004767 (schematic) | 0.001291 (schematic) | 0.2904 (schematic) | signoff/jullowpass.toml |
 | wake_up | Time from pd falling until every integrator node is within 10 mV of its final common mode and differential value, tm low | <= 20 us | 11.46 (schematic) | 12.81 (schematic) | 10.31 (schematic) | signoff/jullowpass.toml |
 | wake_ring | Node 2 differential peak in the 40 us after pd falls with tm high throughout | <= 160 mV | 0.511 (schematic) | 0.4117 (schematic) | 0.6045 (schematic) | signoff/jullowpass.toml |
-| overload_recovery | Time from the end of a 4x input overload until the output's differential stays within 1% of its peak and its common mode within 10 mV of a run without the overload | <= 100 us | 12.1 (schematic) | 18.9 (schematic) | 9.7 (schematic) | signoff/jullowpass.toml |
+| overload_recovery | Time from the end of a 4x input overload at the mid trim code (8) until the output's differential stays within 1% of its peak and its common mode within 10 mV of a run without the overload | <= 100 us | 12.1 (schematic) | 18.9 (schematic) | 9.7 (schematic) | signoff/jullowpass.toml |
 | edge_tester_trimmed | Passband edge error from 100 kHz at 27 C and 1.8 V, trim code chosen by the tester's count procedure at the process corner | <= 5 % | 0.4026 (schematic) | 1.632 (schematic) | 0.8882 (schematic) | signoff/jullowpass.toml |
 | gm_code8 | Transconductance at the mid trim code (8), drawn cell with its wiring capacitance | >= 5.5 and <= 7.9 uS | 6.689 (extracted) | 6.193 (extracted) | 7.241 (extracted) | signoff/transconductor.toml |
 | excess_phase_true | Excess phase at 100 kHz of the drawn cell, compensation devices at their drawn junctions | >= -1 and <= 1 mrad | 0.237 (extracted) | -0.2153 (extracted) | 0.8309 (extracted) | signoff/transconductor.toml |

@@ -24,7 +24,7 @@ The chip need not stop its reference. In power-down the bias generator disconnec
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Supply current in power-down, larger of tm low and tm high | 0.0048 uA | 0.0013 uA | 0.29 uA | 1 uA (pd_current) |
+| Supply current in power-down at code 8, larger of tm low and tm high | 0.0048 uA | 0.0013 uA | 0.29 uA | 1 uA (pd_current) |
 | Wake-up, pd falling to every node within 10 mV of its final value | 11.5 us | 12.8 us | 10.3 us | 20 us (wake_up) |
 | Node 2 peak in the 40 us after pd falls with tm high | 0.51 mV | 0.41 mV | 0.60 mV | 160 mV (wake_ring) |
 
@@ -40,7 +40,7 @@ An electrode that moves can overdrive the input by several times its nominal swi
 |---|---|---|---|---|
 | Recovery of the output | 12.1 us | 18.9 us | 9.7 us | 100 us (overload_recovery) |
 | Recovery of nodes 1 and 2 | 18.5 us | 22.7 us | 11.9 us | |
-| Largest common-mode shift during the overload | 5.6 mV | 6.9 mV | 4.4 mV | |
+| Largest common-mode shift during the overload, code 8 | 5.6 mV | 6.9 mV | 4.4 mV | |
 | Output swing in the overload's last period against four times nominal | -2.81 dB | -2.35 dB | -3.32 dB | |
 
-From the overload bench in the same CI run, every block drawn, which gave the same figures as the run before the power-down changes. The overload drives G_in well past its linear range (its degeneration holds a peak of about 0.2 V, against 0.8 V here), so the output is compressed, but every node stays within the CMFB loops' range and the common mode moves by a few millivolts only. Recovery is the settling of the ladder's own poles once the drive is back in range.
+From the overload bench in the same CI run, every block drawn, which gave the same figures as the run before the power-down changes. The overload drives G_in well past its linear range (its degeneration holds a peak of about 0.2 V, against 0.8 V here), so the output is compressed, but every node stays within the CMFB loops' range and at code 8 the common mode moves by a few millivolts only. Recovery is the settling of the ladder's own poles once the drive is back in range.
