@@ -206,4 +206,4 @@ the model records under build/model. `make datasheet` remakes the datasheet's cu
 run and the model records. `make montecarlo` records the spread over mismatch on fixed seeds in doc/montecarlo.rst
 (outside CI, configuration montecarlo/jullowpass.toml). `bash flow/run.sh` runs the controller's flow alone (about 2
 minutes).
-CI runs `.ci/run`, which calls `make test`. On a fresh clone of d819993 with an empty HOME (2026-12-24, 00:04 to 00:28 UTC), `time bash .ci/run` exited 0: pytest passed 233 tests, each block's configuration and the jullowpass configuration ended in SIGNOFF PASS, the latter's spec check (36 of 36 items) took 1042 s on 8 cores and its two faults 193 s, in 23 minutes 37 s wall and 138.5 core-minutes of user time (2.7 of system time), within the aims of 30 minutes and 150 core-minutes. Its values.csv is identical to that of the run of 6ab4fd5 that the results table names. Of the 475 operating points of the whole-filter benches in that run, 36 needed the bench's supply ramp (design notes, "The power-down clamps were not what lost the cold starts"). 139 core-minutes are about 70 minutes on 2 cores; CI was not run on such a machine.
+CI runs `.ci/run`, which calls `make test`. On a fresh clone of d3bfd73 with an empty HOME (2026-12-24, 07:52 to 08:36 UTC), `time bash .ci/run` exited 0: pytest passed 233 tests, each block's configuration and the jullowpass configuration ended in SIGNOFF PASS, the latter's spec check (36 of 36 items) took 2036 s on 8 cores and its two faults 302 s, in 43 minutes 12 s wall and 268.6 core-minutes of user time (3.3 of system time). That is outside the aims of 30 minutes and 150 core-minutes. The work was that of the CI run of d819993 (2026-12-24, 00:04 to 00:28 UTC: 1042 s, 193 s, 23 minutes 37 s and 138.5 core-minutes): this run's values give the results tables of the CI run of 6ab4fd5 figure for figure, and in both runs 36 of the 475 operating points of the whole-filter benches needed the bench's supply ramp (design notes, "The power-down clamps were not what lost the cold starts"). The same work took about twice as long on the machine of the later run, whose logic bench alone took 264 s on an idle core. At that speed 269 core-minutes are about 135 minutes on 2 cores, more than the 2 hours that a CI run may take; CI was not run on such a machine.
