@@ -107,9 +107,9 @@ Figures come from `signoff run` of every configuration in signoff/. In the jullo
 whole-filter bench simulates all six drawn blocks extracted with their wiring capacitance, the kit's standard cells
 from their SPICE netlists and the wiring between blocks as estimates in the top. signoff marks such a figure as
 schematic, because the standard cells and the top are netlists. gm_code8 and the other blocks' own rows are one drawn
-block alone, extracted. pd_current, wake_up, wake_ring and overload_recovery come from the power_down and overload benches,
-which set the mid trim code 8 at every corner (doc/power_down.md). edge_tester_trimmed is the edge of the code that the datasheet's production trim keeps, decided
-on counted rings through the controller (tester bench). The crossings were last run before the power-down mode and
+block alone, extracted. pd_current, wake_up, wake_ring and overload_recovery come from the power_down and overload
+benches, which set the mid trim code 8 at every corner (doc/power_down.md). edge_tester_trimmed is the edge of the
+code that the datasheet's production trim keeps, decided on counted rings through the controller (tester bench). The crossings were last run before the power-down mode and
 the other layouts (doc/crossings.rst). Corners are typical (tt, 1.8 V, 27 C),
 slow_cold (ss with resistors and capacitors high, 1.62 V, 0 C) and fast_hot (ff with both low, 1.98 V, 70 C). The
 trim bench also holds the chosen code at the four crossings of 1.62 and 1.98 V with 0 and 70 C and at the middle of

@@ -121,7 +121,7 @@ With pd high every branch of both blocks is off, and each node sits next to a de
 
 The cells take neither vbp nor vbn with en low, since their pass devices are off and their own clamps hold the local gates. Each CMFB amplifier holds vcmfb and both outputs at vss on pd and hold, and has its own pd inverter, so that a minimum pfet can hold the P mirror's diode (pref) at vdd, where it would otherwise sit between its off cascode and its own source resistor. A minimum nfet on pd holds the vcmfb diode's drain, between the off replica and the off diode, at vss. With vbp and vbc at vdd and vbn at vss, as first drawn, every branch was off as well, but 85 nodes of the whole filter rested on leakage (design notes, "Islands in power-down").
 
-The generator draws 0.04 nA, 0.92 nA and 80 nA with pd high at slow_cold, typical and fast_hot (bias bench, reference returning through the pin), and the whole filter 4.7 nA at typical and 0.29 uA at fast_hot at code 8 (power_down bench). Wake-up takes 11.4 us at typical and 10.2 us at fast_hot.
+The generator draws 0.04 nA, 0.92 nA and 80 nA with pd high at slow_cold, typical and fast_hot (bias bench, reference returning through the pin), and the whole filter, at code 8, 4.7 nA at typical and 0.29 uA at fast_hot (power_down bench). Wake-up takes 11.4 us at typical and 10.2 us at fast_hot.
 
 ## What was run
 
